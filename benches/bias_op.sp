@@ -1,0 +1,77 @@
+bias_op: start-up and operating point of the constant-gm bias
+* ---------------------------------------------------------------------------
+* bias_op.sp  bias start-up, outputs and common-mode stiffness
+* ---------------------------------------------------------------------------
+
+.param icm = 0
+
+* supplies
+vbiasdd bvdd  0     {vdd}
+vdrvdd  dvdd  0     {vdd}
+
+* en rises at 10 ns through a kit inverter
+ven     enin  0     pulse({vdd} 0 10n 20p 20p 1 2)
+xdrven  0 dvdd enin en INVx1_ASAP7_75t_R
+
+xbias   en iref vbn vbp vcm bvdd 0 bias
+
+* pump reference diode as the iref load
+viref   iref  irefl 0
+nload   irefl irefl 0 0 nmos_lvt l=40n nfin=16
+
+* Trap integration leaves a step-to-step ripple of about 2 % on the
+* ammeter current, so settling is read through a 50 ps smoothing filter
+* and the final values are averages.
+hsense  isense 0    viref 1e6
+rsmooth isense ism  1k
+csmooth ism   0     50f
+
+* test current into vcm
+icmload 0     vcm   {icm}
+
+.control
+tran 1p 300n 0 10p
+let half = v(dvdd)[0]/2
+meas tran ten when v(en)=$&half rise=1
+meas tran ioff find i(viref) at=9n
+meas tran ifinal avg i(viref) from=280n to=290n
+meas tran vbnfinal find v(vbn) at=290n
+meas tran vbpfinal find v(vbp) at=290n
+meas tran vcmfinal find v(vcm) at=290n
+meas tran idd avg i(vbiasdd) from=280n to=290n
+
+* settling: last time iref is more than 1 % from its final value
+let band = 0.01*ifinal
+let late = time * (abs(1e-6*v(ism) - ifinal) gt band) * (time lt 290n)
+let settle_ns = 1e9*(vecmax(late) - ten)
+
+let iref_ua = 1e6*ifinal
+let iref_off_na = 1e9*ioff
+let vbn = vbnfinal
+let vbp = vbpfinal
+let vcm_v = vcmfinal
+let idd_ua = -1e6*idd
+echo "iref_ua = $&iref_ua"
+echo "vbn = $&vbn"
+echo "vbp = $&vbp"
+echo "vcm_v = $&vcm_v"
+echo "settle_ns = $&settle_ns"
+echo "iref_off_na = $&iref_off_na"
+echo "idd_ua = $&idd_ua"
+set vcmnominal = "$&vcmfinal"
+
+* vcm against 1 uA in and out, at the operating point (the divider does
+* not depend on en)
+alterparam icm=1u
+reset
+op
+set vcmin = "$&v(vcm)"
+alterparam icm=-1u
+reset
+op
+set vcmout = "$&v(vcm)"
+let vcm_shift_mv = 1000*max(abs($vcmin - $vcmnominal), abs($vcmout - $vcmnominal))
+echo "vcm_shift_mv = $&vcm_shift_mv"
+.endc
+
+.end

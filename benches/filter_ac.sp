@@ -1,0 +1,76 @@
+filter_ac
+* ---------------------------------------------------------------------------
+* filter_ac.sp  filter transimpedance against the ideal Z(s)
+* ---------------------------------------------------------------------------
+.include ../spice/filter.sp
+
+* supplies and bias
+Vdd    vdd   0     {vdd}
+Vcm    vcm   0     {vdd/2}
+Vpre   preset 0    0
+Ibias  vdd   vbn   10u
+Nref   vbn   vbn   0     0     nmos_lvt l=40n nfin=4
+
+* pump as ideal current, xp and xn left at the filter's own DC
+Iinp   0     xp    dc 0 ac 1
+Iinn   xn    0     dc 0 ac 1
+Xdut   xp    xn    preset vcm  vbn   fst   slw   vdd   0     filter
+Clf    fst   0     50f
+Cls    slw   0     50f
+
+* preset held, trim current
+Vpret  pret  0     {vdd}
+Itp    0     txp   10u
+Itn    txn   0     10u
+Xtrim  txp   txn   pret  vcm   vbn   tfst  tslw  vdd   0     filter
+Cltf   tfst  0     50f
+Clts   tslw  0     50f
+
+* corner scales, read back in the AC plot
+Vrs    rs    0     dc {rscale} ac {rscale}
+Vcs    cs    0     dc 0 ac {cscale}
+
+.nodeset v(vbn)=0.32 v(fst)={vdd/2} v(slw)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
++ v(tfst)={vdd/2+0.126} v(tslw)={vdd/2-0.126} v(txp)={vdd/2+0.07} v(txn)={vdd/2-0.07}
+
+.control
+op
+let vd_mv = 1e3*(v(fst)-v(slw))
+let xp_v = v(xp)
+echo "vd_dc_mv = $&vd_mv"
+echo "xp_dc_v = $&xp_v"
+
+* With C2 shorted, Vd is 2 Icp R3 plus the switch resistance.
+let vd_trim_mv = 1e3*(v(tfst)-v(tslw))
+let trim_error_pct = 100*(v(tfst)-v(tslw))/(2*10e-6*12.6e3*v(rs))-100
+let trim_xp_mv = 1e3*(v(txp)-v(vcm))
+echo "vd_trim_mv = $&vd_trim_mv"
+echo "trim_error_pct = $&trim_error_pct"
+echo "trim_xp_mv = $&trim_xp_mv"
+
+ac dec 50 20k 200e6
+let rsc = mean(real(v(rs)))
+let csc = mean(real(v(cs)))
+let r2 = 6e3*rsc
+let r3 = 12.6e3*rsc
+let c1 = 0.48e-12*csc
+let c2 = 18.4e-12*csc
+let s = j(2*pi*frequency)
+let zideal = 2*(1+s*r3*c2)/(s*c2*(1+s*2*c1*r2))
+let ratio = (v(fst)-v(slw))/zideal
+let mag_error = 100*abs(mag(ratio)-1)
+let phase_error = abs(180/pi*ph(ratio))
+* The sweep's last point inside the band falls short of 20 MHz, so the band
+* edge is read apart and the larger value is kept.
+meas ac mag_band max mag_error from=1e5 to=2e7
+meas ac phase_band max phase_error from=1e5 to=2e7
+meas ac mag_edge find mag_error at=2e7
+meas ac phase_edge find phase_error at=2e7
+let zt_mag_error_pct = (mag_band gt mag_edge)*mag_band + (mag_band le mag_edge)*mag_edge
+let zt_phase_error_deg = (phase_band gt phase_edge)*phase_band + (phase_band le phase_edge)*phase_edge
+echo "zt_mag_error_pct = $&zt_mag_error_pct"
+echo "zt_phase_error_deg = $&zt_phase_error_deg"
+let zt_kohm = mag(v(fst)-v(slw))/1e3
+meas ac zt_1mhz_kohm find zt_kohm at=1e6
+.endc
+.end

@@ -1,0 +1,65 @@
+loop: the whole loop on transistors from preset codes
+*==============================================================================
+* loop.sp  whole-loop bench, every block on transistors
+*==============================================================================
+.include ../spice/filter.sp
+.include ../spice/pll.sp
+
+*------------------------------------------------------------------------------
+* start point
+*------------------------------------------------------------------------------
+* band and vd0 are the lock point fitted from the oscillator bench; tref
+* places the first reference edge; pfd_on is 0 for the free-running runs
+* that measure the oscillator inside the loop.
+.param band=8 vd0=0 tref=2n pfd_on=1 fref=400meg
+
+*------------------------------------------------------------------------------
+* supplies and reference
+*------------------------------------------------------------------------------
+Vsup    vdd    0  {vdd}
+Vrsup   rvdd   0  {vdd}
+Vref    refs   0  pulse(0 {vdd} {tref} 10p 10p {0.5/fref-10p} {1/fref})
+Xref1   0 rvdd refs  refb  INVx2_ASAP7_75t_R
+Xref2   0 rvdd refb  ref   INVx4_ASAP7_75t_R
+
+*------------------------------------------------------------------------------
+* the IP: N = 8, code 16, preset and hold off
+*------------------------------------------------------------------------------
+Xpll    ref vdd pen 0 0 0 0 0 0 vdd
++       b3 b2 b1 b0 vdd 0 0 0 0
++       clki clkq fb wide vdd 0  pll
+
+* spine loads
+Cspi    clki   0  {400f*cscale}
+Cspq    clkq   0  {400f*cscale}
+
+* tie-offs: 1 ohm to the rail that the code asks for, 1 G to the other
+Rpen1   pen  vdd  {pfd_on > 0.5 ? 1 : 1g}
+Rpen0   pen  0    {pfd_on > 0.5 ? 1g : 1}
+Rb31    b3   vdd  {floor(band/8) > 0.5 ? 1 : 1g}
+Rb30    b3   0    {floor(band/8) > 0.5 ? 1g : 1}
+Rb21    b2   vdd  {floor(band/4)-2*floor(band/8) > 0.5 ? 1 : 1g}
+Rb20    b2   0    {floor(band/4)-2*floor(band/8) > 0.5 ? 1g : 1}
+Rb11    b1   vdd  {floor(band/2)-2*floor(band/4) > 0.5 ? 1 : 1g}
+Rb10    b1   0    {floor(band/2)-2*floor(band/4) > 0.5 ? 1g : 1}
+Rb01    b0   vdd  {band-2*floor(band/2) > 0.5 ? 1 : 1g}
+Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
+
+*------------------------------------------------------------------------------
+* initial state: the filter at the fitted control
+*------------------------------------------------------------------------------
+* One starved rail of the ring is kicked, as in the ring bench, so the ring
+* leaves its balanced operating point at once.
+.ic v(xpll.fst)={vdd/2+vd0/2} v(xpll.slw)={vdd/2-vd0/2}
+.ic v(xpll.xring.xstage1.xpos.nrail)=0.02
+
+* The TSPC flops of the divider and the PFD's phase test leave nodes with no
+* DC path while their clock is static, and the operating point does not
+* converge. A 1 G shunt on every node gives them one; it draws under 1 nA a
+* node, against the 27 nA that the hold drift budget allows each C2.
+.option rshunt=1e9
+
+.control
+tran 1p 10n 0 1p
+.endc
+.end

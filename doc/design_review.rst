@@ -1,0 +1,126 @@
+.. ============================================================================
+.. design_review.rst: plan review findings and what covers them
+.. ============================================================================
+
+Design review
+=============
+
+The plan was reviewed once before any circuit work, by reviewers who read only
+the specification and the plan and who worked each case by hand. Eleven faults
+were found and the plan was changed for each; no requirement was eased. The
+table below gives, for each finding, the failing case, its severity, the fix
+and the test or run that covers it. Where that test is not built yet, the
+pending row that stands for it in signoff/pending is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-1
+     - blocking
+     - The binary band search kept a band up to a whole step from the target;
+       at slow, N = 9, band 14 needed Vd = +0.44 V, beyond the op-amp's swing,
+       and the sequencer waited in acquire for ever.
+     - A fifth window counts the other bracketing band and the nearer is kept;
+       bands tune at least 20 %; cal_fail at any band beyond its reach, and one
+       new search when no lock comes 4 us after the PFD is enabled.
+     - Not built yet: the logic bench and the model bench (pending rows
+       ``pll_ctrl``, ``model`` and ``pll:spec:lock_time``). The 20 % tuning per
+       band is measured by the oscillator bench.
+   * - DR-2
+     - blocking
+     - A 4-step search never counted band 0, so at slow, N = 9, a false
+       cal_fail came on every cold start at 3.6 GHz.
+     - Covered by the fifth window of DR-1.
+     - Not built yet: logic bench at slow (pending rows ``pll_ctrl`` and
+       ``pll:spec:logic_bench``).
+   * - DR-3
+     - serious
+     - Ideal bank capacitors follow cscale while the ring's devices do not, so
+       the first step is largest at slow and the span smallest at fast.
+     - Bands tune at least 20 %; span and first step are set from the
+       oscillator bench at every corner.
+     - Oscillator bench (``osc``) at typical, slow and fast in every sign-off
+       run: band_low, band_high, band_overlap and the largest step. The
+       crossings run (ss with cscale 0.8, ff with cscale 1.2) is not run yet
+       (pending row ``crossings``).
+   * - DR-4
+     - serious
+     - The op-amp's noise gain above the filter pole was ignored, so its own
+       loop crossed near fp and the closed-loop bandwidth reached 10.8 MHz at
+       slow.
+     - R2 = 6 k and C1 = 0.48 pF (noise gain 3.1); op-amp unity-gain bandwidth
+       at least 400 MHz at slow; the model's filter is fitted from the AC
+       transimpedance.
+     - Bench ``filter_ac``: the differential transimpedance against H(s) from
+       100 kHz to 20 MHz; bench ``opamp_ac``: gain, unity-gain bandwidth and
+       phase margin. The bandwidth row at slow with icp one step high needs the
+       model (pending row ``pll:spec:bandwidth``).
+   * - DR-5
+     - serious
+     - A 250 ns transistor loop could hold neither step, and the start's tail
+       biased static phase by -6 to -10 ps.
+     - The whole transistor run only locks from a 100 ps error and gives lock,
+       count, sign and power; a settling run with behavioural ring and divider
+       gives static phase and both steps.
+     - Bench ``loop`` (rows lock_typical, lock, lock_count, lock_sign, power);
+       its steps and CPU time at typical are recorded in the design notes. The
+       settling run and its known-answer test are not built yet (pending rows
+       ``settling_run``, ``pll:spec:static_phase``,
+       ``pll:spec:phase_step_match`` and ``pll:spec:frequency_step_match``).
+   * - DR-6
+     - serious
+     - Preset tied each op-amp input to its output through R3 while 2 M set a
+       different input common mode, so the pump outputs sat 70 to 90 mV off
+       for tens of microseconds after release.
+     - One common mode, vcm = vdd/2, at the op-amp's input and output.
+     - Bench ``filter_preset``: preset, release, then lock-width pulses, with
+       the input common mode and xp, xn against vcm. The loop bench starts with
+       the filter at the fitted control about the same vcm.
+   * - DR-7
+     - serious
+     - On a reference loss the PFD held DN for 4 fb cycles before hold, a
+       0.38 % frequency kick.
+     - A flop clocked by fb samples DN at each fb edge and asserts hold at
+       once.
+     - Not built yet: logic bench and the transistor run with the reference
+       stopped (pending rows ``pll_ctrl`` and ``fault_logic``).
+   * - DR-8
+     - serious
+     - A count-only lock detector declared lock at 46 ps (typical) and 137 ps
+       (slow), and a railed loop never reported loss of lock.
+     - The PFD's ``wide`` output; lock after 256 clean cycles with exact counts;
+       loss on 8 wide pulses in a row or a count error in two windows.
+     - The ``wide`` output is built and exercised by bench ``pfd_tran``. The lock
+       detector and its model bench are not built yet (pending rows
+       ``pll_ctrl`` and ``model``).
+   * - DR-9
+     - serious
+     - A reference stop inside a count window gave a wrong band or icp with no
+       flag.
+     - A reference loss during bias, search or trim aborts the step; a trim
+       difference of zero or less, or an icp outside 1 to 31, raises cal_fail.
+     - Not built yet: logic bench (pending rows ``pll_ctrl`` and
+       ``pll:spec:logic_bench``).
+   * - DR-10
+     - serious
+     - The jitter budget left out R2, ignored a doubled Kvco and implied an
+       unreachable ring figure of merit.
+     - R2 tripled and C1 cut to a third; ring budgeted at -155 dB and 3 mW;
+       op-amp input noise at most 5 nV/rtHz.
+     - The op-amp's input noise at 10 MHz is printed by bench ``opamp_ac``. The
+       noise budget is not built yet (pending rows ``noise_budget`` and
+       ``pll:spec:jitter``).
+   * - DR-11
+     - minor
+     - The benches' CPU time summed to about 150 CPU-minutes against CI's
+       30-minute aim.
+     - Corners run side by side; the loop bench is held near 20 minutes;
+       crossings and doubled wire loads are make targets.
+     - CI prints the wall time of the whole test command; the sign-off report
+       (build/signoff/pll/report.json) holds each check's time.

@@ -1,0 +1,120 @@
+.. ============================================================================
+.. notes.rst: design failures met on the way, with cause and fix
+.. ============================================================================
+
+Design notes
+============
+
+Each entry is a failure met while the first transistor loop was built: what
+was seen, its cause and the fix. Figures are from schematic runs at the corner
+named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
+
+1. Bias and pump
+----------------
+
+1.1 Bias operating point failed at fast
+   A start-up stack node floated between two off PMOS devices, and at -40 C
+   the leakage could not define it, so the operating point did not converge.
+   The start-up was replaced by an inverter that senses the core's NMOS gate
+   and a kick path gated by ``en``, which has no stacked node.
+
+1.2 Pump operating point failed at fast
+   The series PMOS node of the NOR2 floated when both inputs were high. An
+   NMOS (``Nnmid``) now pulls that node low while input a is high.
+
+1.3 vcm floated with en low
+   With the vcm divider switched by ``en``, vcm floated when the cell was off
+   and the operating point failed. The divider is now always on (58 uA at
+   typical).
+
+1.4 PMOS sources ran 3 % above the NMOS sinks
+   The PMOS-reference mirror saw a larger drain voltage than its copies, so
+   about 0.6 uA was dumped into vcm. A 12.6 k resistor (``Rpmir``) in that
+   mirror's drain equalises the drain voltages.
+
+1.5 Switch drop of 83 mV
+   lvt switches of two fins dropped 83 mV, eating the source headroom. The
+   switches are slvt now; at code 31 at slow the PMOS source margin was then
+   35 mV, so the PMOS switches were raised to 16 fins (72 mV margin).
+
+1.6 Settling read as 280 ns
+   Trap integration left about 2 % step-to-step ripple on the supply ammeter,
+   so the bias bench read a settling time of 280 ns. The bench now reads
+   settling through a 50 ps filter and averages the final values (14.8 ns at
+   typical).
+
+1.7 Time step too small on ideal edges
+   An ideal 20 ps ``en`` edge with time steps above 1 ps can stop a transient
+   with "Timestep too small", and still does once at slow; a bare kit inverter
+   driven by an ideal edge at fast does the same. Benches drive ``en`` through
+   kit inverters and keep the step at 1 ps or less, which has always passed.
+
+2. Ring and clock buffer
+------------------------
+
+2.1 Band 0 at 2.4 GHz
+   In the first cut the narrow starving devices limited the current, so the
+   fastest band ran at only 2.4 GHz at typical. The starving devices were
+   widened and fixed bypass devices were added beside them.
+
+2.2 Heavy starving
+   Without a bypass the ring was starved hard: the frequency rose 60 % from
+   Vd = 0 to +0.3 V, and at -0.3 V the ring did not start within 4 ns. Bypass
+   devices with their gates at the rails now carry a fixed share of the
+   current, which sets the tuning near 24 % a band at typical.
+
+2.3 Start-up kick
+   The DC operating point of the ring is balanced, so it left it only on
+   numerical noise (about 0.5 ns). A 0.1 V initial condition on one starved
+   rail made the operating point fail in 41 of 48 fast-corner runs; the kick
+   is now 20 mV.
+
+2.4 Measures inside the control block
+   ``.meas avg`` with trig and targ is rejected by ngspice, and ``.meas``
+   results are not visible inside ``.control``. Every figure of the ring bench
+   is measured with ``meas`` inside the control block.
+
+2.5 Dummy buffers
+   The sign-off tool keeps only the subcircuits that a listed cell reaches, so
+   a separate dummy subcircuit was dropped and the run stopped on an unknown
+   subcircuit. The dummies are full clock buffers with 3 fF stubs.
+
+2.6 Short runs at slow
+   A 6 ns transient missed the last edges of bands 12 to 15 at slow. The stop
+   time now grows with the band (2.6 ns plus 0.33 ns a band), and the window on
+   edges 2 to 7 agrees with a long run within 0.1 %.
+
+2.7 Partial swings at start-up
+   The I/Q delay and edge times counted from start-up caught partial spine
+   swings at slow. They are now measured after a settled edge.
+
+2.8 Kvco too high
+   With 512-fin starving devices Kvco was 1.47 GHz/V at typical; 384 fins
+   bring it to 1.25 to 1.32 GHz/V near 3.2 GHz.
+
+3. Whole loop
+-------------
+
+3.1 Kit cell port order
+   The kit's SPICE netlists (the .sp files, which carry the layout
+   parasitics) order an inverter's ports as VSS VDD A Y, unlike its CDL, so
+   the first reference driver was wired backwards and stayed static. Every
+   bench now wires kit cells by the .sp order.
+
+3.2 XSPICE bridges beside kit inverters
+   In the behavioural development loop, kit inverters driving an XSPICE
+   analog-to-digital bridge stopped the transient with "Timestep too small"
+   at each reference edge. The development loop takes its reference straight
+   from a pulse source; the transistor loop has no XSPICE element.
+
+3.3 Operating point of the whole loop
+   The whole loop did not reach an operating point: gmin and source stepping
+   and the transient fallback all failed. The cause is the TSPC flops of the
+   divider and of the PFD's phase test, whose dynamic nodes have no DC path
+   while the clock is static; one TSPC flop with its clock low fails alone.
+   A start with uic avoided the operating point but left the bias, the
+   op-amp and the control to settle for tens of nanoseconds, with the ring
+   drifting 3.7 % in 30 ns. The loop bench now gives every node a 1 G shunt
+   (``.option rshunt=1e9``), which draws under 1 nA a node; the operating
+   point then converges by gmin stepping, and the free-running ring holds
+   within 0.03 % over 20 ns.

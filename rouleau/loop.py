@@ -1,0 +1,191 @@
+# ==============================================================================
+# loop.py: closed-loop figures from one transient
+# ==============================================================================
+"""Lock figures of a closed-loop run.
+
+The run writes a raw file with these vectors: ref and fb (the PFD's inputs), clk (the I clock
+spine, whose rising edges are the ring's), ipump (the pump's differential current into the filter,
+positive for UP) and isupply (current drawn from the supply).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, edges, ngspice, osc, phase, raw
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
+RATIO = 8
+TARGET = 3.2e9  # Hz
+PHASE_START = 100e-12  # s, the first reference edge leads the feedback edge by this
+REFERENCE_CYCLES = 80
+CALIBRATION = {"runs": 6, "stop": 12e-9, "window": 5e-9, "tolerance": 5e-5}
+
+LOCK_CYCLES = 20
+COUNT_CYCLES = 10
+SIGN_RESOLUTION = 1e-12  # s; smaller errors are left to the pump's mismatch
+VECTORS = ("time", "ref", "fb", "clk", "ipump", "isupply")
+
+
+def analyse(data, ratio, vdd, hysteresis=0.05):
+    """Figures of the run in data ({vector: array}), with feedback ratio N and supply vdd."""
+    data = {name: vector(data, name) for name in VECTORS}
+    time = data["time"]
+    level, band = vdd / 2, hysteresis * vdd
+    ref = edges.crossings(time, data["ref"], level, True, band)
+    fb = edges.crossings(time, data["fb"], level, True, band)
+    clock = edges.crossings(time, data["clk"], level, True, band)
+    when, errors = phase.phase_errors(ref, fb)
+    _, lock_errors = phase.last_cycles(when, errors, LOCK_CYCLES, "paired reference cycles")
+
+    counted = ref[ref <= clock[-1]] if len(clock) else ref
+    counts = phase.edge_counts(counted, clock)
+    _, last_counts = phase.last_cycles(counted[:-1], counts, COUNT_CYCLES, "counted reference cycles")
+
+    centres, charges = phase.cycle_charge(time, data["ipump"], when)
+    paired = np.isin(when, centres)
+    _, last_errors = phase.last_cycles(when[paired], errors[paired], COUNT_CYCLES, "cycles with charge")
+    _, last_charges = phase.last_cycles(centres, charges, COUNT_CYCLES, "cycles with charge")
+    wrong, judged = phase.sign_errors(last_errors, last_charges, SIGN_RESOLUTION)
+
+    start, stop = when[-LOCK_CYCLES], when[-1]
+    power = vdd * edges.average(time, data["isupply"], start, stop)
+    return {
+        "lock_error_ps": abs(phase.worst(lock_errors)) * 1e12,
+        "first_error_ps": errors[0] * 1e12,
+        "last_error_ps": errors[-1] * 1e12,
+        "count_error": int(np.max(np.abs(last_counts - ratio))),
+        "sign_error": wrong if judged else float("nan"),
+        "sign_judged": judged,
+        "power_mw": power * 1e3,
+        "cycles": len(errors),
+    }
+
+
+def vector(data, name):
+    """A vector of the run by its plain name; ngspice writes copied vectors as v(name) or i(name)."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in data:
+            return data[key]
+    raise edges.MeasureError(f"the run holds no vector {name}")
+
+
+def report(figures, out=sys.stdout):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+# ==============================================================================
+# the transistor run
+# ==============================================================================
+SAVED = ("let ref = v(ref)\nlet fb = v(fb)\nlet clk = v(clki)\n"
+         "let ipump = (@r.xpll.xfilt.r1p[i] - @r.xpll.xfilt.r1n[i]) / 2\n"
+         "let isupply = -i(vsup)\n"
+         "let vd = v(xpll.fst) - v(xpll.slw)\n"
+         "write {file} ref fb clk ipump isupply vd")
+SAVE_LINES = ".save v(ref) v(fb) v(clki) i(vsup) @r.xpll.xfilt.r1p[i] @r.xpll.xfilt.r1n[i] v(xpll.fst) v(xpll.slw)"
+
+
+def fit_oscillator(context):
+    """Band and control for the target, from the ring bench at this corner: a binary search over
+    the bands at Vd = 0, then three controls in each of the two bands that bracket the target."""
+    table, low, high = {}, 0, 15
+
+    def run(band, vd):
+        if (band, vd) not in table:
+            log = context.run(f"fit_b{band}_v{vd:+.2f}", deck.body(osc.DECK, {"band": band, "vd": vd}))
+            table[band, vd] = deck.figure(log, "freq_ghz")
+        return table[band, vd]
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if run(middle, 0.0) >= TARGET / 1e9:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        for vd in osc.CONTROLS:
+            run(band, vd)
+    chosen = osc.gain_at(table, [low, high], TARGET / 1e9)
+    if np.isnan(chosen["target_vd"]):
+        raise edges.MeasureError(f"neither band {low} nor {high} reaches {TARGET / 1e9:g} GHz within Vd of -0.3 to 0.3 V")
+    return int(chosen["target_band"]), chosen["target_vd"], chosen["kvco_ghz_per_v"] * 1e9
+
+
+def free_run(context, band, vd, name):
+    """The whole loop with the PFD held off: the ring's frequency in it, and the first edges."""
+    stop = CALIBRATION["stop"]
+    control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file=f"{name}.raw")
+    context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": "1n"}, control) + "\n" + SAVE_LINES)
+    data = raw.read(context.folder / f"{name}.raw")
+    time, level, band = data["time"], context.vdd / 2, 0.05 * context.vdd
+    clock = edges.crossings(time, vector(data, "clk"), level, True, band)
+    frequency = edges.frequency(clock, start=stop - CALIBRATION["window"])
+    fb = edges.crossings(time, vector(data, "fb"), level, True, band)
+    ref = edges.crossings(time, vector(data, "ref"), level, True, band)
+    if len(fb) == 0 or len(ref) == 0:
+        raise edges.MeasureError(f"{name}: no feedback or reference edge in the free run")
+    return frequency, fb[0], ref[0] - (1e-9 + 5e-12)
+
+
+def calibrate(context, band, vd, gain):
+    """Move the control until the ring in the loop runs at the target; the last run's state is kept.
+
+    The first step uses the oscillator bench's gain; later steps use the gain seen between the
+    last two runs, since the ring inside the loop carries other loads and ripple on its control.
+    """
+    runs, best = [], None
+    for attempt in range(CALIBRATION["runs"]):
+        frequency, first_fb, ref_delay = free_run(context, band, vd, f"free{attempt}")
+        error = frequency / TARGET - 1
+        print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
+        runs.append((vd, frequency))
+        if best is None or abs(error) < abs(best[1]):
+            best = (vd, error, first_fb, ref_delay)
+        if abs(error) < CALIBRATION["tolerance"]:
+            break
+        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
+            seen = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
+            gain = seen if seen > 0 else gain
+        vd += (TARGET - frequency) / gain
+    return best
+
+
+def run(context):
+    band, vd, gain = fit_oscillator(context)
+    print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
+    vd, error, first_fb, ref_delay = calibrate(context, band, vd, gain)
+    if first_fb < 0.4e-9:
+        raise edges.MeasureError(f"the first feedback edge comes at {first_fb * 1e12:.0f} ps, too early to lead with the reference")
+    tref = first_fb - PHASE_START - ref_delay - 5e-12
+    stop = first_fb + (REFERENCE_CYCLES + 0.6) / 400e6
+    control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file="loop.raw")
+    params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
+    cpu = context.cpu_seconds
+    context.run("loop", deck.body(DECK, params, control) + "\n" + SAVE_LINES)
+    data = raw.read(context.folder / "loop.raw")
+    figures = analyse(data, RATIO, context.vdd)
+    figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
+                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu})
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv == ["run"]:
+            report(run(ngspice.Context.from_environment()))
+        elif len(argv) == 4 and argv[0] == "analyse":
+            report(analyse(raw.read(argv[1]), int(argv[2]), float(argv[3])))
+        else:
+            print("usage: python3 -m rouleau.loop run | analyse RAW N VDD", file=sys.stderr)
+            return 2
+    except (ValueError, raw.RawError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

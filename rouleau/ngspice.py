@@ -1,0 +1,69 @@
+# ==============================================================================
+# ngspice.py: deck assembly and batch runs
+# ==============================================================================
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+# Lines that make a run's results worthless, though ngspice may still exit 0.
+FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"no such vector|unable to open input file|undefined parameter|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its log shows that the run is void."""
+
+
+class Context:
+    """Where a bench runs: the corner's header, the cells' netlist and the run folder.
+
+    Under the sign-off tool these come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+    """
+
+    def __init__(self, header, netlist, folder, vdd, corner):
+        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
+        self.vdd, self.corner = float(vdd), corner
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu_seconds = 0.0
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by the sign-off tool: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_CORNER"])
+
+    def run(self, name, body, includes=()):
+        """Write and run one deck; return its log text. body holds the circuit and its .control block."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        lines = [f"* {name} at {self.corner}", f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {Path(path).resolve()}" for path in includes]
+        deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        log.write_text(done.stdout)
+        check(done.stdout, done.returncode, log)
+        return done.stdout
+
+
+def check(text, code, log="the log"):
+    """Raise SimulationError where the exit code or the log voids the run."""
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code}; see {log}")
+    found = FATAL.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise SimulationError(f"ngspice: {line.strip()[:160]}; see {log}")
+

@@ -1,0 +1,79 @@
+# ==============================================================================
+# plots.py: datasheet plots from bench run folders
+# ==============================================================================
+"""Draws the tuning curves from the oscillator bench's tuning.txt at each corner, and the lock
+transient from the loop bench's loop.raw. Usage:
+
+    python3 -m rouleau.plots tuning OUT.png CORNER=FOLDER ...
+    python3 -m rouleau.plots lock OUT.png FOLDER
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, loop, phase, raw
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def tuning(out, folders):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, len(folders), figsize=(4 * len(folders), 3.6), sharey=True)
+    for axis, (corner, folder) in zip(np.atleast_1d(axes), folders.items()):
+        table = np.loadtxt(Path(folder) / "tuning.txt", skiprows=1)
+        for band in np.unique(table[:, 0]):
+            rows = table[table[:, 0] == band]
+            axis.plot(rows[:, 1], rows[:, 2], marker=".", linewidth=0.8, color=pyplot.cm.viridis(band / 15))
+        axis.axhspan(2.8, 3.6, color="0.9", zorder=0)
+        axis.set_title(corner)
+        axis.set_xlabel("Vd (V)")
+        axis.grid(alpha=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Ring tuning by band (band 0 top), schematic, oscillator bench")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def lock(out, folder):
+    pyplot = _pyplot()
+    data = raw.read(Path(folder) / "loop.raw")
+    time = data["time"]
+    vdd = float(np.max(loop.vector(data, "ref")))
+    ref = edges.crossings(time, loop.vector(data, "ref"), vdd / 2, True, 0.05 * vdd)
+    fb = edges.crossings(time, loop.vector(data, "fb"), vdd / 2, True, 0.05 * vdd)
+    when, errors = phase.phase_errors(ref, fb)
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(when * 1e9, errors * 1e12, marker=".", linewidth=0.8)
+    top.axhspan(-20, 20, color="0.9", zorder=0)
+    top.set_ylabel("phase error (ps)")
+    top.grid(alpha=0.3)
+    bottom.plot(time * 1e9, loop.vector(data, "vd") * 1e3, linewidth=0.6)
+    bottom.set_ylabel("Vd (mV)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Lock from a 100 ps phase error at typical, schematic, loop bench")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) >= 3 and argv[0] == "tuning":
+        tuning(argv[1], dict(item.split("=", 1) for item in argv[2:]))
+    elif len(argv) == 3 and argv[0] == "lock":
+        lock(argv[1], argv[2])
+    else:
+        print(__doc__, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

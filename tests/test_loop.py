@@ -1,0 +1,70 @@
+# ==============================================================================
+# test_loop.py: closed-loop figures on a synthetic locked run
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from rouleau import loop
+from rouleau.edges import MeasureError
+
+PERIOD, VDD, STEP = 2.5e-9, 0.7, 1e-12
+
+
+def clock(time, edges_at, width):
+    """Square wave high for width after each edge, with 4 ps ramps."""
+    volts = np.zeros_like(time)
+    for edge in edges_at:
+        volts += np.clip((time - edge) / 4e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 4e-12 + 0.5, 0, 1)
+    return VDD * volts
+
+
+def synthetic(errors, ratio=8, supply=10e-3, flip=()):
+    """A run whose k-th feedback edge lies errors[k] after the k-th reference edge."""
+    cycles = len(errors)
+    time = np.arange(0, (cycles + 1.5) * PERIOD, STEP)
+    ref = 1e-9 + PERIOD * np.arange(cycles)
+    fb = ref + np.asarray(errors)
+    ring = np.arange(-ratio, (cycles + 1) * ratio) * PERIOD / ratio + 1e-9 + 0.3 * PERIOD / ratio
+    current = np.zeros_like(time)
+    for index, (edge, error) in enumerate(zip(ref, errors)):
+        sign = -1 if index in flip else 1
+        start, stop = sorted((edge, edge + error))
+        current[(time >= start) & (time < stop)] = sign * math.copysign(10e-6, error)
+    return {"time": time, "ref": clock(time, ref, PERIOD / 2), "fb": clock(time, fb, PERIOD / 2),
+            "clk": clock(time, ring, PERIOD / ratio / 2), "ipump": current, "isupply": np.full_like(time, supply)}
+
+
+def decaying(cycles=40, start=100e-12):
+    return [start * math.exp(-k / 6) + 2e-12 for k in range(cycles)]
+
+
+def test_locked_run_figures():
+    errors = decaying()
+    figures = loop.analyse(synthetic(errors), 8, VDD)
+    assert figures["lock_error_ps"] == pytest.approx(max(errors[-20:]) * 1e12, abs=0.05)
+    assert figures["count_error"] == 0
+    assert figures["sign_error"] == 0 and figures["sign_judged"] == 10
+    assert figures["power_mw"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_worst_is_taken_over_the_last_twenty():
+    errors = decaying()
+    errors[-5] = -30e-12
+    assert loop.analyse(synthetic(errors), 8, VDD)["lock_error_ps"] == pytest.approx(30, abs=0.05)
+
+
+def test_wrong_sign_and_wrong_ratio_are_counted():
+    errors = decaying()
+    assert loop.analyse(synthetic(errors, flip={37, 38}), 8, VDD)["sign_error"] == 2
+    assert loop.analyse(synthetic(errors), 7, VDD)["count_error"] == 1
+
+
+def test_missing_vector_and_short_run_fail():
+    data = synthetic(decaying())
+    del data["ipump"]
+    with pytest.raises(MeasureError):
+        loop.analyse(data, 8, VDD)
+    with pytest.raises(MeasureError):
+        loop.analyse(synthetic(decaying(cycles=12)), 8, VDD)
