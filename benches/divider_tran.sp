@@ -32,7 +32,9 @@ vpin   clkd  clk  0
 xdut   clk nsel1 nsel0 rst fb vddd 0  divider
 cfb    fb  0  {2f*cscale}
 
-.tran 0.5p {tend} uic
+* The TSPC flops leave nodes floating at DC, and the operating point does
+* not converge at reltol 1e-4, so the run starts from uic under reset.
+.tran 1p {tend} uic
 
 * ------------------------------------------------------------------
 * ratio over several output cycles after reset

@@ -34,6 +34,8 @@ cdn    dn    0  {5f*cscale}
 cdnb   dnb   0  {5f*cscale}
 cwide  wide  0  {1f*cscale}
 
+* The operating point does not converge at reltol 1e-4 at the fast corner,
+* so the run starts from uic with en low, which resets the latches.
 .tran 0.5p {tend} uic
 
 * ------------------------------------------------------------------

@@ -96,9 +96,11 @@ pending row that stands for it in signoff/pending is named.
        (slow), and a railed loop never reported loss of lock.
      - The PFD's ``wide`` output; lock after 256 clean cycles with exact counts;
        loss on 8 wide pulses in a row or a count error in two windows.
-     - The ``wide`` output is built and exercised by bench ``pfd_tran``. The lock
-       detector and its model bench are not built yet (pending rows
-       ``pll_ctrl`` and ``model``).
+     - The ``wide`` output is built and exercised by bench ``pfd_tran``. As
+       defined it flags only a late feedback edge, since an early one has
+       reset before the delayed reference edge (pending row
+       ``wide_early_edge``). The lock detector and its model bench are not
+       built yet (pending rows ``pll_ctrl`` and ``model``).
    * - DR-9
      - serious
      - A reference stop inside a count window gave a wrong band or icp with no

@@ -92,22 +92,86 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    With 512-fin starving devices Kvco was 1.47 GHz/V at typical; 384 fins
    bring it to 1.25 to 1.32 GHz/V near 3.2 GHz.
 
-3. Whole loop
+3. Op-amp and filter
+--------------------
+
+3.1 Op-amp operating point at fast
+   The op-amp bench failed its DC operating point at fast (gmin and source
+   stepping both failed) from a balanced, singular start. The op-amp benches
+   give nodesets on vbn and the op-amp's ports.
+
+3.2 Bandwidth at slow
+   The first op-amp (0.36 pF Miller capacitor, 88-fin pair) reached only
+   452 MHz at slow, a 5.0 deg phase error of the filter at 20 MHz: the pair's
+   gm/Id falls about 30 % at 125 C while the capacitor grows with cscale. A
+   0.15 pF capacitor with a 1.5 k zero resistor and a 128-fin pair give
+   1.04 GHz and 3.1 deg at slow.
+
+3.3 Long devices in the first stage
+   l = 40n on the input pair and its loads pulled the first stage's common
+   mode down and pushed the pair towards triode at slow (39 dB, 39 deg). The
+   first stage is back at l = 20n; only the output stage keeps l = 40n.
+
+3.4 Preset switch resistance
+   An 8-fin preset switch added about 1 k to R3 while preset is on, a 7 %
+   error in the trim's Vd = 2 Icp R3. The switches are 64-fin lvt
+   transmission gates (125 ohm); the trim error is -0.8 to +0.25 %.
+
+3.5 Preset bench operating point
+   With the bias on at t = 0 and the pump present, the preset bench found no
+   operating point at typical, and with the bias off none at fast. The bench
+   starts from a supply ramp with uic.
+
+3.6 Window of the swept measure
+   The swept maximum stopped at 19.1 MHz; the 20 MHz point is read on its own
+   and the larger error kept.
+
+4. PFD and divider
+------------------
+
+4.1 Operating point of the flops
+   At reltol = 1e-4 the DC operating point failed: nodes inside the flops
+   and latches float at DC, and the BSIM-CMG models cannot resolve them.
+   Reset devices now hold the divider flops' outputs and inner nodes, the
+   PFD's phase-test flop is static, and both block benches start with uic.
+   The divider still leaves nodes without a DC path while its clock is
+   static; the whole loop is treated in 5.3.
+
+4.2 UP and DN widths differed by 2.3 ps
+   The reference input drove the phase-test delay line while the feedback
+   input had no matching load. A matching dummy stage now loads the feedback
+   side; UP and DN agree within 0.1 ps at dt = 0.
+
+4.3 Swallowed UP pulses
+   A shorter reset path ended the reset before the larger output stage had
+   switched. The reset path has three delay stages.
+
+4.4 Skew of up and upb
+   up/upb skew reached 7.9 ps at slow because the inverter side of the
+   split path was weaker than the pass-gate side. The split path is 2 fins
+   and the output drivers 8 fins; the worst skew is 3.8 ps at slow.
+
+4.5 wide at dt = 0
+   The phase test read 1 in lock because its sample fell before the UP/DN
+   overlap had ended. The sample line was re-timed; wide now rises once the
+   feedback edge lags by more than about one reset delay.
+
+5. Whole loop
 -------------
 
-3.1 Kit cell port order
+5.1 Kit cell port order
    The kit's SPICE netlists (the .sp files, which carry the layout
    parasitics) order an inverter's ports as VSS VDD A Y, unlike its CDL, so
    the first reference driver was wired backwards and stayed static. Every
    bench now wires kit cells by the .sp order.
 
-3.2 XSPICE bridges beside kit inverters
+5.2 XSPICE bridges beside kit inverters
    In the behavioural development loop, kit inverters driving an XSPICE
    analog-to-digital bridge stopped the transient with "Timestep too small"
    at each reference edge. The development loop takes its reference straight
    from a pulse source; the transistor loop has no XSPICE element.
 
-3.3 Operating point of the whole loop
+5.3 Operating point of the whole loop
    The whole loop did not reach an operating point: gmin and source stepping
    and the transient fallback all failed. The cause is the TSPC flops of the
    divider and of the PFD's phase test, whose dynamic nodes have no DC path
@@ -118,3 +182,21 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    (``.option rshunt=1e9``), which draws under 1 nA a node; the operating
    point then converges by gmin stepping, and the free-running ring holds
    within 0.03 % over 20 ns.
+
+5.4 Calibration overshoot
+   The loop bench moves the control until the ring, running free inside the
+   loop, sits at 3.2 GHz. Its first version stepped with the oscillator
+   bench's Kvco (1.29 GHz/V at typical), but the ring inside the loop moved
+   1.85 GHz/V, so each step overshot and four runs left 840 ppm. Later steps
+   now use the gain seen between the last two runs, and the third run lands
+   within 50 ppm (-23 ppm at typical). The gap between the two gains is not
+   explained yet; the ring inside the loop carries the real divider and the
+   op-amp's output ripple instead of ideal sources.
+
+5.5 Run time of the whole transistor loop
+   The loop bench at typical (run ``signoff sim signoff/pll.toml loop
+   --corner typical``, schematic) took 203,664 time steps and 846 s of CPU for
+   its 202 ns closed-loop run, about 4.2 ms a step at a 1 ps maximum step.
+   With the oscillator fit (8 ring runs) and three free runs of 12 ns, the
+   bench took about 22 minutes, under the 30 minutes a corner that the
+   specification allows, so the single-run form is kept.

@@ -156,9 +156,9 @@ def run(context):
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
     vd, error, first_fb, ref_delay = calibrate(context, band, vd, gain)
-    if first_fb < 0.4e-9:
-        raise edges.MeasureError(f"the first feedback edge comes at {first_fb * 1e12:.0f} ps, too early to lead with the reference")
     tref = first_fb - PHASE_START - ref_delay - 5e-12
+    if tref < 50e-12:
+        raise edges.MeasureError(f"the first feedback edge comes at {first_fb * 1e12:.0f} ps, too early to lead with the reference")
     stop = first_fb + (REFERENCE_CYCLES + 0.6) / 400e6
     control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file="loop.raw")
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}

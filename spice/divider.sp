@@ -6,8 +6,8 @@
 * flops
 * ------------------------------------------------------------------
 * Inverting TSPC flop (q = not d at the rising clock edge). The reset
-* devices hold q and the stack node, so the operating point is defined
-* with the clock low and converges at reltol 1e-4.
+* devices hold q and the stack node, so no node floats under reset with
+* the clock low.
 .subckt divider_flop_low d clk q rst vdd vss
 Nn1  x   d    vss  vss  nmos_rvt  l=20n  nfin=1
 Np1  pd  d    vdd  vdd  pmos_rvt  l=20n  nfin=1
@@ -48,16 +48,17 @@ Nsn0  seven nsel0  vss   vss  nmos_rvt  l=20n  nfin=1
 Nsp1  sp    nsel1  vdd   vdd  pmos_rvt  l=20n  nfin=1
 Nsp0  seven nsel0  sp    vdd  pmos_rvt  l=20n  nfin=1
 
-* shift register, reset to 0 1 0 1 0
+* Five-stage shift register, reset to q1..q5 = 0 1 0 1 0, a state on the
+* counting cycle of every ratio.
 x1  next  clk  q1  rst   vdd vss  divider_flop_low
 x2  q1    clk  q2  rstb  vdd vss  divider_flop_high
 x3  q2    clk  q3  rst   vdd vss  divider_flop_low
 x4  q3    clk  q4  rstb  vdd vss  divider_flop_high
 x5  q4    clk  q5  rst   vdd vss  divider_flop_low
 
-* Feedback: next = nand(q4, tap, rstb) with
-* tap = not((q3 | nsel1) & ((q5 & q2) | seven)).
-* Every state reaches the single cycle of length N within ten clocks.
+* Feedback next = nand(q4, tap, rstb), tap = not((q3 | nsel1) & ((q5 & q2) | seven)).
+* From any state the register falls into the one cycle of length N within ten
+* clocks, so a change of nsel without a reset still counts correctly.
 Ntn3  tap   q3     mid   vss  nmos_rvt  l=20n  nfin=2
 Ntn1  tap   nsel1  mid   vss  nmos_rvt  l=20n  nfin=2
 Ntn5  mid   q5     m52   vss  nmos_rvt  l=20n  nfin=2

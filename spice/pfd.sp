@@ -83,7 +83,8 @@ xdb  da    dc    db           vdd vss  pfd_nand2
 xdc  db    rstn  dc           vdd vss  pfd_nand2
 xdn  da    db    rstn  dnn    vdd vss  pfd_nand3  wn=2 wp=2
 
-* reset with delay
+* Reset with delay. The first stage length sets the UP and DN overlap,
+* 31 ps at fast and 48 ps at slow, inside the 30 to 50 ps window.
 xrn  ua    ub    rup          vdd vss  pfd_nand2
 xrd  da    db    rdn          vdd vss  pfd_nand2
 xr   rup   rdn   rst0         vdd vss  pfd_nor2
@@ -97,7 +98,9 @@ xr4  rst4  rstn               vdd vss  pfd_inv  wn=2 wp=2
 xus  upn  up   upb             vdd vss  pfd_split
 xds  dnn  dn   dnb             vdd vss  pfd_split
 
-* phase test
+* Phase test: late (UP or DN) is sampled one reset delay after the UP
+* and DN overlap would end, so wide rises for an fb lag beyond about one
+* reset delay. The spare stage loads fbb as the sample line loads refb.
 xfd  fbb   spare              vdd vss  pfd_delay
 xor  upn   dnn   late         vdd vss  pfd_nand2s
 xw1  refb  w1                 vdd vss  pfd_delay  len=46n
@@ -109,7 +112,7 @@ xw6  w5    w6                 vdd vss  pfd_delay  len=46n
 xw7  w6    sample             vdd vss  pfd_delay  len=46n
 xwi  sample  sampleb          vdd vss  pfd_inv
 
-* static flop on late, clocked by sample
+* static flop, so wide holds for the whole reference cycle
 Nm1n  m    sampleb  late  vss  nmos_slvt  l=20n  nfin=1
 Nm1p  m    sample   late  vdd  pmos_slvt  l=20n  nfin=1
 xm1   m    mb                 vdd vss  pfd_inv

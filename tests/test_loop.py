@@ -68,3 +68,33 @@ def test_missing_vector_and_short_run_fail():
         loop.analyse(data, 8, VDD)
     with pytest.raises(MeasureError):
         loop.analyse(synthetic(decaying(cycles=12)), 8, VDD)
+
+
+class FakeRing:
+    """Stands in for ngspice: prints the frequency of a known tuning table."""
+
+    def __init__(self, table):
+        self.table, self.runs = table, []
+
+    def run(self, name, body):
+        # the driver's own .param lines come last and win over the deck's defaults
+        lines = body.split("\n")
+        band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
+        vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
+        self.runs.append((band, vd))
+        return f"freq_ghz = {self.table(band, vd)}\n"
+
+
+def test_oscillator_fit_finds_the_band_nearest_zero_control():
+    ring = FakeRing(lambda band, vd: 4.6 / (1 + 0.08 * band) * (1 + 0.4 * vd))
+    band, vd, gain = loop.fit_oscillator(ring)
+    # 3.2 GHz: band 5 needs vd = +0.025 V, band 4 needs -0.13 V
+    assert band == 5
+    assert 4.6 / 1.4 * (1 + 0.4 * vd) == pytest.approx(3.2, rel=1e-6)
+    assert gain == pytest.approx(4.6 / 1.4 * 0.4e9, rel=1e-6)
+    assert len(ring.runs) <= 10
+
+
+def test_oscillator_fit_fails_out_of_reach():
+    with pytest.raises(MeasureError):
+        loop.fit_oscillator(FakeRing(lambda band, vd: 9.0 * (1 + 0.1 * vd)))
