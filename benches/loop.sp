@@ -53,6 +53,11 @@ Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
 .ic v(xpll.fst)={vdd/2+vd0/2} v(xpll.slw)={vdd/2-vd0/2}
 .ic v(xpll.xring.xstage1.xpos.nrail)=0.02
 
+* The divider starts from the state that its reset leaves, as after the
+* controller's release of rst.
+.ic v(xpll.xdiv.q1)=0 v(xpll.xdiv.q2)={vdd} v(xpll.xdiv.q3)=0 v(xpll.fb)=0
+.ic v(xpll.xdiv.q4)={vdd} v(xpll.xdiv.q5)=0 v(xpll.xdiv.q6)={vdd}
+
 * The TSPC flops of the divider and the PFD's phase test leave nodes with no
 * DC path while their clock is static, and the operating point does not
 * converge. A 1 G shunt on every node gives them one; it draws under 1 nA a

@@ -18,7 +18,9 @@ from . import deck, edges, ngspice, osc, phase, raw
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
 TARGET = 3.2e9  # Hz
-PHASE_START = 100e-12  # s, the first reference edge leads the feedback edge by this
+PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
+SETTLED = 1.5e-9  # s, the ring's start-up is over by then
+EARLIEST = 50e-12  # s, the first reference edge comes no sooner
 REFERENCE_CYCLES = 80
 CALIBRATION = {"runs": 6, "stop": 12e-9, "window": 5e-9, "tolerance": 5e-5}
 
@@ -39,7 +41,8 @@ def analyse(data, ratio, vdd, hysteresis=0.05):
     when, errors = phase.phase_errors(ref, fb)
     _, lock_errors = phase.last_cycles(when, errors, LOCK_CYCLES, "paired reference cycles")
 
-    counted = ref[ref <= clock[-1]] if len(clock) else ref
+    # cycles that start before the ring's first edge or end after its last are not counted
+    counted = ref[(ref >= clock[0]) & (ref <= clock[-1])] if len(clock) else ref
     counts = phase.edge_counts(counted, clock)
     _, last_counts = phase.last_cycles(counted[:-1], counts, COUNT_CYCLES, "counted reference cycles")
 
@@ -114,7 +117,8 @@ def fit_oscillator(context):
 
 
 def free_run(context, band, vd, name):
-    """The whole loop with the PFD held off: the ring's frequency in it, and the first edges."""
+    """The whole loop with the PFD held off: the ring's frequency in it, the feedback edges, and
+    the delay from the reference source to the PFD's input."""
     stop = CALIBRATION["stop"]
     control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file=f"{name}.raw")
     context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": "1n"}, control) + "\n" + SAVE_LINES)
@@ -124,9 +128,23 @@ def free_run(context, band, vd, name):
     frequency = edges.frequency(clock, start=stop - CALIBRATION["window"])
     fb = edges.crossings(time, vector(data, "fb"), level, True, band)
     ref = edges.crossings(time, vector(data, "ref"), level, True, band)
-    if len(fb) == 0 or len(ref) == 0:
-        raise edges.MeasureError(f"{name}: no feedback or reference edge in the free run")
-    return frequency, fb[0], ref[0] - (1e-9 + 5e-12)
+    if len(fb) < 2 or len(ref) == 0:
+        raise edges.MeasureError(f"{name}: too few feedback or reference edges in the free run")
+    return frequency, fb, ref[0] - (1e-9 + 5e-12)
+
+
+def first_reference(fb, period=1 / 400e6):
+    """Time of the first reference edge at the PFD, so that it leads the first feedback edge after
+    the ring has settled by PHASE_START, and every earlier feedback edge has a reference edge ahead
+    of it."""
+    settled = fb[fb >= SETTLED]
+    if len(settled) == 0:
+        raise edges.MeasureError("no feedback edge after the ring has settled")
+    aligned = settled[0] - PHASE_START
+    first = aligned - np.floor((aligned - EARLIEST) / period) * period
+    if not first < fb[0] - 10e-12:
+        raise edges.MeasureError(f"the first feedback edge ({fb[0] * 1e12:.0f} ps) would reach the PFD before any reference edge")
+    return first
 
 
 def calibrate(context, band, vd, gain):
@@ -137,12 +155,12 @@ def calibrate(context, band, vd, gain):
     """
     runs, best = [], None
     for attempt in range(CALIBRATION["runs"]):
-        frequency, first_fb, ref_delay = free_run(context, band, vd, f"free{attempt}")
+        frequency, fb, ref_delay = free_run(context, band, vd, f"free{attempt}")
         error = frequency / TARGET - 1
         print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
         runs.append((vd, frequency))
         if best is None or abs(error) < abs(best[1]):
-            best = (vd, error, first_fb, ref_delay)
+            best = (vd, error, fb, ref_delay)
         if abs(error) < CALIBRATION["tolerance"]:
             break
         if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
@@ -155,11 +173,10 @@ def calibrate(context, band, vd, gain):
 def run(context):
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
-    vd, error, first_fb, ref_delay = calibrate(context, band, vd, gain)
-    tref = first_fb - PHASE_START - ref_delay - 5e-12
-    if tref < 50e-12:
-        raise edges.MeasureError(f"the first feedback edge comes at {first_fb * 1e12:.0f} ps, too early to lead with the reference")
-    stop = first_fb + (REFERENCE_CYCLES + 0.6) / 400e6
+    vd, error, fb, ref_delay = calibrate(context, band, vd, gain)
+    first = first_reference(fb)
+    tref = first - ref_delay - 5e-12
+    stop = first + (REFERENCE_CYCLES + 0.6) / 400e6
     control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file="loop.raw")
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     cpu = context.cpu_seconds

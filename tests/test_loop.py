@@ -98,3 +98,27 @@ def test_oscillator_fit_finds_the_band_nearest_zero_control():
 def test_oscillator_fit_fails_out_of_reach():
     with pytest.raises(MeasureError):
         loop.fit_oscillator(FakeRing(lambda band, vd: 9.0 * (1 + 0.1 * vd)))
+
+
+def test_ring_starting_after_the_first_reference_edge():
+    data = synthetic(decaying())
+    data["clk"][data["time"] < 2e-9] = 0.0
+    assert loop.analyse(data, 8, VDD)["count_error"] == 0
+
+
+def test_first_reference_leads_the_settled_edge():
+    fb = 1.17e-9 + 2.5e-9 * np.arange(6)
+    first = loop.first_reference(fb)
+    assert first == pytest.approx(1.07e-9, abs=1e-15)
+    # reference edges every 2.5 ns from first: one of them sits 100 ps ahead of the first edge after 1.5 ns
+    settled = fb[fb >= 1.5e-9][0]
+    assert ((settled - 100e-12 - first) / 2.5e-9) == pytest.approx(round((settled - 100e-12 - first) / 2.5e-9), abs=1e-9)
+    assert 50e-12 <= first < fb[0]
+
+
+def test_first_reference_refuses_a_feedback_edge_ahead_of_it():
+    with pytest.raises(MeasureError):
+        loop.first_reference(np.array([0.06e-9, 2.56e-9, 5.06e-9]))
+    # a premature first edge, 2.82 ns ahead of a regular second one
+    with pytest.raises(MeasureError):
+        loop.first_reference(np.array([0.29e-9, 3.11e-9, 5.61e-9]))
