@@ -54,9 +54,13 @@ Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
 .ic v(xpll.xring.xstage1.xpos.nrail)=0.02
 
 * The divider starts from the state that its reset leaves, as after the
-* controller's release of rst.
+* controller's release of rst, and the PFD from its reset state (UP and DN
+* low); left free, the PFD's latches settle with UP or DN high, which moves
+* the first feedback edge by up to 175 ps.
 .ic v(xpll.xdiv.q1)=0 v(xpll.xdiv.q2)={vdd} v(xpll.xdiv.q3)=0 v(xpll.fb)=0
 .ic v(xpll.xdiv.q4)={vdd} v(xpll.xdiv.q5)=0 v(xpll.xdiv.q6)={vdd}
+.ic v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd} v(xpll.up)=0 v(xpll.dn)=0
+.ic v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 
 * The TSPC flops of the divider and the PFD's phase test leave nodes with no
 * DC path while their clock is static, and the operating point does not
