@@ -194,9 +194,28 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    op-amp's output ripple instead of ideal sources.
 
 5.5 Run time of the whole transistor loop
-   The loop bench at typical (run ``signoff sim signoff/pll.toml loop
-   --corner typical``, schematic) took 203,664 time steps and 846 s of CPU for
-   its 202 ns closed-loop run, about 4.2 ms a step at a 1 ps maximum step.
-   With the oscillator fit (8 ring runs) and three free runs of 12 ns, the
-   bench took about 22 minutes, under the 30 minutes a corner that the
-   specification allows, so the single-run form is kept.
+   In the sign-off run of ``make test`` on commit 67fe341 (schematic), the
+   loop bench's 202 ns closed-loop run took 202,626 time steps and 877 s of
+   CPU at typical, 202,963 steps and 837 s at slow, and 206,665 steps and
+   910 s at fast, about 4.3 ms a step at a 1 ps maximum step. With the
+   oscillator fit (8 ring runs) and three free runs of 12 ns, each corner's
+   bench stayed under the 30 minutes that the specification allows, so the
+   single-run form is kept. The whole ``make test`` took 1288 s on 8 cores,
+   with the corners and benches side by side.
+
+5.6 Premature first feedback edge
+   At slow the divider's operating point left it part-way through a count, so
+   its first feedback edge came 0.29 ns after the start and the next one
+   2.82 ns later. The reference, placed 100 ps ahead of the first edge, met
+   the second one 420 ps late, and the loop ended 26 ps from lock after 80
+   cycles. The divider now starts from the state that its reset leaves, and
+   the reference leads the first feedback edge after the ring has settled
+   (1.5 ns), with every earlier feedback edge preceded by a reference edge.
+
+5.7 PFD state at the operating point
+   With the PFD enabled, its latches settled at the operating point with UP
+   or DN high, so the pump drove the control from the first picosecond and
+   the first feedback edge moved by up to 175 ps from the free run that
+   placed the reference. The loop bench starts the PFD in its reset state
+   (UP and DN low), so the free runs and the closed-loop run follow the same
+   path until the first reference edge.

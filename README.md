@@ -7,7 +7,8 @@
 rouleau-clock is a 3.2 GHz integer-N clock generator IP for the PHY of a wide
 stacked-memory interface, designed on the ASAP7 0.7 V FinFET predictive models.
 A 400 MHz reference and a feedback divider of 7, 8 or 9 give 2.8, 3.2 or
-3.6 GHz, with a loop bandwidth near 8 MHz. The analog blocks are hand-written
+3.6 GHz. The loop is designed for a bandwidth near 8 MHz, which is not measured
+yet, since the loop model that judges it is not built. The analog blocks are hand-written
 SPICE subcircuits; the control logic (SystemVerilog) and the real-number loop
 model are not built yet.
 
@@ -49,33 +50,49 @@ level above the op-amp, and `spice/pll.sp` is the loop top.
 | clock buffer | spice/clkbuf.sp | in out vdd vss |
 | loop top | spice/pll.sp | ref bias_en pfd_en preset hold fup fdn rst nsel1 nsel0 band3..band0 icp4..icp0 clki clkq fb wide vdd vss |
 
+The pump takes vcm as the dump node of its steered currents, and the filter
+takes vbn to bias its op-amp; both ports come from the bias block.
+
 Resistors and capacitors are ideal elements scaled by the corner parameters
 rscale and cscale (+-20 % at the slow and fast corners), since the kit has no
 passive devices.
 
 ## 3. Results
 
-The figures below come from schematic runs (no layout exists) of the benches
-named, at the typical corner (tt, 0.70 V, 25 C); `signoff run` repeats them at
-slow and fast. The loop bench starts the whole transistor loop at the lock
-point fitted from the oscillator and runs 80 reference cycles from a 100 ps
-phase error.
+The figures below come from the sign-off run of `make test` (`signoff run
+signoff/pll.toml`) on commit 67fe341, at the three corners of the
+specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and C
++20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). Every figure is from
+schematic netlists, since no layout exists, and none is from the model, which
+is not built yet. The loop bench fits the band and control from the
+oscillator at the corner, moves the control until the ring inside the loop
+runs within 50 ppm of 3.2 GHz, and then runs the whole transistor loop for 80
+reference cycles from a 100 ps phase error.
 
-| figure | value | limit | run | from |
-|---|---|---|---|---|
-| phase error, largest of the last 20 cycles | 3.8 ps | at most 20 ps | loop bench, typical | schematic |
-| ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | loop bench, typical | schematic |
-| cycles whose pump charge has the wrong sign, last 10 (10 judged) | 0 | 0 | loop bench, typical | schematic |
-| supply power in lock at 3.2 GHz, loop and buffers | 5.48 mW | at most 20 mW | loop bench, typical | schematic |
-| lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | at most 2.8 GHz | osc bench, typical | schematic |
-| highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | at least 3.6 GHz | osc bench, typical | schematic |
-| least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | at least 3 % | osc bench, typical | schematic |
-| largest adjacent band step | 9.8 % | | osc bench, typical | schematic |
-| Kvco at 3.2 GHz (band 4) | 1.29 GHz/V | | osc bench, typical | schematic |
+| figure | typical | slow | fast | limit | bench |
+|---|---|---|---|---|---|
+| phase error, largest of the last 20 cycles | 4.0 ps | 9.7 ps | 6.7 ps | at most 20 ps | loop |
+| ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | loop |
+| cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | loop |
+| supply power in lock at 3.2 GHz, loop and buffers | 5.48 mW | 4.44 mW | 7.96 mW | at most 20 mW at typical | loop |
+| band and control of the lock point | 4, -49.1 mV | 1, +145.1 mV | 13, +10.0 mV | | loop |
+| lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | 0.956 GHz | 2.614 GHz | at most 2.8 GHz | osc |
+| highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | 3.795 GHz | 6.758 GHz | at least 3.6 GHz | osc |
+| least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 9.9 % | 24.2 % | at least 3 % | osc |
+| largest adjacent band step | 9.8 % | 13.4 % | 6.3 % | | osc |
+| Kvco at 3.2 GHz | 1.29 GHz/V | 1.07 GHz/V | 1.40 GHz/V | | osc |
 
-Rows of the specification that are not built yet (the model's rows, static
-phase, spur, hold drift, jitter, the logic and its flow) are listed with their
-reasons in `signoff/pending`.
+The largest band step at slow, 13.4 %, is above the plan's aim of 11 %; the
+overlap there is still 9.9 %. The loop bench at typical took 202,626 time
+steps and 877 s of CPU for its closed-loop run. The plots in doc/plots
+(tuning curves at the three corners, and the lock transient at typical) are
+drawn by `make plots` from the same benches.
+
+That run ends SIGNOFF OPEN, so the IP is not signed off: the rows in the
+table are met at every corner where they apply, and the rows of the
+specification that are not built yet (the model's rows, static phase, spur,
+hold drift, jitter, the logic and its flow) stand in `signoff/pending` with
+their reasons, together with the findings that are not met.
 
 ## 4. Commands
 
@@ -104,3 +121,5 @@ filter_ac, filter_preset, loop_behavioural).
   that covers each.
 - doc/notes.rst: design failures met on the way, with cause and fix.
 - signoff/pending: every row, block and fault not met or not built yet.
+- doc/plots: tuning curves and the lock transient, drawn by `make plots`.
+- doc/records: block bench figures at one corner, written by `make records`.
