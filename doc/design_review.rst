@@ -47,8 +47,10 @@ pending row that stands for it in signoff/pending is named.
        oscillator bench at every corner.
      - Oscillator bench (``osc``) at typical, slow and fast in every sign-off
        run: band_low, band_high, band_overlap and the largest step. The
-       crossings run (ss with cscale 0.8, ff with cscale 1.2) is not run yet
-       (pending row ``crossings``).
+       crossings (ss with cscale 0.8, ff with cscale 1.2) were run only at two
+       points, by hand, on an earlier ring (pending row ``crossings``); the
+       largest step at slow, 13.4 %, is above the plan's 11 % (pending row
+       ``ring_first_step``).
    * - DR-4
      - serious
      - The op-amp's noise gain above the filter pole was ignored, so its own
