@@ -17,7 +17,10 @@ from . import deck, edges, ngspice, osc, phase, raw
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
-TARGET = 3.2e9  # Hz
+REFERENCE = 400e6  # Hz, as the deck's fref
+TARGET = RATIO * REFERENCE  # Hz
+SOURCE_MIDPOINT = 5e-12  # s, from a pulse source's delay to the middle of its 10 ps edge
+FREE_DELAY = 1e-9  # s, the reference source's delay in the free runs
 PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
 SETTLED = 1.5e-9  # s, the ring's start-up is over by then
 EARLIEST = 50e-12  # s, the first reference edge comes no sooner
@@ -121,7 +124,7 @@ def free_run(context, band, vd, name):
     the delay from the reference source to the PFD's input."""
     stop = CALIBRATION["stop"]
     control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file=f"{name}.raw")
-    context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": "1n"}, control) + "\n" + SAVE_LINES)
+    context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, control) + "\n" + SAVE_LINES)
     data = raw.read(context.folder / f"{name}.raw")
     time, level, band = data["time"], context.vdd / 2, 0.05 * context.vdd
     clock = edges.crossings(time, vector(data, "clk"), level, True, band)
@@ -130,10 +133,10 @@ def free_run(context, band, vd, name):
     ref = edges.crossings(time, vector(data, "ref"), level, True, band)
     if len(fb) < 2 or len(ref) == 0:
         raise edges.MeasureError(f"{name}: too few feedback or reference edges in the free run")
-    return frequency, fb, ref[0] - (1e-9 + 5e-12)
+    return frequency, fb, ref[0] - (FREE_DELAY + SOURCE_MIDPOINT)
 
 
-def first_reference(fb, period=1 / 400e6):
+def first_reference(fb, period=1 / REFERENCE):
     """Time of the first reference edge at the PFD, so that it leads the first feedback edge after
     the ring has settled by PHASE_START, and every earlier feedback edge has a reference edge ahead
     of it."""
@@ -175,8 +178,8 @@ def run(context):
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
     vd, error, fb, ref_delay = calibrate(context, band, vd, gain)
     first = first_reference(fb)
-    tref = first - ref_delay - 5e-12
-    stop = first + (REFERENCE_CYCLES + 0.6) / 400e6
+    tref = first - ref_delay - SOURCE_MIDPOINT
+    stop = first + (REFERENCE_CYCLES + 0.6) / REFERENCE
     control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file="loop.raw")
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     cpu = context.cpu_seconds
