@@ -49,7 +49,8 @@ pending row that stands for it in signoff/pending is named.
        run: band_low, band_high, band_overlap and the largest step. The
        crossings (ss with cscale 0.8, ff with cscale 1.2) were run only at two
        points, by hand, on an earlier ring (pending row ``crossings``); the
-       largest step at slow, 13.4 %, is above the plan's 11 % (pending row
+       largest step at slow, 13.4 % (osc bench, slow, schematic), is above
+       the plan's 11 % (pending row
        ``ring_first_step``).
    * - DR-4
      - serious
