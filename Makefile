@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BENCHES := osc loop ring_tran pfd_tran divider_tran pump_dc pump_tran bias_op \
+BENCHES := osc loop divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset loop_behavioural
 
 .PHONY: all setup test unit signoff main plots records $(BENCHES)
@@ -64,7 +64,7 @@ plots:
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt
 # ------------------------------------------------------------------------------
-BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran bias_op opamp_ac filter_ac filter_preset ring_tran
+BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op opamp_ac filter_ac filter_preset ring_tran
 
 records:
 	mkdir -p doc/records

@@ -62,11 +62,19 @@ Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
 .ic v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd} v(xpll.up)=0 v(xpll.dn)=0
 .ic v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 
-* The TSPC flops of the divider and the PFD's phase test leave nodes with no
-* DC path while their clock is static, and the operating point does not
-* converge. A 1 G shunt on every node gives them one; it draws under 1 nA a
+* The divider's TSPC flops leave nodes with no DC path while their clock is
+* static, and the operating point does not converge. A 1 G shunt on every node gives them one; it draws under 1 nA a
 * node, against the 27 nA that the hold drift budget allows each C2.
 .option rshunt=1e9
+
+* Every node also carries 50 aF to ground, a stand-in for the least wiring
+* that a laid-out node has. Without it, trap steps above 1 ps stop the run
+* with "Timestep too small" at the fast, nearly bare stack nodes of the PFD
+* and the divider and inside the kit's reference inverters; with it, steps
+* of 2 ps pass and the run takes about half the CPU. It slows the ring
+* running free in the loop by 0.14 % at typical, which the calibration
+* absorbs (Design notes, section 5.5).
+.option cshunt=5e-17
 
 .control
 tran 1p 10n 0 1p

@@ -1,11 +1,15 @@
 pfd_tran: phase-frequency detector widths, reset delay, phase test and skew
 * ==================================================================
-* pfd_tran.sp    PFD transient at a fixed input phase step
+* pfd_tran.sp    PFD transient at fixed input phase steps
 * ==================================================================
 
-.param dt=0
+.param dt=0 dtw=100
 .param period=2.5n tfirst=1.5n tlast={tfirst+3*period}
 .param tstart={tlast-0.6n} tend={tlast+1.5n}
+
+* feedback edge of each cycle: dtw ps early, dtw ps late, then twice dt
+.param fb0={tfirst-dtw*1p}          fb1={tfirst+period+dtw*1p}
+.param fb2={tfirst+2*period+dt*1p}  fb3={tfirst+3*period+dt*1p}
 
 * ------------------------------------------------------------------
 * supplies and control
@@ -18,7 +22,11 @@ ven    en    0  pwl(0 0  0.8n 0  0.82n {vdd})
 * reference and feedback through kit inverters
 * ------------------------------------------------------------------
 vref   refs  0  pulse(0 {vdd} {tfirst} 20p 20p {period/2-20p} {period})
-vfb    fbs   0  pulse(0 {vdd} {tfirst+dt*1p} 20p 20p {period/2-20p} {period})
+vfb    fbs   0  pwl(0 0
++  {fb0} 0  {fb0+20p} {vdd}  {fb0+period/2} {vdd}  {fb0+period/2+20p} 0
++  {fb1} 0  {fb1+20p} {vdd}  {fb1+period/2} {vdd}  {fb1+period/2+20p} 0
++  {fb2} 0  {fb2+20p} {vdd}  {fb2+period/2} {vdd}  {fb2+period/2+20p} 0
++  {fb3} 0  {fb3+20p} {vdd}  {fb3+period/2} {vdd}  {fb3+period/2+20p} 0)
 xref1  0 vdd  refs  refm  INVx1_ASAP7_75t_R
 xref2  0 vdd  refm  ref   INVx2_ASAP7_75t_R
 xfb1   0 vdd  fbs   fbm   INVx1_ASAP7_75t_R
@@ -37,6 +45,14 @@ cwide  wide  0  {1f*cscale}
 * The operating point does not converge at reltol 1e-4 at the fast corner,
 * so the run starts from uic with en low, which resets the latches.
 .tran 0.5p {tend} uic
+
+* ------------------------------------------------------------------
+* phase test at a fixed early and late feedback edge
+* ------------------------------------------------------------------
+.meas tran early_v   find v(wide) at={tfirst+period/2}
+.meas tran late_v    find v(wide) at={tfirst+3*period/2}
+.meas tran wide_fb_early  param='early_v > vdd/2 ? 1 : 0'
+.meas tran wide_fb_late   param='late_v > vdd/2 ? 1 : 0'
 
 * ------------------------------------------------------------------
 * last reference cycle

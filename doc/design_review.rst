@@ -99,11 +99,10 @@ pending row that stands for it in signoff/pending is named.
        (slow), and a railed loop never reported loss of lock.
      - The PFD's ``wide`` output; lock after 256 clean cycles with exact counts;
        loss on 8 wide pulses in a row or a count error in two windows.
-     - The ``wide`` output is built and exercised by bench ``pfd_tran``. As
-       defined it flags only a late feedback edge, since an early one has
-       reset before the delayed reference edge (pending row
-       ``wide_early_edge``). The lock detector and its model bench are not
-       built yet (pending rows ``pll_ctrl`` and ``model``).
+     - The ``wide`` output is built and exercised by bench ``pfd_tran``,
+       which flags early and late feedback edges since DR-12. The lock
+       detector and its model bench are not built yet (pending rows
+       ``pll_ctrl`` and ``model``).
    * - DR-9
      - serious
      - A reference stop inside a count window gave a wrong band or icp with no
@@ -129,3 +128,81 @@ pending row that stands for it in signoff/pending is named.
        crossings and doubled wire loads are make targets.
      - CI prints the wall time of the whole test command; the sign-off report
        (build/signoff/pll/report.json) holds each check's time.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, again by hand and with
+nothing simulated, raised five cases. Each was then run on the shortest bench
+that shows it, at every corner. The table below gives what held and what
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - id
+     - held
+     - failing case
+     - fix
+     - test or run
+   * - DR-12
+     - yes
+     - The phase test sampled UP or DN only at the delayed reference edge. An
+       early feedback edge has been reset by then, so with the ring 0.3 %
+       fast in lock, wide rose for about 5 cycles a slip, never the 8 in a
+       row that loss of lock needs.
+     - A matched sample line and a second static flop on the feedback edge,
+       ORed into wide; both lines are five stages, so ref and fb are loaded
+       alike.
+     - Bench ``pfd_tran`` with rows wide_early, wide_late (100 ps early and
+       late) and wide_in_lock at every corner. Over -500 to +500 ps wide reads
+       1 beyond 36 to 40 ps early or 32 to 36 ps late at typical, and 0 at
+       20 ps and less. The model must derive wide from the same edges
+       (pending row ``model``).
+   * - DR-13
+     - yes, in the plan
+     - The missing-reference flop, clocked after the fb tree's insertion
+       delay, can capture DN's normal 30 to 50 ps reset pulse in lock and
+       tri-state the pump with a healthy reference; no RTL bench or slack row
+       sees it.
+     - The flop samples DN on the falling edge of fb, where DN is low in lock
+       and high when a reference edge is missing.
+     - Not built yet: the rule and the logic-bench case with tree and DN
+       delays stand in pending row ``pll_ctrl``.
+   * - DR-14
+     - in part
+     - The op-amp's input common mode is set only by the 2 M resistors, so
+       source/sink imbalance during the UP/DN overlap shifts it with a 37 us
+       time constant that no transistor run reaches; the plan's estimate was
+       32 to 48 mV against the pump's +-60 mV window.
+     - None needed at the measured size. The pump's own switching pulls its
+       outputs toward vcm like about 1.1 M a side, in parallel with the 2 M,
+       so the settled shift is a third of the plan's estimate.
+     - Bench ``pump_cm`` (row input_cm, at most 30 mV): 10.1 to 10.7 mV as
+       drawn at the three corners, and 14.1 to 17.3 mV with the sources held
+       10 % above the sinks (schematic, ``--at skew``). The spur bench must
+       start from the settled common mode (pending row
+       ``pll:spec:reference_spur``).
+   * - DR-15
+     - yes, in the plan
+     - Static phase, spur and hold drift were to be measured on a matched
+       circuit, where UP and DN charges cancel, so a pump with 30 %
+       mismatch would pass; hold drift had no stated starting Vd.
+     - Run the three with the stated threshold offsets at fixed seeds, report
+       the worst, and start hold drift from both ends of the locked Vd range.
+     - Not built yet: pending rows ``mismatch``,
+       ``pll:spec:static_phase``, ``pll:spec:reference_spur`` and
+       ``pll:spec:hold_drift`` carry the rule.
+   * - DR-16
+     - yes
+     - No transistor bench divided by 7 or 9, so a divide-by-9 path too slow
+       at slow would pass every row at N = 8.
+     - A divider bench at every corner.
+     - Bench ``divider`` (row divider_count): N = 7, 8 and 9 at their rates
+       from reset, then one run 5 % above the band search's highest
+       frequency (band 0 at Vd = 0: 3.44, 4.62 and 5.91 GHz at slow, typical
+       and fast) through every nsel change, 7, 8, 9, 7, 9, 8, 7. From the
+       cycle after a change the new N must hold exactly; the change cycle
+       may hold any count between the two ratios. The divider counted
+       exactly at every corner, so it is unchanged.

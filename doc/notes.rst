@@ -141,6 +141,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    The reference input drove the phase-test delay line while the feedback
    input had no matching load. A matching dummy stage now loads the feedback
    side; UP and DN agree within 0.1 ps at dt = 0.
+   Since the phase test samples on both edges (note 6.1), the feedback side
+   drives its own sample line, which replaces the dummy stage.
 
 4.3 Swallowed UP pulses
    A shorter reset path ended the reset before the larger output stage had
@@ -173,9 +175,9 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
 
 5.3 Operating point of the whole loop
    The whole loop did not reach an operating point: gmin and source stepping
-   and the transient fallback all failed. The cause is the TSPC flops of the
-   divider and of the PFD's phase test, whose dynamic nodes have no DC path
-   while the clock is static; one TSPC flop with its clock low fails alone.
+   and the transient fallback all failed. The cause is the divider's TSPC
+   flops, whose dynamic nodes have no DC path while the clock is static; one
+   TSPC flop with its clock low fails alone.
    A start with uic avoided the operating point but left the bias, the
    op-amp and the control to settle for tens of nanoseconds, with the ring
    drifting 3.7 % in 30 ns. The loop bench now gives every node a 1 G shunt
@@ -197,11 +199,28 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    In the sign-off run of ``make test`` on commit 67fe341 (schematic), the
    loop bench's 202 ns closed-loop run took 202,626 time steps and 877 s of
    CPU at typical, 202,963 steps and 837 s at slow, and 206,665 steps and
-   910 s at fast, about 4.3 ms a step at a 1 ps maximum step. With the
-   oscillator fit (8 ring runs) and three free runs of 12 ns, each corner's
-   bench stayed under the 30 minutes that the specification allows, so the
-   single-run form is kept. The whole ``make test`` took 1288 s on 8 cores,
-   with the corners and benches side by side.
+   910 s at fast, about 4.3 ms a step at a 1 ps maximum step. Those times
+   came from the faster ngspice build of the design machines. CI runs the
+   stock ngspice 45, which took 3.6 times as long on the ring bench at
+   typical (28.7 s against 7.9 s), so the loop bench passed its 60-minute
+   limit in CI and the sign-off run failed.
+
+   Two changes cut the bench to about a third. The closed-loop run is 40
+   reference cycles, not 80: the error falls below 20 ps after 10 cycles at
+   every corner. The last 20 cycles of a 40-cycle run still hold the
+   undershoot, so the lock figure grows: in the 80-cycle run on 67fe341 at
+   slow, cycles 21 to 40 reached 14.0 ps, against 9.7 ps over its last 20.
+   The free runs are 8 ns, not 12 ns, with the frequency still read over
+   their last 5 ns. The step limit is 2 ps, with 50 aF from every node to
+   ground (ngspice's cshunt). Steps above 1 ps had stopped with "Timestep
+   too small" at the fast stack nodes of the PFD and the divider and inside
+   the kit's reference inverters, whose extracted nodes carry only
+   attofarads. With cshunt, a 12 ns free run at typical took 6,972 steps and
+   31 s against 12,062 steps and 59 s, and the ring ran 0.14 % slower
+   (3.19546 GHz against 3.19992 GHz), which the calibration absorbs. At
+   typical the 40-cycle run took 59,000 steps and 266 s, and its phase error
+   followed the earlier 1 ps run within 1.9 ps cycle by cycle (4.8 ps over
+   the last 20 cycles, against 6.6 ps over the same cycles before).
 
 5.6 Premature first feedback edge
    At slow the divider's operating point left it part-way through a count, so
@@ -219,3 +238,41 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    placed the reference. The loop bench starts the PFD in its reset state
    (UP and DN low), so the free runs and the closed-loop run follow the same
    path until the first reference edge.
+
+6. Second reading of the plan
+-----------------------------
+
+6.1 Wide missed every early feedback edge
+   The phase test sampled ``late`` (UP or DN high) only at the reference edge
+   delayed by about twice the reset delay. An early feedback edge has been
+   reset by then, so ``pfd_tran`` at dt = -100 ps read wide = 0. A second
+   sample line and static flop on the feedback edge are ORed into wide.
+   Copying the seven-stage reference line would have cost 46 devices, so
+   both lines are five stages of 62 nm, which keep the threshold within
+   about 2 ps of the old line; the phase test grew from 56 to 86 devices.
+   At typical the UP and DN widths moved by under 0.2 ps and the skew stayed
+   at 2.49 ps.
+
+6.2 Common-mode bench start and read-out
+   After ``alterparam`` and ``reset``, the operating point of the third run
+   of ``pump_cm``, started from .ic on the op-amp inputs, failed every
+   stepping method. The bench now holds the inputs at the level under test
+   through switches that open at 0.2 ns, and changes that level with
+   ``alter``. Its drift first read exactly zero, since a measure in a
+   .control block keeps seven digits and two values near 10 mV cancelled;
+   the step on C2 is now read against its start value. Figures from one run
+   are carried to the next in ``set`` variables, since vectors of an earlier
+   run are gone after the next one.
+
+6.3 Divider bench run time
+   The first divider count bench ran every case from reset with four judged
+   cycles each, 284 s of CPU at slow on the design machine's ngspice and
+   about 17 minutes on CI's stock build. The cases at the band search's
+   highest frequency are now the steady cycles of the nsel-change run, which
+   already runs there, and each case judges two cycles; slow takes 252 s on
+   the stock build.
+
+6.4 Parameter sweeps start together
+   ``signoff sim --at`` with several values starts every point at once, eight
+   ngspice processes for eight values. Sweeps while designing are run with
+   ``-j 2``.

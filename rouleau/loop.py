@@ -24,8 +24,9 @@ FREE_DELAY = 1e-9  # s, the reference source's delay in the free runs
 PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
 SETTLED = 1.5e-9  # s, the ring's start-up is over by then
 EARLIEST = 50e-12  # s, the first reference edge comes no sooner
-REFERENCE_CYCLES = 80
-CALIBRATION = {"runs": 6, "stop": 12e-9, "window": 5e-9, "tolerance": 5e-5}
+REFERENCE_CYCLES = 40
+CALIBRATION = {"runs": 6, "stop": 8e-9, "window": 5e-9, "tolerance": 5e-5}
+MAX_STEP = 2e-12  # s, with the deck's 50 aF on every node; the ring's period is about 156 steps
 
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
@@ -93,6 +94,11 @@ SAVED = ("let ref = v(ref)\nlet fb = v(fb)\nlet clk = v(clki)\n"
 SAVE_LINES = ".save v(ref) v(fb) v(clki) i(vsup) @r.xpll.xfilt.r1p[i] @r.xpll.xfilt.r1n[i] v(xpll.fst) v(xpll.slw)"
 
 
+def transient(stop):
+    """The transient line of a loop run: 1 ps output points, steps up to MAX_STEP."""
+    return f"tran 1p {stop:g} 0 {MAX_STEP:g}\n"
+
+
 def fit_oscillator(context):
     """Band and control for the target, from the ring bench at this corner: a binary search over
     the bands at Vd = 0, then three controls in each of the two bands that bracket the target."""
@@ -123,7 +129,7 @@ def free_run(context, band, vd, name):
     """The whole loop with the PFD held off: the ring's frequency in it, the feedback edges, and
     the delay from the reference source to the PFD's input."""
     stop = CALIBRATION["stop"]
-    control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file=f"{name}.raw")
+    control = transient(stop) + SAVED.format(file=f"{name}.raw")
     context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, control) + "\n" + SAVE_LINES)
     data = raw.read(context.folder / f"{name}.raw")
     time, level, band = data["time"], context.vdd / 2, 0.05 * context.vdd
@@ -180,7 +186,7 @@ def run(context):
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (REFERENCE_CYCLES + 0.6) / REFERENCE
-    control = f"tran 1p {stop:g} 0 1p\n" + SAVED.format(file="loop.raw")
+    control = transient(stop) + SAVED.format(file="loop.raw")
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     cpu = context.cpu_seconds
     context.run("loop", deck.body(DECK, params, control) + "\n" + SAVE_LINES)

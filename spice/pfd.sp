@@ -42,7 +42,7 @@ Npb  y   b  vdd  vdd  pmos_slvt  l=20n  nfin={wp}
 Npc  y   c  vdd  vdd  pmos_slvt  l=20n  nfin={wp}
 .ends pfd_nand3
 
-* Stacked long-channel inverter, the unit of both delay lines
+* Stacked long-channel inverter, the unit of the reset and sample lines
 .subckt pfd_delay a y vdd vss len=40n
 Nn1  y   a  n1   vss  nmos_slvt  l={len}  nfin=1
 Nn2  n1  a  vss  vss  nmos_slvt  l={len}  nfin=1
@@ -61,6 +61,36 @@ xob  inv  outb       vdd  vss  pfd_inv  wn=8  wp=8
 xk1  out  outb       vdd  vss  pfd_inv  wn=1  wp=1
 xk2  outb out        vdd  vss  pfd_inv  wn=1  wp=1
 .ends pfd_split
+
+* Sample line. The stage length sets the phase test threshold, which
+* tracks the reset delay over corners.
+.subckt pfd_line a sample sampleb vdd vss
+x1   a   w1      vdd vss  pfd_delay  len=62n
+x2   w1  w2      vdd vss  pfd_delay  len=62n
+x3   w2  w3      vdd vss  pfd_delay  len=62n
+x4   w3  w4      vdd vss  pfd_delay  len=62n
+x5   w4  sample  vdd vss  pfd_delay  len=62n
+xi   sample  sampleb  vdd vss  pfd_inv
+.ends pfd_line
+
+* Static master-slave flop, capturing d on the rising edge of ck
+.subckt pfd_flop d ck ckb qb vdd vss
+* master
+Nm1n  m    ckb  d    vss  nmos_slvt  l=20n  nfin=1
+Nm1p  m    ck   d    vdd  pmos_slvt  l=20n  nfin=1
+xm1   m    mb        vdd vss  pfd_inv
+xm2   mb   mf        vdd vss  pfd_inv
+Nm2n  m    ck   mf   vss  nmos_slvt  l=20n  nfin=1
+Nm2p  m    ckb  mf   vdd  pmos_slvt  l=20n  nfin=1
+
+* slave
+Ns1n  qb   ck   mb   vss  nmos_slvt  l=20n  nfin=1
+Ns1p  qb   ckb  mb   vdd  pmos_slvt  l=20n  nfin=1
+xs1   qb   q         vdd vss  pfd_inv
+xs2   q    sf        vdd vss  pfd_inv
+Ns2n  qb   ckb  sf   vss  nmos_slvt  l=20n  nfin=1
+Ns2p  qb   ck   sf   vdd  pmos_slvt  l=20n  nfin=1
+.ends pfd_flop
 
 * ------------------------------------------------------------------
 * detector
@@ -98,32 +128,19 @@ xr4  rst4  rstn               vdd vss  pfd_inv  wn=2 wp=2
 xus  upn  up   upb             vdd vss  pfd_split
 xds  dnn  dn   dnb             vdd vss  pfd_split
 
-* Phase test: late (UP or DN) is sampled one reset delay after the UP
-* and DN overlap would end, so wide rises for an fb lag beyond about one
-* reset delay. The spare stage loads fbb as the sample line loads refb.
-xfd  fbb   spare              vdd vss  pfd_delay
+* Phase test: late (UP or DN) is sampled by two flops, clocked by the
+* reference and the feedback edge through matched sample lines. In lock,
+* late ends about one reset delay before either sample, so wide rises
+* only when one edge leads the other by more than about that.
 xor  upn   dnn   late         vdd vss  pfd_nand2s
-xw1  refb  w1                 vdd vss  pfd_delay  len=46n
-xw2  w1    w2                 vdd vss  pfd_delay  len=46n
-xw3  w2    w3                 vdd vss  pfd_delay  len=46n
-xw4  w3    w4                 vdd vss  pfd_delay  len=46n
-xw5  w4    w5                 vdd vss  pfd_delay  len=46n
-xw6  w5    w6                 vdd vss  pfd_delay  len=46n
-xw7  w6    sample             vdd vss  pfd_delay  len=46n
-xwi  sample  sampleb          vdd vss  pfd_inv
 
-* static flop, so wide holds for the whole reference cycle
-Nm1n  m    sampleb  late  vss  nmos_slvt  l=20n  nfin=1
-Nm1p  m    sample   late  vdd  pmos_slvt  l=20n  nfin=1
-xm1   m    mb                 vdd vss  pfd_inv
-xm2   mb   mf                 vdd vss  pfd_inv
-Nm2n  m    sample   mf    vss  nmos_slvt  l=20n  nfin=1
-Nm2p  m    sampleb  mf    vdd  pmos_slvt  l=20n  nfin=1
-Ns1n  s    sample   mb    vss  nmos_slvt  l=20n  nfin=1
-Ns1p  s    sampleb  mb    vdd  pmos_slvt  l=20n  nfin=1
-xs1   s    wide               vdd vss  pfd_inv  wn=2 wp=2
-xs2   wide sf                 vdd vss  pfd_inv
-Ns2n  s    sampleb  sf    vss  nmos_slvt  l=20n  nfin=1
-Ns2p  s    sample   sf    vdd  pmos_slvt  l=20n  nfin=1
+* matched sample lines, one on each input
+xrl  refb  rsample  rsampleb  vdd vss  pfd_line
+xfl  fbb   fsample  fsampleb  vdd vss  pfd_line
+
+* static flops, so wide holds for the whole cycle
+xrf  late  rsample  rsampleb  rlateb  vdd vss  pfd_flop
+xff  late  fsample  fsampleb  flateb  vdd vss  pfd_flop
+xwo  rlateb  flateb  wide             vdd vss  pfd_nand2  wn=2 wp=2
 
 .ends pfd
