@@ -11,7 +11,7 @@ loop: the whole loop on transistors from preset codes
 * band and vd0 are the lock point fitted from the oscillator bench; tref
 * places the first reference edge; pfd_on is 0 for the free-running runs
 * that measure the oscillator inside the loop.
-.param band=8 vd0=0 tref=2n pfd_on=1 fref=400meg
+.param band=8 vd0=0 tref=2n pfd_on=1 fref=400meg ten=20p
 
 *------------------------------------------------------------------------------
 * supplies and reference
@@ -21,6 +21,14 @@ Vrsup   rvdd   0  {vdd}
 Vref    refs   0  pulse(0 {vdd} {tref} 10p 10p {0.5/fref-10p} {1/fref})
 Xref1   0 rvdd refs  refb  INVx2_ASAP7_75t_R
 Xref2   0 rvdd refb  ref   INVx4_ASAP7_75t_R
+
+* PFD enable, as the controller raises it. It is low at the start, so every
+* run of the bench, free or closed, starts from the same operating point:
+* the ring and the PFD's latches have more than one DC state, and a run
+* started with the PFD enabled could settle in another one.
+Vpen    pens   0  pwl(0 0 {ten} 0 {ten+10p} {pfd_on > 0.5 ? vdd : 0})
+Xpen1   0 rvdd pens  penb  INVx2_ASAP7_75t_R
+Xpen2   0 rvdd penb  pen   INVx2_ASAP7_75t_R
 
 *------------------------------------------------------------------------------
 * the IP: N = 8, code 16, preset and hold off
@@ -34,8 +42,6 @@ Cspi    clki   0  {400f*cscale}
 Cspq    clkq   0  {400f*cscale}
 
 * tie-offs: 1 ohm to the rail that the code asks for, 1 G to the other
-Rpen1   pen  vdd  {pfd_on > 0.5 ? 1 : 1g}
-Rpen0   pen  0    {pfd_on > 0.5 ? 1g : 1}
 Rb31    b3   vdd  {floor(band/8) > 0.5 ? 1 : 1g}
 Rb30    b3   0    {floor(band/8) > 0.5 ? 1g : 1}
 Rb21    b2   vdd  {floor(band/4)-2*floor(band/8) > 0.5 ? 1 : 1g}
@@ -63,18 +69,10 @@ Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
 .ic v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 
 * The divider's TSPC flops leave nodes with no DC path while their clock is
-* static, and the operating point does not converge. A 1 G shunt on every node gives them one; it draws under 1 nA a
-* node, against the 27 nA that the hold drift budget allows each C2.
+* static, and the operating point does not converge. A 1 G shunt on every
+* node gives them one; it draws under 1 nA a node, against the 27 nA that
+* the hold drift budget allows each C2.
 .option rshunt=1e9
-
-* Every node also carries 50 aF to ground, a stand-in for the least wiring
-* that a laid-out node has. Without it, trap steps above 1 ps stop the run
-* with "Timestep too small" at the fast, nearly bare stack nodes of the PFD
-* and the divider and inside the kit's reference inverters; with it, steps
-* of 2 ps pass and the run takes about half the CPU. It slows the ring
-* running free in the loop by 0.14 % at typical, which the calibration
-* absorbs (Design notes, section 5.5).
-.option cshunt=5e-17
 
 .control
 tran 1p 10n 0 1p

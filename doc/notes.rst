@@ -210,8 +210,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    every corner. The last 20 cycles of a 40-cycle run still hold the
    undershoot, so the lock figure grows: in the 80-cycle run on 67fe341 at
    slow, cycles 21 to 40 reached 14.0 ps, against 9.7 ps over its last 20.
-   The free runs are 8 ns, not 12 ns, with the frequency still read over
-   their last 5 ns. The step limit is 2 ps, with 50 aF from every node to
+   The free runs are 6 ns, not 12 ns, with the frequency read over their
+   last 3.5 ns (11 ring periods). The step limit is 2 ps, with 50 aF from every node to
    ground (ngspice's cshunt). Steps above 1 ps had stopped with "Timestep
    too small" at the fast stack nodes of the PFD and the divider and inside
    the kit's reference inverters, whose extracted nodes carry only
@@ -222,22 +222,25 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    followed the earlier 1 ps run within 1.9 ps cycle by cycle (4.8 ps over
    the last 20 cycles, against 6.6 ps over the same cycles before).
 
-5.6 Premature first feedback edge
-   At slow the divider's operating point left it part-way through a count, so
-   its first feedback edge came 0.29 ns after the start and the next one
-   2.82 ns later. The reference, placed 100 ps ahead of the first edge, met
-   the second one 420 ps late, and the loop ended 26 ps from lock after 80
-   cycles. The divider now starts from the state that its reset leaves, and
-   the reference leads the first feedback edge after the ring has settled
-   (1.5 ns), with every earlier feedback edge preceded by a reference edge.
+5.8 Operating point with the wiring load
+   With 50 aF on every node, the loop's operating point at fast failed in
+   CI: dynamic and true gmin stepping, source stepping and the transient
+   fallback all stopped, with singular-matrix warnings at device-internal
+   nodes of the divider and the PFD. The same deck without the load
+   converged, but not for every control voltage at fast. Each loop run now
+   starts with a 1 ps run without the load, whose first point is given to
+   the loaded run as a node set on every circuit node; that start run takes
+   the node sets of the run before it, and only the first start of a corner
+   is cold.
 
-5.7 PFD state at the operating point
-   With the PFD enabled, its latches settled at the operating point with UP
-   or DN high, so the pump drove the control from the first picosecond and
-   the first feedback edge moved by up to 175 ps from the free run that
-   placed the reference. The loop bench starts the PFD in its reset state
-   (UP and DN low), so the free runs and the closed-loop run follow the same
-   path until the first reference edge.
+5.9 A second DC state at the closed-loop start
+   With the node sets carried from the free runs, whose PFD was disabled,
+   the closed-loop run (PFD enabled) fell back to gmin stepping and settled
+   in another DC state of the ring and the PFD's latches. Its first phase
+   error read -74 ps instead of +100 ps at typical. The PFD enable is now
+   raised at 20 ps, through kit inverters, in the closed-loop run, so that
+   every run of a corner starts from the same operating point, and the
+   first reference edge comes no sooner than 100 ps.
 
 6. Second reading of the plan
 -----------------------------

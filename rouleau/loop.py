@@ -23,10 +23,16 @@ SOURCE_MIDPOINT = 5e-12  # s, from a pulse source's delay to the middle of its 1
 FREE_DELAY = 1e-9  # s, the reference source's delay in the free runs
 PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
 SETTLED = 1.5e-9  # s, the ring's start-up is over by then
-EARLIEST = 50e-12  # s, the first reference edge comes no sooner
+EARLIEST = 100e-12  # s, the first reference edge comes no sooner, after the PFD enable at 20 ps
 REFERENCE_CYCLES = 40
-CALIBRATION = {"runs": 6, "stop": 8e-9, "window": 5e-9, "tolerance": 5e-5}
-MAX_STEP = 2e-12  # s, with the deck's 50 aF on every node; the ring's period is about 156 steps
+CALIBRATION = {"runs": 6, "stop": 6e-9, "window": 3.5e-9, "tolerance": 5e-5}
+MAX_STEP = 2e-12  # s, with WIRE on every node; the ring's period is about 156 steps
+
+# Every node of a loop run carries 50 aF to ground, a stand-in for the least wiring that a laid-out
+# node has. Without it, steps above 1 ps stop the run with "Timestep too small" at the nearly bare
+# stack nodes of the PFD and the divider and inside the kit's reference inverters. With it, the
+# operating point fails at fast, so each run takes its start from a 1 ps run without the load.
+WIRE = ".option cshunt=5e-17"
 
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
@@ -99,6 +105,41 @@ def transient(stop):
     return f"tran 1p {stop:g} 0 {MAX_STEP:g}\n"
 
 
+def node_sets(state):
+    """.nodeset lines for every circuit node of a run's first point; device-internal nodes and
+    branch currents are left out."""
+    lines = []
+    for key, values in state.items():
+        name = key[2:-1] if key.lower().startswith("v(") else key
+        if key == "time" or key.lower().startswith("i(") or "#" in name:
+            continue
+        lines.append(f".nodeset v({name})={float(values[0]):.9g}")
+    if not lines:
+        raise edges.MeasureError("the start run holds no node voltage")
+    return "\n".join(lines)
+
+
+class LoopRuns:
+    """Transients of the loop deck at one corner, with WIRE on every node.
+
+    Each run starts with a 1 ps run of the same deck without WIRE, whose first point becomes the
+    node sets of the loaded run. That start run in turn takes the node sets of the one before, since
+    the unloaded operating point also fails now and then at fast from a cold guess.
+    """
+
+    def __init__(self, context):
+        self.context, self.sets = context, None
+
+    def run(self, name, params, stop):
+        start = f"{name}_start"
+        body = deck.body(DECK, params, f"tran 1p 1p 0 1p\nwrite {start}.raw all")
+        self.context.run(start, body + ("\n" + self.sets if self.sets else ""))
+        self.sets = node_sets(raw.read(self.context.folder / f"{start}.raw"))
+        body = deck.body(DECK, params, transient(stop) + SAVED.format(file=f"{name}.raw"))
+        self.context.run(name, "\n".join([body, WIRE, self.sets, SAVE_LINES]))
+        return raw.read(self.context.folder / f"{name}.raw")
+
+
 def fit_oscillator(context):
     """Band and control for the target, from the ring bench at this corner: a binary search over
     the bands at Vd = 0, then three controls in each of the two bands that bracket the target."""
@@ -125,14 +166,13 @@ def fit_oscillator(context):
     return int(chosen["target_band"]), chosen["target_vd"], chosen["kvco_ghz_per_v"] * 1e9
 
 
-def free_run(context, band, vd, name):
+def free_run(runs, band, vd, name):
     """The whole loop with the PFD held off: the ring's frequency in it, the feedback edges, and
     the delay from the reference source to the PFD's input."""
     stop = CALIBRATION["stop"]
-    control = transient(stop) + SAVED.format(file=f"{name}.raw")
-    context.run(name, deck.body(DECK, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, control) + "\n" + SAVE_LINES)
-    data = raw.read(context.folder / f"{name}.raw")
-    time, level, band = data["time"], context.vdd / 2, 0.05 * context.vdd
+    data = runs.run(name, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, stop)
+    vdd = runs.context.vdd
+    time, level, band = data["time"], vdd / 2, 0.05 * vdd
     clock = edges.crossings(time, vector(data, "clk"), level, True, band)
     frequency = edges.frequency(clock, start=stop - CALIBRATION["window"])
     fb = edges.crossings(time, vector(data, "fb"), level, True, band)
@@ -156,24 +196,24 @@ def first_reference(fb, period=1 / REFERENCE):
     return first
 
 
-def calibrate(context, band, vd, gain):
+def calibrate(runs, band, vd, gain):
     """Move the control until the ring in the loop runs at the target; the last run's state is kept.
 
     The first step uses the oscillator bench's gain; later steps use the gain seen between the
     last two runs, since the ring inside the loop carries other loads and ripple on its control.
     """
-    runs, best = [], None
+    points, best = [], None
     for attempt in range(CALIBRATION["runs"]):
-        frequency, fb, ref_delay = free_run(context, band, vd, f"free{attempt}")
+        frequency, fb, ref_delay = free_run(runs, band, vd, f"free{attempt}")
         error = frequency / TARGET - 1
         print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
-        runs.append((vd, frequency))
+        points.append((vd, frequency))
         if best is None or abs(error) < abs(best[1]):
             best = (vd, error, fb, ref_delay)
         if abs(error) < CALIBRATION["tolerance"]:
             break
-        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-            seen = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
+        if len(points) > 1 and points[-1][0] != points[-2][0]:
+            seen = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
             gain = seen if seen > 0 else gain
         vd += (TARGET - frequency) / gain
     return best
@@ -182,15 +222,14 @@ def calibrate(context, band, vd, gain):
 def run(context):
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
-    vd, error, fb, ref_delay = calibrate(context, band, vd, gain)
+    runs = LoopRuns(context)
+    vd, error, fb, ref_delay = calibrate(runs, band, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (REFERENCE_CYCLES + 0.6) / REFERENCE
-    control = transient(stop) + SAVED.format(file="loop.raw")
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     cpu = context.cpu_seconds
-    context.run("loop", deck.body(DECK, params, control) + "\n" + SAVE_LINES)
-    data = raw.read(context.folder / "loop.raw")
+    data = runs.run("loop", params, stop)
     figures = analyse(data, RATIO, context.vdd)
     figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
                     "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu})

@@ -112,8 +112,12 @@ make test    # measurement tests, then signoff run on each configuration in sign
 ```
 
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
-ring_tran, pfd_tran, divider_tran, pump_dc, pump_tran, bias_op, opamp_ac,
-filter_ac, filter_preset, loop_behavioural).
+divider, ring_tran, pfd_tran, divider_tran, pump_dc, pump_tran, pump_cm,
+bias_op, opamp_ac, filter_ac, filter_preset, loop_behavioural).
+
+CI runs the stock ngspice 45 build. The design machines have a faster build
+of the same version, about 3.6 times faster on the ring bench, so run times
+are quoted with the build that made them.
 
 ## 5. Documents
 
