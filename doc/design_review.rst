@@ -127,7 +127,10 @@ pending row that stands for it in signoff/pending is named.
      - Corners run side by side; the loop bench is held near 20 minutes;
        crossings and doubled wire loads are make targets.
      - CI prints the wall time of the whole test command; the sign-off report
-       (build/signoff/pll/report.json) holds each check's time.
+       (build/signoff/pll/report.json) holds each check's time. With the
+       stock ngspice the loop bench took 26 to 40 minutes a corner and the
+       whole command 40 minutes on commit 54d5790 (pending row
+       ``loop_run_time``).
 
 Second reading of the plan
 --------------------------

@@ -222,6 +222,12 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    followed the earlier 1 ps run within 1.9 ps cycle by cycle (4.8 ps over
    the last 20 cycles, against 6.6 ps over the same cycles before).
 
+   In the sign-off run on commit 54d5790 with the stock ngspice, the
+   closed-loop run took 59,009 steps and 1428 s of CPU at typical, 53,485
+   steps and 1267 s at slow, and 65,400 steps and 1733 s at fast, and the
+   whole bench 1894 s, 1550 s and 2404 s, with every bench and corner side by
+   side on 8 cores. The fast corner is still over 30 minutes.
+
 5.8 Operating point with the wiring load
    With 50 aF on every node, the loop's operating point at fast failed in
    CI: dynamic and true gmin stepping, source stepping and the transient

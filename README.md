@@ -60,33 +60,49 @@ passive devices.
 ## 3. Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/pll.toml`) on commit 67fe341, at the three corners of the
+signoff/pll.toml`) on commit 54d5790, run as CI runs it (a fresh clone, an
+empty HOME and the stock ngspice 45), at the three corners of the
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and C
 +20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). Every figure is from
 schematic netlists, since no layout exists, and none is from the model, which
 is not built yet. The loop bench fits the band and control from the
 oscillator at the corner, moves the control until the ring inside the loop
-runs within 50 ppm of 3.2 GHz, and then runs the whole transistor loop for 80
+runs within 50 ppm of 3.2 GHz, and then runs the whole transistor loop for 40
 reference cycles from a 100 ps phase error.
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| phase error, largest of the last 20 cycles | 4.0 ps | 9.7 ps | 6.7 ps | at most 20 ps | loop |
+| phase error, largest of the last 20 cycles | 4.5 ps | 17.4 ps | 10.0 ps | at most 20 ps | loop |
 | ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | loop |
 | cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | loop |
-| supply power in lock at 3.2 GHz, loop and buffers | 5.48 mW | 4.44 mW | 7.96 mW | at most 20 mW at typical | loop |
-| band and control of the lock point | 4, -49.1 mV | 1, +145.1 mV | 13, +10.0 mV | | loop |
+| supply power in lock at 3.2 GHz, loop and buffers | 5.49 mW | 4.45 mW | 7.97 mW | at most 20 mW at typical | loop |
+| band and control of the lock point | 4, -46.8 mV | 1, +151.7 mV | 13, +10.6 mV | | loop |
 | lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | 0.956 GHz | 2.614 GHz | at most 2.8 GHz | osc |
 | highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | 3.795 GHz | 6.758 GHz | at least 3.6 GHz | osc |
 | least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 9.9 % | 24.2 % | at least 3 % | osc |
 | largest adjacent band step | 9.8 % | 13.4 % | 6.3 % | | osc |
 | Kvco at 3.2 GHz | 1.29 GHz/V | 1.07 GHz/V | 1.40 GHz/V | | osc |
+| divider count error at N = 7, 8, 9 and across every nsel change | 0 | 0 | 0 | 0 | divider |
+| band search's highest clock (band 0, Vd = 0) | 4.616 GHz | 3.436 GHz | 5.905 GHz | | divider |
+| PFD wide flag, feedback 100 ps early / late / aligned | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | pfd_tran |
+| settled shift of the op-amp input common mode in lock | 10.1 mV | 10.1 mV | 10.7 mV | at most 30 mV | pump_cm |
 
-The largest band step at slow, 13.4 %, is above the plan's aim of 11 %; the
-overlap there is still 9.9 %. The loop bench at typical took 202,626 time
-steps and 877 s of CPU for its closed-loop run. The plots in doc/plots
-(tuning curves at the three corners, and the lock transient at typical) are
-drawn by `make plots` from the same benches.
+The last four rows are the project's own, from a second reading of the plan
+(Design review, DR-12 to DR-16). At slow the phase error undershoots
+to -17.4 ps about 28 cycles after the start and decays slowly, so the lock
+row holds there with 2.6 ps to spare; over the last 20 of 80 cycles it read
+9.7 ps in the run on commit 67fe341. The largest band step at slow, 13.4 %,
+is above the plan's aim of 11 %; the overlap there is still 9.9 %.
+
+In that run `make test` took 2418 s on 8 cores, with the corners and benches
+side by side. The loop bench took 1894 s at typical, 1550 s at slow and
+2404 s at fast, of which its closed-loop run took 59,009 steps and 1428 s of
+CPU at typical, and 65,400 steps and 1733 s at fast. Its fast corner is over
+the 30 minutes a corner that the specification allows the whole transistor
+run; the two-run form that takes its place is not built yet (pending row
+`loop_run_time`). The plots in doc/plots are the tuning curves at the three
+corners (oscillator bench, run on commit 67fe341, whose ring is unchanged)
+and the lock transient at typical, drawn from this run's loop bench.
 
 That run ends SIGNOFF OPEN, so the IP is not signed off: the rows in the
 table are met at every corner where they apply, and the rows of the
