@@ -144,10 +144,10 @@ def run_sequence(context, name, fclk, ratios, cycles, kinds):
 
 def count_run(data, vdd, ratio, changes=()):
     """Judged cycles of a run's clk and fb vectors; fb must stay low under reset."""
-    time = vector(data, "time")
+    time = loop.vector(data, "time")
     level, band = vdd / 2, HYSTERESIS * vdd
-    clock = edges.crossings(time, vector(data, "clk"), level, True, band)
-    fb = edges.crossings(time, vector(data, "fb"), level, True, band)
+    clock = edges.crossings(time, loop.vector(data, "clk"), level, True, band)
+    fb = edges.crossings(time, loop.vector(data, "fb"), level, True, band)
     if len(fb) and fb[0] < TRST:
         raise edges.MeasureError(f"fb rose at {fb[0] * 1e9:.3f} ns, under reset")
     if len(fb) < 2:
@@ -155,17 +155,9 @@ def count_run(data, vdd, ratio, changes=()):
     return judge(fb, clock, ratio, changes)
 
 
-def vector(data, name):
-    for key in (name, f"v({name})"):
-        if key in data:
-            return data[key]
-    raise edges.MeasureError(f"the run holds no vector {name}")
-
-
 def search_maximum(context):
     """The ring's frequency in band 0 at Vd = 0, in Hz."""
-    log = context.run("ring_b0", deck.body(osc.DECK, {"band": 0, "vd": 0.0}))
-    return deck.figure(log, "freq_ghz") * 1e9
+    return osc.frequency(context, "ring_b0", 0, 0.0) * 1e9
 
 
 def pooled(cases, fclk):
@@ -221,21 +213,15 @@ def figures(search, cases, judged):
     }
 
 
-def main():
-    try:
-        context = ngspice.Context.from_environment()
-        search, cases, judged = run(context)
-        table = TITLE + "\n" + "\n".join(case.row() for case in cases) + "\n"
-        (context.folder / "divider_counts.txt").write_text(table)
-        print(table, end="")
-        values = figures(search, cases, judged)
-        values["divider_cpu_s"] = context.cpu_seconds
-        loop.report(values)
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+def bench(context):
+    search, cases, judged = run(context)
+    table = TITLE + "\n" + "\n".join(case.row() for case in cases) + "\n"
+    (context.folder / "divider_counts.txt").write_text(table)
+    print(table, end="")
+    values = figures(search, cases, judged)
+    values["divider_cpu_s"] = context.cpu_seconds
+    return values
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ngspice.command(bench))

@@ -84,11 +84,6 @@ def vector(data, name):
     raise edges.MeasureError(f"the run holds no vector {name}")
 
 
-def report(figures, out=sys.stdout):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
-
-
 # ==============================================================================
 # the transistor run
 # ==============================================================================
@@ -147,8 +142,7 @@ def fit_oscillator(context):
 
     def run(band, vd):
         if (band, vd) not in table:
-            log = context.run(f"fit_b{band}_v{vd:+.2f}", deck.body(osc.DECK, {"band": band, "vd": vd}))
-            table[band, vd] = deck.figure(log, "freq_ghz")
+            table[band, vd] = osc.frequency(context, f"fit_b{band}_v{vd:+.2f}", band, vd)
         return table[band, vd]
 
     while high - low > 1:
@@ -240,9 +234,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if argv == ["run"]:
-            report(run(ngspice.Context.from_environment()))
+            ngspice.report(run(ngspice.Context.from_environment()))
         elif len(argv) == 4 and argv[0] == "analyse":
-            report(analyse(raw.read(argv[1]), int(argv[2]), float(argv[3])))
+            ngspice.report(analyse(raw.read(argv[1]), int(argv[2]), float(argv[3])))
         else:
             print("usage: python3 -m rouleau.loop run | analyse RAW N VDD", file=sys.stderr)
             return 2

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 # Lines that make a run's results worthless, though ngspice may still exit 0.
@@ -67,3 +68,19 @@ def check(text, code, log="the log"):
         line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
         raise SimulationError(f"ngspice: {line.strip()[:160]}; see {log}")
 
+
+def report(figures, out=sys.stdout):
+    """Prints figures as the sign-off tool reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+def command(work):
+    """Runs work(context) under the sign-off tool and prints the figures it returns; the exit
+    status is 1 when a simulation or a measurement fails."""
+    try:
+        report(work(Context.from_environment()))
+    except (ValueError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -62,30 +62,26 @@ def gain_at(table, bands, target):
     return {"kvco_ghz_per_v": float(best[2]), "target_band": best[0], "target_vd": float(best[1])}
 
 
+def frequency(context, name, band, vd):
+    """The ring's frequency in GHz at one band and Vd, from one run of the ring bench."""
+    log = context.run(name, deck.body(DECK, {"band": band, "vd": vd}))
+    return deck.figure(log, "freq_ghz")
+
+
 def sweep(context, bands=BANDS, controls=CONTROLS):
-    table = {}
-    for band in bands:
-        for vd in controls:
-            log = context.run(f"ring_b{band}_v{vd:+.2f}", deck.body(DECK, {"band": band, "vd": vd}))
-            table[band, vd] = deck.figure(log, "freq_ghz")
-    return table
+    return {(band, vd): frequency(context, f"ring_b{band}_v{vd:+.2f}", band, vd)
+            for band in bands for vd in controls}
 
 
-def main():
-    try:
-        context = ngspice.Context.from_environment()
-        table = sweep(context)
-        lines = [f"{band:4d} {vd:+6.2f} {value:9.5f}" for (band, vd), value in sorted(table.items())]
-        (context.folder / "tuning.txt").write_text("band     vd   f_ghz\n" + "\n".join(lines) + "\n")
-        print("band vd f_ghz\n" + "\n".join(lines))
-        for name, value in band_figures(table).items():
-            print(f"{name} = {value:.6g}")
-        print(f"osc_cpu_s = {context.cpu_seconds:.1f}")
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+def bench(context):
+    table = sweep(context)
+    lines = [f"{band:4d} {vd:+6.2f} {value:9.5f}" for (band, vd), value in sorted(table.items())]
+    (context.folder / "tuning.txt").write_text("band     vd   f_ghz\n" + "\n".join(lines) + "\n")
+    print("band vd f_ghz\n" + "\n".join(lines))
+    figures = band_figures(table)
+    figures["osc_cpu_s"] = context.cpu_seconds
+    return figures
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ngspice.command(bench))
