@@ -159,10 +159,10 @@ covers it now.
        ORed into wide; both lines are five stages, so ref and fb are loaded
        alike.
      - Bench ``pfd_tran`` with rows wide_early, wide_late (100 ps early and
-       late) and wide_in_lock at every corner. Over -500 to +500 ps wide reads
-       1 beyond 36 to 40 ps early or 32 to 36 ps late at typical, and 0 at
-       20 ps and less. The model must derive wide from the same edges
-       (pending row ``model``).
+       late) and wide_in_lock at every corner. In a sweep of dt by
+       ``signoff sim --at`` (schematic), wide reads 1 beyond 36 to 40 ps early
+       or 32 to 36 ps late at typical, and 0 at 20 ps and less. The model
+       must derive wide from the same edges (pending row ``model``).
    * - DR-13
      - yes, in the plan
      - The missing-reference flop, clocked after the fb tree's insertion
@@ -183,8 +183,9 @@ covers it now.
        outputs toward vcm like about 1.1 M a side, in parallel with the 2 M,
        so the settled shift is a third of the plan's estimate.
      - Bench ``pump_cm`` (row input_cm, at most 30 mV): 10.1 to 10.7 mV as
-       drawn at the three corners, and 14.1 to 17.3 mV with the sources held
-       10 % above the sinks (schematic, ``--at skew``). The spur bench must
+       drawn at the three corners (schematic, sign-off run on commit
+       54d5790), and 14.1 to 17.3 mV with the sources held 10 % above the
+       sinks (schematic, ``signoff sim --at skew``). The spur bench must
        start from the settled common mode (pending row
        ``pll:spec:reference_spur``).
    * - DR-15
@@ -205,7 +206,8 @@ covers it now.
      - Bench ``divider`` (row divider_count): N = 7, 8 and 9 at their rates
        from reset, then one run 5 % above the band search's highest
        frequency (band 0 at Vd = 0: 3.44, 4.62 and 5.91 GHz at slow, typical
-       and fast) through every nsel change, 7, 8, 9, 7, 9, 8, 7. From the
+       and fast, schematic, sign-off run on commit 54d5790) through every
+       nsel change, 7, 8, 9, 7, 9, 8, 7. From the
        cycle after a change the new N must hold exactly; the change cycle
        may hold any count between the two ratios. The divider counted
        exactly at every corner, so it is unchanged.

@@ -210,17 +210,20 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    every corner. The last 20 cycles of a 40-cycle run still hold the
    undershoot, so the lock figure grows: in the 80-cycle run on 67fe341 at
    slow, cycles 21 to 40 reached 14.0 ps, against 9.7 ps over its last 20.
-   The free runs are 6 ns, not 12 ns, with the frequency read over their
-   last 3.5 ns (11 ring periods). The step limit is 2 ps, with 50 aF from every node to
-   ground (ngspice's cshunt). Steps above 1 ps had stopped with "Timestep
-   too small" at the fast stack nodes of the PFD and the divider and inside
-   the kit's reference inverters, whose extracted nodes carry only
-   attofarads. With cshunt, a 12 ns free run at typical took 6,972 steps and
-   31 s against 12,062 steps and 59 s, and the ring ran 0.14 % slower
-   (3.19546 GHz against 3.19992 GHz), which the calibration absorbs. At
-   typical the 40-cycle run took 59,000 steps and 266 s, and its phase error
-   followed the earlier 1 ps run within 1.9 ps cycle by cycle (4.8 ps over
-   the last 20 cycles, against 6.6 ps over the same cycles before).
+   The free runs are 6 ns, not 12 ns, with the frequency read over their last
+   3.5 ns (11 ring periods). The step limit is 2 ps, with 50 aF from every
+   node to ground (ngspice's cshunt). Steps above 1 ps had stopped with
+   "Timestep too small" at the fast stack nodes of the PFD and the divider
+   and inside the kit's reference inverters, whose extracted nodes carry only
+   attofarads. In free runs of the loop deck at typical, run by hand with the
+   design machine's ngspice (schematic), a 12 ns run with cshunt took 6,972
+   steps and 31 s against 12,062 steps and 59 s, and the ring ran 0.14 %
+   slower (3.19546 GHz against 3.19992 GHz), which the calibration absorbs.
+   In ``make loop CORNER=typical`` with the same ngspice, before the PFD
+   change of note 6.1 (schematic), the 40-cycle run took 59,000 steps and 266
+   s, and its phase error followed the earlier 1 ps run within 1.9 ps cycle
+   by cycle (4.8 ps over the last 20 cycles, against 6.6 ps over the same
+   cycles before).
 
    In the sign-off run on commit 54d5790 with the stock ngspice, the
    closed-loop run took 59,009 steps and 1428 s of CPU at typical, 53,485
