@@ -1,6 +1,7 @@
 # ==============================================================================
 # ngspice.py: deck assembly and batch runs
 # ==============================================================================
+import concurrent.futures
 import os
 import re
 import resource
@@ -44,16 +45,31 @@ class Context:
 
     def run(self, name, body, includes=()):
         """Write and run one deck; return its log text. body holds the circuit and its .control block."""
+        return self.run_many([(name, body, includes)], threads=1)[0]
+
+    def run_many(self, runs, threads=1):
+        """Run several decks side by side, one ngspice process a thread; return their logs in order.
+
+        runs holds (name, body) or (name, body, includes).
+        Every run is waited for before the first failure is raised, so no process is left behind.
+        """
+        runs = [run if len(run) == 3 else (run[0], run[1], ()) for run in runs]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with concurrent.futures.ThreadPoolExecutor(max(1, threads)) as pool:
+            futures = [pool.submit(self._simulate, *run) for run in runs]
+            concurrent.futures.wait(futures)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return [future.result() for future in futures]
+
+    def _simulate(self, name, body, includes):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         lines = [f"* {name} at {self.corner}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {Path(path).resolve()}" for path in includes]
         deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         log.write_text(done.stdout)
         check(done.stdout, done.returncode, log)
         return done.stdout
