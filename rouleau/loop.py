@@ -1,19 +1,12 @@
 # ==============================================================================
 # loop.py: closed-loop figures from one transient
 # ==============================================================================
-"""Lock figures of a closed-loop run.
-
-The run writes a raw file with these vectors: ref and fb (the PFD's inputs), clk (the I clock
-spine, whose rising edges are the ring's), ipump (the pump's differential current into the filter,
-positive for UP) and isupply (current drawn from the supply).
-"""
-
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import deck, edges, ngspice, osc, phase, raw
+from . import deck, edges, ngspice, osc, phase, raw, tuning
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
@@ -37,6 +30,7 @@ WIRE = ".option cshunt=5e-17"
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
 SIGN_RESOLUTION = 1e-12  # s; smaller errors are left to the pump's mismatch
+# clk is the I spine, and ipump is the pump's differential current into the filter, positive for UP
 VECTORS = ("time", "ref", "fb", "clk", "ipump", "isupply")
 
 
@@ -136,28 +130,30 @@ class LoopRuns:
 
 
 def fit_oscillator(context):
-    """Band and control for the target, from the ring bench at this corner: a binary search over
-    the bands at Vd = 0, then three controls in each of the two bands that bracket the target."""
+    """Band, control and local gain for the target, from the ring bench at this corner: a binary
+    search over the bands at Vd = 0, the two bracketing bands at every osc.CONTROLS, then runs
+    within 50 mV of the control in the band whose control lies nearest 0 V."""
     table, low, high = {}, 0, 15
+    target = TARGET / 1e9
 
-    def run(band, vd):
-        if (band, vd) not in table:
-            table[band, vd] = osc.frequency(context, f"fit_b{band}_v{vd:+.2f}", band, vd)
-        return table[band, vd]
+    def run(band, controls):
+        missing = [vd for vd in controls if (band, vd) not in table]
+        table.update({(band, vd): value for vd, value in tuning.sweep(context, band, missing, osc.THREADS, "fit").items()})
 
     while high - low > 1:
         middle = (low + high) // 2
-        if run(middle, 0.0) >= TARGET / 1e9:
+        run(middle, [0.0])
+        if table[middle, 0.0] >= target:
             low = middle
         else:
             high = middle
     for band in (low, high):
-        for vd in osc.CONTROLS:
-            run(band, vd)
-    chosen = osc.gain_at(table, [low, high], TARGET / 1e9)
-    if np.isnan(chosen["target_vd"]):
-        raise edges.MeasureError(f"neither band {low} nor {high} reaches {TARGET / 1e9:g} GHz within Vd of -0.3 to 0.3 V")
-    return int(chosen["target_band"]), chosen["target_vd"], chosen["kvco_ghz_per_v"] * 1e9
+        run(band, osc.CONTROLS)
+    point = osc.lock_point(context, table, target, "fit")
+    if point is None:
+        raise edges.MeasureError(f"neither band {low} nor {high} reaches {target:g} GHz within Vd of -0.3 to 0.3 V")
+    band, vd, gain = point
+    return band, vd, gain * 1e9
 
 
 def free_run(runs, band, vd, name):

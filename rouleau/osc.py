@@ -1,21 +1,23 @@
 # ==============================================================================
 # osc.py: oscillator bench over every band and control voltage
 # ==============================================================================
-"""Runs the ring bench deck at every band and at Vd of -0.3, 0 and +0.3 V, and prints the
-band figures: band_low_ghz, band_high_ghz, band_overlap_pct, step_max_pct and kvco_ghz_per_v."""
-
+import math
+import os
 import sys
-from pathlib import Path
 
-import numpy as np
+from . import deck, ngspice, tuning
 
-from . import deck, ngspice
-
-DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_tran.sp"
+DECK = tuning.DECK
 BANDS = range(16)
 CONTROLS = (-0.3, 0.0, 0.3)
 WINDOW = (2.8, 3.6)  # GHz
 TARGET = 3.2  # GHz
+RATES = {7: 2.8, 8: 3.2, 9: 3.6}  # feedback ratio: GHz
+TIE = 0.03  # V
+
+# Set ROULEAU_THREADS to run the ring runs side by side. The default of 1 keeps the bench to one
+# ngspice process.
+THREADS = int(os.environ.get("ROULEAU_THREADS", "1"))
 
 
 def band_figures(table):
@@ -34,32 +36,65 @@ def band_figures(table):
             overlaps.append(100 * (high[slower] - low[faster]) / low[faster])
     if not overlaps:
         raise ValueError("no pair of adjacent bands meets inside 2.8 to 3.6 GHz")
-    figures = {
+    return {
         "band_low_ghz": low[bands[-1]],
         "band_high_ghz": high[bands[0]],
         "band_overlap_pct": min(overlaps),
         "step_max_pct": max(steps),
     }
-    figures.update(gain_at(table, bands, TARGET))
-    return figures
 
 
-def gain_at(table, bands, target):
-    """The band whose control for the target lies nearest 0 V, that control, and the gain there."""
-    best = None
+def coarse_controls(table, target):
+    """{band: Vd for the target} through the runs at CONTROLS, for the bands run at all of them
+    that reach it there."""
+    found = {}
+    bands = [band for band in sorted({band for band, _ in table}) if all((band, vd) in table for vd in CONTROLS)]
     for band in bands:
-        controls = np.array(CONTROLS)
-        values = np.array([table[band, vd] for vd in CONTROLS])
-        if not values[0] <= target <= values[-1]:
+        curve = tuning.Curve({vd: table[band, vd] for vd in CONTROLS})
+        if curve.values[0] <= target <= curve.values[-1]:
+            found[band] = curve.control_for(target)
+    return found
+
+
+def lock_point(context, table, target, prefix):
+    """(band, vd, gain) that the band search keeps for the target: the band whose control lies
+    nearest 0 V, read from runs within 50 mV of it. New runs are added to table."""
+    coarse = coarse_controls(table, target)
+    if not coarse:
+        return None
+    nearest = min(abs(vd) for vd in coarse.values())
+    best = None
+    # Bands whose coarse control is within TIE of the nearest are refined too, since the coarse
+    # reading through three runs can be 20 mV out.
+    for band in sorted(coarse, key=lambda each: abs(coarse[each])):
+        if abs(coarse[band]) > nearest + TIE:
             continue
-        fit = np.polyfit(controls, values, 2)
-        roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
-                 if abs(root.imag) < 1e-12 and CONTROLS[0] - 1e-9 <= root.real <= CONTROLS[-1] + 1e-9]
-        if roots and (best is None or abs(roots[0]) < abs(best[1])):
-            best = (band, roots[0], np.polyval(np.polyder(fit), roots[0]))
-    if best is None:
-        return {"kvco_ghz_per_v": float("nan"), "target_band": float("nan"), "target_vd": float("nan")}
-    return {"kvco_ghz_per_v": float(best[2]), "target_band": best[0], "target_vd": float(best[1])}
+        runs = {vd: value for (each, vd), value in table.items() if each == band}
+        try:
+            vd, gain, runs = tuning.operating_point(context, band, target, THREADS, coarse[band], prefix, runs)
+        except tuning.TuningError as error:
+            print(f"{target:g} GHz, band {band}: {error}")
+            continue
+        table.update({(band, control): value for control, value in runs.items()})
+        if best is None or abs(vd) < abs(best[1]):
+            best = (band, vd, gain)
+    return best
+
+
+def gain_figures(context, table):
+    """Band, control and local gain of the lock point at each rate, and the gain's range."""
+    figures, gains = {}, []
+    for ratio, target in RATES.items():
+        point = lock_point(context, table, target, f"n{ratio}")
+        band, vd, gain = point if point else (math.nan, math.nan, math.nan)
+        print(f"lock point at {target:g} GHz: band {band}, vd {vd * 1e3:+.2f} mV, kvco {gain:.4f} GHz/V")
+        figures.update({f"band_n{ratio}": band, f"vd_n{ratio}": vd, f"kvco_n{ratio}_ghz_per_v": gain})
+        gains.append(gain)
+        if target == TARGET:
+            figures.update({"kvco_ghz_per_v": gain, "target_band": band, "target_vd": vd})
+    figures["kvco_min_ghz_per_v"] = min(gains) if not any(map(math.isnan, gains)) else math.nan
+    figures["kvco_max_ghz_per_v"] = max(gains) if not any(map(math.isnan, gains)) else math.nan
+    return figures
 
 
 def frequency(context, name, band, vd):
@@ -69,16 +104,19 @@ def frequency(context, name, band, vd):
 
 
 def sweep(context, bands=BANDS, controls=CONTROLS):
-    return {(band, vd): frequency(context, f"ring_b{band}_v{vd:+.2f}", band, vd)
-            for band in bands for vd in controls}
+    """{(band, vd): GHz} over every band and control, side by side."""
+    keys = [(band, vd) for band in bands for vd in controls]
+    runs = [(tuning.run_name("ring", band, vd), deck.body(DECK, {"band": band, "vd": vd})) for band, vd in keys]
+    logs = context.run_many(runs, THREADS)
+    return {key: deck.figure(log, "freq_ghz") for key, log in zip(keys, logs)}
 
 
 def bench(context):
     table = sweep(context)
-    lines = [f"{band:4d} {vd:+6.2f} {value:9.5f}" for (band, vd), value in sorted(table.items())]
-    (context.folder / "tuning.txt").write_text("band     vd   f_ghz\n" + "\n".join(lines) + "\n")
-    print("band vd f_ghz\n" + "\n".join(lines))
     figures = band_figures(table)
+    figures.update(gain_figures(context, table))
+    tuning.write_table(context.folder / "tuning.txt", table)
+    print((context.folder / "tuning.txt").read_text(), end="")
     figures["osc_cpu_s"] = context.cpu_seconds
     return figures
 

@@ -76,23 +76,26 @@ class FakeRing:
     def __init__(self, table):
         self.table, self.runs = table, []
 
-    def run(self, name, body):
+    def run_many(self, runs, threads=1):
         # the driver's own .param lines come last and win over the deck's defaults
-        lines = body.split("\n")
-        band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
-        vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
-        self.runs.append((band, vd))
-        return f"freq_ghz = {self.table(band, vd)}\n"
+        logs = []
+        for name, body in runs:
+            lines = body.split("\n")
+            band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
+            vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
+            self.runs.append((band, vd))
+            logs.append(f"freq_ghz = {self.table(band, vd)}\n")
+        return logs
 
 
 def test_oscillator_fit_finds_the_band_nearest_zero_control():
     ring = FakeRing(lambda band, vd: 4.6 / (1 + 0.08 * band) * (1 + 0.4 * vd))
     band, vd, gain = loop.fit_oscillator(ring)
-    # 3.2 GHz: band 5 needs vd = +0.025 V, band 4 needs -0.13 V
+    # 3.2 GHz: band 5 needs vd = -65 mV, band 6 needs +74 mV, so both are refined
     assert band == 5
     assert 4.6 / 1.4 * (1 + 0.4 * vd) == pytest.approx(3.2, rel=1e-6)
     assert gain == pytest.approx(4.6 / 1.4 * 0.4e9, rel=1e-6)
-    assert len(ring.runs) <= 10
+    assert len(ring.runs) <= 18
 
 
 def test_oscillator_fit_fails_out_of_reach():

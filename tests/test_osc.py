@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from rouleau import deck, osc
+from rouleau import deck, osc, tuning
 
 
 def table_of(base=4.6, step=0.06, gain=0.4):
@@ -30,25 +30,86 @@ def test_band_figures_of_known_table():
     assert figures["step_max_pct"] == pytest.approx(100 * 0.06)
 
 
-def test_gain_at_target():
-    figures = osc.band_figures(table_of())
-    band, vd = figures["target_band"], figures["target_vd"]
-    assert 4.6 / (1 + 0.06 * band) * (1 + 0.4 * vd) == pytest.approx(3.2)
-    assert figures["kvco_ghz_per_v"] == pytest.approx(4.6 / (1 + 0.06 * band) * 0.4)
-    # the band chosen holds 3.2 GHz nearest Vd = 0
-    for other in range(16):
-        control = (3.2 * (1 + 0.06 * other) / 4.6 - 1) / 0.4
-        if abs(control) <= 0.3:
-            assert abs(vd) <= abs(control) + 1e-12
+class FakeRing:
+    """Stands in for ngspice: prints the frequency of a known ring for each deck."""
+
+    def __init__(self, function, folder):
+        self.function, self.folder, self.cpu_seconds, self.runs = function, folder, 0.0, []
+
+    def run_many(self, runs, threads=1):
+        logs = []
+        for name, body in runs:
+            lines = body.split("\n")
+            band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
+            vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
+            self.runs.append((band, vd))
+            logs.append(f"freq_ghz = {self.function(band, vd):.9f}\n")
+        return logs
 
 
-def test_target_out_of_reach_gives_nan():
+def lines_of(base=4.6, step=0.06, gain=0.4):
+    return lambda band, vd: base / (1 + step * band) * (1 + gain * vd)
+
+
+def s_curve(base=4.6, step=0.06):
+    """Steepest at Vd = 0: the chord from -0.3 to +0.3 V has 0.7 of the slope there."""
+    return lambda band, vd: base / (1 + step * band) * (1 + 0.5 * vd - 1.667 * vd**3)
+
+
+def control_of(function, band, target):
+    low, high = -0.3, 0.3
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(band, middle) < target else (low, middle)
+    return low
+
+
+def test_gain_at_each_rate_on_lines(tmp_path):
+    ring = FakeRing(lines_of(), tmp_path)
+    figures = osc.bench(ring)
+    for ratio, target in osc.RATES.items():
+        band, vd = figures[f"band_n{ratio}"], figures[f"vd_n{ratio}"]
+        assert 4.6 / (1 + 0.06 * band) * (1 + 0.4 * vd) == pytest.approx(target, rel=1e-6)
+        assert figures[f"kvco_n{ratio}_ghz_per_v"] == pytest.approx(4.6 / (1 + 0.06 * band) * 0.4, rel=1e-6)
+        # the band kept holds the target nearest Vd = 0
+        for other in range(16):
+            control = (target * (1 + 0.06 * other) / 4.6 - 1) / 0.4
+            if abs(control) <= 0.3:
+                assert abs(vd) <= abs(control) + 1e-6
+    assert figures["target_band"] == figures["band_n8"] and figures["target_vd"] == figures["vd_n8"]
+    assert figures["kvco_ghz_per_v"] == figures["kvco_n8_ghz_per_v"]
+    gains = [figures[f"kvco_n{ratio}_ghz_per_v"] for ratio in osc.RATES]
+    assert figures["kvco_min_ghz_per_v"] == min(gains) and figures["kvco_max_ghz_per_v"] == max(gains)
+    assert figures["kvco_min_ghz_per_v"] < figures["kvco_max_ghz_per_v"]
+
+
+def test_gain_is_read_near_the_lock_point(tmp_path):
+    function = s_curve()
+    ring = FakeRing(function, tmp_path)
+    figures = osc.bench(ring)
+    for ratio, target in osc.RATES.items():
+        band = figures[f"band_n{ratio}"]
+        vd = control_of(function, band, target)
+        slope = 4.6 / (1 + 0.06 * band) * (0.5 - 5.0 * vd**2)
+        assert figures[f"vd_n{ratio}"] == pytest.approx(vd, abs=1e-3)
+        assert figures[f"kvco_n{ratio}_ghz_per_v"] == pytest.approx(slope, rel=0.04)
+        # every run of the reading lies within 50 mV of the lock point
+        near = [control for each, control in ring.runs if each == band and abs(control - vd) <= 0.05]
+        assert len(near) >= 4
+    # extra runs stay few: three rates, five or so runs each
+    assert len(ring.runs) <= 48 + 3 * 10
+    table = tuning.read_table(tmp_path / "tuning.txt")
+    assert len(table) == len(set(ring.runs))
+
+
+def test_target_out_of_reach_gives_nan(tmp_path):
     # 3.2 GHz falls in the gap between bands 0 and 1
-    figures = osc.band_figures(table_of(base=4.0, step=0.3, gain=0.1))
-    assert figures["band_overlap_pct"] < 0
-    assert math.isnan(figures["kvco_ghz_per_v"])
+    function = lines_of(base=4.0, step=0.3, gain=0.1)
+    assert osc.band_figures(osc.sweep(FakeRing(function, tmp_path)))["band_overlap_pct"] < 0
+    figures = osc.gain_figures(FakeRing(function, tmp_path), osc.sweep(FakeRing(function, tmp_path)))
+    assert math.isnan(figures["kvco_ghz_per_v"]) and math.isnan(figures["kvco_max_ghz_per_v"])
     with pytest.raises(ValueError):
-        osc.band_figures(table_of(base=9.0))
+        osc.band_figures(osc.sweep(FakeRing(lines_of(base=9.0), tmp_path)))
 
 
 def test_falling_band_fails():
