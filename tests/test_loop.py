@@ -98,6 +98,17 @@ def test_oscillator_fit_finds_the_band_nearest_zero_control():
     assert len(ring.runs) <= 18
 
 
+def test_oscillator_fit_reads_the_local_gain():
+    # band 4 as the ring runs at typical: a chord from -0.3 to +0.3 V of 1.31 GHz/V, 1.80 GHz/V
+    # at -49 mV, where 3.2 GHz lies; a quadratic through three runs puts it at -69 mV
+    ring = FakeRing(lambda band, vd: 3.29 / (1 + 0.1 * (band - 4)) * (1 + 0.56 * vd - 1.8 * vd**3))
+    band, vd, gain = loop.fit_oscillator(ring)
+    assert band == 4
+    assert vd == pytest.approx(-0.04924, abs=1e-3)
+    assert gain == pytest.approx(3.29 * (0.56 - 5.4 * vd**2) * 1e9, rel=0.04)
+    assert all(abs(control - vd) <= 0.05 for each, control in ring.runs[-3:] if each == 4)
+
+
 def test_oscillator_fit_fails_out_of_reach():
     with pytest.raises(MeasureError):
         loop.fit_oscillator(FakeRing(lambda band, vd: 9.0 * (1 + 0.1 * vd)))
