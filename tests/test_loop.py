@@ -76,23 +76,37 @@ class FakeRing:
     def __init__(self, table):
         self.table, self.runs = table, []
 
-    def run(self, name, body):
+    def run_many(self, runs, threads=1):
         # the driver's own .param lines come last and win over the deck's defaults
-        lines = body.split("\n")
-        band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
-        vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
-        self.runs.append((band, vd))
-        return f"freq_ghz = {self.table(band, vd)}\n"
+        logs = []
+        for name, body in runs:
+            lines = body.split("\n")
+            band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
+            vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
+            self.runs.append((band, vd))
+            logs.append(f"freq_ghz = {self.table(band, vd)}\n")
+        return logs
 
 
 def test_oscillator_fit_finds_the_band_nearest_zero_control():
     ring = FakeRing(lambda band, vd: 4.6 / (1 + 0.08 * band) * (1 + 0.4 * vd))
     band, vd, gain = loop.fit_oscillator(ring)
-    # 3.2 GHz: band 5 needs vd = +0.025 V, band 4 needs -0.13 V
+    # 3.2 GHz: band 5 needs vd = -65 mV, band 6 needs +74 mV, so both are refined
     assert band == 5
     assert 4.6 / 1.4 * (1 + 0.4 * vd) == pytest.approx(3.2, rel=1e-6)
     assert gain == pytest.approx(4.6 / 1.4 * 0.4e9, rel=1e-6)
-    assert len(ring.runs) <= 10
+    assert len(ring.runs) <= 18
+
+
+def test_oscillator_fit_reads_the_local_gain():
+    # band 4 as the ring runs at typical: a chord from -0.3 to +0.3 V of 1.31 GHz/V, 1.80 GHz/V
+    # at -49 mV, where 3.2 GHz lies; a quadratic through three runs puts it at -69 mV
+    ring = FakeRing(lambda band, vd: 3.29 / (1 + 0.1 * (band - 4)) * (1 + 0.56 * vd - 1.8 * vd**3))
+    band, vd, gain = loop.fit_oscillator(ring)
+    assert band == 4
+    assert vd == pytest.approx(-0.04924, abs=1e-3)
+    assert gain == pytest.approx(3.29 * (0.56 - 5.4 * vd**2) * 1e9, rel=0.04)
+    assert all(abs(control - vd) <= 0.05 for each, control in ring.runs[-3:] if each == 4)
 
 
 def test_oscillator_fit_fails_out_of_reach():
