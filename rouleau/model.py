@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import coldstart, deck, fits, loopmodel, ngspice, params
+from . import coldstart, deck, edges, fits, loopmodel, ngspice, params, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-THREADS = 3
+THREADS = int(os.environ.get("ROULEAU_THREADS", 3))
 REFERENCE_HZ = loopmodel.REFERENCE_HZ
 RATES = {0: 7, 1: 8, 2: 9}  # nsel: N
 CYCLES = 4400  # reference cycles of a cold start, 11 us
@@ -29,9 +29,8 @@ RISES = 7
 FIT_BAND = (20e3, 50e6)  # Hz
 C1, R2 = 0.48e-12, 6e3  # nominal, for the pole hint only
 
-# pfd sweep
-PFD_OFFSETS = tuple(range(5, 101, 5))  # ps
-PFD_REFINE = 3
+# one feedback cycle after two from reset, enough for the edge-to-edge delay
+DIVIDER_SHORT = {"fclk": "3.2g", "n": 8, "cycles": 1, "tskip": "{trst+2*n*tclk}"}
 
 PUMP_CODES = (4, 10, 16, 22, 28, 31)
 
@@ -73,7 +72,6 @@ def _ring_runs(context, points, periods, threads):
 
 
 def _spine_rises(path, vdd):
-    from . import edges
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
         raise fits.FitError(f"{path}: no waveform")
@@ -100,29 +98,17 @@ def kept_band(rows, target):
     return min(bands, key=lambda band: abs(rows[band, 0.0] - target))
 
 
-def curve(rows, band):
-    points = sorted((vd, frequency) for (b, vd), frequency in rows.items() if b == band)
-    return np.array([p[0] for p in points]), np.array([p[1] for p in points])
+def band_curve(rows, band):
+    return tuning.Curve({vd: frequency / 1e9 for (each, vd), frequency in rows.items() if each == band})
 
 
 def control_for(rows, band, target):
-    """Vd for the target along the band's rows, linear between them; outside them is an error."""
-    controls, values = curve(rows, band)
-    if np.any(np.diff(values) <= 0):
-        raise fits.FitError(f"band {band} does not rise with Vd")
-    if not values[0] <= target <= values[-1]:
-        raise fits.FitError(f"band {band} does not reach {target / 1e9:.3f} GHz within its rows")
-    return float(np.interp(target, values, controls))
+    return band_curve(rows, band).control_for(target / 1e9)
 
 
 def local_gain(rows, band, vd, span=GAIN_SPAN):
-    """Hz/V: least-squares slope of the band's rows within +-span of vd."""
-    controls, values = curve(rows, band)
-    near = np.abs(controls - vd) <= span + 1e-9
-    if np.count_nonzero(near) < 2 or np.ptp(controls[near]) < 0.02:
-        raise fits.FitError(f"band {band}: fewer than two rows within {1e3 * span:.0f} mV of {1e3 * vd:.1f} mV")
-    slope, _ = np.polyfit(controls[near], values[near], 1)
-    return float(slope)
+    """Hz/V from the band's runs within +-span of vd."""
+    return band_curve(rows, band).local_gain(vd, span) * 1e9
 
 
 def tuning_rows(context, threads):
@@ -166,16 +152,128 @@ echo "i_dn = $&idn"
 """
 
 
+PFD_DECK = """
+* ------------------------------------------------------------------
+* supplies, enable, reference and feedback through kit inverters
+* ------------------------------------------------------------------
+vsup   vdd   0  {{vdd}}
+vpfd   vddp  0  {{vdd}}
+ven    en    0  pwl(0 0  0.8n 0  0.82n {{vdd}})
+vref   refs  0  pwl({ref})
+vfb    fbs   0  pwl({fb})
+xref1  0 vdd  refs  refm  INVx1_ASAP7_75t_R
+xref2  0 vdd  refm  ref   INVx2_ASAP7_75t_R
+xfb1   0 vdd  fbs   fbm   INVx1_ASAP7_75t_R
+xfb2   0 vdd  fbm   fb    INVx2_ASAP7_75t_R
+
+* ------------------------------------------------------------------
+* detector and pump switch loads
+* ------------------------------------------------------------------
+xdut   ref fb en up upb dn dnb wide vddp 0  pfd
+cup    up    0  {{5f*cscale}}
+cupb   upb   0  {{5f*cscale}}
+cdn    dn    0  {{5f*cscale}}
+cdnb   dnb   0  {{5f*cscale}}
+cwide  wide  0  {{1f*cscale}}
+
+* The operating point does not converge at the fast corner, so the run
+* starts from uic with en low, which resets the latches.
+.tran 0.5p {stop:.4e} uic {step}
+{measures}
+"""
+PFD_PERIOD = 0.5e-9
+PFD_FIRST = 1.5e-9
+PFD_STEP = "0 1p"
+PFD_RANGE = (10, 100)  # ps, bracket of both thresholds
+PFD_POINTS = 3  # offsets a side in each run
+PFD_ROUNDS = 3
+
+
+def pfd_deck(offsets):
+    """A run that tests one feedback offset in ps every other reference cycle; test k's wide level
+    is w_k. Cycle 0 and every cycle between tests have no offset, so each test starts from the
+    locked state: the flag's flops otherwise carry the last test into the next by a few ps."""
+    edge, half = 20e-12, PFD_PERIOD / 2
+    ref, fb, measures = ["0 0"], ["0 0"], []
+    cycles = [0]
+    for offset in offsets:
+        cycles += [offset, 0]
+    for k, offset in enumerate(cycles):
+        t = PFD_FIRST + k * PFD_PERIOD
+        f = t + offset * 1e-12
+        ref.append(f"{t:.5e} 0 {t + edge:.5e} {{vdd}} {t + half:.5e} {{vdd}} {t + half + edge:.5e} 0")
+        fb.append(f"{f:.5e} 0 {f + edge:.5e} {{vdd}} {f + half:.5e} {{vdd}} {f + half + edge:.5e} 0")
+        if k % 2:
+            measures.append(f".meas tran w_{k // 2} find v(wide) at={t + half:.5e}")
+    t = PFD_FIRST
+    measures += [f".meas tran up_rise when v(up)={{vdd/2}} rise=1 from={t - 0.2e-9:.4e}",
+                 f".meas tran up_fall when v(up)={{vdd/2}} fall=1 from={t - 0.2e-9:.4e}",
+                 f".meas tran dn_rise when v(dn)={{vdd/2}} rise=1 from={t - 0.2e-9:.4e}",
+                 f".meas tran dn_fall when v(dn)={{vdd/2}} fall=1 from={t - 0.2e-9:.4e}",
+                 ".meas tran reset_delay_ps param='min(up_fall-up_rise, dn_fall-dn_rise)*1e12'"]
+    stop = PFD_FIRST + len(cycles) * PFD_PERIOD
+    return PFD_DECK.format(ref="\n+ ".join(ref), fb="\n+ ".join(fb), stop=stop, step=PFD_STEP,
+                           measures="\n".join(measures))
+
+
+def pfd_levels(log, offsets):
+    """{offset: wide level} of a pfd_deck run, and its reset delay in ps."""
+    return ({offset: deck.figure(log, f"w_{k}") for k, offset in enumerate(offsets)},
+            deck.figure(log, "reset_delay_ps"))
+
+
+def pfd_tests(brackets):
+    """Whole-ps offsets that split each side's bracket into PFD_POINTS + 1 parts, early ones negative.
+
+    Fractional offsets put pwl corners so close to the reference edges that the run aborts on a
+    time step too small."""
+    tests = []
+    for sign, (low, high) in zip((-1, 1), brackets):
+        points = {round(low + (high - low) * k / (PFD_POINTS + 1)) for k in range(1, PFD_POINTS + 1)}
+        tests += [sign * point for point in sorted(points) if low < point < high]
+    return tests
+
+
+def fit_pfd(context, threads):
+    """(reset delay, early threshold, late threshold) in s; each round narrows both brackets."""
+    half = context.vdd / 2
+    brackets = [list(PFD_RANGE), list(PFD_RANGE)]
+    levels = {}
+    reset_delay = None
+    for round_ in range(PFD_ROUNDS):
+        tests = pfd_tests(brackets)
+        if not tests:
+            break
+        log = context.run_many([(f"pfd_r{round_}", pfd_deck(tests))], threads)[0]
+        found, delay = pfd_levels(log, tests)
+        reset_delay = delay if reset_delay is None else reset_delay
+        levels.update(found)
+        for side, sign in enumerate((-1, 1)):
+            for offset in sorted(abs(test) for test in tests if test * sign > 0):
+                if found[sign * offset] > half:
+                    brackets[side][1] = min(brackets[side][1], offset)
+                else:
+                    brackets[side][0] = max(brackets[side][0], offset)
+    thresholds = []
+    for side, sign in enumerate((-1, 1)):
+        side_levels = {abs(offset): value for offset, value in levels.items() if offset * sign > 0}
+        offsets = sorted(side_levels)
+        try:
+            thresholds.append(fits.threshold(offsets, [side_levels[offset] for offset in offsets], half))
+        except fits.FitError as error:
+            kind = "early" if sign < 0 else "late"
+            raise fits.FitError(f"the {kind} wide flag: {error} over {side_levels}") from None
+    return reset_delay * 1e-12, thresholds[0] * 1e-12, thresholds[1] * 1e-12
+
+
 def block_runs(context):
     """(name, body, includes) of every block deck but the ring's."""
     runs = [("model_filter", deck.body(BENCHES / "model_filter.sp"), ())]
     for code in PUMP_CODES:
         runs.append((f"pump_c{code}", deck.body(BENCHES / "pump_dc.sp", {"code": code}, PUMP_CONTROL), ()))
-    for offset in PFD_OFFSETS:
-        runs.append((f"pfd_d{offset}", deck.body(BENCHES / "pfd_tran.sp", {"dtw": offset}), ()))
-    runs.append(("divider", deck.body(BENCHES / "divider_tran.sp", {"fclk": "3.2g", "n": 8}), ()))
+    runs.append(("divider", deck.body(BENCHES / "divider_tran.sp", DIVIDER_SHORT), ()))
     runs.append(("bias", deck.body(BENCHES / "bias_op.sp"), ()))
-    runs.append(("pump_tran", deck.body(BENCHES / "pump_tran.sp"), ()))
+    runs.append(("pump_tran", deck.body(BENCHES / "pump_tran.sp", control=PULSE_CONTROL), ()))
     return runs
 
 
@@ -202,37 +300,33 @@ def fit_pump(logs):
     return up, down, up_offset, down_offset
 
 
-def fit_pfd(context, logs, threads):
-    """(reset delay, early threshold, late threshold) in s."""
-    half = context.vdd / 2
-    early = {offset: deck.figure(log, "early_v") for offset, log in zip(PFD_OFFSETS, logs)}
-    late = {offset: deck.figure(log, "late_v") for offset, log in zip(PFD_OFFSETS, logs)}
-    reset_delay = deck.figure(logs[-1], "reset_delay_ps")
+PULSE_CONTROL = """
+tran 1p 17.8n 0 1p
+let idiff = (i(vqp) - i(vqn))/2
+let half = v(dvdd)[0]/2
+meas tran q40 integ idiff from=1.7n to=5.7n
+meas tran q100 integ idiff from=13.7n to=17.7n
+meas tran ur40 when v(up)=$&half rise=1 from=1.5n
+meas tran uf40 when v(up)=$&half fall=1 from=1.5n
+meas tran ur100 when v(up)=$&half rise=1 from=13.5n
+meas tran uf100 when v(up)=$&half fall=1 from=13.5n
+let w40 = uf40 - ur40
+let w100 = uf100 - ur100
+echo "w40 = $&w40"
+echo "w100 = $&w100"
+echo "q40 = $&q40"
+echo "q100 = $&q100"
+"""
 
-    # bisect between the bracketing offsets, both thresholds side by side
-    brackets = {}
-    for kind, table in (("early", early), ("late", late)):
-        offsets = sorted(table)
-        raised = [offset for offset in offsets if table[offset] > half]
-        if not raised or raised[0] == offsets[0] or raised[-1] != offsets[-1]:
-            raise fits.FitError(f"the {kind} wide flag is not raised by large offsets alone: {table}")
-        high = raised[0]
-        brackets[kind] = [offsets[offsets.index(high) - 1], high]
-    for step in range(PFD_REFINE):
-        middles = {kind: sum(bracket) / 2 for kind, bracket in brackets.items()}
-        runs = [(f"pfd_{kind}_r{step}", deck.body(BENCHES / "pfd_tran.sp", {"dtw": f"{middle:.4f}"}))
-                for kind, middle in middles.items()]
-        results = context.run_many(runs, threads)
-        for (kind, middle), log in zip(middles.items(), results):
-            value = deck.figure(log, f"{kind}_v")
-            (early if kind == "early" else late)[middle] = value
-            brackets[kind][1 if value > half else 0] = middle
-    thresholds = {}
-    for kind, table in (("early", early), ("late", late)):
-        low, high = brackets[kind]
-        offsets = [offset for offset in sorted(table) if low <= offset <= high]
-        thresholds[kind] = fits.threshold(offsets, [table[offset] for offset in offsets], half)
-    return reset_delay * 1e-12, thresholds["early"] * 1e-12, thresholds["late"] * 1e-12
+
+def fit_turn_on(log):
+    """Switch turn-on in s: where the charge of the 40 and 100 ps UP pulses extrapolates to zero."""
+    widths = [deck.figure(log, "w40"), deck.figure(log, "w100")]
+    charges = [deck.figure(log, "q40"), deck.figure(log, "q100")]
+    slope, offset = fits.line(widths, charges)
+    if not slope > 0:
+        raise fits.FitError(f"UP pulse charge falls with width ({charges})")
+    return -offset / slope
 
 
 def block_fits(context, threads):
@@ -240,8 +334,7 @@ def block_fits(context, threads):
     logs = dict(zip((run[0] for run in runs), context.run_many(runs, threads)))
     fit, high, low = fit_filter(context, logs["model_filter"])
     up, down, up_offset, down_offset = fit_pump([logs[f"pump_c{code}"] for code in PUMP_CODES])
-    reset_delay, wide_early, wide_late = fit_pfd(context, [logs[f"pfd_d{offset}"] for offset in PFD_OFFSETS],
-                                                 threads)
+    reset_delay, wide_early, wide_late = fit_pfd(context, threads)
     values = {
         "vdd": context.vdd,
         "pfd.reset_delay": reset_delay,
@@ -249,7 +342,7 @@ def block_fits(context, threads):
         "pfd.wide_late": wide_late,
         "pump.iunit_up": up,
         "pump.iunit_dn": down,
-        "pump.ton": deck.figure(logs["pump_tran"], "t_on_ps") * 1e-12,
+        "pump.ton": fit_turn_on(logs["pump_tran"]),
         "filter.r3": fit.r3,
         "filter.c2": fit.c2,
         "filter.tau_p": fit.tau_p,
