@@ -1,0 +1,226 @@
+# ==============================================================================
+# test_model.py: loop model blocks against known answers
+# ==============================================================================
+import math
+
+import pytest
+
+from rouleau import icarus
+
+MODEL = icarus.ROOT / "model"
+BENCHES = icarus.ROOT / "tests" / "sv"
+TYPICAL = icarus.ROOT / "tests" / "cases" / "typical.params"
+
+R3, C2, TAU_P, TAU_O = 12.6e3, 18.4e-12, 5.76e-9, 0.398e-9
+STEPS = ((1e-9, 10e-6), (1.5e-9, -10e-6), (4e-9, -7e-6), (30e-9, 7e-6))  # (time, change of current)
+BAND4 = (2.9128, 2.9329, 2.9701, 3.0285, 3.1066, 3.1965, 3.2888,
+         3.3770, 3.4579, 3.5309, 3.5961, 3.6541, 3.7058)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    built = {}
+
+    def get(name, *blocks):
+        if name not in built:
+            files = [MODEL / f"pll_{block}.sv" for block in blocks] + [BENCHES / f"{name}.sv"]
+            built[name] = icarus.build(files, name, folder / f"{name}.vvp")
+        return built[name]
+    return get
+
+
+def lines(text, tag):
+    return [line.split()[1:] for line in text.splitlines() if line.startswith(tag + " ")]
+
+
+# ------------------------------------------------------------------------------
+# filter
+# ------------------------------------------------------------------------------
+def step_response(t):
+    """Vd for a 1 A step into 2 (1 + s R3 C2) / (s C2 (1 + s tau_p)(1 + s tau_o)), by residues."""
+    if t <= 0:
+        return 0.0
+    tau_z = R3 * C2
+    value = 2 / C2 * (t + tau_z - TAU_P - TAU_O)
+    for tau, other in ((TAU_P, TAU_O), (TAU_O, TAU_P)):
+        pole = -1 / tau
+        value += 2 / C2 * (1 + tau_z * pole) / (pole ** 2 * tau * (1 + other * pole)) * math.exp(pole * t)
+    return value
+
+
+def preset_response(t):
+    if t <= 0:
+        return 0.0
+    return 2 * R3 * (1 - (TAU_P * math.exp(-t / TAU_P) - TAU_O * math.exp(-t / TAU_O)) / (TAU_P - TAU_O))
+
+
+def test_step_response_starts_at_rest():
+    assert abs(step_response(1e-15)) < 1e-6 * step_response(10e-9)
+
+
+def test_filter_matches_its_transimpedance(bench):
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 0})
+    rows = [(float(t), float(v)) for t, v in lines(out, "vd")]
+    assert len(rows) == 120
+    scale = max(abs(v) for _, v in rows)
+    for t, v in rows:
+        expected = sum(change * step_response(t - start) for start, change in STEPS)
+        assert v == pytest.approx(expected, abs=1e-6 * scale), t
+
+
+def test_preset_leaves_the_two_poles(bench):
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 1})
+    rows = [(float(t), float(v)) for t, v in lines(out, "vd")]
+    for t, v in rows:
+        expected = sum(change * preset_response(t - start) for start, change in STEPS)
+        assert v == pytest.approx(expected, abs=1e-6 * 2 * R3 * 10e-6), t
+    settled = dict(rows)[29.5e-9]
+    assert settled == pytest.approx(-2 * R3 * 7e-6, rel=0.02)  # 2 Icp R3, with C2 shorted
+
+
+def test_filter_stops_at_its_swing(bench):
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 2})
+    values = [float(v) for _, v in lines(out, "vd")]
+    assert max(values) == pytest.approx(0.1, abs=1e-12)
+    assert min(values) == pytest.approx(-0.1, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# ring
+# ------------------------------------------------------------------------------
+def test_ring_passes_through_its_rows_and_rises(bench):
+    out, _ = icarus.simulate(bench("ring_curve", "ring"), {})
+    curve = [(float(v), float(f)) for v, f in lines(out, "curve")]
+    rows = {round(-0.30 + 0.05 * k, 4): f * 1e9 for k, f in enumerate(BAND4)}
+    for v, f in curve:
+        if round(v, 4) in rows:
+            assert f == pytest.approx(rows[round(v, 4)], rel=1e-9)
+    frequencies = [f for _, f in curve]
+    assert all(later > earlier for earlier, later in zip(frequencies, frequencies[1:]))
+    # not a line: midway between the end rows it is well off their mean
+    middle = dict(curve)[0.0]
+    assert abs(middle - (rows[-0.3] + rows[0.3]) / 2) > 0.01e9
+
+
+def test_ring_edges_follow_the_curve(bench):
+    out, _ = icarus.simulate(bench("ring_curve", "ring"), {})
+    (measured, expected), = [tuple(map(float, row)) for row in lines(out, "period")]
+    assert measured == pytest.approx(expected, rel=1e-6)
+
+
+def test_ring_outside_its_rows_asserts(bench):
+    with pytest.raises(icarus.IcarusError, match="outside the rows of band 4"):
+        icarus.simulate(bench("ring_curve", "ring"), {"outside": 1})
+
+
+# ------------------------------------------------------------------------------
+# divider
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("nsel, ratio", [(0, 7), (1, 8), (2, 9)])
+def test_divider_counts_each_ratio(bench, nsel, ratio):
+    out, _ = icarus.simulate(bench("divider_count", "divider"), {"first": nsel})
+    counts = [int(row[0]) for row in lines(out, "cycle")][1:]
+    assert len(counts) > 20 and set(counts) == {ratio}
+
+
+def test_divider_takes_a_new_ratio_at_the_next_cycle(bench):
+    out, _ = icarus.simulate(bench("divider_count", "divider"), {"first": 2, "second": 0})
+    counts = [int(row[0]) for row in lines(out, "cycle")][1:]
+    change = counts.index(7)
+    assert set(counts[:change]) == {9} and set(counts[change:]) == {7}
+
+
+def test_divider_refuses_a_change_with_the_pfd_enabled(bench):
+    with pytest.raises(icarus.IcarusError, match="nsel changed with the PFD enabled"):
+        icarus.simulate(bench("divider_count", "divider"), {"first": 1, "second": 2, "guarded": 0})
+
+
+# ------------------------------------------------------------------------------
+# PFD
+# ------------------------------------------------------------------------------
+def pfd(bench, offset, **plusargs):
+    out, _ = icarus.simulate(bench("pfd_wide", "pfd"), {"offset": offset, **plusargs})
+    return {row[0]: float(row[1]) for row in (line.split() for line in out.splitlines()) if len(row) == 2}
+
+
+@pytest.mark.parametrize("offset, wide", [(25e-12, 0), (35e-12, 20), (-25e-12, 0), (-35e-12, 20)])
+def test_wide_threshold_at_30_ps(bench, offset, wide):
+    assert pfd(bench, offset)["wide"] == wide
+
+
+@pytest.mark.parametrize("offset, wide", [(45e-12, 0), (55e-12, 20), (-15e-12, 0), (-25e-12, 20)])
+def test_wide_thresholds_come_from_the_parameters(bench, offset, wide):
+    assert pfd(bench, offset, late=50e-12, early=20e-12)["wide"] == wide
+
+
+@pytest.mark.parametrize("offset, wide", [(25e-12, 0), (35e-12, 20)])
+def test_wide_threshold_does_not_move_with_the_reset_delay(bench, offset, wide):
+    assert pfd(bench, offset, reset=80e-12)["wide"] == wide
+
+
+def test_missing_feedback_raises_wide(bench):
+    # UP stays high with no feedback edge at all, which no phase error describes
+    assert pfd(bench, 0.0, nofb=1)["wide"] == 20
+
+
+def test_pfd_pulse_and_overlap(bench):
+    figures = pfd(bench, 35e-12, reset=40e-12)
+    assert figures["up_width"] == pytest.approx(75e-12, abs=1e-15)
+    assert figures["overlap"] == pytest.approx(40e-12, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# pump
+# ------------------------------------------------------------------------------
+def test_pump_charge(bench):
+    out, _ = icarus.simulate(bench("pump_charge", "pump"), {})
+    charge = {name: float(value) for name, value in lines(out, "charge")}
+    assert charge["up40"] == pytest.approx(16 * 0.625e-6 * 27.5e-12, rel=1e-9)
+    assert charge["up10"] == 0.0
+    assert charge["dn100"] == pytest.approx(-16 * 0.7e-6 * 87.5e-12, rel=1e-9)
+    assert charge["hold"] == 0.0
+    assert charge["fup1000"] == pytest.approx(5 * 0.625e-6 * 1e-9, rel=1e-9)
+    assert charge["stuck1000"] == pytest.approx(5 * 0.625e-6 * 1e-9, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# parameter file
+# ------------------------------------------------------------------------------
+def load(bench, path):
+    out, _ = icarus.simulate(bench("params_load", "params"), {"params": path})
+    return {row[0]: row[1:] for row in (line.split() for line in out.splitlines()) if row}
+
+
+def test_typical_file_loads(bench):
+    figures = load(bench, TYPICAL)
+    assert figures["rows"] == ["58"]
+    assert float(figures["r3"][0]) == 12.6e3
+
+
+def edited(tmp_path, old, new):
+    text = TYPICAL.read_text()
+    assert old in text
+    path = tmp_path / "edited.params"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("filter.r3        12600", "filter.r3        12.6k", "garbled value"),
+    ("filter.r3        12600", "filter.r3", "garbled value"),
+    ("filter.r3        12600", "filter.r4        12600", "unknown key filter.r4"),
+    ("filter.r3        12600", "filter.c2        1e-12", "repeated key filter.c2"),
+    ("filter.r3        12600\n", "", "missing key filter.r3"),
+    ("ring  0 -0.30 4.101150e+09", "ring  0 -0.30", "garbled ring row"),
+    ("ring  0 -0.30 4.101150e+09", "ring 16 -0.30 4.101150e+09", "out of range"),
+    ("ring  0 -0.30 4.101150e+09", "ring  0 +0.00 4.101150e+09", "repeated ring row"),
+])
+def test_bad_parameter_file_is_fatal(bench, tmp_path, old, new, message):
+    with pytest.raises(icarus.IcarusError, match=message):
+        load(bench, edited(tmp_path, old, new))
+
+
+def test_missing_parameter_file_is_fatal(bench, tmp_path):
+    with pytest.raises(icarus.IcarusError, match="cannot open"):
+        load(bench, tmp_path / "none.params")
