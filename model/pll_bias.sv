@@ -8,7 +8,8 @@ module pll_bias (
   output logic ok = 0
 );
 
-  localparam real PS = 1e-12;
+  localparam real PS     = 1e-12;
+  localparam real SETTLE = 0.001;
 
   real settle;
   bit  configured;
@@ -27,7 +28,12 @@ module pll_bias (
     configured = 1;
   endtask
 
-  always @(en) if ($isunknown(en) && $realtime > 0) fail("en unknown");
+  // Inputs are checked 1 fs after they change, because the logic's reset
+  // passes through unknown values within its own time step.
+  always @(en) if ($realtime > 0) begin
+    #(SETTLE);
+    if ($isunknown(en)) fail("en unknown");
+  end
 
   always @(posedge en) begin
     enable = ++enable_count;

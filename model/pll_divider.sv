@@ -11,7 +11,8 @@ module pll_divider (
   output logic       fb = 0
 );
 
-  localparam real PS = 1e-12;
+  localparam real PS     = 1e-12;
+  localparam real SETTLE = 0.001;
 
   real delay;
   bit  configured;
@@ -45,9 +46,15 @@ module pll_divider (
   // -------------------------------------------------------------------------
   always @(nsel)
     if ($realtime > 0) begin
+      #(SETTLE);
       if (ratio_of(nsel) == 0) fail($sformatf("nsel %b is not a ratio", nsel));
       if (pfd_en !== 1'b0) fail("nsel changed with the PFD enabled");
     end
+
+  always @(rst) if ($realtime > 0) begin
+    #(SETTLE);
+    if ($isunknown(rst)) fail("div_rst unknown");
+  end
 
   // -------------------------------------------------------------------------
   // counter
@@ -61,9 +68,7 @@ module pll_divider (
   end
 
   always @(posedge clk) begin
-    if ($isunknown(rst)) begin
-      if ($realtime > 0) fail("div_rst unknown");
-    end else if (!rst) begin
+    if (rst === 1'b0) begin
       if (!configured) fail("clocked before its parameters were loaded");
       count++;
       if (count == ratio) begin

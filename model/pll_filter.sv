@@ -11,7 +11,8 @@ module pll_filter (
   output logic strobe = 0
 );
 
-  localparam real PS = 1e-12;
+  localparam real PS     = 1e-12;
+  localparam real SETTLE = 0.001;
 
   real r3;
   real c2;
@@ -119,12 +120,16 @@ module pll_filter (
   // -------------------------------------------------------------------------
   always @(current or preset) begin
     advance($realtime * PS);
-    if ($isunknown(preset) && $realtime > 0) fail("preset unknown");
     input_current = current;
     if (preset === 1'b1) begin
       shorted = 1;
       v_c2 = 0.0;
     end else shorted = 0;
+  end
+
+  always @(preset) if ($realtime > 0) begin
+    #(SETTLE);
+    if ($isunknown(preset)) fail("preset unknown");
   end
 
   always @(sample) begin

@@ -12,7 +12,8 @@ module pll_pfd (
   output logic wide = 0
 );
 
-  localparam real PS = 1e-12;
+  localparam real PS     = 1e-12;
+  localparam real SETTLE = 0.001;
 
   real reset_delay;
   real wide_early;
@@ -43,10 +44,13 @@ module pll_pfd (
   // -------------------------------------------------------------------------
   // input checks
   // -------------------------------------------------------------------------
-  always @(ref_clk or fb_clk or en)
-    if ((^{ref_clk, fb_clk, en} === 1'bx)) begin
-      if ($realtime > 0) fail("input unknown");
-    end else if (en && !configured) fail("enabled before its parameters were loaded");
+  // Inputs are checked 1 fs after they change, because the logic's reset
+  // passes through unknown values within its own time step.
+  always @(ref_clk or fb_clk or en) if ($realtime > 0) begin
+    #(SETTLE);
+    if (^{ref_clk, fb_clk, en} === 1'bx) fail("input unknown");
+    else if (en && !configured) fail("enabled before its parameters were loaded");
+  end
 
   // -------------------------------------------------------------------------
   // phase and frequency detector

@@ -14,7 +14,8 @@ module pll_pump (
   output real        current = 0.0
 );
 
-  localparam real PS = 1e-12;
+  localparam real PS     = 1e-12;
+  localparam real SETTLE = 0.001;
 
   real iunit_up;
   real iunit_dn;
@@ -72,6 +73,15 @@ module pll_pump (
     dn_on = 0;
   end
 
+  // Inputs are checked 1 fs after they change, because the logic's reset
+  // passes through unknown values within its own time step.
+  always @(hold or fup or fdn or bias_ok or stuck or icp) if ($realtime > 0) begin
+    #(SETTLE);
+    if (^{hold, fup, fdn, bias_ok, stuck} === 1'bx) fail("control input unknown");
+    if ($isunknown(icp)) fail("icp code unknown");
+    if (fup === 1'b1 && fdn === 1'b1) fail("fup and fdn both asserted");
+  end
+
   // -------------------------------------------------------------------------
   // output current
   // -------------------------------------------------------------------------
@@ -80,15 +90,12 @@ module pll_pump (
     sink   = 0;
     code   = 0.0;
 
-    if ((^{hold, fup, fdn, bias_ok, stuck} === 1'bx) && $realtime > 0) fail("control input unknown");
-    if ($isunknown(icp) && $realtime > 0) fail("icp code unknown");
     if (!$isunknown(icp)) code = icp;
 
     if (hold === 1'b0) begin
       source = up_on | (fup === 1'b1);
       sink   = dn_on | (fdn === 1'b1);
     end
-    if (fup === 1'b1 && fdn === 1'b1) fail("fup and fdn both asserted");
     if ((source || sink) && bias_ok !== 1'b1) fail("driven before the bias settled");
     if ((source || sink) && !configured) fail("driven before its parameters were loaded");
 

@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 `ifndef STATUS_STATE
-`define STATUS_STATE 3:0
+`define STATUS_STATE 4:0
 `endif
 
 module cold_start;
