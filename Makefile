@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc loop divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset loop_behavioural
 
-.PHONY: all setup test unit signoff main plots records $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state $(BENCHES)
 
 all: test
 
@@ -47,6 +47,22 @@ signoff:
 # ------------------------------------------------------------------------------
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@-$(CORNER)
+
+# ------------------------------------------------------------------------------
+# loop model in Icarus: make cold_start CORNER=slow NSEL=2
+# ------------------------------------------------------------------------------
+NSEL   ?= 1
+CYCLES ?= 4800
+PARAMS ?= tests/cases/$(CORNER).params
+
+cold_start:
+	$(PYTHON) -m rouleau.icarus cold-start --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
+	  --out build/model/cold_start-$(CORNER)-$(NSEL)
+
+# make from_state BAND=4 ICP=16 VD=-0.048 PHASE=100e-12
+from_state:
+	$(PYTHON) -m rouleau.icarus from-state --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
+	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --out build/model/from_state-$(CORNER)-$(NSEL)
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop

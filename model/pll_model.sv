@@ -138,6 +138,9 @@ module pll_model #(
   initial begin
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model: no +params=FILE given");
     u_params.load(params_file);
+    if (u_params.get("filter.vd_max") > u_params.get("vdd") || u_params.get("filter.vd_min") < -u_params.get("vdd"))
+      $fatal(1, "model: control swing %g..%g V beyond the supply %g V", u_params.get("filter.vd_min"),
+             u_params.get("filter.vd_max"), u_params.get("vdd"));
 
     u_pfd.configure(u_params.get("pfd.reset_delay"), u_params.get("pfd.wide_early"),
                     u_params.get("pfd.wide_late"));
