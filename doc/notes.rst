@@ -288,3 +288,54 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ``signoff sim --at`` with several values starts every point at once, eight
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
+
+11. Real-number model
+---------------------
+
+11.1 Automatic variables in always blocks
+   Icarus 13 stops with "sorry: Overriding the default variable lifetime is
+   not yet supported" on an ``automatic`` variable declared inside an always
+   block. Such variables are now declared in the module.
+
+11.2 Tasks called from a function
+   The filter's ``value_now()`` function could not call the task that
+   advances the state ("Functions cannot enable/call tasks"). The step and
+   the advance are void functions, which both the events and ``value_now()``
+   call.
+
+11.3 $isunknown on a concatenation
+   ``$isunknown({a, b, c})`` returned 1 in Icarus 13 for three known bits,
+   so every detector input check failed at each reference edge. On a single
+   vector it is correct. Each check of several signals now tests the
+   reduction XOR of the concatenation against ``1'bx``.
+
+11.4 A second ring edge at time zero
+   The ring was started from the loop top's initial block, and the ring's and
+   filter's own ``initial`` assignments of their outputs then made an event at
+   time zero. The ring scheduled an edge for it, so two edges were in flight
+   and the first reported an unknown band. Outputs are now given their start
+   values in their declarations, which make no event.
+
+11.5 Unknown values inside the reset step
+   With the logic, the pump reported an unknown control input at 1 ps, the
+   instant of reset, although every output was known after that time step.
+   The logic's reset reaches its outputs through several delta cycles. Input
+   checks now run 1 fs after a change and ignore time zero.
+
+11.6 Reset edges at time zero
+   A bench that declared ``rst_n = 0`` gave the asynchronous reset no edge,
+   so the controls stayed unknown until the first reference edge. Both
+   runners now drive the resets from unknown to low at 1 ps.
+
+11.7 Forced controls in from_state
+   Icarus prints "sorry: procedural continuous assignments are not yet fully
+   supported" for a ``force`` whose right-hand side is a variable, and
+   evaluates it only once. The operating-point runner sets its controls once
+   for the whole run, so the warning is harmless there. It is not an error
+   and does not fail the build.
+
+11.8 Preset at time zero in the filter test
+   The filter test set preset at time zero and the filter never saw the
+   event, so the preset case matched the unshorted response. The test now
+   sets preset at 1 ps. In the loop, preset comes from the logic's reset at
+   1 ps.

@@ -1,0 +1,297 @@
+.. ============================================================================
+.. model.rst: real-number loop model datasheet
+.. ============================================================================
+
+Real-number loop model
+======================
+
+1. Design
+---------
+
+The loop model is real-valued SystemVerilog that runs in Icarus Verilog
+(``iverilog -g2012``, version 13) and in any simulator that accepts the same
+language subset. Each analog block of the IP is one module in ``model/``, and
+``pll_model`` closes the loop around the synthesisable controller
+``pll_ctrl`` from ``rtl/``, so that the start-up sequence, the band search,
+the trim and the lock detector all run on the real logic.
+
+The model is event driven. The ring schedules each of its edges from the
+control voltage sampled at the edge before, the pump changes its current only
+at detector and control edges, and the filter advances its state in closed
+form from one event to the next. No fixed time step is used, and a cold start
+of 12 us runs in about 2 s of CPU. The model holds no noise.
+
+The blocks are listed in the following table.
+
+======================  ==========  =============================================
+File                    Module      Models
+======================  ==========  =============================================
+model/pll_pfd.sv        pll_pfd     tri-state detector, reset delay, wide flag
+model/pll_pump.sv       pll_pump    current per code, turn-on, hold, force, faults
+model/pll_filter.sv     pll_filter  fitted transimpedance, preset, output swing
+model/pll_ring.sv       pll_ring    banded ring on the measured tuning rows
+model/pll_divider.sv    pll_divider divide by 7, 8 or 9 and its change rules
+model/pll_bias.sv       pll_bias    settling after bias_en
+model/pll_params.sv     pll_params  parameter file reader
+model/pll_model.sv      pll_model   loop top around pll_ctrl
+======================  ==========  =============================================
+
+2. Blocks
+---------
+
+2.1 Phase detector
+   UP rises at a reference edge and DN at a feedback edge while ``pfd_en`` is
+   high. Once both are high they fall together ``pfd.reset_delay`` later, and
+   edges that arrive during the reset are lost, as in the NAND detector. A low
+   ``pfd_en`` holds both in reset and cuts a pulse in flight short.
+
+   The wide flag is taken from the same edges as in the transistor detector.
+   UP is sampled ``pfd.reset_delay + pfd.wide_late`` after each reference edge
+   and DN ``pfd.reset_delay + pfd.wide_early`` after each feedback edge, and
+   ``wide`` is updated at the reference sample to the OR of both. Feedback
+   late by ``pfd.wide_late`` or more, or early by ``pfd.wide_early`` or more,
+   therefore raises wide, and so does a missing feedback edge, since UP then
+   stays high. The size of the phase error is never compared with a
+   threshold.
+
+2.2 Charge pump
+   A switch conducts once its UP or DN pulse has lasted ``pump.ton``, so
+   pulses shorter than that deliver no charge (the dead zone). The source
+   delivers ``icp x pump.iunit_up`` and the sink ``icp x pump.iunit_dn``.
+   ``fup`` and ``fdn`` turn the source or the sink on with no turn-on delay,
+   and ``hold`` turns both off, overriding the detector and the force inputs.
+   The pump delivers no current until the bias has settled. A positive
+   current raises Vd.
+
+2.3 Loop filter
+   The filter gives the differential control Vd from the pump current I
+   through the fitted transimpedance
+
+   .. math::
+
+      \frac{V_d}{I} = \frac{2\,(1 + s\,r_3 c_2)}{s\,c_2\,(1 + s\,\tau_p)(1 + s\,\tau_o)}
+
+   with ``filter.r3``, ``filter.c2``, ``filter.tau_p`` (the third pole,
+   2 C1 Rx) and ``filter.tau_o`` (the op-amp's own pole). Its three states are
+   the current through the third pole, the sum of the two C2 voltages and the
+   op-amp output. Between events the current is constant, and each state is
+   advanced over the interval by its exact solution, as in a discrete-time
+   loop filter. The two poles may coincide.
+
+   While ``preset`` is high each C2 is shorted, so Vd settles to 2 I r3
+   through the two poles. The op-amp output stops at ``filter.vd_min`` and
+   ``filter.vd_max``, and the C2 voltage is held within the same swing.
+   The model therefore leaves the rail as soon as the current reverses, and
+   the slower recovery of the transistor filter from the rail is not modelled.
+
+2.4 Ring oscillator
+   The frequency of each band follows the measured rows of that band through
+   a monotone piecewise-cubic curve in Vd (Fritsch and Carlson slopes), never
+   a line over the whole range. Each half period is 1/(2 f) at the control
+   sampled on the edge that opens it, and edges are placed on an exact real
+   time line, so the 1 fs rounding of the simulator does not accumulate.
+   Every band must have at least two rows, and the frequency must rise with
+   Vd.
+
+2.5 Divider
+   The divider counts rising ring edges and gives a feedback edge every N
+   edges, ``divider.delay`` after the ring edge, with N = 7, 8 or 9 for
+   ``nsel`` = 00, 01 or 10. The output is high for N/2 edges, rounded down.
+   A new ratio is taken when a cycle opens. While ``div_rst`` is high the
+   count is held at zero and the output low, and the first feedback edge after
+   release comes N ring edges later.
+
+2.6 Bias
+   The bias output is valid ``bias.settle`` after ``bias_en`` rises and drops
+   at once when it falls.
+
+3. Parameters
+-------------
+
+The model reads its parameters from the file named by ``+params=FILE``. Each
+line holds one ``key value`` pair in SI units, or one ring row
+``ring BAND VD FREQ``, and ``#`` starts a comment. An unknown or repeated key,
+a repeated ring row, a value that does not parse, a missing key and a band
+with fewer than two rows each stop the run. The keys are given in the
+following table, with the provisional values of ``tests/cases/typical.params``.
+
+===================  =====  ============  =========================================
+Key                  Unit   Typical       Meaning
+===================  =====  ============  =========================================
+vdd                  V      0.70          supply, bounds the control swing
+pfd.reset_delay      s      40e-12        UP and DN overlap at each reset
+pfd.wide_early       s      30e-12        feedback this early or more raises wide
+pfd.wide_late        s      30e-12        feedback this late or more raises wide
+pump.iunit_up        A      0.625e-6      source current per code step
+pump.iunit_dn        A      0.625e-6      sink current per code step
+pump.ton             s      12.5e-12      switch turn-on
+filter.r3            ohm    12.6e3        zero resistor of each side
+filter.c2            F      18.4e-12      integrating capacitor of each side
+filter.tau_p         s      5.76e-9       third pole, 2 C1 Rx
+filter.tau_o         s      0.398e-9      op-amp pole
+filter.vd_max        V      0.25          top of the control swing
+filter.vd_min        V      -0.25         bottom of the control swing
+divider.delay        s      23.5e-12      ring edge to feedback edge
+bias.settle          s      200e-9        bias settling after bias_en
+ring                 -      58 rows       band 0..15, Vd in V, frequency in Hz
+===================  =====  ============  =========================================
+
+The files ``tests/cases/typical.params``, ``slow.params`` and ``fast.params``
+are provisional and are generated by ``tests/cases/provisional_params.py``.
+Their ring rows are the oscillator bench's tuning tables at the corner
+(schematic, run on commit ce739a9, bands 0 to 15 at Vd = -0.3, 0 and +0.3 V),
+with band 4 at typical taken from a ring_tran sweep at 50 mV steps
+(schematic). The filter takes the plan's R3, C2, C1 and Rx scaled by rscale
+and cscale, with the op-amp pole at 400 MHz at every corner, and the control
+swing is +-(vdd/2 - 0.1) V. The pump turn-on and the divider delay are the
+typical figures of the pump_tran and divider_tran benches at every corner,
+and the bias settling is the plan's budget. The model bench replaces these
+files with fits in the same format.
+
+4. Assertions
+-------------
+
+Every block checks its inputs and state and reports a failure with
+``$error``, whose line starts with ``ERROR:``. ``rouleau/icarus.py`` fails a
+run on any such line and on any ``FATAL:`` line, and the runners print the
+total as the figure ``assertions``. The first 20 failures of a block are
+printed and all are counted. Inputs are checked 1 fs after they change,
+because the logic's reset passes through unknown values within one time step.
+The checks are listed in the following table.
+
+==========  ===============================================================
+Block       Fails when
+==========  ===============================================================
+params      the file cannot be read, or a line, key or row is bad (fatal)
+model       the control swing lies beyond +-vdd (fatal)
+pfd         an input is unknown, UP and DN overlap longer than the reset
+            delay, or the detector is enabled before its parameters load
+pump        a control input or icp is unknown, fup and fdn are both high,
+            or the pump is driven before the bias settles
+filter      preset is unknown, the state is not a number, or set_vd is
+            given a value outside the swing
+ring        band is unknown, Vd lies outside the rows of the band, a band
+            does not rise with Vd, or the frequency is not positive
+divider     nsel is not 00, 01 or 10, nsel changes with the PFD enabled,
+            or div_rst is unknown
+bias        bias_en is unknown
+==========  ===============================================================
+
+5. Running the model
+--------------------
+
+5.1 Runners
+   Two testbenches drive the model. ``tb/cold_start.sv`` releases presetn at
+   10 ns, writes the RATE register, releases rst_n at 40 ns and runs the real
+   logic from reset. ``tb/from_state.sv`` holds the logic in reset, forces its
+   outputs to the given band, icp and nsel with the PFD enabled, sets the
+   control with ``set_vd`` and starts the ring so that the first feedback edge
+   comes at the given phase from the first reference edge (1.25 ns). Their
+   plusargs are given in the following table.
+
+   ==============  ==========  ==================================================
+   Plusarg         Runner      Meaning
+   ==============  ==========  ==================================================
+   +params=FILE    both        parameter file
+   +cycles=N       both        reference cycles to log
+   +log=FILE       both        cycle log (cold_start.log or from_state.log)
+   +nsel=0|1|2     both        ratio 7, 8 or 9 (cold start default 1)
+   +band=B         from_state  band 0..15
+   +icp=C          from_state  pump code 1..31
+   +vd=V           from_state  starting control, within the swing
+   +phase=S        from_state  first feedback edge minus first reference edge
+   ==============  ==========  ==================================================
+
+5.2 Cycle log
+   The log holds one line a reference cycle with the columns of the following
+   table, after a header line that starts with ``#``, and then the figures as
+   ``name = number``.
+
+   ========  ====================================================================
+   Column    Content
+   ========  ====================================================================
+   t_ref_s   time of the reference edge, s
+   err_s     nearest feedback edge minus the reference edge, within half a
+             period, s (positive when feedback is late, nan when none)
+   vd_v      control at the reference edge, V
+   band      band code
+   icp       pump code
+   state     sequencer state, STATUS[4:0], read over APB every 30 ns
+             (0 in from_state)
+   lock      pll_ctrl locked
+   cal_fail  pll_ctrl cal_fail
+   ========  ====================================================================
+
+   The figures are given in the following table.
+
+   ===========  ==========  ======================================================
+   Figure       Runner      Meaning
+   ===========  ==========  ======================================================
+   lock_us      both        first cycle from which every later cycle is within
+                            20 ps (nan if the last cycle is not)
+   locked_us    cold_start  time since which locked has been high (nan if low)
+   err_last_ps  both        largest error of the last 100 cycles (20 in
+                            from_state)
+   band, icp    cold_start  codes at the end
+   vd_v         both        control at the end
+   locked       cold_start  locked at the end
+   cal_fail     cold_start  cal_fail at the end
+   clipped_us   both        time the op-amp output spent at its swing
+   assertions   both        model assertions counted
+   cycles       both        cycle lines written
+   ===========  ==========  ======================================================
+
+5.3 Hooks
+   A testbench can reach the following points of ``pll_model``.
+
+   ========================  =========================================================
+   Hook                      Use
+   ========================  =========================================================
+   u_ring.offset             real, fractional frequency offset on every band
+   u_filter.set_vd(v)        task, sets the control as if settled with no current
+   u_pump.stuck              logic [1:0], force 01 to hold the source on, 10 the sink
+   fb_tree_delay             parameter, s, insertion delay of fb_clk into pll_ctrl
+   dn_delay                  parameter, s, delay of DN into pll_ctrl
+   start_ring                parameter, 0 leaves the ring stopped until u_ring.start(t)
+   u_divider.preload()       task, the next ring edge opens a divider cycle
+   u_bias.settle_now()       task, the bias is valid at once
+   ========================  =========================================================
+
+   ``tb/ref_clock.sv`` gives the reference (400 MHz, first edge at 1.25 ns)
+   with the tasks ``stop()``, ``restart()`` (edges return on their old time
+   line), ``set_frequency(hertz)`` and ``step_phase(seconds)``, each taking
+   effect at the next rising edge.
+
+5.4 Commands
+   ``python3 -m rouleau.icarus cold-start --params FILE --nsel N --cycles C``
+   builds and runs the cold start in ``build/model`` and prints its figures
+   and CPU time, and ``from-state`` takes ``--band``, ``--icp``, ``--vd`` and
+   ``--phase`` as well. It exits non-zero on a compile error, an assertion, a
+   missing or garbled log, or a run that ends early. ``make cold_start
+   CORNER=slow NSEL=2`` runs it on a case file.
+
+   In a chip team's own simulation the model is compiled with the logic, for
+   example::
+
+      iverilog -g2012 -I tb -s cold_start -o cold_start.vvp \
+          model/*.sv rtl/*.sv tb/ref_clock.sv tb/cycle_log.sv tb/cold_start.sv
+      vvp -n cold_start.vvp +params=tests/cases/typical.params +nsel=1 +cycles=4800
+
+   Every model file carries ``timescale 1ps/1fs``. Note that the delays of
+   the model are real numbers, so the precision must stay at 1 fs or finer.
+
+6. Results
+----------
+
+The cold start was run from reset at each rate and corner with the
+provisional case files. The results are given in the following table.
+
+Figures are from the model.
+
+7. Limits
+---------
+
+The model holds no device noise and no supply or substrate coupling. The
+ring's frequency responds to the control with no delay of its own, the filter
+leaves the rail at once, the bias output is a step, and the divider counts
+exactly at every frequency.
