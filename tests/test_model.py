@@ -224,3 +224,21 @@ def test_bad_parameter_file_is_fatal(bench, tmp_path, old, new, message):
 def test_missing_parameter_file_is_fatal(bench, tmp_path):
     with pytest.raises(icarus.IcarusError, match="cannot open"):
         load(bench, tmp_path / "none.params")
+
+
+# ------------------------------------------------------------------------------
+# whole loop through the real logic
+# ------------------------------------------------------------------------------
+def test_cold_start_locks_at_typical(tmp_path):
+    result = icarus.run("cold_start", TYPICAL, tmp_path, 4000, nsel=1)
+    figures = result.log.figures
+    assert figures["lock_us"] < 10 and figures["locked"] == 1 and figures["cal_fail"] == 0
+    assert figures["band"] == 4
+    late = [cycle for cycle in result.log.cycles if cycle.t_ref_s > 8e-6]
+    assert late and all(abs(cycle.err_s) < 20e-12 and cycle.lock == 1 for cycle in late)
+
+
+def test_operating_point_run_settles(tmp_path):
+    result = icarus.run("from_state", TYPICAL, tmp_path, 200, nsel=1, band=4, icp=16, vd=-0.048, phase=100e-12)
+    assert result.log.cycles[0].err_s == pytest.approx(100e-12, abs=0.01e-12)
+    assert result.log.figures["lock_us"] < 0.1
