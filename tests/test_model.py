@@ -242,3 +242,35 @@ def test_operating_point_run_settles(tmp_path):
     result = icarus.run("from_state", TYPICAL, tmp_path, 200, nsel=1, band=4, icp=16, vd=-0.048, phase=100e-12)
     assert result.log.cycles[0].err_s == pytest.approx(100e-12, abs=0.01e-12)
     assert result.log.figures["lock_us"] < 0.1
+
+
+# ------------------------------------------------------------------------------
+# cycle log
+# ------------------------------------------------------------------------------
+def pairing(tmp_path, **plusargs):
+    vvp = icarus.build([icarus.ROOT / "tb" / "ref_clock.sv", icarus.ROOT / "tb" / "cycle_log.sv",
+                        BENCHES / "log_pairing.sv"], "log_pairing", tmp_path / "log_pairing.vvp")
+    log = tmp_path / "pairing.log"
+    icarus.simulate(vvp, {"log": log, **plusargs})
+    rows = [line.split() for line in log.read_text().splitlines() if line and line[0].isdigit()]
+    figures = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+    return [float(row[1]) for row in rows], {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_log_pairs_each_reference_edge_with_its_feedback(tmp_path, swap):
+    errors, figures = pairing(tmp_path, **({"swap": 1} if swap else {}))
+    assert len(errors) == 50
+    assert errors[0] == pytest.approx(100e-12, abs=1e-16)    # late is positive
+    assert errors[15] == pytest.approx(-60e-12, abs=1e-16)   # early is negative
+    assert errors[42] == pytest.approx(12e-12 if swap else -19e-12, abs=1e-16)
+    assert errors[49] == pytest.approx(-19e-12 if swap else 12e-12, abs=1e-16)
+    assert figures["lock_us"] == pytest.approx((1.25e-9 + 30 * 2.5e-9) * 1e6, rel=1e-9)
+    assert figures["err_last_ps"] == pytest.approx(19, abs=1e-3)
+
+
+def test_missing_feedback_edge_reads_nan_and_restarts_the_hold(tmp_path):
+    errors, figures = pairing(tmp_path, missing=45)
+    assert math.isnan(errors[45])
+    assert figures["lock_us"] == pytest.approx((1.25e-9 + 46 * 2.5e-9) * 1e6, rel=1e-9)
+    assert math.isnan(figures["err_last_ps"])
