@@ -23,18 +23,18 @@ of 12 us runs in about 2 s of CPU. The model holds no noise.
 
 The blocks are listed in the following table.
 
-======================  ==========  =============================================
-File                    Module      Models
-======================  ==========  =============================================
-model/pll_pfd.sv        pll_pfd     tri-state detector, reset delay, wide flag
-model/pll_pump.sv       pll_pump    current per code, turn-on, hold, force, faults
-model/pll_filter.sv     pll_filter  fitted transimpedance, preset, output swing
-model/pll_ring.sv       pll_ring    banded ring on the measured tuning rows
-model/pll_divider.sv    pll_divider divide by 7, 8 or 9 and its change rules
-model/pll_bias.sv       pll_bias    settling after bias_en
-model/pll_params.sv     pll_params  parameter file reader
-model/pll_model.sv      pll_model   loop top around pll_ctrl
-======================  ==========  =============================================
+======================  ===========  =============================================
+File                    Module       Models
+======================  ===========  =============================================
+model/pll_pfd.sv        pll_pfd      tri-state detector, reset delay, wide flag
+model/pll_pump.sv       pll_pump     current per code, turn-on, hold, force, faults
+model/pll_filter.sv     pll_filter   fitted transimpedance, preset, output swing
+model/pll_ring.sv       pll_ring     banded ring on the measured tuning rows
+model/pll_divider.sv    pll_divider  divide by 7, 8 or 9 and its change rules
+model/pll_bias.sv       pll_bias     settling after bias_en
+model/pll_params.sv     pll_params   parameter file reader
+model/pll_model.sv      pll_model    loop top around pll_ctrl
+======================  ===========  =============================================
 
 2. Blocks
 ---------
@@ -112,7 +112,8 @@ The model reads its parameters from the file named by ``+params=FILE``. Each
 line holds one ``key value`` pair in SI units, or one ring row
 ``ring BAND VD FREQ``, and ``#`` starts a comment. An unknown or repeated key,
 a repeated ring row, a value that does not parse, a missing key and a band
-with fewer than two rows each stop the run. The keys are given in the
+with fewer than two rows each stop the run. A file may hold at most 512 ring
+rows, and at most 32 in one band. The keys are given in the
 following table, with the provisional values of ``tests/cases/typical.params``.
 
 ===================  =====  ============  =========================================
