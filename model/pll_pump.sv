@@ -96,8 +96,12 @@ module pll_pump (
       source = up_on | (fup === 1'b1);
       sink   = dn_on | (fdn === 1'b1);
     end
-    if ((source || sink) && bias_ok !== 1'b1) fail("driven before the bias settled");
     if ((source || sink) && !configured) fail("driven before its parameters were loaded");
+    if ((source || sink) && bias_ok !== 1'b1) begin
+      fail("driven before the bias settled");
+      source = 0;
+      sink   = 0;
+    end
 
     source |= stuck[0];
     sink   |= stuck[1];
