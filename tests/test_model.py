@@ -184,6 +184,11 @@ def test_pump_charge(bench):
     assert charge["stuck1000"] == pytest.approx(5 * 0.625e-6 * 1e-9, rel=1e-9)
 
 
+def test_pump_before_the_bias_settles_asserts(bench):
+    with pytest.raises(icarus.IcarusError, match="driven before the bias settled"):
+        icarus.simulate(bench("pump_charge", "pump"), {"nobias": 1})
+
+
 # ------------------------------------------------------------------------------
 # parameter file
 # ------------------------------------------------------------------------------
