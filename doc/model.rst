@@ -286,7 +286,7 @@ bias        bias_en is unknown
 
 The cold start was run from reset at each rate and corner with the
 provisional case files ``tests/cases/CORNER.params``, through the logic of
-commit 278f6da, on commit 6da8ada (``make cold_start``, 4800 reference
+commit 278f6da, on commit 5f4755e (``make cold_start``, 4800 reference
 cycles, 12 us). Every figure is from the model, whose ring rows come from
 schematic runs. The results are given in the following table, where lock is
 the time from reset to within 20 ps, held to the end of the run.
@@ -294,20 +294,20 @@ the time from reset to within 20 ps, held to the end of the run.
 =======  ====  =======  =========  ====  ===  ==========  ==========  =====
 Corner   N     Lock     Locked     Band  icp  Vd at lock  Assertions  CPU
 =======  ====  =======  =========  ====  ===  ==========  ==========  =====
-typical  7     5.46 us  6.03 us    6     13   -55.6 mV    0           1.5 s
-typical  8     5.49 us  6.05 us    4     10   -48.1 mV    0           2.2 s
-typical  9     5.37 us  5.94 us    3     14   +34.9 mV    0           2.1 s
-slow     7     6.02 us  6.55 us    2     13   +103.0 mV   0           1.8 s
-slow     8     6.13 us  6.65 us    1     13   +155.0 mV   0           2.1 s
-slow     9     6.09 us  6.62 us    0     13   +133.9 mV   0           1.9 s
-fast     7     4.89 us  5.50 us    15    15   -132.3 mV   0           2.0 s
-fast     8     5.07 us  5.68 us    13    16   +16.5 mV    0           2.0 s
-fast     9     5.10 us  5.70 us    10    16   +23.5 mV    0           1.9 s
+typical  7     5.46 us  6.03 us    6     13   -55.6 mV    0           1.8 s
+typical  8     5.49 us  6.05 us    4     10   -48.1 mV    0           2.0 s
+typical  9     5.37 us  5.94 us    3     14   +34.9 mV    0           1.9 s
+slow     7     6.02 us  6.55 us    2     13   +103.0 mV   0           1.7 s
+slow     8     6.13 us  6.65 us    1     13   +155.0 mV   0           2.0 s
+slow     9     6.09 us  6.62 us    0     13   +133.9 mV   0           1.7 s
+fast     7     4.89 us  5.50 us    15    15   -132.3 mV   0           1.5 s
+fast     8     5.07 us  5.68 us    13    16   +16.5 mV    0           1.9 s
+fast     9     5.10 us  5.70 us    10    16   +23.5 mV    0           2.0 s
 =======  ====  =======  =========  ====  ===  ==========  ==========  =====
 
 Locked is the time at which pll_ctrl raised locked. CPU is the simulator's
-own time on the design machine, and a whole run, with its build, took 2.1 to
-2.8 s of wall time. At 3.2 GHz the model locks at band 4 and -48.1 mV at
+own time on the design machine, shared with other runs, and a whole run with
+its build took 2.0 to 3.2 s of wall time. At 3.2 GHz the model locks at band 4 and -48.1 mV at
 typical, band 1 and +155.0 mV at slow and band 13 and +16.5 mV at fast,
 against band 4 at -46.8 mV, band 1 at +151.7 mV and band 13 at +10.6 mV for the transistor loop bench's calibration on commit
 54d5790 (schematic).
