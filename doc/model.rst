@@ -305,12 +305,12 @@ fast     8     5.07 us  5.68 us    13    16   +16.5 mV    0           1.9 s
 fast     9     5.10 us  5.70 us    10    16   +23.5 mV    0           2.0 s
 =======  ====  =======  =========  ====  ===  ==========  ==========  =====
 
-Locked is the time at which pll_ctrl raised locked. CPU is the simulator's
-own time on the design machine, shared with other runs, and a whole run with
-its build took 2.0 to 3.2 s of wall time. At 3.2 GHz the model locks at band 4 and -48.1 mV at
-typical, band 1 and +155.0 mV at slow and band 13 and +16.5 mV at fast,
-against band 4 at -46.8 mV, band 1 at +151.7 mV and band 13 at +10.6 mV for the transistor loop bench's calibration on commit
-54d5790 (schematic).
+Locked is the time at which pll_ctrl raised locked. CPU is the simulator's own
+time on the design machine, shared with other runs, and a whole run with its
+build took 2.0 to 3.2 s of wall time. At 3.2 GHz the model locks at band 4 and
+-48.1 mV at typical, band 1 and +155.0 mV at slow and band 13 and +16.5 mV at
+fast, against band 4 at -46.8 mV, band 1 at +151.7 mV and band 13 at +10.6 mV
+for the transistor loop bench's calibration on commit 54d5790 (schematic).
 
 7. Limits
 ---------
