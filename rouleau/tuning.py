@@ -12,6 +12,7 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_tran.sp"
 SPAN = 0.05  # V, half-width of the runs that give a local gain
 OFFSETS = (-0.05, -0.025, 0.0, 0.025, 0.05)  # V, runs around an operating point
 RECENTRE = 0.0125  # V
+COVERED = 0.01  # V, an earlier run this near a wanted control stands for it
 MAX_STEP = 0.15  # V, largest move of the centre when the runs miss the target
 REACH = 0.45  # V, no band is searched for beyond this control
 ROUNDS = 5
@@ -127,7 +128,7 @@ def operating_point(context, band, target_ghz, threads=1, start=0.0, prefix="op"
         if abs(centre) > REACH:
             raise TuningError(f"band {band} does not reach {target_ghz:g} GHz within Vd of +-{REACH:g} V")
         wanted = [centre + offset for offset in OFFSETS]
-        new = [vd for vd in wanted if not any(abs(vd - old) < RECENTRE / 2 for old in runs)]
+        new = [vd for vd in wanted if not any(abs(vd - old) < COVERED for old in runs)]
         runs.update(sweep(context, band, new, threads, prefix))
         curve = Curve(runs)
         if not curve.values[0] <= target_ghz <= curve.values[-1]:
