@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := osc loop divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
-           opamp_ac filter_ac filter_preset loop_behavioural
+           opamp_ac filter_ac filter_preset ring_cap loop_behavioural
 
 .PHONY: all setup test unit signoff main plots records $(BENCHES)
 

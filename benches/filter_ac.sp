@@ -4,39 +4,65 @@ filter_ac
 * ---------------------------------------------------------------------------
 .include ../spice/filter.sp
 
+.param band=4
+
 * supplies and bias
 Vdd    vdd   0     {vdd}
 Vcm    vcm   0     {vdd/2}
+Vdr    vdr   0     {vdd}
 Vpre   preset 0    0
 Ibias  vdd   vbn   10u
 Nref   vbn   vbn   0     0     nmos_lvt l=40n nfin=4
+
+* band tie-offs as in the loop, 1 ohm to the rail the code asks for
+Rb31   b3    vdr   {floor(band/8) > 0.5 ? 1 : 1g}
+Rb30   b3    0     {floor(band/8) > 0.5 ? 1g : 1}
+Rb21   b2    vdr   {floor(band/4)-2*floor(band/8) > 0.5 ? 1 : 1g}
+Rb20   b2    0     {floor(band/4)-2*floor(band/8) > 0.5 ? 1g : 1}
+Rb11   b1    vdr   {floor(band/2)-2*floor(band/4) > 0.5 ? 1 : 1g}
+Rb10   b1    0     {floor(band/2)-2*floor(band/4) > 0.5 ? 1g : 1}
+Rb01   b0    vdr   {band-2*floor(band/2) > 0.5 ? 1 : 1g}
+Rb00   b0    0     {band-2*floor(band/2) > 0.5 ? 1g : 1}
 
 * pump as ideal current, xp and xn left at the filter's own DC
 Iinp   0     xp    dc 0 ac 1
 Iinn   xn    0     dc 0 ac 1
 Xdut   xp    xn    preset vcm  vbn   fst   slw   vdd   0     filter
-Clf    fst   0     50f
-Cls    slw   0     50f
+Xring  fst   slw   b3 b2 b1 b0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 vdr 0 ring
 
 * preset held, trim current
 Vpret  pret  0     {vdd}
 Itp    0     txp   10u
 Itn    txn   0     10u
 Xtrim  txp   txn   pret  vcm   vbn   tfst  tslw  vdd   0     filter
-Cltf   tfst  0     50f
-Clts   tslw  0     50f
+Xtring tfst  tslw  b3 b2 b1 b0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 vdr 0 ring
 
 * corner scales, read back in the AC plot
 Vrs    rs    0     dc {rscale} ac {rscale}
 Vcs    cs    0     dc 0 ac {cscale}
 
+* At fast, with the rings in place, Newton and every stepping method fail from
+* the default start, so the op-amps' inner nodes get node sets as well.
 .nodeset v(vbn)=0.32 v(fst)={vdd/2} v(slw)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
 + v(tfst)={vdd/2+0.126} v(tslw)={vdd/2-0.126} v(txp)={vdd/2+0.07} v(txn)={vdd/2-0.07}
++ v(rp0)={vdd/2} v(rp1)={vdd/2} v(rp2)={vdd/2} v(rp3)={vdd/2}
++ v(rp4)={vdd/2} v(rp5)={vdd/2} v(rp6)={vdd/2} v(rp7)={vdd/2}
++ v(tp0)={vdd/2} v(tp1)={vdd/2} v(tp2)={vdd/2} v(tp3)={vdd/2}
++ v(tp4)={vdd/2} v(tp5)={vdd/2} v(tp6)={vdd/2} v(tp7)={vdd/2}
++ v(xdut.xamp.tail)=0.17 v(xdut.xamp.ctail)=0.175 v(xdut.xamp.vcmc)=0.32
++ v(xdut.xamp.d1n)={vdd-0.35} v(xdut.xamp.d1p)={vdd-0.35} v(xdut.xamp.gld)={vdd-0.35}
++ v(xdut.xamp.cd1)={vdd-0.32} v(xdut.xamp.cd2)={vdd-0.32} v(xdut.xamp.cms)={vdd/2}
++ v(xtrim.xamp.tail)=0.17 v(xtrim.xamp.ctail)=0.175 v(xtrim.xamp.vcmc)=0.32
++ v(xtrim.xamp.d1n)={vdd-0.35} v(xtrim.xamp.d1p)={vdd-0.35} v(xtrim.xamp.gld)={vdd-0.35}
++ v(xtrim.xamp.cd1)={vdd-0.32} v(xtrim.xamp.cd2)={vdd-0.32} v(xtrim.xamp.cms)={vdd/2}
 
 .control
 op
 let vd_mv = 1e3*(v(fst)-v(slw))
 let xp_v = v(xp)
+let ring_mean = (v(rp0)+v(rp1)+v(rp2)+v(rp3)+v(rp4)+v(rp5)+v(rp6)+v(rp7))/8
+let ring_spread_mv = 1e3*(abs(v(rp0)-ring_mean)+abs(v(rp1)-ring_mean)+abs(v(rp2)-ring_mean)+abs(v(rp3)-ring_mean)+abs(v(rp4)-ring_mean)+abs(v(rp5)-ring_mean)+abs(v(rp6)-ring_mean)+abs(v(rp7)-ring_mean))
+echo "ring_spread_mv = $&ring_spread_mv"
 echo "vd_dc_mv = $&vd_mv"
 echo "xp_dc_v = $&xp_v"
 

@@ -3,12 +3,25 @@ opamp_ac
 * opamp_ac.sp  op-amp gain, loop gain, swing and noise
 * ---------------------------------------------------------------------------
 
+.param band=4
+
 * supplies and bias
 Vdd    vdd   0     {vdd}
 Vdda   vdda  0     {vdd}
+Vdr    vdr   0     {vdd}
 Vcm    vcm   0     {vdd/2}
 Ibias  vdd   vbn   10u
 Nref   vbn   vbn   0     0     nmos_lvt l=40n nfin=4
+
+* band tie-offs as in the loop, 1 ohm to the rail the code asks for
+Rb31   b3    vdr   {floor(band/8) > 0.5 ? 1 : 1g}
+Rb30   b3    0     {floor(band/8) > 0.5 ? 1g : 1}
+Rb21   b2    vdr   {floor(band/4)-2*floor(band/8) > 0.5 ? 1 : 1g}
+Rb20   b2    0     {floor(band/4)-2*floor(band/8) > 0.5 ? 1g : 1}
+Rb11   b1    vdr   {floor(band/2)-2*floor(band/4) > 0.5 ? 1 : 1g}
+Rb10   b1    0     {floor(band/2)-2*floor(band/4) > 0.5 ? 1g : 1}
+Rb01   b0    vdr   {band-2*floor(band/2) > 0.5 ? 1 : 1g}
+Rb00   b0    0     {band-2*floor(band/2) > 0.5 ? 1g : 1}
 
 * differential drive
 Vin    vin   0     dc 0 ac 1
@@ -25,9 +38,8 @@ Lop    olop  oln   1G
 Lon    olon  olp   1G
 Xol    olp   oln   olop  olon  vcm   vbn   vdda  0     opamp
 
-* ring starving gates and the C2 branch
-Clop   olop  0     50f
-Clon   olon  0     50f
+* ring and the C2 branch
+Xrol   olon  olop  b3 b2 b1 b0 ol0 ol1 ol2 ol3 ol4 ol5 ol6 ol7 vdr 0 ring
 Rfop   olop  fop   {12.6k*rscale} noisy=0
 Cfop   fop   vcm   {18.4p*cscale}
 Rfon   olon  fon   {12.6k*rscale} noisy=0
@@ -44,8 +56,7 @@ Vswp   swfp  swn   {vdd/2-0.1}
 Lsn    swon  swfn  1G
 Vswn   swfn  swp   {0.1-vdd/2}
 Xsw    swp   swn   swop  swon  vcm   vbn   vdd   0     opamp
-Clsp   swop  0     50f
-Clsn   swon  0     50f
+Xrsw   swon  swop  b3 b2 b1 b0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vdr 0 ring
 Rfsp   swop  fsp   {12.6k*rscale}
 Cfsp   fsp   vcm   {18.4p*cscale}
 Rfsn   swon  fsn   {12.6k*rscale}
@@ -60,8 +71,7 @@ Clgn   dn    lgn   1
 Llgp   sumn  lgp   1G
 Llgn   sump  lgn   1G
 Xlg    lgp   lgn   lgop  lgon  vcm   vbn   vdd   0     opamp
-Cllp   lgop  0     50f
-Clln   lgon  0     50f
+Xrlg   lgon  lgop  b3 b2 b1 b0 lg0 lg1 lg2 lg3 lg4 lg5 lg6 lg7 vdr 0 ring
 R1a    xa    ja    {1k*rscale}
 R2a    ja    sump  {6k*rscale}
 R1b    xb    jb    {1k*rscale}
@@ -74,10 +84,27 @@ C2a    ma    sump  {18.4p*cscale}
 R3b    lgon  mb    {12.6k*rscale}
 C2b    mb    sumn  {18.4p*cscale}
 
+* At fast, with the rings in place, Newton and every stepping method fail from
+* the default start, so the op-amps' inner nodes get node sets as well.
 .nodeset v(vbn)=0.32
 + v(olop)={vdd/2} v(olon)={vdd/2} v(olp)={vdd/2} v(oln)={vdd/2}
 + v(swop)={vdd-0.1} v(swon)=0.1 v(swp)={vdd/2} v(swn)={vdd/2}
 + v(lgop)={vdd/2} v(lgon)={vdd/2} v(lgp)={vdd/2} v(lgn)={vdd/2}
++ v(ol0)={vdd/2} v(ol1)={vdd/2} v(ol2)={vdd/2} v(ol3)={vdd/2}
++ v(ol4)={vdd/2} v(ol5)={vdd/2} v(ol6)={vdd/2} v(ol7)={vdd/2}
++ v(sw0)={vdd/2} v(sw1)={vdd/2} v(sw2)={vdd/2} v(sw3)={vdd/2}
++ v(sw4)={vdd/2} v(sw5)={vdd/2} v(sw6)={vdd/2} v(sw7)={vdd/2}
++ v(lg0)={vdd/2} v(lg1)={vdd/2} v(lg2)={vdd/2} v(lg3)={vdd/2}
++ v(lg4)={vdd/2} v(lg5)={vdd/2} v(lg6)={vdd/2} v(lg7)={vdd/2}
++ v(xol.tail)=0.17 v(xol.ctail)=0.175 v(xol.vcmc)=0.32
++ v(xol.d1n)={vdd-0.35} v(xol.d1p)={vdd-0.35} v(xol.gld)={vdd-0.35}
++ v(xol.cd1)={vdd-0.32} v(xol.cd2)={vdd-0.32} v(xol.cms)={vdd/2}
++ v(xsw.tail)=0.17 v(xsw.ctail)=0.175 v(xsw.vcmc)=0.32
++ v(xsw.d1n)={vdd-0.35} v(xsw.d1p)={vdd-0.35} v(xsw.gld)={vdd-0.35}
++ v(xsw.cd1)={vdd-0.32} v(xsw.cd2)={vdd-0.32} v(xsw.cms)={vdd/2}
++ v(xlg.tail)=0.17 v(xlg.ctail)=0.175 v(xlg.vcmc)=0.32
++ v(xlg.d1n)={vdd-0.35} v(xlg.d1p)={vdd-0.35} v(xlg.gld)={vdd-0.35}
++ v(xlg.cd1)={vdd-0.32} v(xlg.cd2)={vdd-0.32} v(xlg.cms)={vdd/2}
 
 .control
 op
@@ -86,8 +113,11 @@ let power_uw = supply_ua*v(vdda)
 let swing_high_v = v(swop)
 let swing_low_v = v(swon)
 let cm_offset_mv = 1e3*((v(olop)+v(olon))/2-v(vcm))
+let ring_mean = (v(ol0)+v(ol1)+v(ol2)+v(ol3)+v(ol4)+v(ol5)+v(ol6)+v(ol7))/8
+let ring_spread_mv = 1e3*(abs(v(ol0)-ring_mean)+abs(v(ol1)-ring_mean)+abs(v(ol2)-ring_mean)+abs(v(ol3)-ring_mean)+abs(v(ol4)-ring_mean)+abs(v(ol5)-ring_mean)+abs(v(ol6)-ring_mean)+abs(v(ol7)-ring_mean))
 let tail_vds_v = v(xol.tail)
 let pair_vds_v = v(xol.d1n)-v(xol.tail)
+echo "ring_spread_mv = $&ring_spread_mv"
 echo "tail_vds_v = $&tail_vds_v"
 echo "pair_vds_v = $&pair_vds_v"
 echo "cm_offset_mv = $&cm_offset_mv"
