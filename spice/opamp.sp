@@ -29,9 +29,9 @@ Nsnp   outp  vcmc  vss   vss   nmos_lvt  l=40n nfin=24   $ 60 uA at the referenc
 Nsnn   outn  vcmc  vss   vss   nmos_lvt  l=40n nfin=24
 
 * miller compensation
-Rzp    outp  zp    {1.5k*rscale}                          $ above 1/gm2, zero in the left half plane
-Ccp    zp    d1n   {0.15p*cscale}                         $ 1 GHz unity gain at slow
-Rzn    outn  zn    {1.5k*rscale}
+Rzp    outp  zp    {2.5k*rscale}                          $ zero near the second pole under the ring's 200 to 330 fF
+Ccp    zp    d1n   {0.15p*cscale}                         $ 0.86 GHz unity gain at slow
+Rzn    outn  zn    {2.5k*rscale}
 Ccn    zn    d1p   {0.15p*cscale}
 
 * ---------------------------------------------------------------------------
