@@ -40,15 +40,19 @@ vsel0  nsel0 0  pwl(0 {vdd*sel0(n)}
 +                   {at(c6)} {vdd*sel0(n5)} {at(c6)+tedge} {vdd*sel0(n6)})
 
 * ------------------------------------------------------------------
-* clock through kit inverters
+* clock through kit inverters and the spine driver
 * ------------------------------------------------------------------
-vclk   clks  0  pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* The source falls at tstart + k tclk, so that after the three inverting
+* stages of clkbuf the spine rises on that grid, one buffer delay later.
+vclk   clks  0  pulse({vdd} 0 {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk})
 xclk1  0 vdd  clks  clkm  INVx2_ASAP7_75t_R
-xclk2  0 vdd  clkm  clk   INVx8_ASAP7_75t_R
+xclk2  0 vdd  clkm  clkd  INVx8_ASAP7_75t_R
+xspine clkd   clk   vdd 0  clkbuf
 
 * ------------------------------------------------------------------
-* divider and its load
+* divider on the I spine, and its load
 * ------------------------------------------------------------------
+cspine clk 0  {400f*cscale}
 xdut   clk nsel1 nsel0 rst fb vdd 0  divider
 cfb    fb  0  {2f*cscale}
 
@@ -59,6 +63,7 @@ cfb    fb  0  {2f*cscale}
 .control
 run
 write divider_count.raw v(clk) v(fb) v(nsel1) v(nsel0)
+quit
 .endc
 
 .end

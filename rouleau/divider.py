@@ -3,10 +3,10 @@
 # ==============================================================================
 """Counts the clock's rising edges in every output cycle of the transistor divider.
 
-The cases are the three rates, the three ratios at 5 % above the fastest clock that the band
-search runs the ring at (band 0 at Vd = 0, from the ring bench at the same corner), and every change
-of ratio while the clock runs. A cycle in which the ratio changes may hold any count from the lower
-ratio to the higher one; every later cycle must hold the new ratio exactly.
+The cases are the three rates, the three ratios at REACH_MARGIN above the ring's highest frequency
+(band 0 at the op-amp's top output swing, both from their benches at the same corner), and every
+change of ratio while the clock runs. A cycle in which the ratio changes may hold any count from
+the lower ratio to the higher one; every later cycle must hold the new ratio exactly.
 """
 
 import math
@@ -14,11 +14,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck, edges, loop, ngspice, osc, phase, raw
+from . import deck, edges, ngspice, osc, phase, raw
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "divider_count.sp"
+OPAMP_DECK = DECK.parent / "opamp_ac.sp"
 RATES = {7: 2.8e9, 8: 3.2e9, 9: 3.6e9}  # Hz
-SEARCH_MARGIN = 1.05
+REACH_MARGIN = 1.1
 SEQUENCE = (7, 8, 9, 7, 9, 8, 7)  # every change between two ratios once
 STEADY_CYCLES = 2
 START_CYCLES = 1
@@ -126,7 +127,7 @@ def run_sequence(context, name, fclk, ratios, cycles, kinds):
             params[f"n{slot}"], params[f"c{slot}"] = ratios[slot], marks[slot - 1]
         else:
             params[f"n{slot}"], params[f"c{slot}"] = ratios[-1], stop + 10 * slot
-    control = f"tran 1p {TSTART + (stop + 0.5) / fclk:.6e} 0 1p uic\nwrite {name}.raw v(clk) v(fb)"
+    control = f"tran 1p {TSTART + (stop + 0.5) / fclk:.6e} 0 1p uic\nwrite {name}.raw v(clk) v(fb)\nquit"
     context.run(name, deck.body(DECK, params, control))
 
     changes = [(TSTART + (mark + 0.5) / fclk, new) for mark, new in zip(marks, ratios[1:])]
@@ -144,10 +145,10 @@ def run_sequence(context, name, fclk, ratios, cycles, kinds):
 
 def count_run(data, vdd, ratio, changes=()):
     """Judged cycles of a run's clk and fb vectors; fb must stay low under reset."""
-    time = loop.vector(data, "time")
+    time = raw.vector(data, "time")
     level, band = vdd / 2, HYSTERESIS * vdd
-    clock = edges.crossings(time, loop.vector(data, "clk"), level, True, band)
-    fb = edges.crossings(time, loop.vector(data, "fb"), level, True, band)
+    clock = edges.crossings(time, raw.vector(data, "clk"), level, True, band)
+    fb = edges.crossings(time, raw.vector(data, "fb"), level, True, band)
     if len(fb) and fb[0] < TRST:
         raise edges.MeasureError(f"fb rose at {fb[0] * 1e9:.3f} ns, under reset")
     if len(fb) < 2:
@@ -155,25 +156,37 @@ def count_run(data, vdd, ratio, changes=()):
     return judge(fb, clock, ratio, changes)
 
 
-def search_maximum(context):
-    """The ring's frequency in band 0 at Vd = 0, in Hz."""
-    return osc.frequency(context, "ring_b0", 0, 0.0) * 1e9
+def top_swing(context):
+    """Vd at the op-amp's output swing ends: swing_high_v - swing_low_v from its bench's operating point."""
+    control = ("op\nlet swing_high_v = v(swop)\nlet swing_low_v = v(swon)\n"
+               "echo \"swing_high_v = $&swing_high_v\"\necho \"swing_low_v = $&swing_low_v\"")
+    log = context.run("opamp_swing", deck.body(OPAMP_DECK, control=control))
+    high, low = deck.figure(log, "swing_high_v"), deck.figure(log, "swing_low_v")
+    if not 0 < low < high < context.vdd:
+        raise edges.MeasureError(f"op-amp swing of {low:.3f} to {high:.3f} V lies outside the supply")
+    return high - low
+
+
+def top_frequency(context, vd):
+    """The ring's frequency in band 0 at control vd, in Hz."""
+    return osc.frequency(context, "ring_b0_top", 0, vd) * 1e9
 
 
 def pooled(cases, fclk):
-    """Search cases drawn from the change run: the whole cycles at each ratio, change cycles left out."""
+    """Reach cases drawn from the change run: the whole cycles at each ratio, change cycles left out."""
     found = []
     for ratio in RATES:
         counts = [count for case in cases if case.after == ratio for count in case.counts]
-        found.append(Case("search", ratio, ratio, fclk, cases[0].run, [], counts, STEADY_CYCLES))
+        found.append(Case("reach", ratio, ratio, fclk, cases[0].run, [], counts, STEADY_CYCLES))
     return found
 
 
 def run(context):
-    """Every case at the context's corner: (search maximum in Hz, cases, judged cycles)."""
-    search = search_maximum(context)
-    fastest = SEARCH_MARGIN * search
-    hardest = max(fastest, max(RATES.values()))
+    """Every case at the context's corner: (swing Vd, top frequency, reach in Hz, cases, judged cycles)."""
+    vd = top_swing(context)
+    top = top_frequency(context, vd)
+    reach = REACH_MARGIN * top
+    hardest = max(reach, max(RATES.values()))
     cases, judged = [], []
     for ratio, rate in RATES.items():
         found, seen = run_sequence(context, f"rate_n{ratio}", rate, (ratio,), (STEADY_CYCLES,), ("rate",))
@@ -184,19 +197,19 @@ def run(context):
                                   ("start",) + ("change",) * (len(SEQUENCE) - 1))
     judged += seen
 
-    # Where the change run is itself at the search clock, its segments at each ratio are the
-    # search cases; a second run at the same clock would add no edge that is not judged there.
-    if hardest == fastest:
-        cases += pooled(sequence, fastest)
+    # Where the change run is itself at the reach clock, its segments at each ratio are the reach
+    # cases; a second run at the same clock would add no edge that is not judged there.
+    if hardest == reach:
+        cases += pooled(sequence, reach)
     else:
         for ratio in RATES:
-            found, seen = run_sequence(context, f"search_n{ratio}", fastest, (ratio,), (STEADY_CYCLES,), ("search",))
+            found, seen = run_sequence(context, f"reach_n{ratio}", reach, (ratio,), (STEADY_CYCLES,), ("reach",))
             cases += found
             judged += seen
-    return search, cases + sequence, judged
+    return vd, top, reach, cases + sequence, judged
 
 
-def figures(search, cases, judged):
+def figures(vd, top, reach, cases, judged):
     """The printed figures; a case with fewer whole cycles than it needs is an error."""
     short = [case for case in cases if len(case.counts) < case.least]
     if short:
@@ -205,20 +218,25 @@ def figures(search, cases, judged):
             for case in short))
     if not judged:
         raise edges.MeasureError("no cycle judged")
+    fastest = max(case.fclk for case in cases if case.counts)
+    if fastest < reach:
+        raise edges.MeasureError(f"the fastest judged clock, {fastest / 1e9:.3f} GHz, is below the reach of {reach / 1e9:.3f} GHz")
     return {
         "count_error": max(cycle.error for cycle in judged),
         "cases": sum(1 for case in cases if case.kind != "start"),
         "judged_cycles": len(judged),
-        "search_max_ghz": search / 1e9,
+        "swing_vd_v": vd,
+        "ring_top_ghz": top / 1e9,
+        "reach_ghz": fastest / 1e9,
     }
 
 
 def bench(context):
-    search, cases, judged = run(context)
+    vd, top, reach, cases, judged = run(context)
     table = TITLE + "\n" + "\n".join(case.row() for case in cases) + "\n"
     (context.folder / "divider_counts.txt").write_text(table)
     print(table, end="")
-    values = figures(search, cases, judged)
+    values = figures(vd, top, reach, cases, judged)
     values["divider_cpu_s"] = context.cpu_seconds
     return values
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, edges, ngspice, osc, phase, raw
+from .raw import vector
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
@@ -74,14 +75,6 @@ def analyse(data, ratio, vdd, hysteresis=0.05):
         "power_mw": power * 1e3,
         "cycles": len(errors),
     }
-
-
-def vector(data, name):
-    """A vector of the run by its plain name; ngspice writes copied vectors as v(name) or i(name)."""
-    for key in (name, f"v({name})", f"i({name})"):
-        if key in data:
-            return data[key]
-    raise edges.MeasureError(f"the run holds no vector {name}")
 
 
 # ==============================================================================

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, loop, phase, raw
+from . import edges, phase, raw
 
 
 def _pyplot():
@@ -45,16 +45,16 @@ def lock(out, folder):
     pyplot = _pyplot()
     data = raw.read(Path(folder) / "loop.raw")
     time = data["time"]
-    vdd = float(np.max(loop.vector(data, "ref")))
-    ref = edges.crossings(time, loop.vector(data, "ref"), vdd / 2, True, 0.05 * vdd)
-    fb = edges.crossings(time, loop.vector(data, "fb"), vdd / 2, True, 0.05 * vdd)
+    vdd = float(np.max(raw.vector(data, "ref")))
+    ref = edges.crossings(time, raw.vector(data, "ref"), vdd / 2, True, 0.05 * vdd)
+    fb = edges.crossings(time, raw.vector(data, "fb"), vdd / 2, True, 0.05 * vdd)
     when, errors = phase.phase_errors(ref, fb)
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(when * 1e9, errors * 1e12, marker=".", linewidth=0.8)
     top.axhspan(-20, 20, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
     top.grid(alpha=0.3)
-    bottom.plot(time * 1e9, loop.vector(data, "vd") * 1e3, linewidth=0.6)
+    bottom.plot(time * 1e9, raw.vector(data, "vd") * 1e3, linewidth=0.6)
     bottom.set_ylabel("Vd (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .edges import MeasureError
+
 
 class RawError(ValueError):
     """The file is missing, cut short or not a raw file."""
@@ -25,6 +27,14 @@ def read(path):
     if not plots:
         raise RawError(f"{path}: empty raw file")
     return plots[-1]
+
+
+def vector(data, name):
+    """A vector of a read plot by its plain name; ngspice writes copied vectors as v(name) or i(name)."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in data:
+            return data[key]
+    raise MeasureError(f"the run holds no vector {name}")
 
 
 def _plot(data, offset, path):

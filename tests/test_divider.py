@@ -87,9 +87,9 @@ def test_too_few_cycles_fail():
     case = divider.Case("change", 7, 9, 3.6e9, "change", [8], [9, 9], 3)
     clock, fb = edges_of([9, 9])
     with pytest.raises(MeasureError):
-        divider.figures(3.4e9, [case], divider.judge(fb, clock, 9))
+        divider.figures(0.5, 3.4e9, 3.6e9, [case], divider.judge(fb, clock, 9))
     with pytest.raises(MeasureError):
-        divider.figures(3.4e9, [], [])
+        divider.figures(0.5, 3.4e9, 3.6e9, [], [])
 
 
 @pytest.mark.parametrize("counts", [[9, 8, 9, 11], [11, 9, 8, 9]])
@@ -97,9 +97,18 @@ def test_figures_take_worst_error_in_either_order(counts):
     clock, fb = edges_of(counts)
     cycles = divider.judge(fb, clock, 9)
     case = divider.Case("rate", 9, 9, 3.6e9, "rate_n9", [], [cycle.count for cycle in cycles], 4)
-    values = divider.figures(3.4e9, [case], cycles)
+    values = divider.figures(0.5, 3.2e9, 3.52e9, [case], cycles)
     assert values["count_error"] == 2 and values["judged_cycles"] == 4 and values["cases"] == 1
-    assert values["search_max_ghz"] == pytest.approx(3.4)
+    assert values["ring_top_ghz"] == pytest.approx(3.2)
+    assert values["reach_ghz"] == pytest.approx(3.6)
+
+
+def test_reach_below_the_margin_fails():
+    clock, fb = edges_of([9, 9, 9])
+    cycles = divider.judge(fb, clock, 9)
+    case = divider.Case("reach", 9, 9, 3.6e9, "change", [], [9, 9, 9], 2)
+    with pytest.raises(MeasureError):
+        divider.figures(0.5, 3.4e9, 3.74e9, [case], cycles)
 
 
 @pytest.mark.parametrize("fb, clock", [
@@ -168,7 +177,7 @@ def test_count_run_fails_on_missing_or_garbled_vectors(broken):
         divider.count_run(data, 0.7, 8)
 
 
-def test_pooled_search_cases_leave_out_change_cycles():
+def test_pooled_reach_cases_leave_out_change_cycles():
     sequence = [
         divider.Case("start", 7, 7, 3.8e9, "change", [], [7, 7], 2),
         divider.Case("change", 7, 8, 3.8e9, "change", [7], [8, 8, 8], 3),
@@ -178,4 +187,4 @@ def test_pooled_search_cases_leave_out_change_cycles():
     found = {case.after: case for case in divider.pooled(sequence, 3.8e9)}
     assert found[7].counts == [7, 7, 7, 7, 7, 7]
     assert found[8].counts == [8, 8, 8] and found[9].counts == [9, 9, 9]
-    assert all(case.kind == "search" and case.change_counts == [] for case in found.values())
+    assert all(case.kind == "reach" and case.change_counts == [] for case in found.values())

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from rouleau import raw
+from rouleau.edges import MeasureError
 
 
 def write_binary(path, columns, names, points=None):
@@ -45,3 +46,14 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "d.raw").write_text("this is not a raw file\n")
     with pytest.raises(raw.RawError):
         raw.read(tmp_path / "d.raw")
+
+
+def test_vector_by_plain_name(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_binary(tmp_path / "e.raw", [time, 2 * time, 3 * time], ["time", "V(Clk)", "i(vsup)"])
+    data = raw.read(tmp_path / "e.raw")
+    assert np.array_equal(raw.vector(data, "time"), time)
+    assert np.array_equal(raw.vector(data, "clk"), 2 * time)
+    assert np.array_equal(raw.vector(data, "vsup"), 3 * time)
+    with pytest.raises(MeasureError):
+        raw.vector(data, "fb")
