@@ -3,7 +3,7 @@ pfd_tran: phase-frequency detector widths, reset delay, skew and phase-test swee
 * pfd_tran.sp    PFD transient over a sweep of feedback offsets
 * ==================================================================
 
-.param period=1n tfirst=1.5n span=100 step=5
+.param period=1n tfirst=1.5n span=100 step=5 direction=1
 .param cycles={2*span/step+1}
 .param tzero={tfirst+span/step*period}
 .param tstart={tzero-0.3n} tend={tfirst+cycles*period}
@@ -22,7 +22,7 @@ ven    en    0  pwl(0 0  0.8n 0  0.82n {vdd})
 * the feedback edge walks from span ps early to span ps late, one step
 * a cycle, and meets the reference edge at tzero.
 vref   refs  0  pulse(0 {vdd} {tfirst} 20p 20p {period/2-20p} {period})
-vfb    fbs   0  pulse(0 {vdd} {tfirst-span*1p} 20p 20p {period/2-20p} {period+step*1p})
+vfb    fbs   0  pulse(0 {vdd} {tfirst-direction*span*1p} 20p 20p {period/2-20p} {period+direction*step*1p})
 xref1  0 vdd  refs  refm  INVx1_ASAP7_75t_R
 xref2  0 vdd  refm  ref   INVx2_ASAP7_75t_R
 xfb1   0 vdd  fbs   fbm   INVx1_ASAP7_75t_R

@@ -3,7 +3,7 @@ ring_tran
 * ring_tran.sp  ring frequency and power at one band and Vd
 * ------------------------------------------------------------------
 
-.param band=8 vd=0
+.param band=8 vd=0 kick=0.02
 
 * ==================================================================
 * Supplies and controls
@@ -53,7 +53,7 @@ cstub7    stub7    0  {3f*cscale}
 * its rest level during the operating point unbalances the ring, so it
 * starts within a cycle of release. An offset of 0.1 V stops the
 * operating point converging at the fast corner.
-.ic v(xring.xstage1.xpos.nrail)=0.02
+.ic v(xring.xstage1.xpos.nrail)={kick}
 
 * ==================================================================
 * Transient and figures

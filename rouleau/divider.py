@@ -20,6 +20,7 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "divider_count.sp"
 OPAMP_DECK = DECK.parent / "opamp_ac.sp"
 RATES = {7: 2.8e9, 8: 3.2e9, 9: 3.6e9}  # Hz
 REACH_MARGIN = 1.1
+KICKS = (0.02, 0.01, 0.03)  # V, the ring bench's start-up kick, in the order tried
 SEQUENCE = (7, 8, 9, 7, 9, 8, 7)  # every change between two ratios once
 STEADY_CYCLES = 2
 START_CYCLES = 1
@@ -169,7 +170,17 @@ def top_swing(context):
 
 def top_frequency(context, vd):
     """The ring's frequency in band 0 at control vd, in Hz."""
-    return osc.frequency(context, "ring_b0_top", 0, vd) * 1e9
+    # At fast, Vd = +0.534 V, the ring's operating point fails with the bench's 20 mV kick and
+    # converges with 10 or 30 mV, whose frequencies agree within 0.01 %. Where the operating
+    # point fails, the next kick is tried; every kick failing is an error.
+    for attempt, kick in enumerate(KICKS):
+        try:
+            log = context.run(f"ring_b0_top{attempt}", deck.body(osc.DECK, {"band": 0, "vd": vd, "kick": kick}))
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(KICKS) - 1:
+                raise
+            continue
+        return deck.figure(log, "freq_ghz") * 1e9
 
 
 def pooled(cases, fclk):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from rouleau import divider
+from rouleau import divider, ngspice
 from rouleau.edges import MeasureError
 
 PERIOD = 1 / 3.6e9
@@ -188,3 +188,30 @@ def test_pooled_reach_cases_leave_out_change_cycles():
     assert found[7].counts == [7, 7, 7, 7, 7, 7]
     assert found[8].counts == [8, 8, 8] and found[9].counts == [9, 9, 9]
     assert all(case.kind == "reach" and case.change_counts == [] for case in found.values())
+
+
+class FailingStart:
+    """Stands in for ngspice: the ring's operating point fails for the kicks listed."""
+
+    def __init__(self, failing):
+        self.failing, self.kicks = failing, []
+
+    def run(self, name, body):
+        kick = float(body.split(".param kick=")[1].split()[0])
+        self.kicks.append(kick)
+        if kick in self.failing:
+            raise ngspice.SimulationError("ngspice: Error: Transient op failed, timestep too small; see x.log")
+        return "freq_ghz = 7.05\n"
+
+
+def test_top_frequency_tries_the_next_kick():
+    context = FailingStart({0.02})
+    assert divider.top_frequency(context, 0.53) == pytest.approx(7.05e9)
+    assert context.kicks == [0.02, 0.01]
+
+
+def test_top_frequency_fails_when_every_kick_fails():
+    context = FailingStart(set(divider.KICKS))
+    with pytest.raises(ngspice.SimulationError):
+        divider.top_frequency(context, 0.53)
+    assert context.kicks == list(divider.KICKS)
