@@ -256,6 +256,9 @@ bias        bias_en is unknown
    start_ring                parameter, 0 leaves the ring stopped until u_ring.start(t)
    u_divider.preload()       task, the next ring edge opens a divider cycle
    u_bias.settle_now()       task, the bias is valid at once
+   u_ring.curve(b, v)        function, frequency of band b at control v, Hz
+   u_filter.vd_min, vd_max   real, the control swing read from the parameters
+   assertions()              function, model assertions counted so far
    ========================  =========================================================
 
    ``tb/ref_clock.sv`` gives the reference (400 MHz, first edge at 1.25 ns)
