@@ -3,7 +3,7 @@
 // =============================================================================
 module ctrl_fb_monitor #(
   parameter int COUNT_BITS = 12,
-  parameter int WATCHDOG   = 8
+  parameter int WATCHDOG   = 4
 ) (
   input  logic                  fb_clk,
   input  logic                  rst_n,

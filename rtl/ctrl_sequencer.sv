@@ -534,9 +534,11 @@ module ctrl_sequencer #(
       preset <= !in_loop && !(reacquire && state == S_PREPARE);
 
       // The divider is reset for the first half of the preparation, so that
-      // its first fb edge falls near a reference edge.
+      // its first fb edge falls near a reference edge. It is never reset
+      // while a loss flag is pending, because the fb domain needs its clock
+      // to clear the flag.
       div_rst <= state == S_BIAS || state == S_RATE ||
-                 (state == S_PREPARE && timer < 12'(PREPARE / 2));
+                 (state == S_PREPARE && !loss && timer < 12'(PREPARE / 2));
     end
 
   assign detect_enable = in_loop;

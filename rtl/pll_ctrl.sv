@@ -118,6 +118,7 @@ module pll_ctrl #(
   logic                   ref_lost_event;
   logic                   lock_lost_event;
   logic                   hold_sequence;
+  logic                   locked_sequence;
 
   ctrl_sequencer #(
     .COUNT_BITS (COUNT_BITS),
@@ -153,7 +154,7 @@ module pll_ctrl #(
     .band                  (band),
     .icp                   (icp),
     .nsel                  (nsel),
-    .locked                (locked),
+    .locked                (locked_sequence),
     .cal_fail              (cal_fail),
     .state_code            (state_code),
     .cause                 (cause),
@@ -165,7 +166,8 @@ module pll_ctrl #(
 
   // The fb flags reach the pump directly, so that a missing reference edge
   // is held within one fb cycle while the reference domain has no clock.
-  assign hold = hold_sequence || lost || missing;
+  assign hold   = hold_sequence || lost || missing;
+  assign locked = locked_sequence && !lost && !missing;
 
   // ===========================================================================
   // Register block and its handshakes
@@ -192,7 +194,7 @@ module pll_ctrl #(
     .dst_data  (config_ref)
   );
 
-  assign status_ref = {state_code, locked, cal_fail, hold_sequence || lost_sync || missing_sync,
+  assign status_ref = {state_code, locked_sequence && !lost_sync && !missing_sync, cal_fail, hold_sequence || lost_sync || missing_sync,
                        cause, ref_lost_event, lock_lost_event, band, band_count, icp,
                        trim_difference};
 
