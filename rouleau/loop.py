@@ -211,6 +211,7 @@ def calibrate(runs, band, vd, gain):
 
 def run(context):
     band, vd, gain = fit_oscillator(context)
+    fit = {"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9}
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
     runs = LoopRuns(context)
     vd, error, fb, ref_delay = calibrate(runs, band, vd, gain)
@@ -221,8 +222,10 @@ def run(context):
     cpu = context.cpu_seconds
     data = runs.run("loop", params, stop)
     figures = analyse(data, RATIO, context.vdd)
+    figures.update(fit)
     figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
-                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu})
+                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu,
+                    "bench_cpu_s": context.cpu_seconds})
     return figures
 
 
