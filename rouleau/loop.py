@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import deck, edges, ngspice, osc, phase, raw, tuning
+from .raw import vector
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
@@ -68,14 +69,6 @@ def analyse(data, ratio, vdd, hysteresis=0.05):
         "power_mw": power * 1e3,
         "cycles": len(errors),
     }
-
-
-def vector(data, name):
-    """A vector of the run by its plain name; ngspice writes copied vectors as v(name) or i(name)."""
-    for key in (name, f"v({name})", f"i({name})"):
-        if key in data:
-            return data[key]
-    raise edges.MeasureError(f"the run holds no vector {name}")
 
 
 # ==============================================================================
@@ -211,6 +204,7 @@ def calibrate(runs, band, vd, gain):
 
 def run(context):
     band, vd, gain = fit_oscillator(context)
+    fit = {"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9}
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
     runs = LoopRuns(context)
     vd, error, fb, ref_delay = calibrate(runs, band, vd, gain)
@@ -221,8 +215,10 @@ def run(context):
     cpu = context.cpu_seconds
     data = runs.run("loop", params, stop)
     figures = analyse(data, RATIO, context.vdd)
+    figures.update(fit)
     figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
-                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu})
+                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu,
+                    "bench_cpu_s": context.cpu_seconds})
     return figures
 
 
