@@ -111,18 +111,23 @@ def local_gain(rows, band, vd, span=GAIN_SPAN):
     return band_curve(rows, band).local_gain(vd, span) * 1e9
 
 
-def tuning_rows(context, threads):
-    """Rows for the model: every band at Vd = 0, and the kept band of each rate across the locked
-    range with runs either side of its predicted lock point."""
+def tuning_rows(context, threads, swing):
+    """Rows for the model: every band at Vd = 0, where the search runs, and at both ends of the
+    op-amp's swing, so that no control the filter can reach lies outside a band's rows; and the
+    kept band of each rate across the locked range with runs either side of its lock point."""
     rows = band_rows(context, threads)
     kept = {n: kept_band(rows, n * REFERENCE_HZ) for n in RATES.values()}
 
-    coarse = {}
+    ends = {}
+    for band in range(16):
+        period = 1 / rows[band, 0.0]
+        for vd in swing:
+            ends[band, round(vd, 4)] = period * (1.6 if vd < 0 else 1.0)
     for band in sorted(set(kept.values())):
         period = 1 / rows[band, 0.0]
         for vd in COARSE_CONTROLS:
-            coarse[band, vd] = period * (1.25 if vd < 0 else 1.05)
-    rows.update(_ring_runs(context, coarse, coarse, threads))
+            ends[band, vd] = period * (1.3 if vd < 0 else 1.05)
+    rows.update(_ring_runs(context, ends, ends, threads))
 
     near = {}
     for n, band in kept.items():
@@ -395,7 +400,7 @@ def nearest_limit(values, low, high):
 def bench(context):
     started = time.monotonic()
     values, extra = block_fits(context, THREADS)
-    rows, kept = tuning_rows(context, THREADS)
+    rows, kept = tuning_rows(context, THREADS, (values["filter.vd_min"], values["filter.vd_max"]))
 
     header = [f"written by bench model at corner {context.corner} on commit {commit()} (schematic)",
               "fits of the block benches through the corner's header; ring rows from ring_tran runs"]
