@@ -8,10 +8,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BENCHES := osc loop divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
+BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset ring_cap loop_behavioural
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state compare $(BENCHES)
 
 all: test
 
@@ -63,6 +63,15 @@ cold_start:
 from_state:
 	$(PYTHON) -m rouleau.icarus from-state --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
 	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --out build/model/from_state-$(CORNER)-$(NSEL)
+
+# ------------------------------------------------------------------------------
+# model against the whole transistor loop: make compare CORNER=slow
+# ------------------------------------------------------------------------------
+LOOP_RUN ?= $(OUT)/loop-$(CORNER)/spec/loop/$(CORNER)
+
+compare:
+	$(PYTHON) -m rouleau.compare $(LOOP_RUN) $(PARAMS) doc/records/model_vs_loop-$(CORNER).txt \
+	  --corner $(CORNER) --work build/compare
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop

@@ -1,0 +1,150 @@
+# ==============================================================================
+# compare.py: model against the transistor loop, cycle by cycle
+# ==============================================================================
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, edges, icarus, model, phase, raw
+
+N_SEL = 1  # the loop bench runs at N = 8
+ICP = 16  # the loop bench's pump code
+ALIGN_CYCLES = 3  # model cycles searched for the one that matches the first transistor cycle
+ALIGN_TOLERANCE = 5e-12  # s
+TAIL = 20  # last cycles summarised apart
+
+
+class CompareError(ValueError):
+    """A run folder or a model run that cannot be set side by side."""
+
+
+# ==============================================================================
+# the transistor run
+# ==============================================================================
+def start_state(log_text):
+    """(band, vd in V, first phase error in s) from the loop bench's printed figures."""
+    values = deck.figures(log_text)
+    missing = [name for name in ("band", "vd0_mv", "first_error_ps") if name not in values]
+    if missing:
+        raise CompareError(f"the loop log prints no {', '.join(missing)}")
+    band = values["band"]
+    if band != int(band) or not 0 <= band <= 15:
+        raise CompareError(f"band {band:g} is not 0 to 15")
+    vd, error = values["vd0_mv"] * 1e-3, values["first_error_ps"] * 1e-12
+    if not (math.isfinite(vd) and math.isfinite(error)):
+        raise CompareError("the start state holds a value that is not a number")
+    return int(band), vd, error
+
+
+def transistor_errors(data, vdd):
+    """(reference edge times, phase errors) of the loop run's ref and fb vectors."""
+    time = raw.vector(data, "time")
+    level, band = vdd / 2, 0.05 * vdd
+    ref = edges.crossings(time, raw.vector(data, "ref"), level, True, band)
+    fb = edges.crossings(time, raw.vector(data, "fb"), level, True, band)
+    return phase.phase_errors(ref, fb)
+
+
+# ==============================================================================
+# alignment
+# ==============================================================================
+def align(measured, modelled, tolerance=ALIGN_TOLERANCE):
+    """(offset, pairs) where model cycle k + offset sits beside transistor cycle k.
+
+    The offset is the one among the first ALIGN_CYCLES model cycles whose error lies nearest the
+    first transistor error; it must lie within tolerance of it.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if len(measured) < 2 or len(modelled) < 2:
+        raise CompareError("too few cycles to align")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled[:ALIGN_CYCLES]))):
+        raise CompareError("an error that is not a number at the start")
+    candidates = range(min(ALIGN_CYCLES, len(modelled)))
+    offset = min(candidates, key=lambda k: abs(modelled[k] - measured[0]))
+    if abs(modelled[offset] - measured[0]) > tolerance:
+        raise CompareError(f"no model cycle within {tolerance * 1e12:g} ps of the first transistor error "
+                           f"({measured[0] * 1e12:+.2f} ps; model {modelled[:ALIGN_CYCLES] * 1e12})")
+    count = min(len(measured), len(modelled) - offset)
+    return offset, list(zip(measured[:count], modelled[offset:offset + count]))
+
+
+def summary(pairs, tail=TAIL):
+    differences = np.array([model_error - measured for measured, model_error in pairs])
+    if not np.all(np.isfinite(differences)):
+        raise CompareError("a model cycle has no feedback edge")
+    last = differences[-tail:]
+    return {
+        "cycles": len(pairs),
+        "rms_difference_ps": float(np.sqrt(np.mean(differences ** 2)) * 1e12),
+        "max_difference_ps": float(np.max(np.abs(differences)) * 1e12),
+        "tail_rms_difference_ps": float(np.sqrt(np.mean(last ** 2)) * 1e12),
+        "tail_max_difference_ps": float(np.max(np.abs(last)) * 1e12),
+    }
+
+
+# ==============================================================================
+# record
+# ==============================================================================
+def record(folder, params_path, out, work, corner):
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file():
+        raise CompareError(f"{log} does not exist")
+    band, vd, first = start_state(log.read_text())
+    vdd = _vdd(params_path)
+    times, measured = transistor_errors(raw.read(folder / "loop.raw"), vdd)
+
+    cycles = len(measured) + ALIGN_CYCLES
+    result = icarus.run("from_state", params_path, work, cycles, nsel=N_SEL, band=band, icp=ICP,
+                        vd=f"{vd:.6f}", phase=f"{first:.6e}")
+    modelled = [cycle.err_s for cycle in result.log.cycles]
+    offset, pairs = align(measured, modelled)
+    figures = summary(pairs)
+
+    lines = [f"# Generated by rouleau.compare from the loop bench run in {folder} (schematic, whole transistor "
+             f"loop) and tb/from_state.sv with {params_path}, on commit {model.commit()}.",
+             f"# Start: corner {corner}, N = 8, band {band}, icp {ICP}, vd {vd * 1e3:+.3f} mV, "
+             f"first error {first * 1e12:+.2f} ps; model cycle k + {offset} sits beside transistor cycle k.",
+             "",
+             "cycle   t_ref_ns   transistor_ps   model_ps   difference_ps"]
+    for k, (measured_error, model_error) in enumerate(pairs):
+        lines.append(f"{k:5d} {(times[k] - times[0]) * 1e9:10.3f} {measured_error * 1e12:15.3f} "
+                     f"{model_error * 1e12:10.3f} {(model_error - measured_error) * 1e12:15.3f}")
+    lines.append("")
+    lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in figures.items()]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return figures
+
+
+def _vdd(params_path):
+    from . import params
+    values, _ = params.read(params_path)
+    return values["vdd"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rouleau.compare")
+    parser.add_argument("run", help="loop bench run folder, holding command.log and loop.raw")
+    parser.add_argument("params", help="fitted model parameters of the same corner")
+    parser.add_argument("out", help="record to write")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--work", default="build/compare")
+    args = parser.parse_args(argv)
+    try:
+        figures = record(args.run, args.params, args.out, Path(args.work) / args.corner, args.corner)
+    except (ValueError, raw.RawError, icarus.IcarusError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

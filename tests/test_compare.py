@@ -1,0 +1,71 @@
+# ==============================================================================
+# test_compare.py: start state, alignment and summary of the comparison
+# ==============================================================================
+import numpy as np
+import pytest
+
+from rouleau import compare
+from rouleau.compare import CompareError
+
+LOG = """oscillator fit: band 4, vd -48.32 mV, kvco 1.837 GHz/V
+lock_error_ps = 4.99427
+first_error_ps = 99.2085
+band = 4
+vd0_mv = -46.7857
+"""
+
+
+def test_start_state_known_answer():
+    assert compare.start_state(LOG) == (4, pytest.approx(-46.7857e-3), pytest.approx(99.2085e-12))
+
+
+@pytest.mark.parametrize("text", ["", LOG.replace("band = 4", "band = 4.5"), LOG.replace("vd0_mv", "vd_mv"),
+                                  LOG.replace("band = 4", "band = 17")])
+def test_garbled_start_state_fails(text):
+    with pytest.raises(CompareError):
+        compare.start_state(text)
+
+
+def test_transistor_errors_from_known_edges():
+    # reference at 400 MHz, feedback 30 ps late and then 10 ps early
+    period, vdd = 2.5e-9, 0.7
+    time = np.arange(0, 12e-9, 1e-12)
+    ref = vdd * ((time % period) < period / 2)
+    shifted = np.where(time < 6e-9, time - 30e-12, time + 10e-12)
+    fb = vdd * ((shifted % period) < period / 2)
+    data = {"time": time, "v(ref)": ref, "v(fb)": fb}
+    when, errors = compare.transistor_errors(data, vdd)
+    assert errors[1] == pytest.approx(30e-12, abs=1.5e-12)
+    assert errors[-1] == pytest.approx(-10e-12, abs=1.5e-12)
+
+
+def test_alignment_finds_the_offset():
+    measured = np.array([100, 90, 75, 60, 48]) * 1e-12
+    modelled = np.concatenate([[120e-12], measured + 1e-12])
+    offset, pairs = compare.align(measured, modelled)
+    assert offset == 1
+    assert len(pairs) == 5
+    assert compare.summary(pairs)["max_difference_ps"] == pytest.approx(1.0)
+
+
+def test_alignment_without_a_match_fails():
+    with pytest.raises(CompareError):
+        compare.align(np.array([100e-12, 90e-12]), np.array([50e-12, 40e-12, 30e-12]))
+
+
+def test_summary_known_answer_and_sign():
+    pairs = [(0.0, 3e-12), (0.0, -4e-12)]
+    found = compare.summary(pairs, tail=1)
+    assert found["rms_difference_ps"] == pytest.approx(np.sqrt(12.5))
+    assert found["max_difference_ps"] == pytest.approx(4.0)
+    assert found["tail_max_difference_ps"] == pytest.approx(4.0)
+
+
+def test_model_cycle_without_edge_fails():
+    with pytest.raises(CompareError):
+        compare.summary([(0.0, float("nan")), (0.0, 1e-12)])
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(CompareError):
+        compare.record(tmp_path, tmp_path / "x.params", tmp_path / "out.txt", tmp_path / "work", "typical")
