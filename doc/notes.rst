@@ -339,3 +339,57 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    event, so the preset case matched the unshorted response. The test now
    sets preset at 1 ps. In the loop, preset comes from the logic's reset at
    1 ps.
+
+12. Model fits
+--------------
+
+12.1 Fractional feedback offsets stopped the PFD run
+   A bisection of the wide threshold ran pfd_tran at an offset of 33.75 ps,
+   and ngspice aborted with a time step too small on ``ven#branch`` at
+   5.25 ns (scratch run at typical, schematic). Offsets that are not whole
+   picoseconds put pwl corners of the feedback source within a fraction of a
+   picosecond of the reference source's own corners. The model bench now tests
+   whole-picosecond offsets only, and interpolates the flag between them.
+
+12.2 The wide threshold followed the cycle before
+   With one test offset a reference cycle, the early threshold read 35.5 ps
+   when each test followed a late one, while an offset of -36 ps left wide low
+   in a run of early tests after a cycle with no offset (scratch runs at
+   typical, schematic, with time steps of 0.5, 1, 5 and 10 ps, which all
+   agreed). The phase-test flops
+   carry the last cycle into the next near the threshold. Every test cycle now
+   follows a cycle with no offset, so each starts from the locked state, and
+   both thresholds read 37 ps at typical.
+
+12.3 Block decks too long for a bench that every fault reruns
+   One pfd_tran run cost 50 s, one pump_tran run 45 s and one divider_tran
+   run 40 s at typical, so a 5 ps threshold sweep alone would have taken
+   20 minutes of CPU. The PFD is now run on a 0.5 ns reference with all the
+   tests of a round in one transient (three rounds, about 100 s), the pump's
+   turn-on is read from the 40 ps and 100 ps pulses alone (17.8 ns in place
+   of 34 ns), and the divider's delay from one feedback cycle after two.
+   Ring runs stop seven spine edges after the start, at a length taken from
+   the bands already run, and a run that falls short is repeated 1.5 times
+   longer. A ring run then costs about 7 s in place of 39 s.
+
+12.4 Every band needs two rows
+   The first fit gave bands other than the kept ones a single row at
+   Vd = 0, where the search runs. The model's ring needs two rows in every
+   band and asserts outside a band's rows. Every band now also has rows at
+   both ends of the op-amp's swing (fitted in the same bench), so no control
+   that the filter can reach lies outside a band's rows.
+
+12.5 Filter fit on unscaled columns
+   The linear start of the filter fit (s Z (1 + a1 s + a2 s^2) = b0 + b1 s)
+   put columns of 1 and about 1e26 into one least-squares problem, and the
+   fit of a known response returned the wrong sign. The columns are now
+   scaled to unit norm before the solve. The test with known poles and zero
+   found this.
+
+12.6 A pole at z = 1 counted twice
+   The first sampled model built the denominator as the product of every
+   term's own denominator, so the series R C loop carried a spurious root at
+   z = 1 and read 0.30 of its stability limit against Gardner's 0.044. The
+   open loop is now written over the common denominator (z - 1)^2 times one
+   factor a filter pole, and the series R C case matches Gardner's bound to
+   1e-6 in the tests.

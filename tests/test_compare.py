@@ -69,3 +69,13 @@ def test_model_cycle_without_edge_fails():
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(CompareError):
         compare.record(tmp_path, tmp_path / "x.params", tmp_path / "out.txt", tmp_path / "work", "typical")
+
+
+def test_free_run_frequency_takes_the_last_run():
+    text = "free run 0: vd 138.208 mV, 3.185982 GHz, error -4380.7 ppm\nfree run 1: vd 151.603 mV, 3.199991 GHz, error -2.8 ppm\n"
+    assert compare.free_run_frequency(text) == pytest.approx(3.199991e9)
+
+
+def test_missing_free_run_fails():
+    with pytest.raises(CompareError):
+        compare.free_run_frequency(LOG)
