@@ -9,7 +9,7 @@ from rouleau import icarus
 
 MODEL = icarus.ROOT / "model"
 BENCHES = icarus.ROOT / "tests" / "sv"
-TYPICAL = icarus.ROOT / "tests" / "cases" / "typical.params"
+TYPICAL = icarus.ROOT / "tests" / "cases" / "provisional" / "typical.params"
 
 R3, C2, TAU_P, TAU_O = 12.6e3, 18.4e-12, 5.76e-9, 0.398e-9
 STEPS = ((1e-9, 10e-6), (1.5e-9, -10e-6), (4e-9, -7e-6), (30e-9, 7e-6))  # (time, change of current)

@@ -94,7 +94,7 @@ def main(argv=None):
     for corner in CORNERS:
         parser.add_argument(f"--{corner}", required=True, metavar="TUNING",
                             help=f"oscillator bench tuning.txt at {corner}")
-    parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "provisional"))
     args = parser.parse_args(argv)
     for corner in CORNERS:
         text = render(corner, read_tuning(getattr(args, corner)))
