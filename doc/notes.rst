@@ -393,3 +393,17 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    open loop is now written over the common denominator (z - 1)^2 times one
    factor a filter pole, and the series R C case matches Gardner's bound to
    1e-6 in the tests.
+
+12.7 The model left the transistor loop at slow
+   Started from the transistor run's own control (+151.6 mV, band 1), the
+   model at slow moved 12 ps a cycle faster than the transistor loop and
+   ended 72 ps from it after 40 cycles (``make compare CORNER=slow`` on commit
+   616b72e against the loop bench run left in /work/runs/loop-slow). The ring
+   bench puts 3.2 GHz at +138.2 mV in band 1 at slow (bench model and the loop
+   bench's own oscillator fit agree to 0.1 mV), while the ring inside the
+   whole loop needed +151.6 mV in its free runs, so the model's ring runs
+   0.44 % fast at the loop's control. At typical the gap is 1.0 mV and at fast
+   0.3 mV. The record now also starts the model from the control at which its
+   ring runs at the transistor ring's free-run frequency, and from there the
+   two stay within 8.6 ps at slow. Why the ring in the loop runs slower at
+   slow is not known yet.
