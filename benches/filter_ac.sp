@@ -42,19 +42,13 @@ Vrs    rs    0     dc {rscale} ac {rscale}
 Vcs    cs    0     dc 0 ac {cscale}
 
 * At fast, with the rings in place, Newton and every stepping method fail from
-* the default start, so the op-amps' inner nodes get node sets as well.
+* the default start, so the ring phases get node sets as well.
 .nodeset v(vbn)=0.32 v(fst)={vdd/2} v(slw)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
 + v(tfst)={vdd/2+0.126} v(tslw)={vdd/2-0.126} v(txp)={vdd/2+0.07} v(txn)={vdd/2-0.07}
 + v(rp0)={vdd/2} v(rp1)={vdd/2} v(rp2)={vdd/2} v(rp3)={vdd/2}
 + v(rp4)={vdd/2} v(rp5)={vdd/2} v(rp6)={vdd/2} v(rp7)={vdd/2}
 + v(tp0)={vdd/2} v(tp1)={vdd/2} v(tp2)={vdd/2} v(tp3)={vdd/2}
 + v(tp4)={vdd/2} v(tp5)={vdd/2} v(tp6)={vdd/2} v(tp7)={vdd/2}
-+ v(xdut.xamp.tail)=0.17 v(xdut.xamp.ctail)=0.175 v(xdut.xamp.vcmc)=0.32
-+ v(xdut.xamp.d1n)={vdd-0.35} v(xdut.xamp.d1p)={vdd-0.35} v(xdut.xamp.gld)={vdd-0.35}
-+ v(xdut.xamp.cd1)={vdd-0.32} v(xdut.xamp.cd2)={vdd-0.32} v(xdut.xamp.cms)={vdd/2}
-+ v(xtrim.xamp.tail)=0.17 v(xtrim.xamp.ctail)=0.175 v(xtrim.xamp.vcmc)=0.32
-+ v(xtrim.xamp.d1n)={vdd-0.35} v(xtrim.xamp.d1p)={vdd-0.35} v(xtrim.xamp.gld)={vdd-0.35}
-+ v(xtrim.xamp.cd1)={vdd-0.32} v(xtrim.xamp.cd2)={vdd-0.32} v(xtrim.xamp.cms)={vdd/2}
 
 .control
 op

@@ -85,17 +85,12 @@ R3b    lgon  mb    {12.6k*rscale}
 C2b    mb    sumn  {18.4p*cscale}
 
 * At fast, with the rings in place, Newton and every stepping method fail from
-* the default start, so the op-amps' inner nodes get node sets as well.
+* the default start, so the op-amps' inner nodes get node sets as well. Node
+* sets on the ring phases would force gmin stepping at typical.
 .nodeset v(vbn)=0.32
 + v(olop)={vdd/2} v(olon)={vdd/2} v(olp)={vdd/2} v(oln)={vdd/2}
 + v(swop)={vdd-0.1} v(swon)=0.1 v(swp)={vdd/2} v(swn)={vdd/2}
 + v(lgop)={vdd/2} v(lgon)={vdd/2} v(lgp)={vdd/2} v(lgn)={vdd/2}
-+ v(ol0)={vdd/2} v(ol1)={vdd/2} v(ol2)={vdd/2} v(ol3)={vdd/2}
-+ v(ol4)={vdd/2} v(ol5)={vdd/2} v(ol6)={vdd/2} v(ol7)={vdd/2}
-+ v(sw0)={vdd/2} v(sw1)={vdd/2} v(sw2)={vdd/2} v(sw3)={vdd/2}
-+ v(sw4)={vdd/2} v(sw5)={vdd/2} v(sw6)={vdd/2} v(sw7)={vdd/2}
-+ v(lg0)={vdd/2} v(lg1)={vdd/2} v(lg2)={vdd/2} v(lg3)={vdd/2}
-+ v(lg4)={vdd/2} v(lg5)={vdd/2} v(lg6)={vdd/2} v(lg7)={vdd/2}
 + v(xol.tail)=0.17 v(xol.ctail)=0.175 v(xol.vcmc)=0.32
 + v(xol.d1n)={vdd-0.35} v(xol.d1p)={vdd-0.35} v(xol.gld)={vdd-0.35}
 + v(xol.cd1)={vdd-0.32} v(xol.cd2)={vdd-0.32} v(xol.cms)={vdd/2}
