@@ -288,3 +288,71 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ``signoff sim --at`` with several values starts every point at once, eight
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
+
+7. Op-amp under the ring's load
+-------------------------------
+
+The op-amp and filter benches loaded each op-amp output with 50 fF, while the
+ring puts 8 x 384 fins of l = 40n gate on each of fst and slw. Bench
+``ring_cap`` measures that load in an AC run at the ring's balanced operating
+point, with Vd = 0, the band inputs tied through 1 ohm and 1 G as in the loop
+and the probe at 500 MHz. The capacitance at each corner is given below
+(``ring_cap``, commit 4b2ac9d, schematic).
+
+========  =========  =========  ==================================
+corner    fst (fF)   slw (fF)   band 0 and 15 against band 4 (%)
+========  =========  =========  ==================================
+typical   246.9      261.5      0.0003
+slow      195.7      221.3      0.0008
+fast      331.7      329.2      0.0001
+========  =========  =========  ==================================
+
+In a scratch run of an earlier form of the same deck at typical and slow on
+commit ce739a9, the capacitance moved by less than 0.01 % from 10 MHz to
+1 GHz. Because the band changes it so little, ``opamp_ac`` and ``filter_ac``
+place the ring itself on fst and slw at band 4, with its band inputs tied as
+in the loop, so the load follows the corner with nothing typed in. In the
+operating point of every corner the eight phases of each judged ring agree
+within 1 uV (``ring_spread_mv``), which is the balanced point. The
+capacitance while the ring switches has not been measured.
+
+7.1 Operating point at fast with the rings in place
+   With rings in place of the capacitors, ``opamp_ac`` and ``filter_ac``
+   found no operating point at fast: Newton, gmin and source stepping and the
+   transient fallback all failed. The op-amp alone had already needed source
+   stepping there. ``opamp_ac`` now gives node sets on the op-amps' inner
+   nodes and converges at once at every corner. ``filter_ac`` gives node sets
+   on the ring phases and converges by gmin stepping. Node sets on the ring
+   phases in ``opamp_ac`` forced gmin stepping at typical (9 s of CPU against
+   1 s), so that bench has none.
+
+7.2 Phase margin at fast
+   With the ring as load, the op-amp's loop in the filter read a phase margin
+   of 60.8, 65.9 and 53.7 deg at typical, slow and fast (``opamp_ac``,
+   commit 4b2ac9d, schematic), against 87.0, 83.1 and 86.7 deg with 50 fF
+   (commit ce739a9). The ring's gates pull the second pole down towards the
+   loop's crossover, and at fast the load is largest and the crossover
+   highest. The zero resistors Rzp and Rzn were raised from 1.5 k to 2.5 k,
+   which places the left-half-plane zero near the second pole. No current
+   changed, so the op-amp's power is the same (223.2 uW at typical). In a
+   scratch copy of the bench at fast with the op-amp of commit b7beb5b and
+   165 fF more on each output of the loop-gain op-amp, half the ring's AC
+   load again, the margin read 63 deg (schematic).
+
+   The figures after the change are given below (``opamp_ac`` and
+   ``filter_ac``, commit 2fb9bbe, schematic).
+
+   ================================  =======  =======  =======
+   figure                            typical  slow     fast
+   ================================  =======  =======  =======
+   phase margin in the filter (deg)  80.4     84.3     71.0
+   loop crossover (MHz)              530.5    308.4    725.2
+   unity-gain bandwidth (MHz)        1461     862      1789
+   DC gain (dB)                      51.5     42.8     55.3
+   error against H(s) (%)            0.70     1.54     0.51
+   error against H(s) (deg)          1.60     3.47     0.87
+   ================================  =======  =======  =======
+
+   The plan's 400 MHz is the op-amp's own unity-gain bandwidth at slow. The
+   loop in the filter crosses at about a third of it because of the noise gain of
+   3.1, and it needs to cross above 100 MHz only.
