@@ -64,7 +64,7 @@ plots:
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt
 # ------------------------------------------------------------------------------
-BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op opamp_ac filter_ac filter_preset ring_tran
+BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op opamp_ac filter_ac filter_preset ring_cap ring_tran
 
 records:
 	mkdir -p doc/records
