@@ -1,12 +1,12 @@
-pfd_tran: phase-frequency detector widths, reset delay, skew and phase-test sweep
+pfd_tran: phase-frequency detector widths, reset delay, skew and phase-test thresholds
 * ==================================================================
-* pfd_tran.sp    PFD transient over a sweep of feedback offsets
+* pfd_tran.sp    PFD transient over late and early offset sweeps
 * ==================================================================
 
-.param period=1n tfirst=1.5n span=100 step=5 direction=1
-.param cycles={2*span/step+1}
-.param tzero={tfirst+span/step*period}
-.param tstart={tzero-0.3n} tend={tfirst+cycles*period}
+.param period=1n tfirst=1.5n span=100 step=5 maxstep=1p
+.param cycles={span/step+1}
+.param tearly={tfirst+cycles*period}
+.param tstart={tfirst-0.3n} tend={tfirst+2*cycles*period}
 
 * ------------------------------------------------------------------
 * supplies and control
@@ -18,11 +18,14 @@ ven    en    0  pwl(0 0  0.8n 0  0.82n {vdd})
 * ------------------------------------------------------------------
 * reference and feedback through kit inverters
 * ------------------------------------------------------------------
-* The feedback period is one step longer than the reference period, so
-* the feedback edge walks from span ps early to span ps late, one step
-* a cycle, and meets the reference edge at tzero.
+* The feedback edge walks one step a cycle from aligned to span ps
+* late, then from aligned again at tearly to span ps early. The flag
+* holds a few ps of hysteresis, so each sweep starts in lock and every
+* offset is reached from a smaller one, as a loop leaving lock reaches
+* it. The two pulse trains in series never overlap.
 vref   refs  0  pulse(0 {vdd} {tfirst} 20p 20p {period/2-20p} {period})
-vfb    fbs   0  pulse(0 {vdd} {tfirst-direction*span*1p} 20p 20p {period/2-20p} {period+direction*step*1p})
+vfbl   fbs   fbe  pulse(0 {vdd} {tfirst} 20p 20p {period/2-20p} {period+step*1p} {cycles})
+vfbe   fbe   0    pulse(0 {vdd} {tearly} 20p 20p {period/2-20p} {period-step*1p} {cycles})
 xref1  0 vdd  refs  refm  INVx1_ASAP7_75t_R
 xref2  0 vdd  refm  ref   INVx2_ASAP7_75t_R
 xfb1   0 vdd  fbs   fbm   INVx1_ASAP7_75t_R
@@ -40,10 +43,10 @@ cwide  wide  0  {1f*cscale}
 
 * The operating point does not converge at reltol 1e-4 at the fast corner,
 * so the run starts from uic with en low, which resets the latches.
-.tran 0.5p {tend} uic
+.tran 0.5p {tend} 0 {maxstep} uic
 
 * ------------------------------------------------------------------
-* aligned cycle
+* aligned first cycle
 * ------------------------------------------------------------------
 .meas tran up_rise   when v(up)={vdd/2}  rise=1 from={tstart}
 .meas tran up_fall   when v(up)={vdd/2}  fall=1 from={tstart}
@@ -53,14 +56,14 @@ cwide  wide  0  {1f*cscale}
 .meas tran dn_fall   when v(dn)={vdd/2}  fall=1 from={tstart}
 .meas tran dnb_fall  when v(dnb)={vdd/2} fall=1 from={tstart}
 .meas tran dnb_rise  when v(dnb)={vdd/2} rise=1 from={tstart}
-.meas tran pfd_i     avg i(vpfd) from={tstart} to={tstart+period}
+.meas tran pfd_q     integ i(vpfd) from={tstart} to={tstart+period}
 
 .meas tran up_width_ps     param='(up_fall-up_rise)*1e12'
 .meas tran dn_width_ps     param='(dn_fall-dn_rise)*1e12'
 .meas tran reset_delay_ps  param='min(up_width_ps, dn_width_ps)'
 .meas tran up_skew_ps      param='max(abs(upb_fall-up_rise), abs(upb_rise-up_fall))*1e12'
 .meas tran dn_skew_ps      param='max(abs(dnb_fall-dn_rise), abs(dnb_rise-dn_fall))*1e12'
-.meas tran pfd_current_ua  param='-pfd_i*1e6'
+.meas tran pfd_charge_fc   param='-pfd_q*1e15'
 
 * ------------------------------------------------------------------
 * sweep waveforms for the threshold read-out

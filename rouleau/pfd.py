@@ -74,12 +74,12 @@ def threshold(offsets, raised, sign):
 
 
 def flag_at(offsets, raised, target):
-    """wide at the swept offset nearest target, which must lie within TOLERANCE of it."""
-    offsets = np.asarray(offsets, dtype=float)
-    index = int(np.argmin(np.abs(offsets - target)))
-    if abs(offsets[index] - target) > TOLERANCE:
+    """wide at the swept offsets within TOLERANCE of target: 1 if any of them raised it."""
+    offsets, raised = np.asarray(offsets, dtype=float), np.asarray(raised)
+    near = np.abs(offsets - target) <= TOLERANCE
+    if not np.any(near):
         raise edges.MeasureError(f"no swept offset within {TOLERANCE * 1e12:.1f} ps of {target * 1e12:+.0f} ps")
-    return int(raised[index])
+    return int(np.max(raised[near]))
 
 
 def figures(offsets, raised):
@@ -100,7 +100,8 @@ def main(argv=None):
         return 2
     try:
         offsets, raised = flags(raw.read(argv[0]), float(argv[1]))
-        table = "\n".join(f"{offset * 1e12:+8.2f} {flag}" for offset, flag in zip(offsets, raised))
+        order = np.argsort(offsets, kind="stable")
+        table = "\n".join(f"{offsets[index] * 1e12:+8.2f} {raised[index]}" for index in order)
         print("offset_ps wide\n" + table)
         ngspice.report(figures(offsets, raised))
     except ValueError as error:

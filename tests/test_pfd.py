@@ -96,3 +96,25 @@ def test_missing_reference_points_fail():
     offsets = offsets_of() + 2e-12
     with pytest.raises(MeasureError):
         pfd.flag_at(offsets, pattern(offsets, 30, 30), 0.0)
+
+
+def outward(span=100, step=5):
+    return np.arange(0, span + step / 2, step) * 1e-12
+
+
+def test_late_then_early_sweep_from_lock():
+    offsets = np.concatenate([outward(), -outward()])
+    found, raised = pfd.flags(sweep(offsets, pattern(offsets, 30, 45)), VDD)
+    assert np.max(np.abs(found - offsets)) < 0.05e-12
+    figures = pfd.figures(found, raised)
+    assert figures["wide_early_threshold_ps"] == pytest.approx(30, abs=0.05)
+    assert figures["wide_late_threshold_ps"] == pytest.approx(45, abs=0.05)
+    assert (figures["wide_fb_early"], figures["wide"], figures["wide_fb_late"]) == (1, 0, 1)
+    assert figures["sweep_cycles"] == 42
+
+
+def test_aligned_cycle_raised_in_either_sweep_reads_wide():
+    offsets = np.concatenate([outward(), -outward()])
+    raised = pattern(offsets, 30, 30)
+    raised[21] = 1  # the early sweep's aligned cycle
+    assert pfd.flag_at(offsets, raised, 0.0) == 1
