@@ -64,9 +64,9 @@ xk2  outb out        vdd  vss  pfd_inv  wn=1  wp=1
 
 * Sample line. The stage length sets the phase test threshold, which
 * tracks the reset delay over corners. The stages are 59 nm because 62 nm
-* put the threshold at 55 ps at slow, past the 50 ps that the loop's start
-* error needs; 59 nm reads 25 ps at fast and 45 ps at slow, and each nm
-* moves it about 2 ps at fast and 3 ps at slow.
+* put the threshold at 55 ps at slow, above its 50 ps bound; 59 nm reads
+* 25 ps at fast and 45 ps at slow, and each nm moves it about 2 ps at
+* fast and 3 ps at slow.
 .subckt pfd_line a sample sampleb vdd vss
 x1   a   w1      vdd vss  pfd_delay  len=59n
 x2   w1  w2      vdd vss  pfd_delay  len=59n
