@@ -63,7 +63,6 @@ cfb    fb  0  {2f*cscale}
 .control
 run
 write divider_count.raw v(clk) v(fb) v(nsel1) v(nsel0)
-quit
 .endc
 
 .end

@@ -68,8 +68,8 @@ cwide  wide  0  {1f*cscale}
 * ------------------------------------------------------------------
 * sweep waveforms for the threshold read-out
 * ------------------------------------------------------------------
-* Batch ngspice runs the deck's analyses again after a control block
-* that does not quit, which would double the run.
+* Batch ngspice runs the analyses again after a control block when the
+* deck holds .meas lines, which would double the run, so the block quits.
 .control
 run
 write pfd_sweep.raw v(ref) v(fb) v(wide)

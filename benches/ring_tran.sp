@@ -61,8 +61,6 @@ cstub7    stub7    0  {3f*cscale}
 * Edges 2 to 7 of the I spine give the frequency, within 0.1 % of a
 * long run, and the supply currents are averaged over the same five
 * cycles. The stop time grows with band to cover band 15 at slow.
-* The control block ends in quit because batch ngspice would otherwise
-* run the .tran line a second time.
 .tran 1p {2.6n+0.33n*band} 0 1p
 
 .control
@@ -96,7 +94,6 @@ echo "dummy_power_mw = $&dummy_power_mw"
 echo "iq_delay_ps = $&iq_delay_ps"
 echo "spine_rise_ps = $&spine_rise_ps"
 echo "spine_fall_ps = $&spine_fall_ps"
-quit
 .endc
 
 .end

@@ -128,7 +128,7 @@ def run_sequence(context, name, fclk, ratios, cycles, kinds):
             params[f"n{slot}"], params[f"c{slot}"] = ratios[slot], marks[slot - 1]
         else:
             params[f"n{slot}"], params[f"c{slot}"] = ratios[-1], stop + 10 * slot
-    control = f"tran 1p {TSTART + (stop + 0.5) / fclk:.6e} 0 1p uic\nwrite {name}.raw v(clk) v(fb)\nquit"
+    control = f"tran 1p {TSTART + (stop + 0.5) / fclk:.6e} 0 1p uic\nwrite {name}.raw v(clk) v(fb)"
     context.run(name, deck.body(DECK, params, control))
 
     changes = [(TSTART + (mark + 0.5) / fclk, new) for mark, new in zip(marks, ratios[1:])]
