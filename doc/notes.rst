@@ -288,3 +288,77 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ``signoff sim --at`` with several values starts every point at once, eight
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
+
+8. PFD thresholds and divider reach
+-----------------------------------
+
+8.1 The wide threshold was left open
+   ``pfd_tran`` tested wide only with the feedback edge 100 ps early, 100 ps
+   late and aligned, so any threshold from 1 to 99 ps passed. The bench now
+   sweeps the offset in 5 ps steps in one transient with a 1 ns reference
+   period. The feedback edge walks one step a cycle from aligned to 100 ps
+   late, then from aligned again to 100 ps early (two trains of 21 pulses in
+   series), and ``rouleau.pfd`` reads wide half a period after each
+   reference edge. Wide settled within 177 ps of the reference edge at slow
+   and 105 ps at fast (commit b223a83, schematic), so the read is clear of
+   both the cycle's own samples and the next cycle's. The bench prints
+   the least offset on each side at which wide rises, and stops with an
+   error if wide drops again at a larger offset.
+
+   At the old 0.5 ps step limit the 42-cycle sweep took 228 s of CPU at
+   typical. The limit is now 1 ps, which took 119 s and lengthened the UP
+   width by 0.09 ps (37.67 against 37.59 ps), with the same thresholds
+   (deck of commit b223a83 with ``--at maxstep``, schematic).
+
+8.2 The threshold depends on the sweep direction
+   A first sweep walked once from 100 ps early to 100 ps late (``pfd_tran``,
+   typical, commit 1b2c5fe, schematic) and read 35 ps early and 40 ps late.
+   The same deck walked the other way (``--at direction=-1``, commit
+   a2d8a0d) read 40 ps early and 35 ps late. Wide thus holds up to 5 ps of
+   hysteresis, and an offset reached from a flagged cycle stays flagged a
+   step closer to lock. Each side is now swept outward from an aligned
+   cycle, as a loop leaving lock meets it, and the figures are the rising
+   thresholds. At fast the one-way sweep read 30 ps on both sides (commit
+   1b2c5fe), so the hysteresis there is under one step.
+
+8.3 A threshold of 55 ps at slow
+   The outward sweeps on commit b223a83 (schematic) read 40 ps at typical,
+   30 ps at fast and 55 ps at slow on both sides, above the 50 ps bound at
+   slow. The threshold is the sample line's delay less the time at which UP
+   or DN ends, and the 62 nm stages of the sample lines slow down more from
+   fast to slow than the reset path. Scratch runs of the same deck with
+   56 nm stages read 20 ps at fast and 35 ps at slow, and with 59 nm 25 ps
+   and 45 ps. The stages are now 59 nm; the UP and DN widths did not move
+   (48.11 ps at slow). The thresholds below are rising thresholds in 5 ps
+   steps, so each true threshold lies up to 5 ps below its figure.
+
+THRESHOLD_TABLE
+
+8.4 The first sweep ran twice
+   The log of the first sweep deck showed two transients, and the run took
+   twice its time. Batch ngspice runs a deck's analyses again after its
+   control block when the deck holds ``.meas`` lines, and the sweep deck
+   had both. Its control block now ends in ``quit``. The ring bench and the
+   divider's count runs hold no ``.meas`` line and run once.
+
+8.5 Ring operating point at the top of the swing
+   At fast, band 0 with Vd = +0.534 V (the op-amp's swing ends, 0.630 and
+   0.097 V), the ring bench's operating point failed with "Timestep too
+   small" (``divider``, fast, commit 1b2c5fe, schematic). It converged with
+   a start-up kick of 10 or 30 mV in place of 20 mV, at 7.0578 and
+   7.0577 GHz. The kick is now a parameter of the ring bench, and the
+   divider bench tries 20, 10 and 30 mV in turn, failing if all three
+   fail.
+
+8.6 Divider reach
+   The divider bench clocked the divider at most 5 % above band 0 at
+   Vd = 0, while the ring runs 14 to 19 % faster at the top of the
+   op-amp's swing. The bench now reads the swing ends from the op-amp
+   bench's operating point at the corner (outputs held at vdd - 0.1 V and
+   0.1 V), runs the ring bench in band 0 at that Vd, and clocks the nsel
+   change run at 1.1 times that frequency. The clock passes through two
+   kit inverters and a clock buffer driving a 400 fF spine, with the
+   divider on the spine as in the loop. The divider counted exactly at
+   every corner, so it is unchanged.
+
+DIVIDER_TABLE

@@ -174,10 +174,14 @@ def top_frequency(context, vd):
     # converges with 10 or 30 mV, whose frequencies agree within 0.01 %. Where the operating
     # point fails, the next kick is tried; every kick failing is an error.
     for attempt, kick in enumerate(KICKS):
+        name = f"ring_b0_top{attempt}"
         try:
-            log = context.run(f"ring_b0_top{attempt}", deck.body(osc.DECK, {"band": 0, "vd": vd, "kick": kick}))
+            log = context.run(name, deck.body(osc.DECK, {"band": 0, "vd": vd, "kick": kick}))
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(KICKS) - 1:
+            # ngspice can exit 1 on this failure, so its log is searched as well
+            path = Path(context.folder) / f"{name}.log"
+            text = str(error) + (path.read_text(errors="replace") if path.is_file() else "")
+            if "timestep too small" not in text.lower() or attempt == len(KICKS) - 1:
                 raise
             continue
         return deck.figure(log, "freq_ghz") * 1e9

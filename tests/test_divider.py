@@ -191,27 +191,39 @@ def test_pooled_reach_cases_leave_out_change_cycles():
 
 
 class FailingStart:
-    """Stands in for ngspice: the ring's operating point fails for the kicks listed."""
+    """Stands in for ngspice: the ring's operating point fails for the kicks listed, with the
+    failure in the log only and exit code 1, or in the error's own text."""
 
-    def __init__(self, failing):
-        self.failing, self.kicks = failing, []
+    def __init__(self, folder, failing, in_log=True, cause="Transient op failed, timestep too small"):
+        self.folder, self.failing, self.in_log, self.cause, self.kicks = folder, failing, in_log, cause, []
 
     def run(self, name, body):
         kick = float(body.split(".param kick=")[1].split()[0])
         self.kicks.append(kick)
         if kick in self.failing:
-            raise ngspice.SimulationError("ngspice: Error: Transient op failed, timestep too small; see x.log")
+            if self.in_log:
+                (self.folder / f"{name}.log").write_text(f"Error: {self.cause}\n")
+                raise ngspice.SimulationError(f"ngspice exited with 1; see {name}.log")
+            raise ngspice.SimulationError(f"ngspice: Error: {self.cause}; see {name}.log")
         return "freq_ghz = 7.05\n"
 
 
-def test_top_frequency_tries_the_next_kick():
-    context = FailingStart({0.02})
+@pytest.mark.parametrize("in_log", [True, False])
+def test_top_frequency_tries_the_next_kick(tmp_path, in_log):
+    context = FailingStart(tmp_path, {0.02}, in_log)
     assert divider.top_frequency(context, 0.53) == pytest.approx(7.05e9)
     assert context.kicks == [0.02, 0.01]
 
 
-def test_top_frequency_fails_when_every_kick_fails():
-    context = FailingStart(set(divider.KICKS))
+def test_top_frequency_fails_when_every_kick_fails(tmp_path):
+    context = FailingStart(tmp_path, set(divider.KICKS))
     with pytest.raises(ngspice.SimulationError):
         divider.top_frequency(context, 0.53)
     assert context.kicks == list(divider.KICKS)
+
+
+def test_top_frequency_does_not_retry_other_failures(tmp_path):
+    context = FailingStart(tmp_path, {0.02}, cause="unknown subckt ring")
+    with pytest.raises(ngspice.SimulationError):
+        divider.top_frequency(context, 0.53)
+    assert context.kicks == [0.02]
