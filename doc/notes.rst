@@ -326,34 +326,46 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    30 ps at fast and 55 ps at slow on both sides, above the 50 ps bound at
    slow. The threshold is the sample line's delay less the time at which UP
    or DN ends, and the 62 nm stages of the sample lines slow down more from
-   fast to slow than the reset path. Scratch runs of the same deck with
+   fast to slow than the reset path (the threshold grew 1.8 times from fast
+   to slow, the reset delay 1.55 times). Scratch runs of the same deck with
    56 nm stages read 20 ps at fast and 35 ps at slow, and with 59 nm 25 ps
    and 45 ps. The stages are now 59 nm; the UP and DN widths did not move
-   (48.11 ps at slow). The thresholds below are rising thresholds in 5 ps
-   steps, so each true threshold lies up to 5 ps below its figure.
+   (48.11 ps at slow). The sweep moves in 5 ps steps, so each true
+   threshold lies up to 5 ps below its figure.
 
-THRESHOLD_TABLE
+   The rising thresholds with 59 nm stages are given in the table below,
+   from ``pfd_tran`` on the schematic. CPU is the time of the whole run.
+
+   =========  ===============  ==============  ========  =====  =======
+   corner     early threshold  late threshold  UP width  CPU    commit
+   =========  ===============  ==============  ========  =====  =======
+   typical    35 ps            30 ps           37.68 ps  94 s   4bb03e2
+   slow       45 ps            45 ps           48.11 ps  96 s   4bb03e2
+   fast       25 ps            25 ps           31.14 ps  92 s   8d6cad0
+   =========  ===============  ==============  ========  =====  =======
 
 8.4 The first sweep ran twice
-   The log of the first sweep deck showed two transients, and the run took
-   twice its time. Batch ngspice runs a deck's analyses again after its
-   control block when the deck holds ``.meas`` lines, and the sweep deck
-   had both. Its control block now ends in ``quit``. The ring bench and the
-   divider's count runs hold no ``.meas`` line and run once.
+   The log of the first sweep deck showed the whole transient run twice.
+   Batch ngspice runs a deck's analyses again after its control block when
+   the deck holds ``.meas`` lines, and the sweep deck had both. Its control
+   block now ends in ``quit``. The ring bench and the divider's count runs
+   hold no ``.meas`` line and run once.
 
 8.5 Ring operating point at the top of the swing
    At fast, band 0 with Vd = +0.534 V (the op-amp's swing ends, 0.630 and
    0.097 V), the ring bench's operating point failed with "Timestep too
-   small" (``divider``, fast, commit 1b2c5fe, schematic). It converged with
-   a start-up kick of 10 or 30 mV in place of 20 mV, at 7.0578 and
-   7.0577 GHz. The kick is now a parameter of the ring bench, and the
-   divider bench tries 20, 10 and 30 mV in turn, failing if all three
-   fail.
+   small" (``divider``, fast, commit 1b2c5fe, schematic). Scratch runs of
+   the same deck converged with a start-up kick of 10 or 30 mV in place of
+   20 mV, at 7.0578 and 7.0577 GHz. The kick is now a parameter of the ring
+   bench, and the divider bench tries 20, 10 and 30 mV in turn, failing if
+   all three fail. ngspice can exit with status 1 on this failure, so the
+   bench searches the run's log for it as well as the error.
 
 8.6 Divider reach
    The divider bench clocked the divider at most 5 % above band 0 at
-   Vd = 0, while the ring runs 14 to 19 % faster at the top of the
-   op-amp's swing. The bench now reads the swing ends from the op-amp
+   Vd = 0, while the ring runs 14 to 20 % faster at the top of the
+   op-amp's swing (against band 0 at Vd = 0 in the sign-off run on commit
+   54d5790). The bench now reads the swing ends from the op-amp
    bench's operating point at the corner (outputs held at vdd - 0.1 V and
    0.1 V), runs the ring bench in band 0 at that Vd, and clocks the nsel
    change run at 1.1 times that frequency. The clock passes through two
@@ -361,4 +373,14 @@ THRESHOLD_TABLE
    divider on the spine as in the loop. The divider counted exactly at
    every corner, so it is unchanged.
 
-DIVIDER_TABLE
+   The reach at each corner is given in the table below, from ``divider`` on
+   the schematic. Vd is the difference of the op-amp's swing ends, and CPU
+   is the bench's own figure.
+
+   =========  =======  =========  =========  ===========  =====  =======
+   corner     Vd       ring top   reach      count error  CPU    commit
+   =========  =======  =========  =========  ===========  =====  =======
+   typical    0.498 V  5.409 GHz  5.950 GHz  0            86 s   cea12bc
+   slow       0.458 V  3.920 GHz  4.312 GHz  0            107 s  cea12bc
+   fast       0.534 V  7.058 GHz  7.764 GHz  0            81 s   f25ef3d
+   =========  =======  =========  =========  ===========  =====  =======
