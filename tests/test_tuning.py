@@ -146,6 +146,15 @@ def test_operating_point_from_a_far_guess():
     assert gain == pytest.approx(s_gain(-0.25), abs=0.06)
 
 
+def test_recentre_reuses_the_runs_it_has():
+    # a first guess 14 mV out: one new run completes the span around the control
+    ring = FakeRing(lambda band, vd: line(vd))
+    vd, gain, runs = tuning.operating_point(ring, 1, 3.0, start=0.014)
+    assert vd == pytest.approx(0.0, abs=1e-9) and gain == pytest.approx(1.5, rel=1e-9)
+    assert len(ring.runs) == 6
+    assert min(runs) == pytest.approx(-0.05) and max(runs) == pytest.approx(0.064)
+
+
 def test_operating_point_keeps_earlier_runs():
     ring = FakeRing(lambda band, vd: line(vd))
     earlier = runs_of(line, [-0.3, 0.0, 0.3])
