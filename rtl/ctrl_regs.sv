@@ -24,9 +24,9 @@ module ctrl_regs #(
   output logic        config_icp_override,
   output logic [4:0]  config_icp,
   output logic [7:0]  config_trim_target,
-  output logic        config_rate_toggle,
-  output logic        config_restart_toggle,
-  output logic        config_clear_toggle,
+  output logic [1:0]  config_rate_count,
+  output logic [1:0]  config_restart_count,
+  output logic [1:0]  config_clear_count,
 
   // status from the sequencer
   input  logic [4:0]  status_state,
@@ -58,7 +58,7 @@ module ctrl_regs #(
   logic write;
   logic writable;
   logic bad_write;
-  logic pending;
+  logic dirty;
   logic unused_write_bits;
 
   assign unused_write_bits = ^pwdata[15:14];
@@ -67,41 +67,47 @@ module ctrl_regs #(
   assign writable  = paddr == A_CONTROL || paddr == A_RATE || paddr == A_OVERRIDE || paddr == A_TRIM;
   assign bad_write = paddr[0] || !writable || (paddr == A_RATE && pwdata[1:0] == 2'b11);
 
-  // A write waits while the previous one crosses to the reference domain.
-  assign pending = config_send || config_busy;
-  assign pready  = !(access && pwrite && pending);
-  assign write   = access && pwrite && pready && !bad_write;
+  // Writes never wait. A write made while the previous copy is still
+  // crossing is sent again once the handshake is free, and commands are
+  // counted rather than toggled, so that two of them never cancel.
+  assign pready      = 1'b1;
+  assign write       = access && pwrite && !bad_write;
+  assign config_send = dirty && !config_busy;
 
-  assign pslverr = access && pready && (paddr[0] || (pwrite && bad_write));
+  assign pslverr = access && (paddr[0] || (pwrite && bad_write));
 
   // ===========================================================================
   // Writes
   // ===========================================================================
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
-      config_send           <= 1'b0;
+      dirty                 <= 1'b0;
       config_nsel           <= NSEL_RESET;
       config_band_override  <= 1'b0;
       config_band           <= '0;
       config_icp_override   <= 1'b0;
       config_icp            <= 5'd16;
       config_trim_target    <= 8'd44;
-      config_rate_toggle    <= 1'b0;
-      config_restart_toggle <= 1'b0;
-      config_clear_toggle   <= 1'b0;
+      config_rate_count     <= '0;
+      config_restart_count  <= '0;
+      config_clear_count    <= '0;
     end else begin
-      config_send <= write;
+      if (write)
+        dirty <= 1'b1;
+      else if (config_send)
+        dirty <= 1'b0;
+
       if (write)
         case (paddr)
           A_CONTROL: begin
             if (pwdata[0])
-              config_restart_toggle <= ~config_restart_toggle;
+              config_restart_count <= config_restart_count + 1'b1;
             if (pwdata[1])
-              config_clear_toggle <= ~config_clear_toggle;
+              config_clear_count <= config_clear_count + 1'b1;
           end
           A_RATE: begin
-            config_nsel        <= pwdata[1:0];
-            config_rate_toggle <= ~config_rate_toggle;
+            config_nsel       <= pwdata[1:0];
+            config_rate_count <= config_rate_count + 1'b1;
           end
           A_OVERRIDE: begin
             config_band          <= pwdata[3:0];

@@ -37,9 +37,9 @@ module ctrl_sequencer #(
   input  logic                  config_icp_override,
   input  logic [4:0]            config_icp,
   input  logic [7:0]            config_trim_target,
-  input  logic                  config_rate_toggle,
-  input  logic                  config_restart_toggle,
-  input  logic                  config_clear_toggle,
+  input  logic [1:0]            config_rate_count,
+  input  logic [1:0]            config_restart_count,
+  input  logic [1:0]            config_clear_count,
 
   // analog controls
   output logic                  bias_en,
@@ -112,9 +112,9 @@ module ctrl_sequencer #(
   logic                  searched_again;
   logic                  reacquire;
   logic                  loss_event;
-  logic                  rate_seen;
-  logic                  restart_seen;
-  logic                  clear_seen;
+  logic [1:0]            rate_seen;
+  logic [1:0]            restart_seen;
+  logic [1:0]            clear_seen;
   logic                  relock_request;
   logic                  clear_request;
   logic [7:0]            trim_target;
@@ -183,9 +183,9 @@ module ctrl_sequencer #(
       tick_count         <= '0;
       ref_tick           <= '0;
       loss_acknowledge   <= 1'b0;
-      rate_seen          <= 1'b0;
-      restart_seen       <= 1'b0;
-      clear_seen         <= 1'b0;
+      rate_seen          <= '0;
+      restart_seen       <= '0;
+      clear_seen         <= '0;
       relock_request     <= 1'b0;
       clear_request      <= 1'b0;
       nsel_request       <= NSEL_RESET;
@@ -202,11 +202,11 @@ module ctrl_sequencer #(
       clear_request    <= 1'b0;
 
       if (config_valid) begin
-        rate_seen          <= config_rate_toggle;
-        restart_seen       <= config_restart_toggle;
-        clear_seen         <= config_clear_toggle;
-        relock_request     <= config_rate_toggle != rate_seen || config_restart_toggle != restart_seen;
-        clear_request      <= config_clear_toggle != clear_seen;
+        rate_seen          <= config_rate_count;
+        restart_seen       <= config_restart_count;
+        clear_seen         <= config_clear_count;
+        relock_request     <= config_rate_count != rate_seen || config_restart_count != restart_seen;
+        clear_request      <= config_clear_count != clear_seen;
         nsel_request       <= config_nsel;
         trim_target        <= config_trim_target;
         band_override      <= config_band_override;
@@ -250,7 +250,10 @@ module ctrl_sequencer #(
         lock_lost_event <= 1'b0;
       end
 
-      if (relock_request) begin
+      // A relock during bias takes the new rate and lets the bias settle.
+      if (relock_request && state == S_BIAS) begin
+        nsel <= nsel_request;
+      end else if (relock_request) begin
         state          <= S_RATE;
         timer          <= '0;
         searched_again <= 1'b0;

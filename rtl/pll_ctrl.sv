@@ -34,7 +34,7 @@ module pll_ctrl #(
 );
 
   localparam int COUNT_BITS  = 12;
-  localparam int CONFIG_BITS = 24;
+  localparam int CONFIG_BITS = 27;
   localparam int STATUS_BITS = 42;
 
   // ===========================================================================
@@ -141,9 +141,9 @@ module pll_ctrl #(
     .config_icp_override   (config_ref[12]),
     .config_icp            (config_ref[11:7]),
     .config_trim_target    (config_ref[20:13]),
-    .config_rate_toggle    (config_ref[21]),
-    .config_restart_toggle (config_ref[22]),
-    .config_clear_toggle   (config_ref[23]),
+    .config_rate_count     (config_ref[22:21]),
+    .config_restart_count  (config_ref[24:23]),
+    .config_clear_count    (config_ref[26:25]),
     .bias_en               (bias_en),
     .pfd_en                (pfd_en),
     .preset                (preset),
@@ -181,7 +181,7 @@ module pll_ctrl #(
 
   ctrl_handshake #(
     .WIDTH       (CONFIG_BITS),
-    .RESET_VALUE ({3'b000, 8'd44, 1'b0, 5'd16, 1'b0, 4'd0, NSEL_RESET})
+    .RESET_VALUE ({6'b0, 8'd44, 1'b0, 5'd16, 1'b0, 4'd0, NSEL_RESET})
   ) u_config_handshake (
     .src_clk   (pclk),
     .src_rst_n (presetn),
@@ -232,9 +232,9 @@ module pll_ctrl #(
     .config_icp_override    (config_apb[12]),
     .config_icp             (config_apb[11:7]),
     .config_trim_target     (config_apb[20:13]),
-    .config_rate_toggle     (config_apb[21]),
-    .config_restart_toggle  (config_apb[22]),
-    .config_clear_toggle    (config_apb[23]),
+    .config_rate_count      (config_apb[22:21]),
+    .config_restart_count   (config_apb[24:23]),
+    .config_clear_count     (config_apb[26:25]),
     .status_state           (status_apb[41:37]),
     .status_locked          (status_apb[36]),
     .status_cal_fail        (status_apb[35]),

@@ -189,7 +189,7 @@ module pll_ctrl_tb #(
     presetn = 1;
     apb_write(RATE, 16'(nsel));
     if (override != 16'h1000) apb_write(OVERRIDE, override);
-    #((RESET_TIME - now()) / PS);
+    if (now() < RESET_TIME) #((RESET_TIME - now()) / PS);
     rst_n = 1;
     reset_release = now();
   endtask
@@ -465,6 +465,7 @@ module pll_ctrl_tb #(
         disable outcome;
       end
     join
+    #(200e-9 / PS);
     apb_read(STATUS, status);
     check(name, locked === 1'b0 && status[13],
           $sformatf("loss of lock %s after the slip, STATUS %h", us(locked === 1'b0 ? now() - stepped : -1.0), status));
@@ -560,6 +561,16 @@ module pll_ctrl_tb #(
   string name;
   int    next;
   int    limit_us;
+
+  // Simulated-time limit for a case that hangs.
+  initial begin
+    if (!$value$plusargs("limit_us=%d", limit_us)) limit_us = 80;
+    #(limit_us * US / PS);
+    check("time_limit", 0, $sformatf("case still running after %0d us", limit_us));
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
 
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "pll_ctrl_tb: no +case=NAME given");
