@@ -12,7 +12,7 @@ module ctrl_sequencer #(
   parameter int         GUARD         = 4,
   parameter int         PREPARE       = 6,
   parameter int         ACQUIRE_LIMIT = 1600,
-  parameter int         REACH         = 10
+  parameter int         REACH         = 9
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -497,6 +497,7 @@ module ctrl_sequencer #(
 
   logic trim_up;
   logic trim_down;
+  logic settling;
 
   assign in_search = state == S_SETTLE || state == S_COUNT || state == S_DECIDE ||
                      state == S_FIFTH_SETTLE || state == S_FIFTH_COUNT ||
@@ -505,6 +506,8 @@ module ctrl_sequencer #(
   assign trim_down = state == S_DN_SETTLE || state == S_DN_COUNT;
   assign in_trim   = trim_up || trim_down;
   assign in_loop   = state == S_ACQUIRE || state == S_LOCKED;
+  assign settling  = state == S_SETTLE || state == S_FIFTH_SETTLE ||
+                     state == S_UP_SETTLE || state == S_DN_SETTLE;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -536,11 +539,13 @@ module ctrl_sequencer #(
       // control is not shorted.
       preset <= !in_loop && !(reacquire && state == S_PREPARE);
 
-      // The divider is reset for the first half of the preparation, so that
-      // its first fb edge falls near a reference edge. It is never reset
-      // while a loss flag is pending, because the fb domain needs its clock
-      // to clear the flag.
+      // The divider is reset at the start of every settling step and of the
+      // preparation, so that fb starts at the same phase of the reference in
+      // each window and a count does not depend on where an earlier stop left
+      // the phase. It is never reset while a loss flag is pending, because
+      // the fb domain needs its clock to clear the flag.
       div_rst <= state == S_BIAS || state == S_RATE ||
+                 (settling && !loss && timer < 12'd2) ||
                  (state == S_PREPARE && !loss && timer < 12'(PREPARE / 2));
     end
 
