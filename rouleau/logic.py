@@ -240,8 +240,11 @@ def main():
             print(f"lint: {line}")
     for result in results:
         verdict = "PASS" if result.failures == 0 else "FAIL"
-        detail = result.summary() or ", ".join(f"{key} {value:g}" for key, value in result.figures.items())
-        print(f"{verdict} {result.name}: {detail}")
+        print(f"{verdict} {result.name}")
+        for ok, name, text in result.checks:
+            print(f"    {'pass' if ok else 'FAIL'} {name}: {text}")
+        for problem in result.problems:
+            print(f"    FAIL {problem}")
     for line in reset_text.splitlines():
         if line.startswith("unknown "):
             print(f"reset: {line}")

@@ -7,7 +7,7 @@ module ctrl_sequencer #(
   parameter int         BIAS_CYCLES   = 120,
   parameter int         BAND_SETTLE   = 16,
   parameter int         SEARCH_WINDOW = 128,
-  parameter int         TRIM_SETTLE   = 32,
+  parameter int         TRIM_SETTLE   = 16,
   parameter int         TRIM_WINDOW   = 512,
   parameter int         GUARD         = 4,
   parameter int         PREPARE       = 6,
