@@ -9,9 +9,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := osc loop divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
-           opamp_ac filter_ac filter_preset ring_cap loop_behavioural
+           opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state logic_synth $(BENCHES)
 
 all: test
 
@@ -63,6 +63,12 @@ cold_start:
 from_state:
 	$(PYTHON) -m rouleau.icarus from-state --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
 	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --out build/model/from_state-$(CORNER)-$(NSEL)
+
+# ------------------------------------------------------------------------------
+# controller synthesis check
+# ------------------------------------------------------------------------------
+logic_synth:
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop

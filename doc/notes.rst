@@ -289,6 +289,79 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
 
+10. Control logic
+-----------------
+
+The entries below come from bench ``logic`` (model) and its first drafts,
+run with the model and its provisional parameter files as they stood before
+they were merged. The commit named is the one that holds the fix.
+
+10.1 fb domain never reset
+   The fb flops reset asynchronously from ``rst_n``, but fb has no clock
+   while the divider is held in reset, and a bench that declares ``rst_n`` low
+   at time zero gives no reset edge. The fb count stayed unknown and the first
+   search window read x. The fb domain now takes the reference domain's
+   synchronised reset, which falls at the first reference edge.
+
+10.2 Preparation deadlock after a reference stop
+   A 1 us stop in acquisition left the controller in preparation for good
+   (fixed in commit c6df6cf). Preparation reset the divider while the
+   watchdog's loss flag was still set, the fb domain needs its own clock to
+   clear that flag, and preparation waited for it. The divider is never reset
+   while a loss flag is pending.
+
+10.3 locked high through a reference stop
+   With the reference stopped the reference domain has no clock, so
+   ``locked`` stayed high for the whole stop although ``hold`` had risen.
+   ``locked`` is now also cleared by the fb flags, as ``hold`` is set by
+   them (commit c6df6cf).
+
+10.4 APB writes hung while the loop was in reset
+   A write waited with ``pready`` low until the previous one had crossed to
+   the reference domain. A bench that wrote RATE and OVERRIDE before releasing
+   ``rst_n`` never finished the second write, because the reference side of
+   the handshake was held in reset. Writes no longer wait. A write made while
+   the handshake is busy is sent again once it is free, and the commands are
+   counted, so that two of them cannot cancel as toggles would (commit
+   e654692).
+
+10.5 Rate write cut the bias short
+   A RATE write during bias started the relock at once, so the band search
+   began before the 120 bias cycles had run out. It showed as a reference
+   loss recorded during a stop in bias at slow, N = 9, where fb should have
+   had no clock. A rate write during bias now only takes the new nsel
+   (commit e654692).
+
+10.6 icp one code off after a reference stop
+   At fast, a 1 us stop in the second search window gave icp 14 against 15
+   undisturbed at N = 7, and a stop in the fifth window gave 15 against 16 at
+   N = 8. Each window count rounds by up to one fb
+   cycle depending on the phase of fb against the reference, and a stop moves
+   that phase, so the trim difference moved by one or two counts. The divider
+   is now reset for the first two cycles of every settling step, so each
+   window starts at the same phase and the counts repeat (commit 785d2ee).
+
+10.7 Band 0 at 3.30 GHz no longer flagged
+   After that change the band-0 case at 3.30 GHz, N = 9, slow read a count of
+   118 instead of 117 and passed the reach test, which then flagged only 11
+   counts or more. The reach test now flags 10 counts or more (7.8 %), still
+   above half of the largest band step at slow (6.7 %, 8.6 counts), in
+   commit 785d2ee.
+
+10.8 DN pumping before the watchdog fired
+   In acquisition the missing-reference flop is not armed, so a stopped
+   reference is caught by the watchdog alone, and DN stayed high for about
+   27 ns with a watchdog of 8 quiet fb cycles. The watchdog now fires after
+   4, which still allows fb up to about four times the reference.
+
+10.9 Icarus limits met in the bench
+   Icarus 13 does not accept ``inside`` in continuous assignments, and a
+   ``case`` on a string stopped vvp with "%cmp/u operand width mismatch" after
+   the case had run. The RTL compares states explicitly and the bench selects
+   its case with an if chain. A task's output arguments are written only when
+   the task returns, so a time read inside a forked task is passed through a
+   module variable.
+
 11. Real-number model
 ---------------------
 

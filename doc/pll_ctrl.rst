@@ -1,0 +1,320 @@
+.. ============================================================================
+.. pll_ctrl.rst: loop controller datasheet
+.. ============================================================================
+
+Loop controller pll_ctrl
+========================
+
+1. Design
+---------
+
+``pll_ctrl`` is the synthesisable SystemVerilog controller of the loop. It
+brings the loop up from reset, chooses the ring's band, trims the pump current,
+detects lock and loss of lock, holds the loop when the reference stops and
+flags a calibration it cannot complete. It has three clock domains:
+
+* The reference clock ``ref_clk`` (400 MHz) runs the sequencer, the count
+  windows and the lock detector.
+* The divided clock ``fb_clk`` runs the fb cycle counter, the reference
+  watchdog and the missing-reference flop.
+* The bus clock ``pclk`` runs the APB3 register block.
+
+Every signal that crosses between domains passes a two-flop synchroniser
+(``ctrl_sync2``) or a toggle handshake (``ctrl_handshake``). The fb count
+crosses as a Gray code through a two-flop synchroniser on each bit. The fb
+domain takes its reset from the reference domain, because fb has no clock
+while the divider is held in reset.
+
+The modules are listed in the following table, one a file in ``rtl/``.
+
+======================  =====================================================
+Module                  Function
+======================  =====================================================
+pll_ctrl                top, domain wiring, hold and lock outputs
+ctrl_sequencer          start-up, band search, trim, acquisition, relock
+ctrl_lock_detect        lock and loss of lock from wide and fb counts
+ctrl_fb_monitor         fb counter, reference watchdog, missing-reference flop
+ctrl_count_sync         Gray-coded fb count into the reference domain
+ctrl_divide             sequential divider for the trim
+ctrl_regs               APB3 register block
+ctrl_handshake          toggle handshake for a bus across clocks
+ctrl_sync2              two-flop synchroniser
+ctrl_reset_sync         reset with asynchronous assertion and synchronous release
+======================  =====================================================
+
+2. Ports
+--------
+
+The ports are given in the following table. The analog controls are
+registered in the reference domain, except ``hold`` and ``locked``, which also
+take the fb flags directly so that they act while the reference is missing.
+
+=========  =====  ======  =====================================================
+Port       Dir    Width   Function
+=========  =====  ======  =====================================================
+rst_n      in     1       asynchronous reset, active low
+ref_clk    in     1       400 MHz reference
+fb_clk     in     1       divided clock, after the fb clock tree
+wide       in     1       PFD wide flag, synchronised inside
+dn         in     1       PFD DN, sampled on the falling edge of fb_clk
+pclk       in     1       APB clock
+presetn    in     1       APB reset, active low
+psel       in     1       APB select
+penable    in     1       APB enable
+pwrite     in     1       APB write
+paddr      in     4       byte address, registers at even addresses
+pwdata     in     16      write data
+prdata     out    16      read data, zero when not selected
+pready     out    1       always high, so every access completes in two cycles
+pslverr    out    1       odd address, write to a read-only register, nsel 11
+bias_en    out    1       bias enable, high from the first cycle after reset
+pfd_en     out    1       PFD enable, high in acquisition and lock
+preset     out    1       shorts C2, high except in acquisition and lock
+hold       out    1       pump tri-state
+fup        out    1       force the pump up (trim)
+fdn        out    1       force the pump down (trim)
+div_rst    out    1       divider reset, active high
+band       out    4       ring band, band 0 is the fastest
+icp        out    5       pump code, Icp = icp x 0.625 uA
+nsel       out    2       00: N = 7, 01: N = 8, 10: N = 9
+locked     out    1       loop locked
+cal_fail   out    1       calibration failed, the loop is held
+=========  =====  ======  =====================================================
+
+The parameter ``NSEL_RESET`` (default 01) sets the rate taken after reset.
+
+3. Start-up sequence
+--------------------
+
+After reset the sequencer runs the steps below. Times are in reference cycles
+of 2.5 ns. Every count window is timed on the reference and reads the fb
+cycle counter at its two ends, so a window of W cycles at the target frequency
+counts W. The divider is reset for the first two cycles of every settling
+step, so that fb starts each window at the same phase of the reference and a
+count does not depend on where an earlier step or a reference stop left the
+phase. Each window is followed by a guard of 4 cycles before its count is
+used, which covers the synchroniser delay of a reference loss.
+
+=================  ===========================================  ===============
+Step               Action                                       Cycles
+=================  ===========================================  ===============
+bias               bias_en, hold, preset, divider in reset      120
+band search        4 binary steps at Vd = 0, each 16 settling,  4 x 148
+                   128 counting, 4 guard
+fifth window       the other bracketing band                    148
+trim, up half      preset on, icp = 8, fup, 16 settling,        528
+                   512 counting
+trim, down half    icp = 8, fdn, 16 settling, 512 counting      528
+division           icp = 16 x target / difference, rounded      19
+preparation        PFD off, divider reset for 3 cycles          6
+acquisition        preset off, hold off, PFD on                 at most 1600
+=================  ===========================================  ===============
+
+The search starts at band 8 and decides one bit a step from the most
+significant down. A band whose count is 128 or more is fast enough and keeps
+its bit, so the search ends on the slowest band that reaches the target. The
+fifth window then counts the band on the other side of the target: the next
+slower band if the last trial kept its bit, or the next faster one (band 0
+included) if it did not. The band whose count is nearer 128 is kept, and a
+tie goes to the faster band. When the search ends on band 15 with its bit
+kept, no slower band exists and the fifth window is skipped.
+
+The trim measures the loop gain with preset on, where Vd = 2 Icp R3. The
+difference of the two counts is proportional to Icp R3 Kvco / N, so one
+target holds the crossover at every rate. The default target of 44 gives
+icp = 16 on the nominal loop.
+
+4. Lock and loss of lock
+------------------------
+
+The lock detector works on continuous windows of 64 reference cycles and on
+the synchronised wide flag. Lock is declared after 256 consecutive cycles with
+no wide pulse in which every completed window counted exactly 64. The fb
+counter changes on the falling edge of fb, so that in lock its code is steady
+at every reference edge and the windows read exact counts.
+
+Loss of lock is declared on wide in 8 consecutive cycles, or on a count error
+of 1 or more in two consecutive windows. The loop then stays in acquisition
+with its codes and the PFD enabled. If it has not locked 4 us (1600 cycles)
+after the PFD was enabled, the band search and trim run once more.
+
+5. Reference loss and hold
+--------------------------
+
+While locked, a flop in the fb domain samples ``dn`` on every falling edge of
+``fb_clk``. In lock DN is low there, and it is still high when a reference
+edge is missing, so the flop asserts ``hold`` and drops ``locked`` within one
+fb cycle and keeps band and icp. The rising edge is not used because, once
+the fb clock tree delays the flop's clock, it can meet DN's normal reset
+pulse in lock.
+
+A watchdog in the fb domain counts fb cycles in which a 4-bit Gray tick from
+the reference domain does not move. After 4 such cycles it sets the loss
+flag, which also asserts ``hold``. The two flags stay set until the reference
+domain acknowledges them through a two-flop synchroniser, so a stop is seen
+even though the reference domain has no clock while it lasts.
+
+When the reference returns, the reaction depends on the step that was
+interrupted:
+
+* In bias nothing is detected, because fb has no clock, and the bias count
+  resumes.
+* In the band search, the fifth window, the trim or the division, the window
+  is discarded and the band search starts again.
+* In preparation, acquisition or lock, the loop reacquires with the kept band
+  and icp. Preset stays off, so that the held control is kept. If that fails
+  for 4 us, the band search runs again.
+
+6. Rate change and restart
+--------------------------
+
+A write to RATE or a restart through CONTROL disables the PFD, holds the
+pump, sets preset and resets the divider. The new nsel is applied two cycles
+later, with the PFD already disabled, and the band search and trim follow. A
+write made during bias takes the new rate and lets the bias count run on.
+
+7. Calibration failure
+----------------------
+
+``cal_fail`` is raised and the loop is held (hold and preset high, PFD off)
+when any of the following occurs. Its cause is kept in STATUS.
+
+* The kept band's count differs from 128 by 10 or more (7.8 % of the
+  target). This flags 3.30 GHz on band 0 at N = 9 (-8.3 %) and passes half of
+  a 13.4 % band step (6.7 %).
+* The trim difference is zero or less.
+* The divided icp is outside 1 to 31.
+* The loop has not locked 4 us after the PFD was enabled, after one new
+  search.
+
+A restart or a rate write clears ``cal_fail`` and its cause.
+
+8. Registers
+------------
+
+The registers are 16 bits at even byte addresses. The following table lists
+them with their reset values.
+
+=======  =========  ======  =======  ==========================================
+Address  Name       Access  Reset    Content
+=======  =========  ======  =======  ==========================================
+0x0      CONTROL    W       0x0000   commands, reads 0
+0x2      RATE       RW      0x0001   nsel, a write relocks
+0x4      STATUS     R       0x0000   state, flags, causes, events
+0x6      BAND       R       0x0000   kept band and its count
+0x8      ICP        R       0x0000   trimmed icp
+0xA      COUNT      R       0x0000   last trim difference
+0xC      OVERRIDE   RW      0x1000   band and icp overrides
+0xE      TRIM       RW      0x002C   trim target
+=======  =========  ======  =======  ==========================================
+
+The read-only registers are a copy of the reference domain's state, renewed
+through a handshake every few cycles of the slower clock. They read 0 until
+the first copy arrives after reset. The fields are given in the following
+table.
+
+=========  =======  ==========  ===============================================
+Register   Bits     Field       Meaning
+=========  =======  ==========  ===============================================
+CONTROL    0        RESTART     write 1: relock from the band search
+CONTROL    1        CLEAR       write 1: clear REF_LOST and LOCK_LOST
+RATE       1:0      NSEL        00: N = 7, 01: N = 8, 10: N = 9 (11 refused)
+STATUS     4:0      STATE       sequencer state, in the table below
+STATUS     5        LOCKED      loop locked
+STATUS     6        CAL_FAIL    calibration failed
+STATUS     7        HOLD        pump held
+STATUS     8        REACH       kept band beyond reach
+STATUS     9        TRIM        trim difference zero or less
+STATUS     10       ICP         divided icp outside 1 to 31
+STATUS     11       NO_LOCK     no lock after one new search
+STATUS     12       REF_LOST    a reference loss was seen
+STATUS     13       LOCK_LOST   loss of lock was seen
+BAND       3:0      BAND        kept band
+BAND       15:8     COUNT       count of the kept band, saturated at 255
+ICP        4:0      ICP         trimmed or overridden icp
+COUNT      15:0     DIFFERENCE  up count minus down count, two's complement
+OVERRIDE   3:0      BAND        band used when BAND_EN is set
+OVERRIDE   4        BAND_EN     skip the band search
+OVERRIDE   12:8     ICP         icp used when ICP_EN is set
+OVERRIDE   13       ICP_EN      skip the trim
+TRIM       7:0      TARGET      trim target
+=========  =======  ==========  ===============================================
+
+Overrides and the trim target take effect at the next restart or rate
+write. Writes never wait (``pready`` is always high). A write made while the
+previous one is still crossing to the reference domain is sent again once
+the handshake is free, and commands are counted rather than toggled, so that
+two of them never cancel.
+
+The state codes in STATUS are listed in the following table.
+
+====  ===================  ====  ===================
+Code  State                Code  State
+====  ===================  ====  ===================
+1     bias                 11    trim, up count
+2     search start         12    trim, down settling
+3     search settling      13    trim, down count
+4     search count         14    division
+5     search decision      15    preparation
+6     fifth settling       16    acquisition
+7     fifth count          17    locked
+8     fifth decision       18    calibration failed
+9     trim start           19    rate change
+10    trim, up settling
+====  ===================  ====  ===================
+
+9. Verification
+---------------
+
+Bench ``logic`` (``python3 -m rouleau.logic``) lints the RTL with
+``verilator --lint-only -Wall``, runs every case of ``tb/pll_ctrl_tb.sv``
+around the real-number loop model, two at a time, and runs the reset test
+``tb/pll_ctrl_reset_tb.sv``. It prints ``failures`` (failed checks, lint
+messages, unparsed log lines, crashes and build errors) and
+``unknown_outputs`` (outputs unknown at any scan in reset or in the 2 us
+after it). The model's parameters come from tests/cases, one file a corner.
+A case stopped by the reference is compared with the undisturbed cold start
+at the same corner and rate, which the bench runs first.
+
+The cases and their figures are given in the following table. They come from
+the model with the provisional parameter files (bench ``logic``, run on
+commit cfd60e1), which took 26 s of wall time and 50 s of CPU.
+
+====================  =======  ========  ==================================================
+Case                  Corner   N         Figure
+====================  =======  ========  ==================================================
+cold start            typical  7, 8, 9   lock after 6.17, 6.21, 6.09 us
+cold start            slow     9         lock after 6.77 us on band 0
+cold start            fast     7, 8      lock after 5.65 us on band 15, 5.83 us on band 13
+rate change (6)       typical  all       relock 5.85 to 5.98 us after the write
+stop in search 1..5   slow     9         band and icp as undisturbed, relock 6.48 us
+stop in trim halves   slow     9         band and icp as undisturbed, relock 6.48 us
+stop in bias          slow     9         band and icp as undisturbed, relock 6.67 us
+stop in acquisition   slow     9         relock 1.86 us after the return
+stop in lock          slow     9         hold 1.11 ns after the missing edge, held
+                                         frequency -0.028 %, relock 0.84 us
+stop in search 1..4   fast     7         band and icp as undisturbed, relock 5.36 us
+stop in trims         fast     7         band and icp as undisturbed, relock 5.36 us
+stop in search 5      fast     8         band and icp as undisturbed, relock 5.54 us
+stop in lock, delays  typical  8         fb tree 50 ps, DN 20 ps: hold 1.31 ns, held
+                                         frequency -0.050 %, relock 0.84 us
+lock with delays      typical  8         no hold pulse and no loss of lock in 2 us
+band too fast         typical  8         band 15 at 1.12 of target: cal_fail at 1.79 us
+band too slow         typical  8         band 0 at 0.88 of target: cal_fail at 2.16 us
+band 0 at 3.50 GHz    slow     9         locks on band 0 at 6.57 us
+band 0 at 3.30 GHz    slow     9         cal_fail at 2.16 us
+band 0 at top swing   fast     7         ring at 6.66 GHz: cal_fail at 13.8 us, fb counted
+                                         exactly
+slip of 0.3 %         typical  8         loss of lock 0.27 us after the slip
+no lock               typical  8         pump held down in acquisition: cal_fail at 17.4 us
+registers             typical  8         17 checks of reset values, errors, read-back,
+                                         trim target and overrides
+reset test            none     none      0 unknown outputs
+lint                  none     none      0 messages
+====================  =======  ========  ==================================================
+
+At fast with N = 7 the search ends on band 15 with its bit kept, so no
+fifth window runs there. The stop in the fifth window at fast therefore runs
+at N = 8. The reference is stopped for 1 us, 1 ps after a falling edge, so
+the stops fall at one phase of the reference. The model holds no noise, so
+no false loss of lock over long runs is judged here.
