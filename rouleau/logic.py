@@ -33,6 +33,7 @@ class Case:
     corner: str = "typical"
     nsel: int = 1
     next: int = 1
+    point: int = 0
     image: str = "plain"
     reference: str = ""
 
@@ -55,6 +56,8 @@ def plan():
         Case("registers", "registers"),
         Case("quiet_lock_delays", "quiet_lock", image="delays"),
     ]
+    cases += [Case(f"step{point}_{corner}_n{nsel + 7}", "step", corner, nsel, point=point)
+              for corner, nsel in (("slow", 2), ("typical", 1)) for point in range(12)]
     steps = ["search1", "search2", "search3", "search4", "search5", "trim_up", "trim_dn"]
     for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast")):
         extra = ["bias", "acquire", "lock"] if corner == "slow" else []
@@ -187,7 +190,8 @@ def run_case(case, images, root, references):
     params = CASES / f"{case.corner}.params"
     if not params.is_file():
         return Result(case.name, problems=[f"no parameter file {params.name}"])
-    arguments = [f"+params={params}", f"+case={case.test}", f"+nsel={case.nsel}", f"+next={case.next}"]
+    arguments = [f"+params={params}", f"+case={case.test}", f"+nsel={case.nsel}", f"+next={case.next}",
+                 f"+point={case.point}"]
     if case.reference:
         figures = references.get(case.reference, {})
         if "band" not in figures or "icp" not in figures:

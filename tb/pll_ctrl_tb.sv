@@ -444,6 +444,40 @@ module pll_ctrl_tb #(
           $sformatf("logic counted %0d fb edges modulo 4096, bench %0d", counted, edges));
   endtask
 
+  // Target placed across the largest band step by a ring offset: point 0 is
+  // 1 % above the slower band, point 11 is 1 % below the faster one, and
+  // points 1 to 10 are spread evenly between them on a log scale.
+  task automatic case_step(input string name, input int point);
+    real waited, ratio, largest, position, scale;
+    int  faster;
+    wait (dut.ready);
+    largest = 0.0;
+    for (int b = 0; b < 15; b++) begin
+      ratio = dut.u_ring.curve(b, 0.0) / dut.u_ring.curve(b + 1, 0.0);
+      if (ratio > largest) begin
+        largest = ratio;
+        faster  = b;
+      end
+    end
+    if (point == 0) scale = 1.01;
+    else if (point == 11) scale = largest / 1.01;
+    else begin
+      position = (point - 0.5) / 10.0;
+      scale    = largest ** position;
+    end
+    dut.u_ring.offset = target() / (dut.u_ring.curve(faster + 1, 0.0) * scale) - 1.0;
+    start();
+    wait_lock(10 * US, waited);
+    check_lock_after(name, 10 * US, waited);
+    check({name, "_band"}, (dut.band == faster || dut.band == faster + 1) && cal_fail === 1'b0 &&
+                           dut.vd <= 0.3 && dut.vd >= -0.3,
+          $sformatf("band %0d (step %0d to %0d, %0.1f %%), Vd %+0.3f V at lock, target %0.2f %% above band %0d",
+                    dut.band, faster, faster + 1, (largest - 1.0) * 100.0, dut.vd,
+                    (scale - 1.0) * 100.0, faster + 1));
+    figure("band", dut.band);
+    figure("vd_v", dut.vd);
+  endtask
+
   // Ring stepped so that the railed loop is 0.3 % slow.
   task automatic case_slip(input string name);
     real waited, stepped;
@@ -561,6 +595,7 @@ module pll_ctrl_tb #(
   string name;
   int    next;
   int    limit_us;
+  int    point;
 
   // Simulated-time limit for a case that hangs.
   initial begin
@@ -576,6 +611,7 @@ module pll_ctrl_tb #(
     if (!$value$plusargs("case=%s", name)) $fatal(1, "pll_ctrl_tb: no +case=NAME given");
     if (!$value$plusargs("nsel=%d", nsel)) nsel = 1;
     if (!$value$plusargs("next=%d", next)) next = 1;
+    if (!$value$plusargs("point=%d", point)) point = 0;
 
     if (name == "cold") case_cold($sformatf("cold_n%0d", nsel + 7));
     else if (name == "rate") case_rate($sformatf("rate_n%0d_to_n%0d", nsel + 7, next + 7), next);
@@ -596,6 +632,7 @@ module pll_ctrl_tb #(
     else if (name == "band0_3p30") case_band0(name, 3.30e9, 0);
     else if (name == "top_swing") case_top_swing(name);
     else if (name == "slip") case_slip(name);
+    else if (name == "step") case_step($sformatf("step_point%0d", point), point);
     else if (name == "no_lock") case_no_lock(name);
     else if (name == "registers") case_registers(name);
     else check(name, 0, "no such case");
