@@ -20,10 +20,27 @@ flags a calibration it cannot complete. It has three clock domains:
 * The bus clock ``pclk`` runs the APB3 register block.
 
 Every signal that crosses between domains passes a two-flop synchroniser
-(``ctrl_sync2``) or a toggle handshake (``ctrl_handshake``). The fb count
-crosses as a Gray code through a two-flop synchroniser on each bit. The fb
-domain takes its reset from the reference domain, because fb has no clock
-while the divider is held in reset.
+(``ctrl_sync2``) or a toggle handshake (``ctrl_handshake``), as listed in the
+following table. The fb domain takes its reset from the reference domain,
+because fb has no clock while the divider is held in reset.
+
+=====================  ========  ========  ====================================
+Signal                 From      To        Crossing
+=====================  ========  ========  ====================================
+wide                   PFD       ref       u_ref_flag_sync (two-flop)
+lost, missing          fb        ref       u_ref_flag_sync (two-flop)
+fb count, Gray coded   fb        ref       u_count_sync.u_gray_sync (two-flop)
+reference tick, Gray   ref       fb        u_fb_monitor.u_tick_sync (two-flop)
+arm, acknowledge       ref       fb        u_fb_monitor.u_control_sync (two-flop)
+configuration          pclk      ref       u_config_handshake (handshake)
+status copy            ref       pclk      u_status_handshake (handshake)
+rst_n                  pin       ref, fb   u_ref_reset_sync, u_fb_monitor.u_reset_sync
+=====================  ========  ========  ====================================
+
+DN is the one input taken without a synchroniser. The missing-reference flop
+samples it on the falling edge of fb, half a cycle away from the edges at
+which DN changes in lock, and DN is steady high when a reference edge is
+missing.
 
 The modules are listed in the following table, one a file in ``rtl/``.
 
@@ -278,7 +295,7 @@ at the same corner and rate, which the bench runs first.
 
 The cases and their figures are given in the following table. They come from
 the model with the provisional parameter files (bench ``logic``, run on
-commit cfd60e1), which took 26 s of wall time and 50 s of CPU.
+commit 6ed4c70), which took 40 s of wall time and 63 s of CPU for 63 cases.
 
 ====================  =======  ========  ==================================================
 Case                  Corner   N         Figure
@@ -299,6 +316,10 @@ stop in search 5      fast     8         band and icp as undisturbed, relock 5.5
 stop in lock, delays  typical  8         fb tree 50 ps, DN 20 ps: hold 1.31 ns, held
                                          frequency -0.050 %, relock 0.84 us
 lock with delays      typical  8         no hold pulse and no loss of lock in 2 us
+largest step, 12 pts  slow     9         13.4 % step, band 0 or 1 kept, Vd -0.149 to
+                                         +0.162 V at lock, lock 6.10 to 6.81 us
+largest step, 12 pts  typical  8         9.8 % step, band 0 or 1 kept, Vd -0.130 to
+                                         +0.082 V at lock, lock 5.82 to 6.35 us
 band too fast         typical  8         band 15 at 1.12 of target: cal_fail at 1.79 us
 band too slow         typical  8         band 0 at 0.88 of target: cal_fail at 2.16 us
 band 0 at 3.50 GHz    slow     9         locks on band 0 at 6.57 us
@@ -313,8 +334,12 @@ reset test            none     none      0 unknown outputs
 lint                  none     none      0 messages
 ====================  =======  ========  ==================================================
 
-At fast with N = 7 the search ends on band 15 with its bit kept, so no
-fifth window runs there. The stop in the fifth window at fast therefore runs
-at N = 8. The reference is stopped for 1 us, 1 ps after a falling edge, so
+The largest-step cases place the target 1 % inside each end of the largest
+step between adjacent bands at Vd = 0 and at ten points across it, by an
+offset on the ring's frequency. At fast with N = 7 the search ends on band
+15 with its bit kept, so no fifth window runs there, and the stop in the
+fifth window at fast runs at N = 8. In the top-swing case the band is set to
+0 through OVERRIDE and Vd to the top of the swing as the PFD is enabled. The
+reference is stopped for 1 us, 1 ps after a falling edge, so
 the stops fall at one phase of the reference. The model holds no noise, so
 no false loss of lock over long runs is judged here.
