@@ -355,9 +355,9 @@ they were merged. The commit named is the one that holds the fix.
    4, which still allows fb up to about four times the reference.
 
 10.9 Icarus limits met in the bench
-   Icarus 13 does not accept ``inside`` in continuous assignments, and a
-   ``case`` on a string stopped vvp with "%cmp/u operand width mismatch" after
-   the case had run. The RTL compares states explicitly and the bench selects
+   Icarus 13 stops with "sorry: inside expressions not supported yet" on
+   ``inside`` in assignments, and a ``case`` on a string stopped vvp with
+   "%cmp/u operand width mismatch" after the case had run. The RTL compares states explicitly and the bench selects
    its case with an if chain. A task's output arguments are written only when
    the task returns, so a time read inside a forked task is passed through a
    module variable.
