@@ -295,7 +295,8 @@ at the same corner and rate, which the bench runs first.
 
 The cases and their figures are given in the following table. They come from
 the model with the provisional parameter files (bench ``logic``, run on
-commit 6ed4c70), which took 40 s of wall time and 63 s of CPU for 63 cases.
+commit 6ed4c70), which took 40 s of wall time and 63 s of CPU for 63 cases. The
+slow top-swing case was added afterwards and run alone on commit 47bdfa4.
 
 ====================  =======  ========  ==================================================
 Case                  Corner   N         Figure
@@ -325,6 +326,8 @@ band too slow         typical  8         band 0 at 0.88 of target: cal_fail at 2
 band 0 at 3.50 GHz    slow     9         locks on band 0 at 6.57 us
 band 0 at 3.30 GHz    slow     9         cal_fail at 2.16 us
 band 0 at top swing   fast     7         ring at 6.66 GHz: cal_fail at 13.8 us, fb counted
+                                         exactly
+band 0 at top swing   slow     9         ring at 3.72 GHz: lock at 4.98 us, fb counted
                                          exactly
 slip of 0.3 %         typical  8         loss of lock 0.27 us after the slip
 no lock               typical  8         pump held down in acquisition: cal_fail at 17.4 us

@@ -51,6 +51,7 @@ def plan():
         Case("band0_3p50_slow", "band0_3p50", "slow", 2),
         Case("band0_3p30_slow", "band0_3p30", "slow", 2),
         Case("top_swing_fast", "top_swing", "fast", 0),
+        Case("top_swing_slow", "top_swing", "slow", 2),
         Case("slip", "slip"),
         Case("no_lock", "no_lock"),
         Case("registers", "registers"),
