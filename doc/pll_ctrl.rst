@@ -295,8 +295,7 @@ at the same corner and rate, which the bench runs first.
 
 The cases and their figures are given in the following table. They come from
 the model with the provisional parameter files (bench ``logic``, run on
-commit 6ed4c70), which took 40 s of wall time and 63 s of CPU for 63 cases. The
-slow top-swing case was added afterwards and run alone on commit 47bdfa4.
+commit a506b73), which took 40 s of wall time and 76 s of CPU for 64 cases.
 
 ====================  =======  ========  ==================================================
 Case                  Corner   N         Figure
