@@ -9,9 +9,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
-           opamp_ac filter_ac filter_preset ring_cap loop_behavioural
+           opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state compare $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state compare logic_synth $(BENCHES)
 
 all: test
 
@@ -72,6 +72,12 @@ LOOP_RUN ?= $(OUT)/loop-$(CORNER)/spec/loop/$(CORNER)
 compare:
 	$(PYTHON) -m rouleau.compare $(LOOP_RUN) $(PARAMS) doc/records/model_vs_loop-$(CORNER).txt \
 	  --corner $(CORNER) --work build/compare
+
+# ------------------------------------------------------------------------------
+# controller synthesis check
+# ------------------------------------------------------------------------------
+logic_synth:
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop
