@@ -298,8 +298,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    sweeps the offset in 5 ps steps in one transient with a 1 ns reference
    period. The feedback edge walks one step a cycle from aligned to 100 ps
    late, then from aligned again to 100 ps early (two trains of 21 pulses in
-   series), and ``rouleau.pfd`` reads wide half a period after each
-   reference edge. Wide settled within 177 ps of the reference edge at slow
+   series). The PFD drives the loop's pump and bias, and ``rouleau.pfd``
+   reads wide half a period after each reference edge. Wide settled within 177 ps of the reference edge at slow
    and 105 ps at fast (commit b223a83, schematic), so the read is clear of
    both the cycle's own samples and the next cycle's. The bench prints
    the least offset on each side at which wide rises, and stops with an
@@ -308,7 +308,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    At the old 0.5 ps step limit the 42-cycle sweep took 228 s of CPU at
    typical. The limit is now 1 ps, which took 119 s and lengthened the UP
    width by 0.09 ps (37.67 against 37.59 ps), with the same thresholds
-   (deck of commit b223a83 with ``--at maxstep``, schematic).
+   (deck of commit b223a83 with ``--at maxstep``, schematic, with 5 fF
+   output loads).
 
 8.2 The threshold depends on the sweep direction
    A first sweep walked once from 100 ps early to 100 ps late (``pfd_tran``,
@@ -322,36 +323,52 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    1b2c5fe), so the hysteresis there is under one step.
 
 8.3 A threshold of 55 ps at slow
-   The outward sweeps on commit b223a83 (schematic) read 40 ps at typical,
-   30 ps at fast and 55 ps at slow on both sides, above the 50 ps bound at
-   slow. The threshold is the sample line's delay less the time at which UP
-   or DN ends, and the 62 nm stages of the sample lines slow down more from
-   fast to slow than the reset path (the threshold grew 1.8 times from fast
-   to slow, the reset delay 1.55 times). Scratch runs of the same deck with
-   56 nm stages read 20 ps at fast and 35 ps at slow, and with 59 nm 25 ps
-   and 45 ps. The stages are now 59 nm; the UP and DN widths did not move
-   (48.11 ps at slow). The sweep moves in 5 ps steps, so each true
+   The outward sweeps on commit b223a83 (schematic, 5 fF output loads) read
+   40 ps at typical, 30 ps at fast and 55 ps at slow on both sides, above
+   the 50 ps bound at slow. The threshold is the sample line's delay less
+   the time at which UP or DN ends, and the 62 nm stages of the sample
+   lines slow down more from fast to slow than the reset path (the
+   threshold grew 1.8 times from fast to slow, the reset delay 1.55 times).
+   Scratch runs of the same deck with 56 nm stages read 20 ps at fast and
+   35 ps at slow, and with 59 nm 25 ps and 45 ps. The stages are now 59 nm,
+   and the UP and DN widths did not move (48.11 ps at slow). The sweep moves in 5 ps steps, so each true
    threshold lies up to 5 ps below its figure.
 
-   The rising thresholds with 59 nm stages are given in the table below,
-   from ``pfd_tran`` on the schematic. CPU is the time of the whole run.
+   The rising thresholds with 59 nm stages and the pump as load (note 8.4)
+   are given in the table below, from ``pfd_tran`` on the schematic. CPU
+   is the time of the whole run.
 
    =========  ===============  ==============  ========  =====  =======
    corner     early threshold  late threshold  UP width  CPU    commit
    =========  ===============  ==============  ========  =====  =======
-   typical    35 ps            30 ps           37.68 ps  94 s   4bb03e2
-   slow       45 ps            45 ps           48.11 ps  96 s   4bb03e2
-   fast       25 ps            25 ps           31.14 ps  92 s   8d6cad0
+   typical    30 ps            30 ps           39.69 ps  208 s  2218292
+   slow       45 ps            45 ps           51.93 ps  166 s  2218292
+   fast       25 ps            25 ps           32.21 ps  169 s  2218292
    =========  ===============  ==============  ========  =====  =======
 
-8.4 The first sweep ran twice
+8.4 UP and DN overlap with the pump as load
+   The bench had loaded each PFD output with 5 fF. With the loop's pump and
+   bias in their place (code 16, outputs to vcm through R1), the UP and DN
+   overlap read 51.9 ps at slow and 32.2 ps at fast (commit 2218292,
+   schematic), against 48.1 and 31.1 ps with the capacitors (commits
+   4bb03e2 and 8d6cad0). At slow it read the same in the first cycle,
+   before the bias settles, as in the 22nd. Slow is 1.9 ps above the
+   plan's 30 to 50 ps window, and this is not mended. The first stage of
+   the reset path is a weak control, since 42 nm in place of 44 nm moved
+   the overlap 0.7 ps at slow and 0.5 ps at fast (scratch runs of the same
+   deck). The window's ratio of 1.67 is barely wider than the overlap's own
+   spread of 1.61 from fast to slow, so a shorter reset path would leave
+   fast within 1 ps of 30 ps. The wide thresholds did not move with the
+   load.
+
+8.5 The first sweep ran twice
    The log of the first sweep deck showed the whole transient run twice.
    Batch ngspice runs a deck's analyses again after its control block when
    the deck holds ``.meas`` lines, and the sweep deck had both. Its control
    block now ends in ``quit``. The ring bench and the divider's count runs
    hold no ``.meas`` line and run once.
 
-8.5 Ring operating point at the top of the swing
+8.6 Ring operating point at the top of the swing
    At fast, band 0 with Vd = +0.534 V (the op-amp's swing ends, 0.630 and
    0.097 V), the ring bench's operating point failed with "Timestep too
    small" (``divider``, fast, commit 1b2c5fe, schematic). Scratch runs of
@@ -361,7 +378,7 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    all three fail. ngspice can exit with status 1 on this failure, so the
    bench searches the run's log for it as well as the error.
 
-8.6 Divider reach
+8.7 Divider reach
    The divider bench clocked the divider at most 5 % above band 0 at
    Vd = 0, while the ring runs 14 to 20 % faster at the top of the
    op-amp's swing (against band 0 at Vd = 0 in the sign-off run on commit

@@ -117,7 +117,8 @@ xdc  db    rstn  dc           vdd vss  pfd_nand2
 xdn  da    db    rstn  dnn    vdd vss  pfd_nand3  wn=2 wp=2
 
 * Reset with delay. The first stage length sets the UP and DN overlap,
-* 31 ps at fast and 48 ps at slow, inside the 30 to 50 ps window.
+* 32 ps at fast and 52 ps at slow with the loop's pump as load. Each nm
+* of it moves the overlap only 0.2 to 0.3 ps.
 xrn  ua    ub    rup          vdd vss  pfd_nand2
 xrd  da    db    rdn          vdd vss  pfd_nand2
 xr   rup   rdn   rst0         vdd vss  pfd_nor2
