@@ -299,11 +299,12 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    period. The feedback edge walks one step a cycle from aligned to 100 ps
    late, then from aligned again to 100 ps early (two trains of 21 pulses in
    series). The PFD drives the loop's pump and bias, and ``rouleau.pfd``
-   reads wide half a period after each reference edge. Wide settled within 177 ps of the reference edge at slow
-   and 105 ps at fast (commit b223a83, schematic), so the read is clear of
-   both the cycle's own samples and the next cycle's. The bench prints
-   the least offset on each side at which wide rises, and stops with an
-   error if wide drops again at a larger offset.
+   reads wide half a period after each reference edge. Wide settled within
+   177 ps of the reference edge at slow and 105 ps at fast (commit b223a83,
+   schematic), so the read is clear of both the cycle's own samples and the
+   next cycle's. The bench prints the least offset on each side at which
+   wide rises, and stops with an error if wide drops again at a larger
+   offset.
 
    At the old 0.5 ps step limit the 42-cycle sweep took 228 s of CPU at
    typical. The limit is now 1 ps, which took 119 s and lengthened the UP
@@ -315,9 +316,9 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    A first sweep walked once from 100 ps early to 100 ps late (``pfd_tran``,
    typical, commit 1b2c5fe, schematic) and read 35 ps early and 40 ps late.
    The same deck walked the other way (``--at direction=-1``, commit
-   a2d8a0d) read 40 ps early and 35 ps late. Wide thus holds up to 5 ps of
-   hysteresis, and an offset reached from a flagged cycle stays flagged a
-   step closer to lock. Each side is now swept outward from an aligned
+   a2d8a0d) read 40 ps early and 35 ps late. Wide thus holds a few ps of
+   hysteresis, under two steps. At 35 ps early it stayed raised when the
+   cycle before was flagged and stayed low when it was not. Each side is now swept outward from an aligned
    cycle, as a loop leaving lock meets it, and the figures are the rising
    thresholds. At fast the one-way sweep read 30 ps on both sides (commit
    1b2c5fe), so the hysteresis there is under one step.
