@@ -332,8 +332,12 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    threshold grew 1.8 times from fast to slow, the reset delay 1.55 times).
    Scratch runs of the same deck with 56 nm stages read 20 ps at fast and
    35 ps at slow, and with 59 nm 25 ps and 45 ps. The stages are now 59 nm,
-   and the UP and DN widths did not move (48.11 ps at slow). The sweep moves in 5 ps steps, so each true
-   threshold lies up to 5 ps below its figure.
+   and the UP and DN widths did not move (48.11 ps at slow). The sweep
+   moves in 5 ps steps, so each true threshold lies up to 5 ps below its
+   figure. Sweeps in 1 ps steps (``--at span --at step``, commit 53af584,
+   schematic, pump as load) raised wide first at 43 ps early and 42 ps late
+   at slow, and at 23 ps early and 22 ps late at fast, so fast has the
+   least margin, 2 ps above its bound.
 
    The rising thresholds with 59 nm stages and the pump as load (note 8.4)
    are given in the table below, from ``pfd_tran`` on the schematic. CPU
