@@ -288,3 +288,132 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ``signoff sim --at`` with several values starts every point at once, eight
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
+
+9. The ring's local gain
+------------------------
+
+9.1 A quadratic over +-0.3 V misread the gain
+   The oscillator bench fitted a quadratic through each band's runs at Vd =
+   -0.3, 0 and +0.3 V and read the gain and the control for 3.2 GHz from it.
+   At typical it put 3.2 GHz in band 4 at -68.0 mV with 1.29 GHz/V, while the
+   ring inside the loop moved 1.84 GHz/V (note 5.4). Band 4 rises about
+   1.1 GHz/V below -0.1 V and about 1.8 GHz/V from -0.1 V to 0 V, and three
+   runs cannot place that knee.
+
+   The bench now takes, for each rate, the band that the band search keeps
+   (the one whose control for the rate lies nearest 0 V in the three runs)
+   and runs it at five controls 25 mV apart around that control. When the
+   control read from these runs lies more than 12.5 mV from their centre, the
+   runs are repeated around it, and an earlier run within 12.5 mV of a wanted
+   control stands for it. The control is read from a shape-preserving cubic
+   through every run of the band, and the gain is the least-squares slope of
+   the runs within 50 mV of that control. A band whose three-run control lies
+   within 30 mV of the nearest one is refined as well, because the three-run
+   reading was up to 48 mV out (band 15 at fast). The loop bench's
+   calibration starts from the same reading.
+
+   The table below gives the three readings at 3.2 GHz. The quadratic comes
+   from osc on commit ce739a9 (the same figures as on 54d5790), the local
+   runs from osc on commit 0a2e67d, and the in-loop gain from the free runs
+   of the sign-off run on commit 34e025e, taken against the control averaged
+   over each free run. All are schematic runs.
+
+   ======= ==== ============ ============ ============ ============ ========
+   corner  band quadratic Vd quadratic    local Vd     local gain   in loop
+                (mV)         (GHz/V)      (mV)         (GHz/V)      (GHz/V)
+   ======= ==== ============ ============ ============ ============ ========
+   typical    4        -68.0         1.29        -49.5         1.83     1.84
+   slow       1       +154.9         1.07       +138.2         1.08     1.07
+   fast      13        +16.3         1.40        +10.9         2.09     2.09
+   ======= ==== ============ ============ ============ ============ ========
+
+   The first two free runs of loop on commit 0a2e67d read 1.84 GHz/V at
+   typical and 1.08 GHz/V at slow, against the averaged control. At fast the
+   calibration's only step was 0.25 mV, too small to read a gain from.
+
+9.2 Agreement at slow
+   At slow the quadratic and the local runs gave nearly the same gain (1.07
+   and 1.08 GHz/V), because the lock point lies at +138 mV in band 1, above
+   the knee, where the band is close to straight. The quadratic's control was
+   still 17 mV high.
+
+9.3 Gain at each rate
+   The loop locks at a different control at each rate, so the bench prints
+   the local gain at each rate's lock point and the least and largest of the
+   three. The table below is from osc on commit 0a2e67d (schematic).
+
+   ======= ======== ==== ======== ============
+   corner  rate     band Vd       local gain
+           (GHz)         (mV)     (GHz/V)
+   ======= ======== ==== ======== ============
+   typical 2.8         6    -39.4         1.60
+   typical 3.2         4    -49.5         1.83
+   typical 3.6         3    +25.8         1.91
+   slow    2.8         2    +88.9         1.06
+   slow    3.2         1   +138.2         1.08
+   slow    3.6         0   +117.8         1.25
+   fast    2.8        15    -83.8         1.72
+   fast    3.2        13    +10.9         2.09
+   fast    3.6        10    +15.6         2.33
+   ======= ======== ==== ======== ============
+
+   Over the three corners and rates the gain spans 1.06 to 2.33 GHz/V, a
+   ratio of 2.2. The architecture plan (section 2) expects a spread of up to
+   two, which the trim absorbs.
+
+9.4 The ring inside the loop runs slow at slow
+   The first free run at slow, at the bench's control of +138.2 mV, read
+   3.18598 GHz, 4,381 ppm below 3.2 GHz (loop on commit 0a2e67d, slow). Two
+   causes were found in the runs. The control fell 3.3 mV during the free run
+   as the filter left its initial state, to +134.9 mV averaged over the
+   measuring window, which accounts for about 1,130 ppm. The 50 aF that the
+   loop bench puts on every node (note 5.5) slows the ring by 1,770 ppm at
+   that control: the ring bench deck at slow, band 1, +134.9 mV, read
+   3.19641 GHz bare and 3.19074 GHz with the same cshunt (run by hand on the
+   netlist of osc on commit 0a2e67d). The remaining 1,490 ppm is not traced.
+   The ring inside the loop drives the real divider, and its control ports
+   are driven by the op-amp instead of ideal sources.
+
+   No fix was needed, because the calibration measures the ring inside the
+   loop. It reached -2.3 ppm on the third free run, and the gain seen between
+   the free runs agrees with the bench's local gain within 1 %. At typical
+   the first free run read -1,532 ppm at the bench's control, of which the
+   cshunt accounts for 1,216 ppm (ring bench deck by hand at -49.2 mV:
+   3.19789 GHz bare, 3.19400 GHz with cshunt), and the calibration needed two
+   free runs.
+
+9.5 Wobble between close runs
+   In band 4 at typical, runs 6.4 mV apart read 2.29 GHz/V between them,
+   against 1.7 to 1.85 GHz/V over the neighbouring steps of 19 mV (loop on
+   commit 700b2c1, typical, fitting runs). The five local runs of that band
+   in osc on commit 0a2e67d lie 1.3 MHz rms about a quadratic through them,
+   against 0.3 MHz or less in the other kept bands at typical and slow. The
+   ring bench reads the frequency over five cycles after start-up, which its
+   deck holds within 0.1 % of a long run, so the wobble may be the reading
+   rather than the ring. It was not run longer to find out. The gain is
+   therefore the least-squares slope over the whole span, never the slope
+   between two neighbours.
+
+   The first version let an earlier run stand for a wanted control only
+   within 6.25 mV, so after each recentre it reran points 6.4 mV from runs it
+   already had. That cost four or five ring runs an operating point (17
+   fitting runs at typical in loop on commit 700b2c1, 13 on commit 0a2e67d).
+   The limit is now half the 25 mV step.
+
+9.6 Run time
+   The extra runs raise the oscillator bench's CPU time. The table below
+   gives the CPU time of one corner run alone with the stock ngspice, three
+   corners side by side on a shared machine.
+
+   ======= =============== ===============
+   corner  osc on ce739a9  osc on 0a2e67d
+           (s)             (s)
+   ======= =============== ===============
+   typical             529             670
+   slow                483             601
+   fast                623             916
+   ======= =============== ===============
+
+   The local runs add 14 to 18 ring runs to the 48 of the band table. Bands
+   13 to 15 at fast need the longest runs, since the ring bench's stop time
+   grows with the band.
