@@ -297,8 +297,9 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    -0.3, 0 and +0.3 V and read the gain and the control for 3.2 GHz from it.
    At typical it put 3.2 GHz in band 4 at -68.0 mV with 1.29 GHz/V, while the
    ring inside the loop moved 1.84 GHz/V (note 5.4). Band 4 rises about
-   1.1 GHz/V below -0.1 V and about 1.8 GHz/V from -0.1 V to 0 V, and three
-   runs cannot place that knee.
+   0.9 GHz/V from -0.3 to -0.12 V and about 1.8 GHz/V from -0.1 V to 0 V
+   (loop on commit 700b2c1, typical, fitting runs), and three runs cannot
+   place that knee.
 
    The bench now takes, for each rate, the band that the band search keeps
    (the one whose control for the rate lies nearest 0 V in the three runs)

@@ -102,6 +102,17 @@ def test_gain_is_read_near_the_lock_point(tmp_path):
     assert len(table) == len(set(ring.runs))
 
 
+def test_gain_range_in_both_orders(tmp_path):
+    # gain rising with the band number, so the slowest rate has the largest gain
+    function = lambda band, vd: 4.6 / (1 + 0.06 * band) + 0.1 * (band + 1) * vd
+    figures = osc.bench(FakeRing(function, tmp_path))
+    gains = {ratio: figures[f"kvco_n{ratio}_ghz_per_v"] for ratio in osc.RATES}
+    for ratio in osc.RATES:
+        assert gains[ratio] == pytest.approx(0.1 * (figures[f"band_n{ratio}"] + 1), rel=1e-6)
+    assert gains[7] > gains[8] > gains[9]
+    assert figures["kvco_max_ghz_per_v"] == gains[7] and figures["kvco_min_ghz_per_v"] == gains[9]
+
+
 def test_target_out_of_reach_gives_nan(tmp_path):
     # 3.2 GHz falls in the gap between bands 0 and 1
     function = lines_of(base=4.0, step=0.3, gain=0.1)
