@@ -381,7 +381,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    the first free run read -1,532 ppm at the bench's control, of which the
    cshunt accounts for 1,216 ppm (ring bench deck by hand at -49.2 mV:
    3.19789 GHz bare, 3.19400 GHz with cshunt), and the calibration needed two
-   free runs.
+   free runs. At fast the first free run read +160 ppm, and two free runs
+   were needed there too.
 
 9.5 Wobble between close runs
    In band 4 at typical, runs 6.4 mV apart read 2.29 GHz/V between them,
