@@ -378,11 +378,11 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    No fix was needed, because the calibration measures the ring inside the
    loop. It reached -2.3 ppm on the third free run, and the gain seen between
    the free runs agrees with the bench's local gain within 1 %. At typical
-   the first free run read -1,532 ppm at the bench's control, of which the
-   cshunt accounts for 1,216 ppm (ring bench deck by hand at -49.2 mV:
-   3.19789 GHz bare, 3.19400 GHz with cshunt), and the calibration needed two
-   free runs. At fast the first free run read +160 ppm, and two free runs
-   were needed there too.
+   the first free run read 3.19510 GHz (-1,532 ppm) at the bench's control.
+   The ring bench deck, run by hand at that run's averaged control of
+   -49.2 mV, read 3.19789 GHz bare and 3.19400 GHz with the cshunt, so the
+   cshunt covers the offset there. The calibration needed two free runs at
+   typical, and two at fast, where the first read +160 ppm.
 
 9.5 Wobble between close runs
    In band 4 at typical, runs 6.4 mV apart read 2.29 GHz/V between them,
@@ -404,8 +404,8 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
 
 9.6 Run time
    The extra runs raise the oscillator bench's CPU time. The table below
-   gives the CPU time of one corner run alone with the stock ngspice, three
-   corners side by side on a shared machine.
+   gives the CPU time of each corner run (osc_cpu_s), with the three corners
+   run side by side on a machine shared with other jobs.
 
    ======= =============== ===============
    corner  osc on ce739a9  osc on 0a2e67d
