@@ -64,8 +64,8 @@ def lock_point(context, table, target, prefix):
         return None
     nearest = min(abs(vd) for vd in coarse.values())
     best = None
-    # Bands whose coarse control is within TIE of the nearest are refined too, since the coarse
-    # reading through three runs can be 20 mV out.
+    # Bands whose coarse control is within TIE of the nearest are refined too, because the reading
+    # through three runs is often 15 to 20 mV out.
     for band in sorted(coarse, key=lambda each: abs(coarse[each])):
         if abs(coarse[band]) > nearest + TIE:
             continue
