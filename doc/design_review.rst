@@ -29,16 +29,20 @@ pending row that stands for it in signoff/pending is named.
      - A fifth window counts the other bracketing band and the nearer is kept;
        bands tune at least 20 %; cal_fail at any band beyond its reach, and one
        new search when no lock comes 4 us after the PFD is enabled.
-     - Not built yet: the logic bench and the model bench (pending rows
-       ``pll_ctrl``, ``model`` and ``pll:spec:lock_time``). The 20 % tuning per
-       band is measured by the oscillator bench.
+     - Bench ``logic`` (model): the target swept over 12 points across the
+       largest band step at slow (13.4 %, N = 9) and typical (N = 8) locks
+       with Vd from -0.149 to +0.162 V; fast, N = 7 locks on band 15. Bench
+       ``model`` locks from reset at every corner and rate (row lock_time).
+       The 20 % tuning per band is measured by the oscillator bench. The
+       cases with the target 1 % inside each end of a step at every corner
+       are not run (pending row ``dr1_step_ends``).
    * - DR-2
      - blocking
      - A 4-step search never counted band 0, so at slow, N = 9, a false
        cal_fail came on every cold start at 3.6 GHz.
      - Covered by the fifth window of DR-1.
-     - Not built yet: logic bench at slow (pending rows ``pll_ctrl`` and
-       ``pll:spec:logic_bench``).
+     - Bench ``logic`` (model, slow, N = 9): band 0 at 3.50 GHz locks with no
+       cal_fail; band 0 at 3.30 GHz raises cal_fail 2.16 us after reset.
    * - DR-3
      - serious
      - Ideal bank capacitors follow cscale while the ring's devices do not, so
@@ -62,8 +66,10 @@ pending row that stands for it in signoff/pending is named.
        transimpedance.
      - Bench ``filter_ac``: the differential transimpedance against H(s) from
        100 kHz to 20 MHz; bench ``opamp_ac``: gain, unity-gain bandwidth and
-       phase margin. The bandwidth row at slow with icp one step high needs the
-       model (pending row ``pll:spec:bandwidth``).
+       phase margin, with the ring on fst and slw since DR-18. Bench ``model``
+       fits the filter from its AC transimpedance and judges bandwidth and
+       peaking at every corner and rate. The bandwidth at slow with icp one
+       step high is not run (pending row ``dr4_icp_step``).
    * - DR-5
      - serious
      - A 250 ns transistor loop could hold neither step, and the start's tail
@@ -91,26 +97,35 @@ pending row that stands for it in signoff/pending is named.
        0.38 % frequency kick.
      - A flop clocked by fb samples DN at each fb edge and asserts hold at
        once.
-     - Not built yet: logic bench and the transistor run with the reference
-       stopped (pending rows ``pll_ctrl`` and ``fault_logic``).
+     - Bench ``logic`` (model): with the reference stopped in lock, hold
+       follows the missing edge by 1.11 ns and the held frequency is within
+       0.028 % (slow, N = 9) and 0.050 % (typical, N = 8, with the DR-13
+       delays). Each stop falls at the same point of the reference cycle, not
+       at random phases, and the transistor run with the reference stopped is
+       not built (pending row ``dr7_stop``).
    * - DR-8
      - serious
      - A count-only lock detector declared lock at 46 ps (typical) and 137 ps
        (slow), and a railed loop never reported loss of lock.
      - The PFD's ``wide`` output; lock after 256 clean cycles with exact counts;
        loss on 8 wide pulses in a row or a count error in two windows.
-     - The ``wide`` output is built and exercised by bench ``pfd_tran``,
-       which flags early and late feedback edges since DR-12. The lock
-       detector and its model bench are not built yet (pending rows
-       ``pll_ctrl`` and ``model``).
+     - The ``wide`` output is swept by bench ``pfd_tran`` (DR-21). The lock
+       detector is in ``pll_ctrl``, and bench ``logic`` raises loss of lock
+       0.27 us after a 0.3 % slip (DR-12). The model-bench cases of random
+       starts 3 % off, 1.2 % offsets and 100 000 cycles with jitter are not
+       run, since the model carries no noise yet (pending row
+       ``dr8_lock_detector``).
    * - DR-9
      - serious
      - A reference stop inside a count window gave a wrong band or icp with no
        flag.
      - A reference loss during bias, search or trim aborts the step; a trim
        difference of zero or less, or an icp outside 1 to 31, raises cal_fail.
-     - Not built yet: logic bench (pending rows ``pll_ctrl`` and
-       ``pll:spec:logic_bench``).
+     - Bench ``logic`` (model): a 1 us stop in each search window and each
+       trim half at slow, N = 9, and fast, N = 7 (fifth window at fast,
+       N = 8), in bias and in acquisition, leaves band and icp equal to the
+       undisturbed run, and the loop relocks at most 6.67 us after the
+       return.
    * - DR-10
      - serious
      - The jitter budget left out R2, ignored a doubled Kvco and implied an
@@ -160,9 +175,10 @@ covers it now.
        alike.
      - Bench ``pfd_tran`` with rows wide_early, wide_late (100 ps early and
        late) and wide_in_lock at every corner. In a sweep of dt by
-       ``signoff sim --at`` (schematic), wide reads 1 beyond 36 to 40 ps early
-       or 32 to 36 ps late at typical, and 0 at 20 ps and less. The model
-       must derive wide from the same edges (pending row ``model``).
+       ``signoff sim --at`` (schematic), wide read 1 beyond 36 to 40 ps early
+       or 32 to 36 ps late at typical. The thresholds are now rows of their
+       own (DR-21). The model derives wide from the same edges, and bench
+       ``logic`` raises loss of lock 0.27 us after a 0.3 % slip.
    * - DR-13
      - yes, in the plan
      - The missing-reference flop, clocked after the fb tree's insertion
@@ -171,8 +187,10 @@ covers it now.
        sees it.
      - The flop samples DN on the falling edge of fb, where DN is low in lock
        and high when a reference edge is missing.
-     - Not built yet: the rule and the logic-bench case with tree and DN
-       delays stand in pending row ``pll_ctrl``.
+     - Bench ``logic`` (model) with a 50 ps fb tree and 20 ps of DN delay: no
+       hold pulse in 2 us of lock, and hold 1.31 ns after a missing edge. The
+       planted fault that moves the flop to the rising edge of fb gives three
+       hold pulses and fails the bench.
    * - DR-14
      - in part
      - The op-amp's input common mode is set only by the 2 M resistors, so
@@ -204,10 +222,97 @@ covers it now.
        at slow would pass every row at N = 8.
      - A divider bench at every corner.
      - Bench ``divider`` (row divider_count): N = 7, 8 and 9 at their rates
-       from reset, then one run 5 % above the band search's highest
-       frequency (band 0 at Vd = 0: 3.44, 4.62 and 5.91 GHz at slow, typical
-       and fast, schematic, sign-off run on commit 54d5790) through every
-       nsel change, 7, 8, 9, 7, 9, 8, 7. From the
+       from reset, then one run through every nsel change, 7, 8, 9, 7, 9, 8,
+       7, at 1.1 times the ring's top frequency since DR-20. From the
        cycle after a change the new N must hold exactly; the change cycle
        may hold any count between the two ratios. The divider counted
        exactly at every corner, so it is unchanged.
+
+Review of the first landed loop
+-------------------------------
+
+The first loop to land (commit 34e025e) was read at a design review from its
+netlists, benches, bench drivers and the logs of a fresh sign-off run (SIGNOFF
+OPEN, lock 4.5, 17.4 and 10.0 ps at typical, slow and fast, power 5.49 mW).
+The review changed no circuit itself. Its findings and what now covers them
+are given in the following table. Figures are from schematic runs unless
+marked as from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-17
+     - serious
+     - The loop bench calibrates the ring to 50 ppm before it closes the
+       loop, so no pull-in is ever run. At slow the searched band runs 5.3 %
+       low at Vd = 0, the state that preset leaves, and reaching +152 mV takes
+       about 1.7 pC on each C2, some 67 reference cycles of pumping. The slow
+       lock figure is an undershoot still decaying inside the judged window.
+     - The settling run starts from the preset state in the band that the
+       search keeps, pulls in and settles; the whole run from calibrated lock
+       stays a recorded make target at slow and fast.
+     - Not built yet (pending row ``pull_in``). The model's cold start through
+       the logic pulls in from the preset state at every corner and rate
+       (row lock_time, bench ``model``).
+   * - DR-18
+     - serious
+     - ``opamp_ac`` and ``filter_ac`` loaded each op-amp output with 50 fF,
+       while the ring puts 3072 fins of l = 40n gate on each of fst and slw,
+       about 247 fF at typical. With the ring in place the op-amp's loop in
+       the filter read 60.8, 65.9 and 53.7 deg at typical, slow and fast
+       (commit 4b2ac9d), against 87 deg with 50 fF.
+     - Both benches carry the ring itself on fst and slw, so the load follows
+       the corner. The op-amp's compensation zero resistors went from 1.5 k to
+       2.5 k, placing the zero near the second pole, with no change of
+       current.
+     - Bench ``ring_cap`` (247, 196 and 332 fF on fst at typical, slow and
+       fast). Rows opamp_phase_margin (at least 60 deg), filter_zt_magnitude
+       (within 3 %) and filter_zt_phase (within 5 deg) at every corner: 80.4,
+       84.3 and 71.0 deg, 0.70, 1.54 and 0.51 %, 1.60, 3.47 and 0.87 deg
+       (commit 2fb9bbe).
+   * - DR-19
+     - serious
+     - The oscillator bench's quadratic through -0.3, 0 and +0.3 V gave 1.29,
+       1.07 and 1.40 GHz/V at 3.2 GHz and put 3.2 GHz at -68 mV at typical,
+       while the ring inside the loop moved 1.84, 1.07 and 2.09 GHz/V. A model
+       fitted that way would put the loop gain 30 to 40 % low.
+     - Every fit reads the control from a shape-preserving cubic through the
+       runs and the gain as the least-squares slope of runs within +-50 mV of
+       the operating point. The oscillator bench, the loop's calibration and
+       bench ``model`` use it, and the model's ring follows the measured rows
+       of each band.
+     - ``tests/test_tuning.py`` (known line and S-curve, factor of 2, swapped
+       sign). Bench ``osc`` reads 1.83, 1.08 and 2.09 GHz/V (commit 0a2e67d),
+       and 1.06 to 2.33 GHz/V over the lock points of the three rates.
+       ``make compare`` records the model against the whole transistor run,
+       cycle by cycle, in doc/records.
+   * - DR-20
+     - serious
+     - The divider was clocked at most 5 % above band 0 at Vd = 0, while the
+       ring runs 14 to 20 % faster at the op-amp's top swing. A divider that
+       drops clocks there reads slow, and the loop latches at the rail.
+     - Bench ``divider`` reads the swing from the op-amp at the corner, runs
+       the ring in band 0 at that control and counts through every nsel
+       change at 1.1 times that frequency, on the spine.
+     - Row divider_count: no count error up to 5.950, 4.312 and 7.764 GHz at
+       typical, slow and fast (commits cea12bc, f25ef3d). Logic-bench cases
+       with the ring at its top frequency at start lock at slow, N = 9, and
+       raise cal_fail at fast, N = 7 (model).
+   * - DR-21
+     - moderate
+     - ``pfd_tran`` tested wide only at +-100 ps and 0, so any threshold from
+       1 to 99 ps passed. Swept, the slow corner read 55 ps.
+     - One transient walks the feedback edge outward from lock in 5 ps steps
+       to +-100 ps, with the pump as load. The five sample-line stages were
+       shortened from 62 to 59 nm.
+     - Rows wide_early_threshold and wide_late_threshold at every corner, from
+       20 ps (twice the static-phase limit, so a static offset inside the
+       limit never raises wide) to 50 ps (half the 100 ps start error of a
+       frequency-locked loop, so that wide flags it): 30, 45 and 25 ps at
+       typical, slow and fast, both sides (commit 2218292).
