@@ -353,6 +353,14 @@ capacitance while the ring switches has not been measured.
    error against H(s) (deg)          1.60     3.47     0.87
    ================================  =======  =======  =======
 
+   The loop moved little. At typical the whole transistor loop locked to
+   4.54 ps with no count or sign error at 5.49 mW (``loop``, typical,
+   commit 2fb9bbe, schematic). The settled input common mode at fast read
+   10.69 mV against 10.72 mV (``pump_cm``, commits 2fb9bbe and ce739a9), and
+   the summing nodes' largest deviation in the preset bench at typical
+   81.06 mV against 81.04 mV (``filter_preset``, same commits). Those two
+   benches still load fst and slw with 50 fF.
+
    The plan's 400 MHz is the op-amp's own unity-gain bandwidth at slow. The
    loop in the filter crosses at about a third of it because of the noise gain of
    3.1, and it needs to cross above 100 MHz only.
