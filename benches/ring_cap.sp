@@ -46,7 +46,7 @@ let ring_level_v = ring_mean
 echo "ring_spread_mv = $&ring_spread_mv"
 echo "ring_level_v = $&ring_level_v"
 
-* The probe is near the op-amp's loop crossover; the capacitance is flat
+* The probe sits near the op-amp's loop crossover. The capacitance is flat
 * within 0.01 % from 10 MHz to 1 GHz.
 ac lin 1 500e6 500e6
 let w = 2*pi*frequency
