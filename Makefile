@@ -22,11 +22,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 # ------------------------------------------------------------------------------
-# main job: the whole transistor loop at typical, and its results table
+# main job: the model's cold start at typical through the real logic
 # ------------------------------------------------------------------------------
 main: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner typical --out build/main
-	cat build/main/spec/table.md
+	$(PYTHON) -m rouleau.coldstart tests/cases/typical.params build/main
 
 # ------------------------------------------------------------------------------
 # tests: measurement code, then every configuration signed off whole

@@ -76,3 +76,36 @@ def run(folder, params_path, nsel, cycles):
     start = settled(result.log.cycles, nsel)
     start.figures = result.log.figures
     return start
+
+
+# ------------------------------------------------------------------------------
+# cold start at each rate, as a table
+# ------------------------------------------------------------------------------
+RATES = {0: 7, 1: 8, 2: 9}
+TABLE_CYCLES = 4800  # 12 us of reference cycles
+
+
+def table(folder, params_path, cycles=TABLE_CYCLES):
+    """Markdown table of the model's cold start from reset at N = 7, 8 and 9."""
+    lines = ["| N | output | lock from reset | locked at | band | icp | Vd |",
+             "|---|---|---|---|---|---|---|"]
+    for nsel, ratio in RATES.items():
+        start = run(folder, params_path, nsel, cycles)
+        if not start.locked:
+            raise ModelError(f"no lock within {cycles} reference cycles at N = {ratio}")
+        locked_us = start.figures.get("locked_us", float("nan"))
+        lines.append(f"| {ratio} | {0.4 * ratio:.1f} GHz | {start.lock_us:.2f} us | {locked_us:.2f} us "
+                     f"| {start.band} | {start.icp} | {1e3 * start.vd:+.1f} mV |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m rouleau.coldstart PARAMS FOLDER")
+    try:
+        print(f"Model cold start from reset through pll_ctrl, parameters {sys.argv[1]}\n")
+        print(table(sys.argv[2], sys.argv[1]))
+    except (ModelError, OSError) as error:
+        sys.exit(f"error: {error}")

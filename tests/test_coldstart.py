@@ -71,3 +71,25 @@ def test_moving_code_at_the_end_fails():
 def test_empty_run_fails():
     with pytest.raises(ModelError):
         coldstart.lock_time([])
+
+
+def fake_run(lock_us, locked):
+    def run(folder, params_path, nsel, cycles):
+        start = coldstart.Start(nsel, [], lock_us + nsel, locked, 4 - nsel, 10 + nsel, -0.05 + 0.01 * nsel, {})
+        start.figures = {"locked_us": lock_us + nsel + 0.5}
+        return start
+    return run
+
+
+def test_table_rows_follow_rates(monkeypatch):
+    monkeypatch.setattr(coldstart, "run", fake_run(5.0, True))
+    lines = coldstart.table("unused", "unused").splitlines()
+    assert len(lines) == 5
+    assert lines[2].startswith("| 7 | 2.8 GHz | 5.00 us | 5.50 us | 4 | 10 | -50.0 mV |")
+    assert lines[4].startswith("| 9 | 3.6 GHz | 7.00 us | 7.50 us | 2 | 12 | -30.0 mV |")
+
+
+def test_table_refuses_a_run_that_never_locks(monkeypatch):
+    monkeypatch.setattr(coldstart, "run", fake_run(12.0, False))
+    with pytest.raises(ModelError):
+        coldstart.table("unused", "unused")
