@@ -9,9 +9,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
-           opamp_ac filter_ac filter_preset ring_cap loop_behavioural
+           opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state compare $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state compare logic_synth $(BENCHES)
 
 all: test
 
@@ -22,11 +22,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 # ------------------------------------------------------------------------------
-# main job: the whole transistor loop at typical, and its results table
+# main job: the model's cold start at typical through the real logic
 # ------------------------------------------------------------------------------
 main: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner typical --out build/main
-	cat build/main/spec/table.md
+	$(PYTHON) -m rouleau.coldstart tests/cases/typical.params build/main
 
 # ------------------------------------------------------------------------------
 # tests: measurement code, then every configuration signed off whole
@@ -74,6 +73,12 @@ compare:
 	  --corner $(CORNER) --work build/compare
 
 # ------------------------------------------------------------------------------
+# controller synthesis check
+# ------------------------------------------------------------------------------
+logic_synth:
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
+
+# ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop
 # ------------------------------------------------------------------------------
 plots:
@@ -89,7 +94,7 @@ plots:
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt
 # ------------------------------------------------------------------------------
-BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op opamp_ac filter_ac filter_preset ring_tran
+BLOCK_BENCHES := pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op opamp_ac filter_ac filter_preset ring_cap ring_tran
 
 records:
 	mkdir -p doc/records

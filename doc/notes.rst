@@ -289,6 +289,404 @@ named, made with ``signoff sim signoff/pll.toml BENCH --corner CORNER``.
    ngspice processes for eight values. Sweeps while designing are run with
    ``-j 2``.
 
+7. Op-amp under the ring's load
+-------------------------------
+
+The op-amp and filter benches loaded each op-amp output with 50 fF, while the
+ring puts 8 x 384 fins of l = 40n gate on each of fst and slw. Bench
+``ring_cap`` measures that load in an AC run at the ring's balanced operating
+point, with Vd = 0, the band inputs tied through 1 ohm and 1 G as in the loop
+and the probe at 500 MHz. The capacitance at each corner is given below
+(``ring_cap``, commit 4b2ac9d, schematic).
+
+========  =========  =========  ==================================
+corner    fst (fF)   slw (fF)   band 0 and 15 against band 4 (%)
+========  =========  =========  ==================================
+typical   246.9      261.5      0.0003
+slow      195.7      221.3      0.0008
+fast      331.7      329.2      0.0001
+========  =========  =========  ==================================
+
+In a scratch run of an earlier form of the same deck at typical and slow on
+commit ce739a9, the capacitance moved by less than 0.01 % from 10 MHz to
+1 GHz. Because the band changes it so little, ``opamp_ac`` and ``filter_ac``
+place the ring itself on fst and slw at band 4, with its band inputs tied as
+in the loop, so the load follows the corner with nothing typed in. In the
+operating point of every corner the eight phases of each judged ring agree
+within 1 uV (``ring_spread_mv``), which is the balanced point. The
+capacitance while the ring switches has not been measured.
+
+7.1 Operating point at fast with the rings in place
+   With rings in place of the capacitors, ``opamp_ac`` and ``filter_ac``
+   found no operating point at fast: Newton, gmin and source stepping and the
+   transient fallback all failed. The op-amp alone had already needed source
+   stepping there. ``opamp_ac`` now gives node sets on the op-amps' inner
+   nodes and converges at once at every corner. ``filter_ac`` gives node sets
+   on the ring phases and converges by gmin stepping. Node sets on the ring
+   phases in ``opamp_ac`` forced gmin stepping at typical (9 s of CPU against
+   1 s), so that bench has none.
+
+7.2 Phase margin at fast
+   With the ring as load, the op-amp's loop in the filter read a phase margin
+   of 60.8, 65.9 and 53.7 deg at typical, slow and fast (``opamp_ac``,
+   commit 4b2ac9d, schematic), against 87.0, 83.1 and 86.7 deg with 50 fF
+   (commit ce739a9). The ring's gates pull the second pole down towards the
+   loop's crossover, and at fast the load is largest and the crossover
+   highest. The zero resistors Rzp and Rzn were raised from 1.5 k to 2.5 k,
+   which places the left-half-plane zero near the second pole. No current
+   changed, so the op-amp's power is the same (223.2 uW at typical). In a
+   scratch copy of the bench at fast with the op-amp of commit b7beb5b and
+   165 fF more on each output of the loop-gain op-amp, half the ring's AC
+   load again, the margin read 63 deg (schematic).
+
+   The figures after the change are given below (``opamp_ac`` and
+   ``filter_ac``, commit 2fb9bbe, schematic).
+
+   ================================  =======  =======  =======
+   figure                            typical  slow     fast
+   ================================  =======  =======  =======
+   phase margin in the filter (deg)  80.4     84.3     71.0
+   loop crossover (MHz)              530.5    308.4    725.2
+   unity-gain bandwidth (MHz)        1461     862      1789
+   DC gain (dB)                      51.5     42.8     55.3
+   error against H(s) (%)            0.70     1.54     0.51
+   error against H(s) (deg)          1.60     3.47     0.87
+   ================================  =======  =======  =======
+
+   The loop moved little. At typical the whole transistor loop locked to
+   4.54 ps with no count or sign error at 5.49 mW (``loop``, typical,
+   commit 2fb9bbe, schematic). The settled input common mode at fast read
+   10.69 mV against 10.72 mV (``pump_cm``, commits 2fb9bbe and ce739a9), and
+   the summing nodes' largest deviation in the preset bench at typical
+   81.06 mV against 81.04 mV (``filter_preset``, same commits). Those two
+   benches still load fst and slw with 50 fF.
+
+   The plan's 400 MHz is the op-amp's own unity-gain bandwidth at slow. The
+   loop in the filter crosses at about a third of it because of the noise gain of
+   3.1, and it needs to cross above 100 MHz only.
+
+8. PFD thresholds and divider reach
+-----------------------------------
+
+8.1 The wide threshold was left open
+   ``pfd_tran`` tested wide only with the feedback edge 100 ps early, 100 ps
+   late and aligned, so any threshold from 1 to 99 ps passed. The bench now
+   sweeps the offset in 5 ps steps in one transient with a 1 ns reference
+   period. The feedback edge walks one step a cycle from aligned to 100 ps
+   late, then from aligned again to 100 ps early (two trains of 21 pulses in
+   series). The PFD drives the loop's pump and bias, and ``rouleau.pfd``
+   reads wide half a period after each reference edge. Wide settled within
+   177 ps of the reference edge at slow and 105 ps at fast (commit b223a83,
+   schematic), so the read is clear of both the cycle's own samples and the
+   next cycle's. The bench prints the least offset on each side at which
+   wide rises, and stops with an error if wide drops again at a larger
+   offset.
+
+   At the old 0.5 ps step limit the 42-cycle sweep took 228 s of CPU at
+   typical. The limit is now 1 ps, which took 119 s and lengthened the UP
+   width by 0.09 ps (37.67 against 37.59 ps), with the same thresholds
+   (deck of commit b223a83 with ``--at maxstep``, schematic, with 5 fF
+   output loads).
+
+8.2 The threshold depends on the sweep direction
+   A first sweep walked once from 100 ps early to 100 ps late (``pfd_tran``,
+   typical, commit 1b2c5fe, schematic) and read 35 ps early and 40 ps late.
+   The same deck walked the other way (``--at direction=-1``, commit
+   a2d8a0d) read 40 ps early and 35 ps late. Wide thus holds a few ps of
+   hysteresis, under two steps. At 35 ps early it stayed raised when the
+   cycle before was flagged and stayed low when it was not. Each side is now swept outward from an aligned
+   cycle, as a loop leaving lock meets it, and the figures are the rising
+   thresholds. At fast the one-way sweep read 30 ps on both sides (commit
+   1b2c5fe), so the hysteresis there is under one step.
+
+8.3 A threshold of 55 ps at slow
+   The outward sweeps on commit b223a83 (schematic, 5 fF output loads) read
+   40 ps at typical, 30 ps at fast and 55 ps at slow on both sides, above
+   the 50 ps bound at slow. The threshold is the sample line's delay less
+   the time at which UP or DN ends, and the 62 nm stages of the sample
+   lines slow down more from fast to slow than the reset path (the
+   threshold grew 1.8 times from fast to slow, the reset delay 1.55 times).
+   Scratch runs of the same deck with 56 nm stages read 20 ps at fast and
+   35 ps at slow, and with 59 nm 25 ps and 45 ps. The stages are now 59 nm,
+   and the UP and DN widths did not move (48.11 ps at slow). The sweep
+   moves in 5 ps steps, so each true threshold lies up to 5 ps below its
+   figure. Sweeps in 1 ps steps (``--at span --at step``, commit 53af584,
+   schematic, pump as load) raised wide first at 43 ps early and 42 ps late
+   at slow, and at 23 ps early and 22 ps late at fast, so fast has the
+   least margin, 2 ps above its bound.
+
+   The rising thresholds with 59 nm stages and the pump as load (note 8.4)
+   are given in the table below, from ``pfd_tran`` on the schematic. CPU
+   is the time of the whole run.
+
+   =========  ===============  ==============  ========  =====  =======
+   corner     early threshold  late threshold  UP width  CPU    commit
+   =========  ===============  ==============  ========  =====  =======
+   typical    30 ps            30 ps           39.69 ps  208 s  2218292
+   slow       45 ps            45 ps           51.93 ps  166 s  2218292
+   fast       25 ps            25 ps           32.21 ps  169 s  2218292
+   =========  ===============  ==============  ========  =====  =======
+
+8.4 UP and DN overlap with the pump as load
+   The bench had loaded each PFD output with 5 fF. With the loop's pump and
+   bias in their place (code 16, outputs to vcm through R1), the UP and DN
+   overlap read 51.9 ps at slow and 32.2 ps at fast (commit 2218292,
+   schematic), against 48.1 and 31.1 ps with the capacitors (commits
+   4bb03e2 and 8d6cad0). At slow it read the same in the first cycle,
+   before the bias settles, as in the 22nd. Slow is 1.9 ps above the
+   plan's 30 to 50 ps window, and this is not mended. The first stage of
+   the reset path is a weak control, since 42 nm in place of 44 nm moved
+   the overlap 0.7 ps at slow and 0.5 ps at fast (scratch runs of the same
+   deck). The window's ratio of 1.67 is barely wider than the overlap's own
+   spread of 1.61 from fast to slow, so a shorter reset path would leave
+   fast within 1 ps of 30 ps. The wide thresholds did not move with the
+   load.
+
+8.5 The first sweep ran twice
+   The log of the first sweep deck showed the whole transient run twice.
+   Batch ngspice runs a deck's analyses again after its control block when
+   the deck holds ``.meas`` lines, and the sweep deck had both. Its control
+   block now ends in ``quit``. The ring bench and the divider's count runs
+   hold no ``.meas`` line and run once.
+
+8.6 Ring operating point at the top of the swing
+   At fast, band 0 with Vd = +0.534 V (the op-amp's swing ends, 0.630 and
+   0.097 V), the ring bench's operating point failed with "Timestep too
+   small" (``divider``, fast, commit 1b2c5fe, schematic). Scratch runs of
+   the same deck converged with a start-up kick of 10 or 30 mV in place of
+   20 mV, at 7.0578 and 7.0577 GHz. The kick is now a parameter of the ring
+   bench, and the divider bench tries 20, 10 and 30 mV in turn, failing if
+   all three fail. ngspice can exit with status 1 on this failure, so the
+   bench searches the run's log for it as well as the error.
+
+8.7 Divider reach
+   The divider bench clocked the divider at most 5 % above band 0 at
+   Vd = 0, while the ring runs 14 to 20 % faster at the top of the
+   op-amp's swing (against band 0 at Vd = 0 in the sign-off run on commit
+   54d5790). The bench now reads the swing ends from the op-amp
+   bench's operating point at the corner (outputs held at vdd - 0.1 V and
+   0.1 V), runs the ring bench in band 0 at that Vd, and clocks the nsel
+   change run at 1.1 times that frequency. The clock passes through two
+   kit inverters and a clock buffer driving a 400 fF spine, with the
+   divider on the spine as in the loop. The divider counted exactly at
+   every corner, so it is unchanged.
+
+   The reach at each corner is given in the table below, from ``divider`` on
+   the schematic. Vd is the difference of the op-amp's swing ends, and CPU
+   is the bench's own figure.
+
+   =========  =======  =========  =========  ===========  =====  =======
+   corner     Vd       ring top   reach      count error  CPU    commit
+   =========  =======  =========  =========  ===========  =====  =======
+   typical    0.498 V  5.409 GHz  5.950 GHz  0            86 s   cea12bc
+   slow       0.458 V  3.920 GHz  4.312 GHz  0            107 s  cea12bc
+   fast       0.534 V  7.058 GHz  7.764 GHz  0            81 s   f25ef3d
+   =========  =======  =========  =========  ===========  =====  =======
+
+9. The ring's local gain
+------------------------
+
+9.1 A quadratic over +-0.3 V misread the gain
+   The oscillator bench fitted a quadratic through each band's runs at Vd =
+   -0.3, 0 and +0.3 V and read the gain and the control for 3.2 GHz from it.
+   At typical it put 3.2 GHz in band 4 at -68.0 mV with 1.29 GHz/V, while the
+   ring inside the loop moved 1.84 GHz/V (note 5.4). Band 4 rises about
+   0.9 GHz/V from -0.3 to -0.12 V and about 1.8 GHz/V from -0.1 V to 0 V
+   (loop on commit 700b2c1, typical, fitting runs), and three runs cannot
+   place that knee.
+
+   The bench now takes, for each rate, the band that the band search keeps
+   (the one whose control for the rate lies nearest 0 V in the three runs)
+   and runs it at five controls 25 mV apart around that control. When the
+   control read from these runs lies more than 12.5 mV from their centre, the
+   runs are repeated around it, and an earlier run within 12.5 mV of a wanted
+   control stands for it. The control is read from a shape-preserving cubic
+   through every run of the band, and the gain is the least-squares slope of
+   the runs within 50 mV of that control. A band whose three-run control lies
+   within 30 mV of the nearest one is refined as well, because the three-run
+   reading was up to 48 mV out (band 15 at fast). The loop bench's
+   calibration starts from the same reading.
+
+   The table below gives the three readings at 3.2 GHz. The quadratic comes
+   from osc on commit ce739a9 (the same figures as on 54d5790), the local
+   runs from osc on commit 0a2e67d, and the in-loop gain from the free runs
+   of the sign-off run on commit 34e025e, taken against the control averaged
+   over each free run. All are schematic runs.
+
+   ======= ==== ============ ============ ============ ============ ========
+   corner  band quadratic Vd quadratic    local Vd     local gain   in loop
+                (mV)         (GHz/V)      (mV)         (GHz/V)      (GHz/V)
+   ======= ==== ============ ============ ============ ============ ========
+   typical    4        -68.0         1.29        -49.5         1.83     1.84
+   slow       1       +154.9         1.07       +138.2         1.08     1.07
+   fast      13        +16.3         1.40        +10.9         2.09     2.09
+   ======= ==== ============ ============ ============ ============ ========
+
+   The first two free runs of loop on commit 0a2e67d read 1.84 GHz/V at
+   typical and 1.08 GHz/V at slow, against the averaged control. At fast the
+   calibration's only step was 0.25 mV, too small to read a gain from.
+
+9.2 Agreement at slow
+   At slow the quadratic and the local runs gave nearly the same gain (1.07
+   and 1.08 GHz/V), because the lock point lies at +138 mV in band 1, above
+   the knee, where the band is close to straight. The quadratic's control was
+   still 17 mV high.
+
+9.3 Gain at each rate
+   The loop locks at a different control at each rate, so the bench prints
+   the local gain at each rate's lock point and the least and largest of the
+   three. The table below is from osc on commit 0a2e67d (schematic).
+
+   ======= ======== ==== ======== ============
+   corner  rate     band Vd       local gain
+           (GHz)         (mV)     (GHz/V)
+   ======= ======== ==== ======== ============
+   typical 2.8         6    -39.4         1.60
+   typical 3.2         4    -49.5         1.83
+   typical 3.6         3    +25.8         1.91
+   slow    2.8         2    +88.9         1.06
+   slow    3.2         1   +138.2         1.08
+   slow    3.6         0   +117.8         1.25
+   fast    2.8        15    -83.8         1.72
+   fast    3.2        13    +10.9         2.09
+   fast    3.6        10    +15.6         2.33
+   ======= ======== ==== ======== ============
+
+   Over the three corners and rates the gain spans 1.06 to 2.33 GHz/V, a
+   ratio of 2.2. The architecture plan (section 2) expects a spread of up to
+   two, which the trim absorbs.
+
+9.4 The ring inside the loop runs slow at slow
+   The first free run at slow, at the bench's control of +138.2 mV, read
+   3.18598 GHz, 4,381 ppm below 3.2 GHz (loop on commit 0a2e67d, slow). Two
+   causes were found in the runs. The control fell 3.3 mV during the free run
+   as the filter left its initial state, to +134.9 mV averaged over the
+   measuring window, which accounts for about 1,130 ppm. The 50 aF that the
+   loop bench puts on every node (note 5.5) slows the ring by 1,770 ppm at
+   that control: the ring bench deck at slow, band 1, +134.9 mV, read
+   3.19641 GHz bare and 3.19074 GHz with the same cshunt (run by hand on the
+   netlist of osc on commit 0a2e67d). The remaining 1,490 ppm is not traced.
+   The ring inside the loop drives the real divider, and its control ports
+   are driven by the op-amp instead of ideal sources.
+
+   No fix was needed, because the calibration measures the ring inside the
+   loop. It reached -2.3 ppm on the third free run, and the gain seen between
+   the free runs agrees with the bench's local gain within 1 %. At typical
+   the first free run read 3.19510 GHz (-1,532 ppm) at the bench's control.
+   The ring bench deck, run by hand at that run's averaged control of
+   -49.2 mV, read 3.19789 GHz bare and 3.19400 GHz with the cshunt, so the
+   cshunt covers the offset there. The calibration needed two free runs at
+   typical, and two at fast, where the first read +160 ppm.
+
+9.5 Wobble between close runs
+   In band 4 at typical, runs 6.4 mV apart read 2.29 GHz/V between them,
+   against 1.7 to 1.85 GHz/V over the neighbouring steps of 19 mV (loop on
+   commit 700b2c1, typical, fitting runs). The five local runs of that band
+   in osc on commit 0a2e67d lie 1.3 MHz rms about a quadratic through them,
+   against 0.3 MHz or less in the other kept bands at typical and slow. The
+   ring bench reads the frequency over five cycles after start-up, which its
+   deck holds within 0.1 % of a long run, so the wobble may be the reading
+   rather than the ring. It was not run longer to find out. The gain is
+   therefore the least-squares slope over the whole span, never the slope
+   between two neighbours.
+
+   The first version let an earlier run stand for a wanted control only
+   within 6.25 mV, so after each recentre it reran points 6.4 mV from runs it
+   already had. That cost four or five ring runs an operating point (17
+   fitting runs at typical in loop on commit 700b2c1, 13 on commit 0a2e67d).
+   The limit is now half the 25 mV step.
+
+9.6 Run time
+   The extra runs raise the oscillator bench's CPU time. The table below
+   gives the CPU time of each corner run (osc_cpu_s), with the three corners
+   run side by side on a machine shared with other jobs.
+
+   ======= =============== ===============
+   corner  osc on ce739a9  osc on 0a2e67d
+           (s)             (s)
+   ======= =============== ===============
+   typical             529             670
+   slow                483             601
+   fast                623             916
+   ======= =============== ===============
+
+   The local runs add 14 to 18 ring runs to the 48 of the band table. Bands
+   13 to 15 at fast need the longest runs, since the ring bench's stop time
+   grows with the band.
+
+10. Control logic
+-----------------
+
+The entries below come from bench ``logic`` (model) and its first drafts,
+run with the model and its provisional parameter files as they stood before
+they were merged. The commit named is the one that holds the fix.
+
+10.1 fb domain never reset
+   The fb flops reset asynchronously from ``rst_n``, but fb has no clock
+   while the divider is held in reset, and a bench that declares ``rst_n`` low
+   at time zero gives no reset edge. The fb count stayed unknown and the first
+   search window read x. The fb domain now takes the reference domain's
+   synchronised reset, which falls at the first reference edge.
+
+10.2 Preparation deadlock after a reference stop
+   A 1 us stop in acquisition left the controller in preparation for good
+   (fixed in commit c6df6cf). Preparation reset the divider while the
+   watchdog's loss flag was still set, the fb domain needs its own clock to
+   clear that flag, and preparation waited for it. The divider is never reset
+   while a loss flag is pending.
+
+10.3 locked high through a reference stop
+   With the reference stopped the reference domain has no clock, so
+   ``locked`` stayed high for the whole stop although ``hold`` had risen.
+   ``locked`` is now also cleared by the fb flags, as ``hold`` is set by
+   them (commit c6df6cf).
+
+10.4 APB writes hung while the loop was in reset
+   A write waited with ``pready`` low until the previous one had crossed to
+   the reference domain. A bench that wrote RATE and OVERRIDE before releasing
+   ``rst_n`` never finished the second write, because the reference side of
+   the handshake was held in reset. Writes no longer wait. A write made while
+   the handshake is busy is sent again once it is free, and the commands are
+   counted, so that two of them cannot cancel as toggles would (commit
+   e654692).
+
+10.5 Rate write cut the bias short
+   A RATE write during bias started the relock at once, so the band search
+   began before the 120 bias cycles had run out. It showed as a reference
+   loss recorded during a stop in bias at slow, N = 9, where fb should have
+   had no clock. A rate write during bias now only takes the new nsel
+   (commit e654692).
+
+10.6 icp one code off after a reference stop
+   At fast, a 1 us stop in the second search window gave icp 14 against 15
+   undisturbed at N = 7, and a stop in the fifth window gave 15 against 16 at
+   N = 8. Each window count rounds by up to one fb
+   cycle depending on the phase of fb against the reference, and a stop moves
+   that phase, so the trim difference moved by one or two counts. The divider
+   is now reset for the first two cycles of every settling step, so each
+   window starts at the same phase and the counts repeat (commit 785d2ee).
+
+10.7 Band 0 at 3.30 GHz no longer flagged
+   After that change the band-0 case at 3.30 GHz, N = 9, slow read a count of
+   118 instead of 117 and passed the reach test, which then flagged only 11
+   counts or more. The reach test now flags 10 counts or more (7.8 %), still
+   above half of the largest band step at slow (6.7 %, 8.6 counts), in
+   commit 785d2ee.
+
+10.8 DN pumping before the watchdog fired
+   In acquisition the missing-reference flop is not armed, so a stopped
+   reference is caught by the watchdog alone, and DN stayed high for about
+   27 ns with a watchdog of 8 quiet fb cycles. The watchdog now fires after
+   4, which still allows fb up to about four times the reference.
+
+10.9 Icarus limits met in the bench
+   Icarus 13 stops with "sorry: inside expressions not supported yet" on
+   ``inside`` in assignments, and a ``case`` on a string stopped vvp with
+   "%cmp/u operand width mismatch" after the case had run. The RTL compares states explicitly and the bench selects
+   its case with an if chain. A task's output arguments are written only when
+   the task returns, so a time read inside a forked task is passed through a
+   module variable.
+
 11. Real-number model
 ---------------------
 

@@ -7,12 +7,12 @@ module ctrl_sequencer #(
   parameter int         BIAS_CYCLES   = 120,
   parameter int         BAND_SETTLE   = 16,
   parameter int         SEARCH_WINDOW = 128,
-  parameter int         TRIM_SETTLE   = 32,
+  parameter int         TRIM_SETTLE   = 16,
   parameter int         TRIM_WINDOW   = 512,
   parameter int         GUARD         = 4,
   parameter int         PREPARE       = 6,
   parameter int         ACQUIRE_LIMIT = 1600,
-  parameter int         REACH         = 10
+  parameter int         REACH         = 9
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -37,9 +37,9 @@ module ctrl_sequencer #(
   input  logic                  config_icp_override,
   input  logic [4:0]            config_icp,
   input  logic [7:0]            config_trim_target,
-  input  logic                  config_rate_toggle,
-  input  logic                  config_restart_toggle,
-  input  logic                  config_clear_toggle,
+  input  logic [1:0]            config_rate_count,
+  input  logic [1:0]            config_restart_count,
+  input  logic [1:0]            config_clear_count,
 
   // analog controls
   output logic                  bias_en,
@@ -112,9 +112,9 @@ module ctrl_sequencer #(
   logic                  searched_again;
   logic                  reacquire;
   logic                  loss_event;
-  logic                  rate_seen;
-  logic                  restart_seen;
-  logic                  clear_seen;
+  logic [1:0]            rate_seen;
+  logic [1:0]            restart_seen;
+  logic [1:0]            clear_seen;
   logic                  relock_request;
   logic                  clear_request;
   logic [7:0]            trim_target;
@@ -183,9 +183,9 @@ module ctrl_sequencer #(
       tick_count         <= '0;
       ref_tick           <= '0;
       loss_acknowledge   <= 1'b0;
-      rate_seen          <= 1'b0;
-      restart_seen       <= 1'b0;
-      clear_seen         <= 1'b0;
+      rate_seen          <= '0;
+      restart_seen       <= '0;
+      clear_seen         <= '0;
       relock_request     <= 1'b0;
       clear_request      <= 1'b0;
       nsel_request       <= NSEL_RESET;
@@ -202,11 +202,11 @@ module ctrl_sequencer #(
       clear_request    <= 1'b0;
 
       if (config_valid) begin
-        rate_seen          <= config_rate_toggle;
-        restart_seen       <= config_restart_toggle;
-        clear_seen         <= config_clear_toggle;
-        relock_request     <= config_rate_toggle != rate_seen || config_restart_toggle != restart_seen;
-        clear_request      <= config_clear_toggle != clear_seen;
+        rate_seen          <= config_rate_count;
+        restart_seen       <= config_restart_count;
+        clear_seen         <= config_clear_count;
+        relock_request     <= config_rate_count != rate_seen || config_restart_count != restart_seen;
+        clear_request      <= config_clear_count != clear_seen;
         nsel_request       <= config_nsel;
         trim_target        <= config_trim_target;
         band_override      <= config_band_override;
@@ -250,7 +250,10 @@ module ctrl_sequencer #(
         lock_lost_event <= 1'b0;
       end
 
-      if (relock_request) begin
+      // A relock during bias takes the new rate and lets the bias settle.
+      if (relock_request && state == S_BIAS) begin
+        nsel <= nsel_request;
+      end else if (relock_request) begin
         state          <= S_RATE;
         timer          <= '0;
         searched_again <= 1'b0;
@@ -494,6 +497,7 @@ module ctrl_sequencer #(
 
   logic trim_up;
   logic trim_down;
+  logic settling;
 
   assign in_search = state == S_SETTLE || state == S_COUNT || state == S_DECIDE ||
                      state == S_FIFTH_SETTLE || state == S_FIFTH_COUNT ||
@@ -502,6 +506,8 @@ module ctrl_sequencer #(
   assign trim_down = state == S_DN_SETTLE || state == S_DN_COUNT;
   assign in_trim   = trim_up || trim_down;
   assign in_loop   = state == S_ACQUIRE || state == S_LOCKED;
+  assign settling  = state == S_SETTLE || state == S_FIFTH_SETTLE ||
+                     state == S_UP_SETTLE || state == S_DN_SETTLE;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -533,11 +539,13 @@ module ctrl_sequencer #(
       // control is not shorted.
       preset <= !in_loop && !(reacquire && state == S_PREPARE);
 
-      // The divider is reset for the first half of the preparation, so that
-      // its first fb edge falls near a reference edge. It is never reset
-      // while a loss flag is pending, because the fb domain needs its clock
-      // to clear the flag.
+      // The divider is reset at the start of every settling step and of the
+      // preparation, so that fb starts at the same phase of the reference in
+      // each window and a count does not depend on where an earlier stop left
+      // the phase. It is never reset while a loss flag is pending, because
+      // the fb domain needs its clock to clear the flag.
       div_rst <= state == S_BIAS || state == S_RATE ||
+                 (settling && !loss && timer < 12'd2) ||
                  (state == S_PREPARE && !loss && timer < 12'(PREPARE / 2));
     end
 
