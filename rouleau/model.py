@@ -171,14 +171,17 @@ xfb1   0 vdd  fbs   fbm   INVx1_ASAP7_75t_R
 xfb2   0 vdd  fbm   fb    INVx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------
-* detector and pump switch loads
+* detector and its pump
 * ------------------------------------------------------------------
+* The pump runs at code 16 with hold and force off, as in the loop, and
+* its outputs return to vcm through R1 of the filter.
 xdut   ref fb en up upb dn dnb wide vddp 0  pfd
-cup    up    0  {{5f*cscale}}
-cupb   upb   0  {{5f*cscale}}
-cdn    dn    0  {{5f*cscale}}
-cdnb   dnb   0  {{5f*cscale}}
 cwide  wide  0  {{1f*cscale}}
+vpump  vddq  0  {{vdd}}
+xbias  vddq iref vbn vbp vcm vddq 0  bias
+xpump  up upb dn dnb 0 0 0 vddq 0 0 0 0 iref vcm xp xn vddq 0  pump
+rxp    xp    vcm  {{1k*rscale}}
+rxn    xn    vcm  {{1k*rscale}}
 
 * The operating point does not converge at the fast corner, so the run
 * starts from uic with en low, which resets the latches.
