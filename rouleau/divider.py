@@ -1,14 +1,6 @@
 # ==============================================================================
 # divider.py: divider edge counts at every ratio and change
 # ==============================================================================
-"""Counts the clock's rising edges in every output cycle of the transistor divider.
-
-The cases are the three rates, the three ratios at REACH_MARGIN above the ring's highest frequency
-(band 0 at the op-amp's top output swing, both from their benches at the same corner), and every
-change of ratio while the clock runs. A cycle in which the ratio changes may hold any count from
-the lower ratio to the higher one; every later cycle must hold the new ratio exactly.
-"""
-
 import math
 import sys
 from dataclasses import dataclass
@@ -17,9 +9,9 @@ from pathlib import Path
 from . import deck, edges, ngspice, osc, phase, raw
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "divider_count.sp"
-OPAMP_DECK = DECK.parent / "opamp_ac.sp"
+FILTER_DECK = DECK.parent / "model_filter.sp"
 RATES = {7: 2.8e9, 8: 3.2e9, 9: 3.6e9}  # Hz
-REACH_MARGIN = 1.1
+REACH_MARGIN = 1.1  # above band 0 with the filter at its top rail
 KICKS = (0.02, 0.01, 0.03)  # V, the ring bench's start-up kick, in the order tried
 SEQUENCE = (7, 8, 9, 7, 9, 8, 7)  # every change between two ratios once
 STEADY_CYCLES = 2
@@ -158,14 +150,13 @@ def count_run(data, vdd, ratio, changes=()):
 
 
 def top_swing(context):
-    """Vd at the op-amp's output swing ends: swing_high_v - swing_low_v from its bench's operating point."""
-    control = ("op\nlet swing_high_v = v(swop)\nlet swing_low_v = v(swon)\n"
-               "echo \"swing_high_v = $&swing_high_v\"\necho \"swing_low_v = $&swing_low_v\"")
-    log = context.run("opamp_swing", deck.body(OPAMP_DECK, control=control))
-    high, low = deck.figure(log, "swing_high_v"), deck.figure(log, "swing_low_v")
-    if not 0 < low < high < context.vdd:
-        raise edges.MeasureError(f"op-amp swing of {low:.3f} to {high:.3f} V lies outside the supply")
-    return high - low
+    """Vd with the filter driven into its top rail by a held pump current, the ring on fst and slw."""
+    control = 'op\nlet vd_high_v = v(sfst)-v(sslw)\necho "vd_high_v = $&vd_high_v"'
+    log = context.run("filter_swing", deck.body(FILTER_DECK, control=control))
+    high = deck.figure(log, "vd_high_v")
+    if not 0 < high < context.vdd:
+        raise edges.MeasureError(f"the filter's top swing of {high:.3f} V lies outside 0 to vdd")
+    return high
 
 
 def top_frequency(context, vd):

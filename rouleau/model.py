@@ -1,6 +1,7 @@
 # ==============================================================================
 # model.py: block fits, the model's cold starts and loop figures
 # ==============================================================================
+import math
 import os
 import subprocess
 import sys
@@ -294,7 +295,10 @@ def fit_filter(context, log):
     high, low = deck.figure(log, "vd_high_v"), deck.figure(log, "vd_low_v")
     if not low < 0 < high:
         raise fits.FitError(f"swing {low:g} to {high:g} V does not straddle 0")
-    return fit, high, low
+
+    # The ring rows are written on a 0.1 mV grid, so the swing is rounded inward onto it; a clip
+    # even 20 uV beyond the end rows trips the ring's range assertion in every railed case.
+    return fit, math.floor(high * 1e4) / 1e4, math.ceil(low * 1e4) / 1e4
 
 
 def fit_pump(logs):
