@@ -297,11 +297,12 @@ marked as from the model.
      - The divider was clocked at most 5 % above band 0 at Vd = 0, while the
        ring runs 14 to 20 % faster at the op-amp's top swing. A divider that
        drops clocks there reads slow, and the loop latches at the rail.
-     - Bench ``divider`` reads the swing from the op-amp at the corner, runs
-       the ring in band 0 at that control and counts through every nsel
-       change at 1.1 times that frequency, on the spine.
-     - Row divider_count: no count error up to 5.950, 4.312 and 7.764 GHz at
-       typical, slow and fast (commits cea12bc, f25ef3d). Logic-bench cases
+     - Bench ``divider`` drives the filter into its top rail with the ring
+       on fst and slw, runs the ring in band 0 at that control and counts
+       through every nsel change at 1.1 times that frequency, on the spine.
+     - Row divider_count: no count error up to 6.087, 4.415 and 7.910 GHz at
+       typical, slow and fast, 1.1 times band 0 at Vd = 0.667, 0.615 and
+       0.710 V (commit aa53e0c). Logic-bench cases
        with the ring at its top frequency at start lock at slow, N = 9, and
        raise cal_fail at fast, N = 7 (model).
    * - DR-21

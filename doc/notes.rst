@@ -483,6 +483,25 @@ capacitance while the ring switches has not been measured.
    fast       0.534 V  7.058 GHz  7.764 GHz  0            81 s   f25ef3d
    =========  =======  =========  =========  ===========  =====  =======
 
+8.8 The filter swings past the op-amp's rated ends
+   The op-amp's rated swing ends (vdd - 0.1 V and 0.1 V) are not where the
+   control stops. Driven by a held pump current with the ring on fst and
+   slw, the filter rails at Vd = 0.667, 0.615 and 0.710 V at typical, slow
+   and fast (``model``, commit 616b72e, schematic), where band 0 runs at
+   5.533, 4.014 and 7.191 GHz. The reach of 8.7 was therefore only 7 to 8 %
+   above the ring's true top. The divider bench now takes the top of the
+   swing from the same railed filter, so the reach is 1.1 times band 0 at
+   the rail, and the divider still counted exactly at every corner, as
+   given below (``divider``, commit aa53e0c, schematic).
+
+   =========  =======  =========  =========  ===========  =====
+   corner     Vd       ring top   reach      count error  CPU
+   =========  =======  =========  =========  ===========  =====
+   typical    0.667 V  5.533 GHz  6.087 GHz  0            99 s
+   slow       0.615 V  4.013 GHz  4.415 GHz  0            111 s
+   fast       0.710 V  7.191 GHz  7.910 GHz  0            86 s
+   =========  =======  =========  =========  ===========  =====
+
 9. The ring's local gain
 ------------------------
 
