@@ -7,16 +7,18 @@
 rouleau-clock is a 3.2 GHz integer-N clock generator IP for the PHY of a wide
 stacked-memory interface, designed on the ASAP7 0.7 V FinFET predictive models.
 A 400 MHz reference and a feedback divider of 7, 8 or 9 give 2.8, 3.2 or
-3.6 GHz. The loop is designed for a bandwidth near 8 MHz, which is not measured
-yet, since the loop model that judges it is not built. The analog blocks are hand-written
-SPICE subcircuits; the control logic (SystemVerilog) and the real-number loop
-model are not built yet.
+3.6 GHz. The analog blocks are hand-written SPICE subcircuits, the control
+logic ``pll_ctrl`` is synthesisable SystemVerilog, and a real-number
+SystemVerilog model of the loop closes around that same logic for use in a
+chip team's own simulations.
 
 The loop is a type-II, third-order charge-pump PLL whose filter is a
 differential active second-order filter: the pump drives an op-amp's virtual
 ground through R1 and R2, R3 with C2 sets the zero, and C1 sets the third pole.
 The filter drives complementary fast (fst) and slow (slw) control voltages
-about one common mode, vcm = vdd/2.
+about one common mode, vcm = vdd/2. After each band search the controller
+trims the pump current so that the closed-loop bandwidth stays near 8 MHz at
+every rate and corner.
 
 ## 1. Block diagram
 
@@ -49,6 +51,8 @@ level above the op-amp, and `spice/pll.sp` is the loop top.
 | bias | spice/bias.sp | en iref vbn vbp vcm vdd vss |
 | clock buffer | spice/clkbuf.sp | in out vdd vss |
 | loop top | spice/pll.sp | ref bias_en pfd_en preset hold fup fdn rst nsel1 nsel0 band3..band0 icp4..icp0 clki clkq fb wide vdd vss |
+| loop controller | rtl/pll_ctrl.sv, rtl/ctrl_*.sv | listed in the controller datasheet (doc/pll_ctrl.rst), section 2 |
+| loop model | model/pll_model.sv, model/pll_*.sv | the blocks above in real numbers, closed around pll_ctrl |
 
 The pump takes vcm as the dump node of its steered currents, and the filter
 takes vbn to bias its op-amp; both ports come from the bias block.
@@ -57,7 +61,25 @@ Resistors and capacitors are ideal elements scaled by the corner parameters
 rscale and cscale (+-20 % at the slow and fast corners), since the kit has no
 passive devices.
 
-## 3. Results
+## 3. Control logic and model
+
+The controller runs the start-up sequence from reset: bias, filter preset, a
+band search of four binary steps and a fifth window on the other bracketing
+band, a pump trim of 512 reference cycles up and then down, and acquisition.
+It declares lock after 256 reference cycles with no wide pulse and exact
+counts, holds the pump and keeps its codes when a reference edge is missing,
+relocks on a rate change, and raises cal_fail when calibration cannot
+succeed. Its ports, its eight APB3 registers and its clock crossings are given
+in tables in the controller datasheet (doc/pll_ctrl.rst).
+
+The real-number model has one module a block in model/, fitted to the
+transistor benches at each corner by bench ``model``, and runs in Icarus
+Verilog around the real controller. Its blocks, parameters, assertions,
+runners and hooks are described in the model datasheet (doc/model.rst). A
+fitted parameter file for each corner is kept in tests/cases, each naming the
+run that wrote it.
+
+## 4. Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
 signoff/pll.toml`) on commit 54d5790, run as CI runs it (a fresh clone, an
@@ -110,7 +132,7 @@ specification that are not built yet (the model's rows, static phase, spur,
 hold drift, jitter, the logic and its flow) stand in `signoff/pending` with
 their reasons, together with the findings that are not met.
 
-## 4. Commands
+## 5. Commands
 
 The sign-off command `signoff`, installed on the design machines, is a tool
 this project needs: it runs the project's benches at the corners of the
@@ -118,28 +140,36 @@ specification and holds each figure to its limit. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
-On a fresh machine with ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff`,
-two commands do the work. Each installs the Python packages it uses (numpy,
-pytest).
+On a fresh machine with ngspice 45, Icarus Verilog 13, Verilator, the ASAP7
+kit in `$PDK_ROOT` and `signoff`, two commands do the work. Each installs the
+Python packages it uses (numpy, pytest).
 
 ```
-make main    # the whole transistor loop at typical, then its results table
+make main    # the model's cold start at typical through pll_ctrl, at N = 7, 8 and 9, as a table
 make test    # measurement tests, then signoff run on each configuration in signoff/
 ```
 
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
-divider, ring_tran, pfd_tran, divider_tran, pump_dc, pump_tran, pump_cm,
-bias_op, opamp_ac, filter_ac, filter_preset, loop_behavioural).
+model, divider, logic, ring_tran, ring_cap, pfd_tran, divider_tran, pump_dc,
+pump_tran, pump_cm, bias_op, opamp_ac, filter_ac, filter_preset,
+loop_behavioural). The model runs on its own with `make cold_start CORNER=slow
+NSEL=2` and `make from_state`, the model is set beside a whole transistor loop
+run with `make compare CORNER=slow LOOP_RUN=FOLDER`, and the controller is
+synthesised with `make logic_synth`.
 
-CI runs the stock ngspice 45 build. The design machines have a faster build
-of the same version, about 3.6 times faster on the ring bench, so run times
-are quoted with the build that made them.
+The run times quoted here are from the stock ngspice 45 build, which CI runs.
 
-## 5. Documents
+## 6. Documents
 
-- doc/design_review.rst: the findings of the plan's review and the test or run
-  that covers each.
+- doc/pll_ctrl.rst: the controller datasheet, with its ports, registers,
+  sequence and clock crossings.
+- doc/model.rst: the loop model datasheet, with its blocks, parameters,
+  assertions, fits and results.
+- doc/design_review.rst: the findings of the plan's review and of the first
+  landed loop's review, and the test or run that covers each.
 - doc/notes.rst: design failures met on the way, with cause and fix.
 - signoff/pending: every row, block and fault not met or not built yet.
 - doc/plots: tuning curves and the lock transient, drawn by `make plots`.
-- doc/records: block bench figures at one corner, written by `make records`.
+- doc/records: block bench figures at one corner (`make records`), the model
+  beside the whole transistor loop cycle by cycle at each corner
+  (`make compare`), and each bench's time in the sign-off run.
