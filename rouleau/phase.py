@@ -1,13 +1,6 @@
 # ==============================================================================
 # phase.py: per-reference-cycle phase error, edge counts and charge
 # ==============================================================================
-"""Figures of a loop taken one reference cycle at a time.
-
-The phase error of a cycle is t_fb - t_ref, the feedback edge less the reference edge nearest it,
-so a positive error is a late feedback edge, which the PFD answers with UP and the pump with a
-positive charge into xp.
-"""
-
 import numpy as np
 
 from .edges import MeasureError

@@ -1,13 +1,6 @@
 # ==============================================================================
 # plots.py: datasheet plots from bench run folders
 # ==============================================================================
-"""Draws the tuning curves from the oscillator bench's tuning.txt at each corner, and the lock
-transient from the loop bench's loop.raw. Usage:
-
-    python3 -m rouleau.plots tuning OUT.png CORNER=FOLDER ...
-    python3 -m rouleau.plots lock OUT.png FOLDER
-"""
-
 import sys
 from pathlib import Path
 

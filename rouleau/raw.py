@@ -1,7 +1,6 @@
 # ==============================================================================
 # raw.py: ngspice raw file reader
 # ==============================================================================
-"""Reads the binary and ASCII raw files that ngspice's `write` command makes."""
 
 from pathlib import Path
 
