@@ -396,7 +396,7 @@ exactly at every frequency.
    reference period, so the printed figure is Gardner's.
 
 8.3 Results
-   Bench ``model`` was run at each corner on commit 616b72e with the
+   Bench ``model`` was run at each corner on commit 6e9a915 with the
    schematic blocks (``signoff sim signoff/pll.toml model --corner C``).
    Every figure below is from the model fitted at that corner, at the code
    that the trim chose, and every row is met at every corner. The results
@@ -409,23 +409,23 @@ exactly at every frequency.
    Corner   N  Lock  BW    Peaking  PM    K tau2  Sampled  Band  icp  Vd      Kvco
                us    MHz   dB       deg   ratio   ratio               mV      GHz/V
    =======  =  ====  ====  =======  ====  ======  =======  ====  ===  ======  =====
-   typical  7  5.43  8.04  0.78     71.0  0.0459  0.0092   6     10   -38.9   1.60
-   typical  8  5.48  8.08  0.78     71.0  0.0461  0.0093   4     10   -47.8   1.83
-   typical  9  5.49  7.34  0.83     71.4  0.0421  0.0085   3     10   +25.9   1.89
-   slow     7  6.00  7.31  0.66     69.2  0.0403  0.0156   2     10   +89.2   1.06
-   slow     8  6.11  6.51  0.71     70.0  0.0363  0.0141   1     10   +138.2  1.09
-   slow     9  6.07  6.72  0.70     69.8  0.0374  0.0145   0     10   +118.1  1.26
-   fast     7  4.89  7.19  1.17     71.4  0.0419  0.0123   15    10   -84.3   1.80
-   fast     8  5.06  7.91  1.09     71.7  0.0462  0.0136   13    11   +10.9   2.06
-   fast     9  5.09  7.86  1.09     71.6  0.0459  0.0135   10    11   +15.7   2.30
+   typical  7  5.63  8.04  0.78     71.0  0.0459  0.0092   6     10   -38.9   1.60
+   typical  8  5.68  8.08  0.78     71.0  0.0461  0.0093   4     10   -47.8   1.83
+   typical  9  5.67  8.14  0.78     71.0  0.0464  0.0093   3     11   +25.9   1.89
+   slow     7  6.20  7.31  0.66     69.2  0.0403  0.0156   2     10   +89.2   1.06
+   slow     8  6.30  6.51  0.71     70.0  0.0363  0.0141   1     10   +138.2  1.09
+   slow     9  6.26  6.72  0.70     69.8  0.0374  0.0145   0     10   +118.1  1.26
+   fast     7  5.08  7.19  1.17     71.4  0.0419  0.0123   15    10   -84.3   1.80
+   fast     8  5.24  7.91  1.09     71.7  0.0462  0.0136   13    11   +10.9   2.06
+   fast     9  5.28  7.86  1.09     71.6  0.0459  0.0135   10    11   +15.7   2.30
    =======  =  ====  ====  =======  ====  ======  =======  ====  ===  ======  =====
 
    The ring's local gain at the lock points ranges over 1.60 to 1.89 GHz/V
    at typical, 1.06 to 1.26 GHz/V at slow and 1.80 to 2.30 GHz/V at fast. The
    fitted parameter files are ``tests/cases/typical.params``, ``slow.params``
    and ``fast.params``. With two ngspice runs side by side the bench took
-   754 s of CPU and 451 s of wall time at typical, 781 s and 452 s at slow
-   and 637 s and 393 s at fast, of which the cold starts took about 2 s
+   843 s of CPU and 554 s of wall time at typical, 895 s and 548 s at slow
+   and 889 s and 567 s at fast, of which the cold starts took about 2 s
    each. The trim leaves fu within 4.5 to 5.9 MHz.
 
 8.4 Model against transistors

@@ -757,7 +757,9 @@ they were merged. The commit named is the one that holds the fix.
    agreed). The phase-test flops
    carry the last cycle into the next near the threshold. Every test cycle now
    follows a cycle with no offset, so each starts from the locked state, and
-   both thresholds read 37 ps at typical.
+   both thresholds read 37 ps at typical with the 62 nm sample lines and
+   5 fF loads. Note that ``pfd_tran`` instead reaches each offset from a
+   smaller one, so its figures and these may differ by the flag's hysteresis.
 
 12.3 Block decks too long for a bench that every fault reruns
    One pfd_tran run cost 50 s, one pump_tran run 45 s and one divider_tran
@@ -795,8 +797,8 @@ they were merged. The commit named is the one that holds the fix.
 12.7 The model left the transistor loop at slow
    Started from the transistor run's own control (+151.6 mV, band 1), the
    model at slow moved 12 ps a cycle faster than the transistor loop and
-   ended 72 ps from it after 40 cycles (``make compare CORNER=slow`` on commit
-   616b72e against the loop bench run left in /work/runs/loop-slow). The ring
+   ended 72 ps from it after 40 cycles (``make compare CORNER=slow``, whose
+   record doc/records/model_vs_loop-slow.txt names its runs). The ring
    bench puts 3.2 GHz at +138.2 mV in band 1 at slow (bench model and the loop
    bench's own oscillator fit agree to 0.1 mV), while the ring inside the
    whole loop needed +151.6 mV in its free runs, so the model's ring runs
@@ -805,3 +807,13 @@ they were merged. The commit named is the one that holds the fix.
    ring runs at the transistor ring's free-run frequency, and from there the
    two stay within 8.6 ps at slow. Why the ring in the loop runs slower at
    slow is not known yet.
+
+12.8 The PFD changed under the fits
+   The first fits of the three corners (commit 616b72e) loaded the PFD with
+   5 fF on each output and used the 62 nm sample lines. The PFD on main now
+   has 59 nm sample lines and its bench loads it with the loop's pump and
+   bias, so the model bench's PFD deck now carries the same pump, bias and
+   R1 loads, and every corner was fitted again on commit 6e9a915. The
+   thresholds (early and late) now read 29.5 and 29.5 ps at typical, 43.0 and 41.5 ps at slow
+   and 23.0 and 21.5 ps at fast, from lock. The pump load made the PFD runs slower
+   (194 s of CPU at typical against 101 s).
