@@ -1,6 +1,7 @@
 # ==============================================================================
 # model.py: block fits, the model's cold starts and loop figures
 # ==============================================================================
+import math
 import os
 import subprocess
 import sys
@@ -294,7 +295,10 @@ def fit_filter(context, log):
     high, low = deck.figure(log, "vd_high_v"), deck.figure(log, "vd_low_v")
     if not low < 0 < high:
         raise fits.FitError(f"swing {low:g} to {high:g} V does not straddle 0")
-    return fit, high, low
+
+    # The swing is cut to the 0.1 mV grid of the ring rows, inward, so that the clipped control
+    # lies exactly on the end rows and never beyond them.
+    return fit, math.floor(high * 1e4) / 1e4, math.ceil(low * 1e4) / 1e4
 
 
 def fit_pump(logs):
