@@ -817,3 +817,12 @@ they were merged. The commit named is the one that holds the fix.
    thresholds (early and late) now read 29.5 and 29.5 ps at typical, 43.0 and 41.5 ps at slow
    and 23.0 and 21.5 ps at fast, from lock. The pump load made the PFD runs slower
    (194 s of CPU at typical against 101 s).
+
+12.9 Clipped control beyond the end rows
+   The logic bench with the fitted files of commit 6e9a915 counted 65
+   failures, every one a model assertion: the filter clips the control at
+   its fitted swing (0.710446 V at fast), while the end rows of each band
+   sat at the swing rounded to 0.1 mV (0.7104 V), so a clipped control lay
+   0.05 mV beyond them (cases top_swing, slip and no_lock). The bench now
+   cuts the swing inward to the rows' 0.1 mV grid before it writes both, so
+   a clipped control lies exactly on the end rows.
