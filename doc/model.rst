@@ -396,7 +396,7 @@ exactly at every frequency.
    reference period, so the printed figure is Gardner's.
 
 8.3 Results
-   Bench ``model`` was run at each corner on commit 6e9a915 with the
+   Bench ``model`` was run at each corner on commit 3db7226 with the
    schematic blocks (``signoff sim signoff/pll.toml model --corner C``).
    Every figure below is from the model fitted at that corner, at the code
    that the trim chose, and every row is met at every corner. The results
@@ -423,10 +423,10 @@ exactly at every frequency.
    The ring's local gain at the lock points ranges over 1.60 to 1.89 GHz/V
    at typical, 1.06 to 1.26 GHz/V at slow and 1.80 to 2.30 GHz/V at fast. The
    fitted parameter files are ``tests/cases/typical.params``, ``slow.params``
-   and ``fast.params``. With two ngspice runs side by side the bench took
-   843 s of CPU and 554 s of wall time at typical, 895 s and 548 s at slow
-   and 889 s and 567 s at fast, of which the cold starts took about 2 s
-   each. The trim leaves fu within 4.5 to 5.9 MHz.
+   and ``fast.params``. With one ngspice run at a time the bench took
+   931 s of CPU at typical, 1104 s at slow and 927 s at fast, of which the
+   cold starts took about 2 s each. Its ngspice runs can go three side by
+   side (ROULEAU_THREADS, default 3). The trim leaves fu within 4.5 to 5.9 MHz.
 
 8.4 Model against transistors
    ``make compare CORNER=C LOOP_RUN=FOLDER`` starts the model from the state
