@@ -296,8 +296,8 @@ def fit_filter(context, log):
     if not low < 0 < high:
         raise fits.FitError(f"swing {low:g} to {high:g} V does not straddle 0")
 
-    # The ring rows are written on a 0.1 mV grid, so the swing is rounded inward onto it; a clip
-    # even 20 uV beyond the end rows trips the ring's range assertion in every railed case.
+    # The swing is cut to the 0.1 mV grid of the ring rows, inward, so that the clipped control
+    # lies exactly on the end rows and never beyond them.
     return fit, math.floor(high * 1e4) / 1e4, math.ceil(low * 1e4) / 1e4
 
 
