@@ -289,9 +289,14 @@ marked as from the model.
        of each band.
      - ``tests/test_tuning.py`` (known line and S-curve, factor of 2, swapped
        sign). Bench ``osc`` reads 1.83, 1.08 and 2.09 GHz/V (commit 0a2e67d),
-       and 1.06 to 2.33 GHz/V over the lock points of the three rates.
-       ``make compare`` records the model against the whole transistor run,
-       cycle by cycle, in doc/records.
+       and 1.06 to 2.33 GHz/V over the lock points of the three rates. Bench
+       ``model`` takes the local gain at each rate's lock point for rows
+       bandwidth and peaking, and ``make compare`` records the model against
+       the whole transistor run, cycle by cycle, at each corner in
+       doc/records: from the same frequency it stays within 3.9, 8.6 and
+       1.8 ps at typical, slow and fast. At slow the ring inside the loop
+       needs 13.4 mV more control than the ring bench for 3.2 GHz, which is
+       not explained yet (pending row ``ring_in_loop_slow``).
    * - DR-20
      - serious
      - The divider was clocked at most 5 % above band 0 at Vd = 0, while the
