@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state compare logic_synth $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state compare logic_synth run_times $(BENCHES)
 
 all: test
 
@@ -71,6 +71,12 @@ LOOP_RUN ?= $(OUT)/loop-$(CORNER)/spec/loop/$(CORNER)
 compare:
 	$(PYTHON) -m rouleau.compare $(LOOP_RUN) $(PARAMS) doc/records/model_vs_loop-$(CORNER).txt \
 	  --corner $(CORNER) --work build/compare
+
+# ------------------------------------------------------------------------------
+# bench times of the last sign-off run: doc/records/run_times.txt
+# ------------------------------------------------------------------------------
+run_times:
+	$(PYTHON) -m rouleau.runtimes build/signoff/pll $$(git rev-parse --short HEAD) > doc/records/run_times.txt
 
 # ------------------------------------------------------------------------------
 # controller synthesis check

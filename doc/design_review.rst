@@ -143,9 +143,9 @@ pending row that stands for it in signoff/pending is named.
        crossings and doubled wire loads are make targets.
      - CI prints the wall time of the whole test command; the sign-off report
        (build/signoff/pll/report.json) holds each check's time. With the
-       stock ngspice the loop bench took 26 to 40 minutes a corner and the
-       whole command 40 minutes on commit 54d5790 (pending row
-       ``loop_run_time``).
+       stock ngspice the loop bench took 20 to 23 minutes a corner and the
+       whole command 2397 s on commit 8dd0b5c, of which the faults took
+       445 s (doc/records/run_times.txt, pending row ``loop_run_time``).
 
 Second reading of the plan
 --------------------------

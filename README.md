@@ -82,55 +82,90 @@ run that wrote it.
 ## 4. Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/pll.toml`) on commit 54d5790, run as CI runs it (a fresh clone, an
+signoff/pll.toml`) on commit 8dd0b5c, run as CI runs it (a fresh clone, an
 empty HOME and the stock ngspice 45), at the three corners of the
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and C
-+20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). Every figure is from
-schematic netlists, since no layout exists, and none is from the model, which
-is not built yet. The loop bench fits the band and control from the
-oscillator at the corner, moves the control until the ring inside the loop
-runs within 50 ppm of 3.2 GHz, and then runs the whole transistor loop for 40
-reference cycles from a 100 ps phase error.
++20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). No layout exists, so
+every transistor figure is from schematic netlists. The run ends SIGNOFF
+OPEN: every row in the tables is met at every corner where it applies, and
+the rows not built yet stand in `signoff/pending` with their reasons.
+
+### 4.1 Transistor benches
+
+The loop bench fits the band and control from the oscillator at the corner,
+moves the control until the ring inside the loop runs within 50 ppm of
+3.2 GHz, and then runs the whole transistor loop for 40 reference cycles from
+a 100 ps phase error. The figures of the transistor benches are given in the
+following table (schematic).
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| phase error, largest of the last 20 cycles | 4.5 ps | 17.4 ps | 10.0 ps | at most 20 ps | loop |
+| phase error, largest of the last 20 cycles | 4.96 ps | 16.29 ps | 9.86 ps | at most 20 ps | loop |
 | ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | loop |
 | cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | loop |
 | supply power in lock at 3.2 GHz, loop and buffers | 5.49 mW | 4.45 mW | 7.97 mW | at most 20 mW at typical | loop |
-| band and control of the lock point | 4, -46.8 mV | 1, +151.7 mV | 13, +10.6 mV | | loop |
+| band and control of the lock point | 4, -46.8 mV | 1, +151.6 mV | 13, +10.6 mV | | loop |
 | lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | 0.956 GHz | 2.614 GHz | at most 2.8 GHz | osc |
 | highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | 3.795 GHz | 6.758 GHz | at least 3.6 GHz | osc |
 | least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 9.9 % | 24.2 % | at least 3 % | osc |
 | largest adjacent band step | 9.8 % | 13.4 % | 6.3 % | | osc |
-| Kvco at 3.2 GHz | 1.29 GHz/V | 1.07 GHz/V | 1.40 GHz/V | | osc |
+| Kvco at 3.2 GHz, local within +-50 mV of the lock point | 1.83 GHz/V | 1.08 GHz/V | 2.09 GHz/V | | osc |
+| Kvco over the lock points of 2.8, 3.2 and 3.6 GHz | 1.60 to 1.91 GHz/V | 1.06 to 1.25 GHz/V | 1.72 to 2.33 GHz/V | | osc |
 | divider count error at N = 7, 8, 9 and across every nsel change | 0 | 0 | 0 | 0 | divider |
-| band search's highest clock (band 0, Vd = 0) | 4.616 GHz | 3.436 GHz | 5.905 GHz | | divider |
+| divider clock reached, 1.1 times band 0 with the filter at its top rail | 6.09 GHz | 4.41 GHz | 7.91 GHz | | divider |
 | PFD wide flag, feedback 100 ps early / late / aligned | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | pfd_tran |
+| PFD wide threshold, feedback early / late | 30 / 30 ps | 45 / 45 ps | 25 / 25 ps | 20 to 50 ps | pfd_tran |
+| op-amp phase margin in the filter, ring on fst and slw | 80.4 deg | 84.3 deg | 71.0 deg | at least 60 deg | opamp_ac |
+| filter transimpedance against H(s), 0.1 to 20 MHz | 0.70 %, 1.60 deg | 1.54 %, 3.47 deg | 0.51 %, 0.87 deg | 3 %, 5 deg | filter_ac |
 | settled shift of the op-amp input common mode in lock | 10.1 mV | 10.1 mV | 10.7 mV | at most 30 mV | pump_cm |
 
-The last four rows are the project's own, from a second reading of the plan
-(Design review, DR-12 to DR-16). At slow the phase error undershoots
-to -17.4 ps about 28 cycles after the start and decays slowly, so the lock
-row holds there with 2.6 ps to spare; over the last 20 of 80 cycles it read
-9.7 ps in the run on commit 67fe341. The largest band step at slow, 13.4 %,
-is above the plan's aim of 11 %; the overlap there is still 9.9 %.
+The rows from the divider onward are the project's own, from the two
+readings of the plan and of the first loop (Design review, DR-12 to DR-21).
+At slow the phase error of the loop bench undershoots and decays slowly, so
+the lock row holds there with 3.7 ps to spare. That run starts in calibrated
+frequency lock, and the pull-in from the preset state is not run on
+transistors yet (pending row `pull_in`).
 
-In that run `make test` took 2418 s on 8 cores, with the corners and benches
-side by side. The loop bench took 1894 s at typical, 1550 s at slow and
-2404 s at fast, of which its closed-loop run took 59,009 steps and 1428 s of
-CPU at typical, and 65,400 steps and 1733 s at fast. Its fast corner is over
-the 30 minutes a corner that the specification allows the whole transistor
-run; the two-run form that takes its place is not built yet (pending row
-`loop_run_time`). The plots in doc/plots are the tuning curves at the three
-corners (oscillator bench, run on commit 67fe341, whose ring is unchanged)
-and the lock transient at typical, drawn from this run's loop bench.
+### 4.2 Loop model and controller
 
-That run ends SIGNOFF OPEN, so the IP is not signed off: the rows in the
-table are met at every corner where they apply, and the rows of the
-specification that are not built yet (the model's rows, static phase, spur,
-hold drift, jitter, the logic and its flow) stand in `signoff/pending` with
-their reasons, together with the findings that are not met.
+Bench `model` fits the model's blocks at each corner, writes the parameter
+file and runs the model from reset through `pll_ctrl` at N = 7, 8 and 9. The
+bandwidth and peaking are those of the fitted loop at the icp code that the
+trim chose and at the ring's local gain at each rate's lock point. The figures
+are given in the following table (model, fitted to schematic runs at the
+corner).
+
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| lock from reset within 20 ps, N = 7 / 8 / 9 | 5.63 / 5.68 / 5.67 us | 6.20 / 6.30 / 6.26 us | 5.08 / 5.24 / 5.28 us | at most 10 us |
+| closed-loop bandwidth after trim, N = 7 / 8 / 9 | 8.04 / 8.08 / 8.14 MHz | 7.31 / 6.51 / 6.72 MHz | 7.19 / 7.91 / 7.86 MHz | 6 to 10 MHz |
+| peaking after trim, N = 7 / 8 / 9 | 0.78 / 0.78 / 0.78 dB | 0.66 / 0.71 / 0.70 dB | 1.17 / 1.09 / 1.09 dB | at most 1.5 dB |
+| K tau2 over its sampled-loop bound, worst rate | 0.046 | 0.040 | 0.046 | at most 1 |
+
+The controller's self-checking bench (bench `logic`) runs 64 cases around the
+model from the fitted parameter files, with no failure, and its Icarus reset
+test finds no unknown output. Verilator's lint with -Wall reports nothing.
+Both planted faults are caught: the missing-reference flop moved to the
+rising edge of fb fails 7 checks of the logic bench, and a decimal slip in C1
+raises the peaking to 5.6 to 8.2 dB.
+
+The model set beside the whole transistor loop from the same start, cycle by
+cycle, is recorded in doc/records at each corner. From the same frequency it
+stays within 3.9, 8.6 and 1.8 ps of the transistor run at typical, slow and
+fast. At slow the ring inside the loop needs 13.4 mV more control for 3.2 GHz
+than the ring bench gives, which is not explained yet (pending row
+`ring_in_loop_slow`). The step responses that the specification compares are
+not run yet.
+
+### 4.3 Run time
+
+In that run `make test` took 2397 s on 8 cores, 1940 s for the benches with
+every corner side by side and 445 s for the two faults. The longest benches
+were the oscillator bench (992 to 1335 s a corner) and the loop bench (1177 to
+1364 s). The times of every bench at every corner are in
+doc/records/run_times.txt. The whole transistor loop still runs at slow and
+fast, where the specification's two-run form is to take its place (pending
+row `loop_run_time`).
 
 ## 5. Commands
 
@@ -169,7 +204,9 @@ The run times quoted here are from the stock ngspice 45 build, which CI runs.
   landed loop's review, and the test or run that covers each.
 - doc/notes.rst: design failures met on the way, with cause and fix.
 - signoff/pending: every row, block and fault not met or not built yet.
-- doc/plots: tuning curves and the lock transient, drawn by `make plots`.
+- doc/plots: tuning curves (oscillator bench, run on commit 67fe341) and the
+  lock transient at typical (loop bench, sign-off run on commit 54d5790),
+  drawn by `make plots` and not redrawn since.
 - doc/records: block bench figures at one corner (`make records`), the model
   beside the whole transistor loop cycle by cycle at each corner
   (`make compare`), and each bench's time in the sign-off run.
