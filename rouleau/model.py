@@ -45,9 +45,10 @@ wrdata {name}.txt v(spine_i)
 """
 
 
-def _ring_runs(context, points, periods, threads):
-    """{(band, vd): Hz} for every point, each run long enough for RISES spine edges."""
-    found, todo = {}, list(points)
+def _ring_runs(context, periods, threads):
+    """{(band, vd): Hz} for every point of periods {(band, vd): expected period in s}, each run long
+    enough for RISES spine edges."""
+    found, todo = {}, list(periods)
     for attempt in range(3):
         if not todo:
             break
@@ -81,14 +82,14 @@ def _spine_rises(path, vdd):
 def band_rows(context, threads):
     """Every band at Vd = 0. Bands 0, 5, 10 and 15 run first, and set the length of the others."""
     first = {(band, 0.0): 0.55e-9 for band in (0, 5, 10, 15)}
-    rows = _ring_runs(context, first, first, threads)
+    rows = _ring_runs(context, first, threads)
     known = sorted((band, 1 / rows[band, 0.0]) for band, _ in rows)
     guess = {}
     for band in range(16):
         if (band, 0.0) not in rows:
             period = float(np.interp(band, [b for b, _ in known], [p for _, p in known]))
             guess[band, 0.0] = 1.1 * period
-    rows.update(_ring_runs(context, guess, guess, threads))
+    rows.update(_ring_runs(context, guess, threads))
     return rows
 
 
@@ -127,7 +128,7 @@ def tuning_rows(context, threads, swing):
         period = 1 / rows[band, 0.0]
         for vd in COARSE_CONTROLS:
             ends[band, vd] = period * (1.3 if vd < 0 else 1.05)
-    rows.update(_ring_runs(context, ends, ends, threads))
+    rows.update(_ring_runs(context, ends, threads))
 
     near = {}
     for n, band in kept.items():
@@ -135,7 +136,7 @@ def tuning_rows(context, threads, swing):
         for vd in (round(point - POINT_OFFSET, 4), round(point + POINT_OFFSET, 4)):
             if (band, vd) not in rows:
                 near[band, vd] = 1.1 / (n * REFERENCE_HZ)
-    rows.update(_ring_runs(context, near, near, threads))
+    rows.update(_ring_runs(context, near, threads))
     return rows, kept
 
 
