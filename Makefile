@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state compare logic_synth run_times $(BENCHES)
+.PHONY: all setup test unit signoff main plots records cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
 
 all: test
 
@@ -66,11 +66,17 @@ from_state:
 # ------------------------------------------------------------------------------
 # model against the whole transistor loop: make compare CORNER=slow
 # ------------------------------------------------------------------------------
-LOOP_RUN ?= $(OUT)/loop-$(CORNER)/spec/loop/$(CORNER)
+LOOP_RUN ?= $(OUT)/loop_whole-$(CORNER)/spec/loop_whole/$(CORNER)
 
 compare:
 	$(PYTHON) -m rouleau.compare $(LOOP_RUN) $(PARAMS) doc/records/model_vs_loop-$(CORNER).txt \
 	  --corner $(CORNER) --work build/compare
+
+# the whole transistor loop from calibrated lock, with the model beside it:
+# make loop_whole CORNER=slow
+loop_whole:
+	$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(CORNER) --out $(OUT)/loop_whole-$(CORNER)
+	$(MAKE) compare CORNER=$(CORNER)
 
 # ------------------------------------------------------------------------------
 # bench times of the last sign-off run: doc/records/run_times.txt

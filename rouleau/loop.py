@@ -202,7 +202,7 @@ def calibrate(runs, band, vd, gain):
     return best
 
 
-def run(context):
+def whole(context, cycles=REFERENCE_CYCLES):
     band, vd, gain = fit_oscillator(context)
     fit = {"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9}
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
@@ -210,7 +210,7 @@ def run(context):
     vd, error, fb, ref_delay = calibrate(runs, band, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
-    stop = first + (REFERENCE_CYCLES + 0.6) / REFERENCE
+    stop = first + (cycles + 0.6) / REFERENCE
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     cpu = context.cpu_seconds
     data = runs.run("loop", params, stop)
@@ -222,15 +222,21 @@ def run(context):
     return figures
 
 
+def run(context):
+    return whole(context)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if argv == ["run"]:
             ngspice.report(run(ngspice.Context.from_environment()))
+        elif argv == ["whole"]:
+            ngspice.report(whole(ngspice.Context.from_environment()))
         elif len(argv) == 4 and argv[0] == "analyse":
             ngspice.report(analyse(raw.read(argv[1]), int(argv[2]), float(argv[3])))
         else:
-            print("usage: python3 -m rouleau.loop run | analyse RAW N VDD", file=sys.stderr)
+            print("usage: python3 -m rouleau.loop run | whole | analyse RAW N VDD", file=sys.stderr)
             return 2
     except (ValueError, raw.RawError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,0 +1,55 @@
+settle: the settling run, PFD to filter on transistors around the fitted ring
+*==============================================================================
+* settle.sp  settling run of the two-run form
+*==============================================================================
+* The PFD, pump, filter with its op-amp, and bias are transistors. The ring
+* and divider are the subcircuit ringfit, which the bench driver writes from
+* ring runs at the same corner and includes beside this deck.
+.include ../spice/filter.sp
+
+*------------------------------------------------------------------------------
+* start point and reference
+*------------------------------------------------------------------------------
+* vd0 and phase0 set the filter's control and the feedback phase at the
+* start; fstep is the reference's relative frequency offset. With pre = 1
+* the filter starts in preset, which ends at tpre; ten raises the PFD enable.
+.param vd0=0 phase0=0 fstep=0 fref=400meg tref=2n pre=1 tpre=0.2n ten=0.5n
+.param nfb=8 cfst=250f cslw=260f
+
+Vsup    vdd    0  {vdd}
+Vrsup   rvdd   0  {vdd}
+Vref    refs   0  pulse(0 {vdd} {tref} 10p 10p {0.5/(fref*(1+fstep))-10p} {1/(fref*(1+fstep))})
+Xref1   0 rvdd refs  refb  INVx2_ASAP7_75t_R
+Xref2   0 rvdd refb  ref   INVx4_ASAP7_75t_R
+
+* controller outputs through kit inverters
+Vpen    pens   0  pwl(0 0 {ten} 0 {ten+10p} {vdd})
+Xpen1   0 rvdd pens  penb  INVx2_ASAP7_75t_R
+Xpen2   0 rvdd penb  pen   INVx2_ASAP7_75t_R
+Vpre    pres   0  pwl(0 {pre*vdd} {tpre} {pre*vdd} {tpre+10p} 0)
+Xpre1   0 rvdd pres  preb  INVx2_ASAP7_75t_R
+Xpre2   0 rvdd preb  preset INVx2_ASAP7_75t_R
+
+*------------------------------------------------------------------------------
+* transistor blocks, connected as in the loop top; code 16, hold off
+*------------------------------------------------------------------------------
+Xbias   vdd iref vbn vbp vcm vdd 0  bias
+Xpfd    ref fb pen up upb dn dnb wide vdd 0  pfd
+Xpump   up upb dn dnb 0 0 0 vdd 0 0 0 0 iref vcm xp xn vdd 0  pump
+Xfilt   xp xn preset vcm vbn fst slw vdd 0  filter
+Cwide   wide   0  {1f*cscale}
+
+*------------------------------------------------------------------------------
+* fitted ring and divider
+*------------------------------------------------------------------------------
+Xvco    fst slw fb vdd 0  ringfit
+
+.ic v(fst)={vdd/2+vd0/2} v(slw)={vdd/2-vd0/2} v(xvco.theta)={phase0}
+.ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd} v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+
+.option rshunt=1e9 cshunt=5e-17 chgtol=1e-16 abstol=1e-13
+
+.control
+tran 1p 10n 0 2p
+.endc
+.end
