@@ -35,8 +35,9 @@ SIGN_RESOLUTION = 1e-12  # s; smaller errors are left to the pump's mismatch
 VECTORS = ("time", "ref", "fb", "clk", "ipump", "isupply")
 
 
-def analyse(data, ratio, vdd, hysteresis=0.05):
-    """Figures of the run in data ({vector: array}), with feedback ratio N and supply vdd."""
+def analyse(data, ratio, vdd, hysteresis=0.05, lock_cycles=LOCK_CYCLES):
+    """Figures of the run in data ({vector: array}), with feedback ratio N and supply vdd. With
+    lock_cycles None, the lock error and power over the last cycles are left out (short runs)."""
     data = {name: vector(data, name) for name in VECTORS}
     time = data["time"]
     level, band = vdd / 2, hysteresis * vdd
@@ -44,7 +45,6 @@ def analyse(data, ratio, vdd, hysteresis=0.05):
     fb = edges.crossings(time, data["fb"], level, True, band)
     clock = edges.crossings(time, data["clk"], level, True, band)
     when, errors = phase.phase_errors(ref, fb)
-    _, lock_errors = phase.last_cycles(when, errors, LOCK_CYCLES, "paired reference cycles")
 
     # cycles that start before the ring's first edge or end after its last are not counted
     counted = ref[(ref >= clock[0]) & (ref <= clock[-1])] if len(clock) else ref
@@ -57,18 +57,20 @@ def analyse(data, ratio, vdd, hysteresis=0.05):
     _, last_charges = phase.last_cycles(centres, charges, COUNT_CYCLES, "cycles with charge")
     wrong, judged = phase.sign_errors(last_errors, last_charges, SIGN_RESOLUTION)
 
-    start, stop = when[-LOCK_CYCLES], when[-1]
-    power = vdd * edges.average(time, data["isupply"], start, stop)
-    return {
-        "lock_error_ps": abs(phase.worst(lock_errors)) * 1e12,
+    figures = {
         "first_error_ps": errors[0] * 1e12,
         "last_error_ps": errors[-1] * 1e12,
         "count_error": int(np.max(np.abs(last_counts - ratio))),
         "sign_error": wrong if judged else float("nan"),
         "sign_judged": judged,
-        "power_mw": power * 1e3,
         "cycles": len(errors),
     }
+    if lock_cycles:
+        _, lock_errors = phase.last_cycles(when, errors, lock_cycles, "paired reference cycles")
+        start, stop = when[-lock_cycles], when[-1]
+        figures["lock_error_ps"] = abs(phase.worst(lock_errors)) * 1e12
+        figures["power_mw"] = vdd * edges.average(time, data["isupply"], start, stop) * 1e3
+    return figures
 
 
 # ==============================================================================
@@ -180,7 +182,8 @@ def first_reference(fb, period=1 / REFERENCE):
 
 
 def calibrate(runs, band, vd, gain):
-    """Move the control until the ring in the loop runs at the target; the last run's state is kept.
+    """Move the control until the ring in the loop runs at the target: (vd, relative error, feedback
+    edges, reference delay, frequency) of the best free run.
 
     The first step uses the oscillator bench's gain; later steps use the gain seen between the
     last two runs, since the ring inside the loop carries other loads and ripple on its control.
@@ -192,7 +195,7 @@ def calibrate(runs, band, vd, gain):
         print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
         points.append((vd, frequency))
         if best is None or abs(error) < abs(best[1]):
-            best = (vd, error, fb, ref_delay)
+            best = (vd, error, fb, ref_delay, frequency)
         if abs(error) < CALIBRATION["tolerance"]:
             break
         if len(points) > 1 and points[-1][0] != points[-2][0]:
@@ -202,41 +205,39 @@ def calibrate(runs, band, vd, gain):
     return best
 
 
-def whole(context, cycles=REFERENCE_CYCLES):
-    band, vd, gain = fit_oscillator(context)
-    fit = {"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9}
-    print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
+def transistor_run(context, band, vd, gain, cycles, name="loop"):
+    """The whole transistor loop from calibrated frequency lock with a PHASE_START error: (figures,
+    data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock error or power."""
     runs = LoopRuns(context)
-    vd, error, fb, ref_delay = calibrate(runs, band, vd, gain)
+    vd, error, fb, ref_delay, frequency = calibrate(runs, band, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (cycles + 0.6) / REFERENCE
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
-    cpu = context.cpu_seconds
-    data = runs.run("loop", params, stop)
-    figures = analyse(data, RATIO, context.vdd)
-    figures.update(fit)
-    figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
-                    "loop_steps": len(data["time"]), "loop_cpu_s": context.cpu_seconds - cpu,
+    data = runs.run(name, params, stop)
+    figures = analyse(data, RATIO, context.vdd, lock_cycles=LOCK_CYCLES if cycles >= LOCK_CYCLES else None)
+    figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6, "steps": len(data["time"])})
+    return figures, data, frequency
+
+
+def whole(context, cycles=REFERENCE_CYCLES):
+    band, vd, gain = fit_oscillator(context)
+    print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
+    figures, data, _ = transistor_run(context, band, vd, gain, cycles)
+    figures.update({"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9, "loop_steps": figures.pop("steps"),
                     "bench_cpu_s": context.cpu_seconds})
     return figures
-
-
-def run(context):
-    return whole(context)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv == ["run"]:
-            ngspice.report(run(ngspice.Context.from_environment()))
-        elif argv == ["whole"]:
+        if argv == ["whole"]:
             ngspice.report(whole(ngspice.Context.from_environment()))
         elif len(argv) == 4 and argv[0] == "analyse":
             ngspice.report(analyse(raw.read(argv[1]), int(argv[2]), float(argv[3])))
         else:
-            print("usage: python3 -m rouleau.loop run | whole | analyse RAW N VDD", file=sys.stderr)
+            print("usage: python3 -m rouleau.loop whole | analyse RAW N VDD", file=sys.stderr)
             return 2
     except (ValueError, raw.RawError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

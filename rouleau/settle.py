@@ -2,36 +2,40 @@
 # settle.py: settling runs around the fitted ring and divider
 # ==============================================================================
 import math
-import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import deck, edges, ngspice, phase, raw
+from . import deck, edges, phase, raw
 from .raw import vector
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "settle.sp"
-CAP_DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_cap.sp"
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "settle.sp"
+CAP_DECK = ROOT / "benches" / "ring_cap.sp"
 REFERENCE = 400e6  # Hz
 RATIO = 8
 PHASE_START = 100e-12  # s, the reference leads the first feedback edge by this
-FIRST_EDGE = 1  # feedback cycle whose edge the first reference edge leads
-PHASE0 = 0.5  # cycles; the feedback is low when the PFD is enabled, and rises at 1.25 ns
+PHASE0 = 0.5  # cycles; the feedback is low when the PFD is enabled, and first rises at 1.25 ns
+FIRST_EDGE = 1  # the first reference edge leads the feedback edge of this cycle
 TABLE_STEP = 0.005  # V, grid of the ring's table
 EDGE_GAIN = 10  # tanh gain of the feedback edge; 10 % to 90 % spans 0.035 of a cycle
-MAX_STEP = 25e-12  # s
+MAX_STEP = 25e-12  # s; the edges, not this, set about 350 steps a cycle
+FREQUENCY_STEP = 0.0025
 
 # ==============================================================================
 # fitted ring and divider
 # ==============================================================================
 RINGFIT = """\
+* ringfit.sp  fitted ring and divider of the settling run, written by rouleau/settle.py
 .subckt ringfit fst slw fb vdd vss
 * control ports, as measured on the ring at this corner
 Cfst    fst    vss  {cfst:.6e}
 Cslw    slw    vss  {cslw:.6e}
 
 * feedback phase against the nominal reference, in cycles, on 1 nF
-Bphase  vss    theta  I = 1n*(pwl(v(fst,slw), {table})/{ratio} - {reference:.6e})
+Bphase  vss    theta  I = 1n*(pwl(v(fst,slw),
++ {table})/{ratio} - {reference:.6e})
 Ctheta  theta  vss  1n
 
 * divider output, rising where the phase passes a whole cycle
@@ -43,11 +47,13 @@ Xfb2    vss vdd fbb  fb   INVx4_ASAP7_75t_R
 
 
 def ringfit(curve, low, high, cfst, cslw, ratio=RATIO, reference=REFERENCE):
-    """The ringfit subcircuit: the band's curve sampled every TABLE_STEP from low to high volts,
-    linear beyond both ends, and the ring's control-port capacitances in F."""
+    """The ringfit subcircuit: curve (f_ghz against Vd) sampled every TABLE_STEP from low to high
+    volts, linear beyond both ends, and the control-port capacitances in F."""
     if not high > low:
         raise ValueError(f"table span {low:g} to {high:g} V is empty")
-    controls = np.arange(math.floor(low / TABLE_STEP), math.ceil(high / TABLE_STEP) + 1) * TABLE_STEP
+    if not (cfst > 0 and cslw > 0):
+        raise ValueError(f"control-port capacitance {cfst:g}, {cslw:g} F")
+    controls = np.arange(math.ceil(low / TABLE_STEP - 1e-9), math.floor(high / TABLE_STEP + 1e-9) + 1) * TABLE_STEP
     points = [f"{vd:.4f}, {curve.frequency(vd) * 1e9:.7e}" for vd in controls]
     table = ",\n+ ".join(", ".join(points[k:k + 4]) for k in range(0, len(points), 4))
     return RINGFIT.format(cfst=cfst, cslw=cslw, table=table, ratio=ratio, reference=reference, gain=EDGE_GAIN)
@@ -60,31 +66,37 @@ def control_capacitance(context, band):
 
 
 # ==============================================================================
-# one segment
+# segments
 # ==============================================================================
+@dataclass
+class Segment:
+    name: str
+    preset: bool  # start with C2 discharged at Vd = 0, in preset
+    vd: float  # V, the filter's control at the start
+    cycles: int
+    start: float = PHASE_START  # s, first error asked for
+    fstep: float = 0.0  # relative reference offset from the first edge
+
+
 SAVED = ("let ref = v(ref)\nlet fb = v(fb)\nlet vd = v(fst) - v(slw)\n"
          "let ipump = (@r.xfilt.r1p[i] - @r.xfilt.r1n[i]) / 2\n"
          "write {file} ref fb vd ipump")
 SAVE_LINES = ".save v(ref) v(fb) v(fst) v(slw) @r.xfilt.r1p[i] @r.xfilt.r1n[i]"
 
 
-def segment_params(kind, vd, fstep=0.0, start=PHASE_START):
-    """Deck parameters of a segment: 'preset' starts with C2 discharged at Vd = 0, 'lock' at vd."""
-    tref = (FIRST_EDGE - PHASE0) / REFERENCE - start
-    params = {"vd0": f"{vd:.6f}", "phase0": PHASE0, "fstep": f"{fstep:g}", "tref": f"{tref:.6e}"}
-    params["pre"] = 1 if kind == "preset" else 0
-    return params
-
-
-def run_segment(context, name, params, cycles, ringfit_path):
-    stop = (FIRST_EDGE + cycles + 0.5) / REFERENCE
-    control = f"tran 1p {stop:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{name}.raw")
-    body = deck.body(DECK, params, control) + "\n" + SAVE_LINES
-    return name, body, (ringfit_path,)
+def deck_run(segment, ringfit_path):
+    """(name, body, includes) of a segment's run."""
+    period = 1 / (REFERENCE * (1 + segment.fstep))
+    tref = (FIRST_EDGE - PHASE0) / REFERENCE - segment.start
+    params = {"vd0": f"{segment.vd:.6f}", "phase0": PHASE0, "fstep": f"{segment.fstep:g}",
+              "tref": f"{tref:.6e}", "pre": 1 if segment.preset else 0}
+    stop = tref + (segment.cycles + 0.5) * period
+    control = f"tran 1p {stop:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{segment.name}.raw")
+    return segment.name, deck.body(DECK, params, control) + "\n" + SAVE_LINES, (ringfit_path,)
 
 
 def errors(data, vdd):
-    """(reference edge times, errors t_fb - t_ref) of a segment."""
+    """(reference edge times, errors t_fb - t_ref) of a segment's run."""
     time = vector(data, "time")
     level, band = vdd / 2, 0.05 * vdd
     ref = edges.crossings(time, vector(data, "ref"), level, True, band)
@@ -92,18 +104,9 @@ def errors(data, vdd):
     return phase.phase_errors(ref, fb)
 
 
-def trial(context):
-    """A timing run: 20 cycles from lock at Vd = 0 on a made-up flat curve."""
-    from .tuning import Curve
-    curve = Curve({-0.3: 2.8, 0.0: 3.2, 0.3: 3.6})
-    path = context.folder / "ringfit.sp"
-    path.write_text(ringfit(curve, -0.3, 0.3, 250e-15, 260e-15))
-    run = run_segment(context, "trial", segment_params("lock", 0.0), 20, path)
-    context.run_many([run])
-    found = errors(raw.read(context.folder / "trial.raw"), context.vdd)
-    return {"cycles": len(found[1]), "first_error_ps": found[1][0] * 1e12, "last_error_ps": found[1][-1] * 1e12,
-            "cpu_s": context.cpu_seconds}
-
-
-if __name__ == "__main__":
-    sys.exit(ngspice.command(trial))
+def read(context, segment):
+    """(times, errors) of a segment that has run; every reference cycle asked for must pair."""
+    times, found = errors(raw.read(context.folder / f"{segment.name}.raw"), context.vdd)
+    if len(found) < segment.cycles:
+        raise edges.MeasureError(f"{segment.name}: {len(found)} cycles paired, {segment.cycles} run")
+    return times[:segment.cycles], found[:segment.cycles]
