@@ -58,10 +58,12 @@ cold_start:
 	$(PYTHON) -m rouleau.icarus cold-start --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
 	  --out build/model/cold_start-$(CORNER)-$(NSEL)
 
-# make from_state BAND=4 ICP=16 VD=-0.048 PHASE=100e-12
+# make from_state BAND=4 ICP=16 VD=-0.048 PHASE=100e-12 FSTEP=0.0025
+FSTEP  ?= 0
+
 from_state:
 	$(PYTHON) -m rouleau.icarus from-state --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
-	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --out build/model/from_state-$(CORNER)-$(NSEL)
+	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --fstep $(FSTEP) --out build/model/from_state-$(CORNER)-$(NSEL)
 
 # ------------------------------------------------------------------------------
 # model against the whole transistor loop: make compare CORNER=slow

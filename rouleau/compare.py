@@ -98,9 +98,9 @@ def summary(pairs, tail=TAIL):
 # ==============================================================================
 # record
 # ==============================================================================
-def model_errors(params_path, work, cycles, band, vd, first):
+def model_errors(params_path, work, cycles, band, vd, first, fstep=0.0):
     result = icarus.run("from_state", params_path, work, cycles, nsel=N_SEL, band=band, icp=ICP,
-                        vd=f"{vd:.6f}", phase=f"{first:.6e}")
+                        vd=f"{vd:.6f}", phase=f"{first:.6e}", fstep=f"{fstep:.6e}")
     return [cycle.err_s for cycle in result.log.cycles]
 
 

@@ -196,6 +196,7 @@ def main(argv=None):
     parser.add_argument("--icp", type=int)
     parser.add_argument("--vd", type=float)
     parser.add_argument("--phase", type=float, help="fb edge minus ref edge at the start, s")
+    parser.add_argument("--fstep", type=float, default=0.0, help="reference frequency step from the first edge, relative")
     args = parser.parse_args(argv)
 
     runner = args.runner.replace("-", "_")
@@ -205,6 +206,7 @@ def main(argv=None):
             if getattr(args, name) is None:
                 parser.error(f"from-state needs --{name}")
             plusargs[name] = getattr(args, name)
+        plusargs["fstep"] = args.fstep
     try:
         result = run(runner, args.params, args.out, args.cycles, args.rtl, **plusargs)
     except IcarusError as error:

@@ -11,7 +11,7 @@ module from_state;
   logic [15:0] prdata;
 
   int    cycles, nsel, band, icp;
-  real   vd, phase;
+  real   vd, phase, fstep;
   string log_file;
 
   // -------------------------------------------------------------------------
@@ -61,11 +61,18 @@ module from_state;
     if (!$value$plusargs("vd=%f", vd))         $fatal(1, "from_state: no +vd=VOLTS given");
     if (!$value$plusargs("phase=%f", phase))   $fatal(1, "from_state: no +phase=SECONDS given");
     if (!$value$plusargs("log=%s", log_file)) log_file = "from_state.log";
+    if (!$value$plusargs("fstep=%f", fstep))   fstep = 0.0;
     if (nsel < 0 || nsel > 2)   $fatal(1, "from_state: +nsel=%0d is not 0, 1 or 2", nsel);
     if (band < 0 || band > 15)  $fatal(1, "from_state: +band=%0d is not 0..15", band);
     if (icp < 1 || icp > 31)    $fatal(1, "from_state: +icp=%0d is not 1..31", icp);
     if (phase <= -u_ref.first_edge + 50e-12 || phase >= 1e-9)
       $fatal(1, "from_state: +phase=%g s is outside -1.2 ns..1 ns", phase);
+    if (fstep <= -0.1 || fstep >= 0.1)
+      $fatal(1, "from_state: +fstep=%g is outside -0.1..0.1", fstep);
+
+    // The reference period is left alone at fstep = 0, so that a plain run
+    // keeps exactly its old edges.
+    if (fstep != 0.0) u_ref.set_frequency(1.0 / u_ref.period * (1.0 + fstep));
 
     // controls
     force dut.bias_en = 1'b1;

@@ -79,3 +79,35 @@ def test_free_run_frequency_takes_the_last_run():
 def test_missing_free_run_fails():
     with pytest.raises(CompareError):
         compare.free_run_frequency(LOG)
+
+
+# ------------------------------------------------------------------------------
+# reference frequency step in the model run
+# ------------------------------------------------------------------------------
+TYPICAL = compare.icarus.ROOT / "tests" / "cases" / "typical.params"
+START = dict(nsel=1, band=4, icp=16, vd="-0.047749")
+
+
+def test_no_step_keeps_the_plain_run(tmp_path):
+    plain = compare.icarus.run("from_state", TYPICAL, tmp_path / "plain", 30, phase="99.2e-12", **START)
+    stepped = compare.model_errors(TYPICAL, tmp_path / "zero", 30, 4, -0.047749, 99.2e-12, fstep=0.0)
+    assert stepped == [cycle.err_s for cycle in plain.log.cycles]
+
+
+@pytest.mark.parametrize("fstep", [0.0025, -0.0025])
+def test_frequency_step_moves_the_reference(tmp_path, fstep):
+    result = compare.icarus.run("from_state", TYPICAL, tmp_path, 60, phase="0", fstep=fstep, **START)
+    times = np.array([cycle.t_ref_s for cycle in result.log.cycles])
+    errors = np.array([cycle.err_s for cycle in result.log.cycles])
+    assert times[0] == pytest.approx(1.25e-9, abs=1e-15)
+    # the log prints seven digits, so the period is read over the whole run
+    assert times[-1] - times[0] == pytest.approx(59 * 2.5e-9 / (1 + fstep), abs=2e-13)
+    # a fast reference leaves the feedback late at first, a slow one early
+    assert errors[0] == pytest.approx(0, abs=0.05e-12)
+    assert np.sign(fstep) * errors[1] == pytest.approx(2.5e-9 * abs(fstep) / (1 + fstep), rel=0.05)
+    assert 3e-12 < np.sign(fstep) * errors[20] < 60e-12
+
+
+def test_frequency_step_out_of_range_fails(tmp_path):
+    with pytest.raises(compare.icarus.IcarusError, match="fstep"):
+        compare.model_errors(TYPICAL, tmp_path, 10, 4, -0.047749, 0.0, fstep=0.5)
