@@ -845,3 +845,27 @@ they were merged. The commit named is the one that holds the fix.
    0.05 mV beyond them (cases top_swing, slip and no_lock). The bench now
    cuts the swing inward to the rows' 0.1 mV grid before it writes both, so
    a clipped control lies exactly on the end rows.
+
+13. Step comparison
+-------------------
+
+13.1 The zero read the static phase error
+   Fitted to the 41 cycles of the whole transistor run from a 100 ps start
+   (doc/records/model_vs_loop-CORNER.txt), the linear reference loop put the
+   transistor's zero far from one at typical and slow, while the model's
+   trajectories read within 2 % of one. The zero (tau2 = 231 ns at typical)
+   sets the overshoot and its slow return, and over 100 ns a settled phase
+   error of a few ps moves the same cycles, so the fit bent the zero to meet
+   the transistor's static error. An ``offset`` parameter of
+   ``rouleau.steps.identify`` now fits the settled error, about which the
+   loop answers the step, and the figure is still taken over gain and zero
+   alone.
+
+13.2 The offset blurs the zero over short runs
+   With the offset fitted, two identical 41-cycle phase steps of the
+   reference loop (typical fit, 0.1 ps resolution) read 6.4 % on the zero,
+   above the 2 % that identical runs must stay under, and 1.5 % over 100
+   cycles. The offset is therefore left out by default and is meant for the
+   settling run (about 100 cycles) and the frequency-step run. Over ten
+   cycles gain and offset could not be told apart (the fit put the offset at
+   tens of ps), so the offset needs 30 cycles or more, as the zero does.
