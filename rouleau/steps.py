@@ -13,7 +13,7 @@ MIN_CYCLES = {"gain": 8, "zero": 30, "offset": 30}  # cycles a parameter needs b
 OFFSET_SHARE = 0.5  # largest fitted offset, of the largest error
 MAX_CORRELATION_CONDITION = 1e6
 START_TOLERANCE = 5e-12  # s, largest gap between two runs' first errors
-SCALE_RANGE = (0.05, 20.0)  # a fitted scale beyond these has found no loop response
+SCALE_RANGE = (0.05, 20.0)  # bounds of a fitted scale
 ITERATIONS = 60
 DERIVATIVE_STEP = 1e-5  # in log scale
 STATIC_CYCLES = 10
@@ -206,9 +206,11 @@ def identify(errors, loop, kind, fstep=0.0, parameters=PARAMETERS):
         if np.max(np.abs(move)) < 1e-9:
             break
 
+    # A fit that ends on its bounds has found no loop response.
     scales = np.exp(unknowns[:len(names)])
-    if np.any(scales < SCALE_RANGE[0]) or np.any(scales > SCALE_RANGE[1]):
-        raise StepError(f"fitted scales {dict(zip(names, scales))} lie outside {SCALE_RANGE}: "
+    pinned = np.any(np.abs(unknowns[:len(names)]) > 0.99 * math.log(SCALE_RANGE[1]))
+    if pinned or (with_offset and abs(unknowns[-1] * RESOLUTION) > 0.99 * OFFSET_SHARE * abs(values).max()):
+        raise StepError(f"the fit ran to its bounds (scales {', '.join(f'{name} {value:.3g}' for name, value in zip(names, scales))}): "
                         "no loop response in the errors")
 
     # standard errors
@@ -267,8 +269,8 @@ def _offset_fit(times, errors, tau):
 
 
 def static_phase(times, errors, tau=None):
-    """The settled phase error in s: offset of offset + a exp(-(t - t0) / tau) over the cycles
-    given, with tau given or searched from 20 ns to 3 us."""
+    """The settled phase error in s, the constant term of a fit of c + a exp(-(t - t0) / tau)
+    over the cycles given, with tau given or searched from 20 ns to 3 us."""
     times, errors = _checked(times, "times"), _checked(errors)
     if len(times) != len(errors):
         raise StepError(f"{len(times)} times beside {len(errors)} errors")

@@ -141,7 +141,7 @@ def test_swapped_pump_sign_fails():
         steps.step_error_pct(growing, response("phase"), LOOP, "phase")
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "flat", "lengths", "start", "kind", "no_step", "phase_fstep",
+@pytest.mark.parametrize("case", ["nan", "short", "flat", "drift", "lengths", "start", "kind", "no_step", "phase_fstep",
                                   "parameter", "zero_in_ten", "two_rows"])
 def test_garbled_input_fails(case):
     kind, measured, modelled, fstep, parameters = "phase", response("phase"), response("phase"), 0.0, ("gain", "zero")
@@ -152,6 +152,8 @@ def test_garbled_input_fails(case):
         measured, modelled, parameters = measured[:5], modelled[:5], ("gain",)
     elif case == "flat":
         measured = np.full(41, FIRST)
+    elif case == "drift":
+        measured = FIRST * np.linspace(1, 0.7, 41)
     elif case == "lengths":
         modelled = modelled[:40]
     elif case == "start":
