@@ -16,9 +16,12 @@ settle: the settling run, PFD to filter on transistors around the fitted ring
 .param vd0=0 phase0=0 fstep=0 fref=400meg tref=2n pre=1 tpre=0.2n ten=0.5n
 .param nfb=8 cfst=250f cslw=260f
 
+* The reference and feedback are 100 ps pulses, so their falling edges come
+* while the PFD is still busy with the rising ones; the PFD acts on rising
+* edges alone, and each cycle then takes about a fifth fewer time steps.
 Vsup    vdd    0  {vdd}
 Vrsup   rvdd   0  {vdd}
-Vref    refs   0  pulse(0 {vdd} {tref} 10p 10p {0.5/(fref*(1+fstep))-10p} {1/(fref*(1+fstep))})
+Vref    refs   0  pulse(0 {vdd} {tref} 10p 10p 90p {1/(fref*(1+fstep))})
 Xref1   0 rvdd refs  refb  INVx2_ASAP7_75t_R
 Xref2   0 rvdd refb  ref   INVx4_ASAP7_75t_R
 

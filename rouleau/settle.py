@@ -20,6 +20,7 @@ PHASE0 = 0.5  # cycles; the feedback is low when the PFD is enabled, and first r
 FIRST_EDGE = 1  # the first reference edge leads the feedback edge of this cycle
 TABLE_STEP = 0.005  # V, grid of the ring's table
 EDGE_GAIN = 10  # tanh gain of the feedback edge; 10 % to 90 % spans 0.035 of a cycle
+PULSE = 0.04  # cycles, the feedback pulse, 100 ps as the reference's
 MAX_STEP = 25e-12  # s; the edges, not this, set about 350 steps a cycle
 FREQUENCY_STEP = 0.0025
 
@@ -38,8 +39,8 @@ Bphase  vss    theta  I = 1n*(pwl(v(fst,slw),
 + {table})/{ratio} - {reference:.6e})
 Ctheta  theta  vss  1n
 
-* divider output, rising where the phase passes a whole cycle
-Bedge   fbi    vss  V = v(vdd,vss)/2*(1+tanh({gain}*sin(6.283185307179586*(v(theta)+{reference:.6e}*time))))
+* divider output, a pulse that rises where the phase passes a whole cycle
+Bedge   fbi    vss  V = v(vdd,vss)/2*(1+tanh({gain:.6g}*(cos(6.283185307179586*(v(theta)+{reference:.6e}*time-{middle:.6g}))-{level:.9f})))
 Xfb1    vss vdd fbi  fbb  INVx2_ASAP7_75t_R
 Xfb2    vss vdd fbb  fb   INVx4_ASAP7_75t_R
 .ends ringfit
@@ -56,7 +57,11 @@ def ringfit(curve, low, high, cfst, cslw, ratio=RATIO, reference=REFERENCE):
     controls = np.arange(math.ceil(low / TABLE_STEP - 1e-9), math.floor(high / TABLE_STEP + 1e-9) + 1) * TABLE_STEP
     points = [f"{vd:.4f}, {curve.frequency(vd) * 1e9:.7e}" for vd in controls]
     table = ",\n+ ".join(", ".join(points[k:k + 4]) for k in range(0, len(points), 4))
-    return RINGFIT.format(cfst=cfst, cslw=cslw, table=table, ratio=ratio, reference=reference, gain=EDGE_GAIN)
+    # cos(2 pi (x - w/2)) - cos(pi w) rises through zero at whole x and falls at x = w; the gain
+    # keeps the rising slope of tanh(EDGE_GAIN sin(2 pi x))
+    return RINGFIT.format(cfst=cfst, cslw=cslw, table=table, ratio=ratio, reference=reference,
+                          gain=EDGE_GAIN / math.sin(math.pi * PULSE), middle=PULSE / 2,
+                          level=math.cos(math.pi * PULSE))
 
 
 def control_capacitance(context, band):

@@ -77,6 +77,15 @@ def fitted_loop(values, rows, band, vd):
                           tau_o=values["filter.tau_o"])
 
 
+def slow_time_constant(fitted, cycles=600):
+    """s, the slowest decay of the fitted loop's phase-step response, read from its last cycles."""
+    errors = np.abs(steps.trajectory(fitted, settle.PHASE_START, cycles))
+    late = errors[cycles // 2:]
+    if not np.all(late > 0) or not np.all(np.diff(late) < 0):
+        raise edges.MeasureError("the fitted loop's phase step does not decay smoothly")
+    return -fitted.period / float(np.median(np.log(late[1:] / late[:-1])))
+
+
 def model_run(params_path, folder, cycles, band, vd, first, fstep=0.0):
     return np.array(compare.model_errors(params_path, folder, cycles, band, vd, first, fstep=fstep))
 
@@ -149,7 +158,7 @@ def bench(context):
     settle_lock = abs(phase.worst(pulled[-LOCK_CYCLES:])) * 1e12
     phase_times, phase_errors = settle.read(context, segments[1])
     _, frequency_errors = settle.read(context, segments[2])
-    static = steps.static_phase(phase_times[-STATIC_CYCLES:], phase_errors[-STATIC_CYCLES:], fitted.tau2)
+    static = steps.static_phase(phase_times[-STATIC_CYCLES:], phase_errors[-STATIC_CYCLES:], slow_time_constant(fitted))
     figures.update({"settle_lock_error_ps": settle_lock, "settle_first_error_ps": pulled[0] * 1e12,
                     "matched_static_phase_ps": static * 1e12})
 
