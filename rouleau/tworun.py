@@ -2,6 +2,7 @@
 # tworun.py: the loop bench, settling run beside transistor cycles
 # ==============================================================================
 import concurrent.futures
+import math
 import os
 import resource
 import sys
@@ -90,16 +91,23 @@ def model_run(params_path, folder, cycles, band, vd, first, fstep=0.0):
     return np.array(compare.model_errors(params_path, folder, cycles, band, vd, first, fstep=fstep))
 
 
-def pull_in_cycles(params_path, folder, band):
-    """Cycles of the settling run's pull-in: the model's cycles from the preset state to within
-    LOCK_ERROR for good, with margin, and the LOCK_CYCLES judged."""
-    errors = model_run(params_path, folder, PULL_IN_MODEL_CYCLES, band, 0.0, settle.PHASE_START)
-    outside = np.nonzero(~(np.abs(errors) <= LOCK_ERROR))[0]
+def pull_in_length(errors, limit=LOCK_ERROR, judged=LOCK_CYCLES, margin=PULL_IN_MARGIN):
+    """(cycles to run, cycles to settle) from a model run's errors: the cycles until the error stays
+    within limit, times margin, and the judged cycles after them. A run that is still outside in
+    its last 100 cycles has not settled."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 * judged:
+        raise edges.MeasureError(f"{len(errors)} model cycles, too few to size a pull-in")
+    outside = np.nonzero(~(np.abs(errors) <= limit))[0]
     if len(outside) and outside[-1] >= len(errors) - 100:
-        raise edges.MeasureError(f"the model does not settle within {LOCK_ERROR * 1e12:g} ps in "
-                                 f"{PULL_IN_MODEL_CYCLES} cycles from the preset state")
+        raise edges.MeasureError(f"the model does not settle within {limit * 1e12:g} ps in {len(errors)} cycles")
     settled = int(outside[-1]) + 1 if len(outside) else 0
-    return int(np.ceil(settled * PULL_IN_MARGIN)) + LOCK_CYCLES, settled
+    return int(math.ceil(settled * margin)) + judged, settled
+
+
+def pull_in_cycles(params_path, folder, band):
+    """Cycles of the settling run's pull-in, from the model's run from the preset state."""
+    return pull_in_length(model_run(params_path, folder, PULL_IN_MODEL_CYCLES, band, 0.0, settle.PHASE_START))
 
 
 # ==============================================================================

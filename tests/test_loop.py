@@ -61,6 +61,16 @@ def test_wrong_sign_and_wrong_ratio_are_counted():
     assert loop.analyse(synthetic(errors), 7, VDD)["count_error"] == 1
 
 
+def test_ten_cycles_give_count_and_sign_alone():
+    errors = decaying(cycles=11)
+    figures = loop.analyse(synthetic(errors, flip={9}), 8, VDD, lock_cycles=None)
+    assert figures["count_error"] == 0 and figures["sign_error"] == 1 and figures["sign_judged"] == 10
+    assert "lock_error_ps" not in figures and "power_mw" not in figures
+    assert loop.analyse(synthetic(errors), 9, VDD, lock_cycles=None)["count_error"] == 1
+    with pytest.raises(MeasureError):
+        loop.analyse(synthetic(decaying(cycles=8)), 8, VDD, lock_cycles=None)
+
+
 def test_missing_vector_and_short_run_fail():
     data = synthetic(decaying())
     del data["ipump"]

@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_settle.py: settling run's fitted ring, segments and sizing
+# ==============================================================================
+import math
+import re
+
+import numpy as np
+import pytest
+
+from rouleau import edges, loopmodel, settle, steps, tuning, tworun
+
+
+def curve():
+    return tuning.Curve({-0.3: 2.8, 0.0: 3.2, 0.3: 3.7})
+
+
+# ------------------------------------------------------------------------------
+# fitted ring
+# ------------------------------------------------------------------------------
+def table_points(text):
+    inside = text[text.index("pwl(v(fst,slw),") + len("pwl(v(fst,slw),"):text.index(")/")]
+    numbers = [float(value) for value in re.findall(r"[-+]?\d+\.\d+(?:e[-+]?\d+)?", inside.replace("\n+", " "))]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_ringfit_table_follows_the_curve():
+    text = settle.ringfit(curve(), -0.1, 0.1, 250e-15, 260e-15)
+    points = table_points(text)
+    assert [vd for vd, _ in points] == pytest.approx(np.arange(-0.1, 0.1001, 0.005))
+    for vd, hertz in points:
+        assert hertz == pytest.approx(curve().frequency(vd) * 1e9, rel=1e-6)
+    assert "Cfst    fst    vss  2.500000e-13" in text
+    assert "Cslw    slw    vss  2.600000e-13" in text
+    assert ")/8 - 4.000000e+08)" in text
+
+
+def test_ringfit_pulse_rises_at_whole_cycles():
+    text = settle.ringfit(curve(), -0.1, 0.1, 250e-15, 260e-15)
+    gain, middle, level = map(float, re.search(r"tanh\(([\d.]+)\*\(cos\([\d.]+\*\(v\(theta\)\+[\de.+-]+\*time-([\d.]+)\)\)-([\d.]+)\)",
+                                               text).groups())
+    pulse = lambda x: math.tanh(gain * (math.cos(2 * math.pi * (x - middle)) - level))
+    assert pulse(-0.001) < 0 < pulse(0.001)
+    assert pulse(settle.PULSE - 0.001) > 0 > pulse(settle.PULSE + 0.001)
+    assert pulse(0.5) < -0.99
+    # the rising slope matches tanh(EDGE_GAIN sin(2 pi x)) at the edge
+    slope = (pulse(1e-5) - pulse(-1e-5)) / 2e-5
+    assert slope == pytest.approx(2 * math.pi * settle.EDGE_GAIN, rel=1e-3)
+
+
+def test_ringfit_refuses_empty_span_and_capacitance():
+    with pytest.raises(ValueError):
+        settle.ringfit(curve(), 0.1, -0.1, 250e-15, 260e-15)
+    with pytest.raises(ValueError):
+        settle.ringfit(curve(), -0.1, 0.1, 0.0, 260e-15)
+
+
+# ------------------------------------------------------------------------------
+# segments
+# ------------------------------------------------------------------------------
+def test_segment_deck_places_the_first_reference_edge(tmp_path):
+    segment = settle.Segment("phase_step", False, 0.0123, 100)
+    name, body, includes = settle.deck_run(segment, tmp_path / "ringfit.sp")
+    assert name == "phase_step" and includes == (tmp_path / "ringfit.sp",)
+    tref = float(re.search(r"\.param tref=(\S+)", body)[1])
+    assert tref == pytest.approx(1.25e-9 - 100e-12)
+    assert ".param pre=0" in body and ".param vd0=0.012300" in body
+    stop = float(re.search(r"tran 1p (\S+) 0", body)[1])
+    assert stop == pytest.approx(tref + 100.5 * 2.5e-9)
+
+
+def test_frequency_segment_shortens_the_cycle(tmp_path):
+    segment = settle.Segment("frequency_step", False, 0.0, 120, start=0.0, fstep=0.0025)
+    _, body, _ = settle.deck_run(segment, tmp_path / "ringfit.sp")
+    assert ".param fstep=0.0025" in body
+    tref = float(re.search(r"\.param tref=(\S+)", body)[1])
+    stop = float(re.search(r"tran 1p (\S+) 0", body)[1])
+    assert stop - tref == pytest.approx(120.5 * 2.5e-9 / 1.0025)
+
+
+def test_preset_segment_starts_in_preset(tmp_path):
+    _, body, _ = settle.deck_run(settle.Segment("pull_in", True, 0.0, 300), tmp_path / "ringfit.sp")
+    assert ".param pre=1" in body
+
+
+# ------------------------------------------------------------------------------
+# pull-in length and the fitted loop's slow decay
+# ------------------------------------------------------------------------------
+def test_pull_in_length_counts_to_the_last_cycle_outside():
+    errors = np.concatenate([np.linspace(500e-12, 25e-12, 300), np.full(400, 5e-12)])
+    errors[299] = -21e-12
+    cycles, settled = tworun.pull_in_length(errors, margin=1.1)
+    assert settled == 300
+    assert cycles == 330 + tworun.LOCK_CYCLES
+
+
+def test_pull_in_length_refuses_a_run_that_never_settles():
+    errors = np.full(700, 5e-12)
+    errors[650] = 30e-12
+    with pytest.raises(edges.MeasureError):
+        tworun.pull_in_length(errors)
+    errors[650] = np.nan
+    with pytest.raises(edges.MeasureError):
+        tworun.pull_in_length(errors)
+    with pytest.raises(edges.MeasureError):
+        tworun.pull_in_length(np.zeros(10))
+
+
+def typical_loop(**changes):
+    values = dict(icp=16 * 0.639e-6, kvco=1.83e9, n=8, r3=12.5e3, c2=18.45e-12, tau_p=0.0, tau_o=0.0)
+    values.update(changes)
+    return loopmodel.Loop(**values)
+
+
+def test_slow_time_constant_meets_the_continuous_loop():
+    loop = typical_loop()
+    # e' = -kvco T Vd / n and Vd = icp e Z / T give s^2 + K s + K / tau2 = 0, K = 2 icp r3 kvco / n
+    gain = loop.icp * 2 * loop.r3 * loop.kvco / loop.n
+    slow = (gain - math.sqrt(gain ** 2 - 4 * gain / loop.tau2)) / 2
+    assert tworun.slow_time_constant(loop) == pytest.approx(1 / slow, rel=0.05)
+
+
+def test_slow_time_constant_follows_the_zero():
+    fast = tworun.slow_time_constant(typical_loop(c2=9e-12))
+    slow = tworun.slow_time_constant(typical_loop(c2=18e-12))
+    assert slow / fast == pytest.approx(2, rel=0.15)
