@@ -16,8 +16,15 @@ CAP_DECK = ROOT / "benches" / "ring_cap.sp"
 REFERENCE = 400e6  # Hz
 RATIO = 8
 PHASE_START = 100e-12  # s, the reference leads the first feedback edge by this
-PHASE0 = 0.5  # cycles; the feedback is low when the PFD is enabled, and first rises at 1.25 ns
-FIRST_EDGE = 1  # the first reference edge leads the feedback edge of this cycle
+PHASE0 = 0.5  # cycles; the feedback is low at the start, and first rises at 1.25 ns
+# Released from the start point, the op-amp dips the control by up to 10 mV in 0.5 ns when the
+# start lies far from Vd = 0 (slow), and it settles 2 mV short with a time constant of about 5 ns.
+# The first reference edge is therefore held back to the ninth feedback edge, the PFD is enabled
+# 0.6 ns before it, the start point of a segment from lock is moved by the shortfall that a start
+# run with the PFD held off shows, and the model starts from the control measured in the cycle
+# before the first edge.
+FIRST_EDGE = 9
+ENABLE_LEAD = 0.6e-9  # s
 TABLE_STEP = 0.005  # V, grid of the ring's table
 EDGE_GAIN = 10  # tanh gain of the feedback edge; 10 % to 90 % spans 0.035 of a cycle
 PULSE = 0.04  # cycles, the feedback pulse, 100 ps as the reference's
@@ -94,10 +101,26 @@ def deck_run(segment, ringfit_path):
     period = 1 / (REFERENCE * (1 + segment.fstep))
     tref = (FIRST_EDGE - PHASE0) / REFERENCE - segment.start
     params = {"vd0": f"{segment.vd:.6f}", "phase0": PHASE0, "fstep": f"{segment.fstep:g}",
-              "tref": f"{tref:.6e}", "pre": 1 if segment.preset else 0}
+              "tref": f"{tref:.6e}", "ten": f"{tref - ENABLE_LEAD:.6e}", "pre": 1 if segment.preset else 0}
     stop = tref + (segment.cycles + 0.5) * period
     control = f"tran 1p {stop:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{segment.name}.raw")
     return segment.name, deck.body(DECK, params, control) + "\n" + SAVE_LINES, (ringfit_path,)
+
+
+def start_run(vd, ringfit_path, name="start"):
+    """(name, body, includes) of a run from the start point at vd with the PFD held off, up to the
+    time of the first reference edge."""
+    tref = (FIRST_EDGE - PHASE0) / REFERENCE - PHASE_START
+    params = {"vd0": f"{vd:.6f}", "phase0": PHASE0, "tref": f"{tref:.6e}", "ten": "1", "pre": 0}
+    control = f"tran 1p {tref:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{name}.raw")
+    return name, deck.body(DECK, params, control) + "\n" + SAVE_LINES, (ringfit_path,)
+
+
+def settled_control(context, name="start"):
+    """Vd of a start run, averaged over its last reference cycle."""
+    data = raw.read(context.folder / f"{name}.raw")
+    time = vector(data, "time")
+    return edges.average(time, vector(data, "vd"), time[-1] - 1 / REFERENCE, time[-1])
 
 
 def errors(data, vdd):
@@ -110,8 +133,13 @@ def errors(data, vdd):
 
 
 def read(context, segment):
-    """(times, errors) of a segment that has run; every reference cycle asked for must pair."""
-    times, found = errors(raw.read(context.folder / f"{segment.name}.raw"), context.vdd)
+    """(times, errors, control) of a segment that has run: every reference cycle asked for must
+    pair, and control is Vd averaged over the cycle before the first reference edge, where the
+    model starts."""
+    data = raw.read(context.folder / f"{segment.name}.raw")
+    times, found = errors(data, context.vdd)
     if len(found) < segment.cycles:
         raise edges.MeasureError(f"{segment.name}: {len(found)} cycles paired, {segment.cycles} run")
-    return times[:segment.cycles], found[:segment.cycles]
+    period = 1 / REFERENCE
+    control = edges.average(vector(data, "time"), vector(data, "vd"), times[0] - period, times[0])
+    return times[:segment.cycles], found[:segment.cycles], control

@@ -25,6 +25,9 @@ PULL_IN_MARGIN = 1.1  # on the model's cycles to within LOCK_ERROR
 PHASE_CYCLES = 100
 FREQUENCY_CYCLES = 120
 STATIC_CYCLES = 40  # last cycles of the phase-step segment that give the static phase
+# The settled error of the transistor runs moves the same cycles as the zero, so the settling
+# segments, 100 cycles and more, fit it too; the figure is taken over gain and zero alone.
+SETTLE_PARAMETERS = ("gain", "zero", "offset")
 
 
 # ==============================================================================
@@ -110,6 +113,20 @@ def pull_in_cycles(params_path, folder, band):
     return pull_in_length(model_run(params_path, folder, PULL_IN_MODEL_CYCLES, band, 0.0, settle.PHASE_START))
 
 
+def step_segments(context, vd_lock, ringfit):
+    """The phase-step and frequency-step segments from lock, run side by side after a start run
+    that measures how far short of vd_lock the control settles; (segments, start point)."""
+    context.run_many([settle.start_run(vd_lock, ringfit)])
+    shortfall = vd_lock - settle.settled_control(context)
+    start = vd_lock + shortfall
+    print(f"start point {start * 1e3:+.3f} mV, {shortfall * 1e3:+.3f} mV beyond the lock point")
+    segments = [settle.Segment("phase_step", False, start, PHASE_CYCLES),
+                settle.Segment("frequency_step", False, start, FREQUENCY_CYCLES, start=0.0,
+                               fstep=settle.FREQUENCY_STEP)]
+    context.run_many([settle.deck_run(segment, ringfit) for segment in segments], len(segments))
+    return segments, start
+
+
 # ==============================================================================
 # comparisons
 # ==============================================================================
@@ -140,42 +157,44 @@ def bench(context):
 
     work = context.folder / "model"
     pull_in, predicted = pull_in_cycles(params_path, work / "pull_in", band)
-    segments = [settle.Segment("pull_in", True, 0.0, pull_in),
-                settle.Segment("phase_step", False, vd_lock, PHASE_CYCLES),
-                settle.Segment("frequency_step", False, vd_lock, FREQUENCY_CYCLES, start=0.0,
-                               fstep=settle.FREQUENCY_STEP)]
     print(f"pull-in: {pull_in} cycles, the model within {LOCK_ERROR * 1e12:g} ps after {predicted}")
 
-    # transistor cycles beside the settling segments
+    # transistor cycles, the pull-in and the two steps side by side
     whole = corner in WHOLE_CORNERS
     cycles = WHOLE_CYCLES if whole else TEN_CYCLES
     gain = model.local_gain(rows, band, vd_lock)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    pull = settle.Segment("pull_in", True, 0.0, pull_in)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         transistor = pool.submit(loop.transistor_run, context, band, vd_lock, gain, cycles)
-        settling = pool.submit(context.run_many, [settle.deck_run(segment, ringfit) for segment in segments],
-                               len(segments))
-        concurrent.futures.wait([transistor, settling])
-        settling.result()
+        pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
+        stepping = pool.submit(step_segments, context, vd_lock, ringfit)
+        concurrent.futures.wait([transistor, pulling, stepping])
+        pulling.result()
+        segments, start_vd = stepping.result()
         found, data, free_frequency = transistor.result()
+    segments = [pull] + segments
 
-    figures = {"band": band, "vd_lock_mv": vd_lock * 1e3, "kvco_ghz_per_v": fitted.kvco / 1e9,
+    figures = {"band": band, "vd_lock_mv": vd_lock * 1e3, "step_start_mv": start_vd * 1e3,
+               "kvco_ghz_per_v": fitted.kvco / 1e9,
                "ring_fst_ff": cfst * 1e15, "ring_slw_ff": cslw * 1e15, "pull_in_cycles": pull_in}
 
     # settling run
-    times, pulled = settle.read(context, segments[0])
+    times, pulled, _ = settle.read(context, segments[0])
     settle_lock = abs(phase.worst(pulled[-LOCK_CYCLES:])) * 1e12
-    phase_times, phase_errors = settle.read(context, segments[1])
-    _, frequency_errors = settle.read(context, segments[2])
+    phase_times, phase_errors, phase_vd = settle.read(context, segments[1])
+    _, frequency_errors, frequency_vd = settle.read(context, segments[2])
     static = steps.static_phase(phase_times[-STATIC_CYCLES:], phase_errors[-STATIC_CYCLES:], slow_time_constant(fitted))
     figures.update({"settle_lock_error_ps": settle_lock, "settle_first_error_ps": pulled[0] * 1e12,
+                    "phase_step_vd_mv": phase_vd * 1e3, "frequency_step_vd_mv": frequency_vd * 1e3,
                     "matched_static_phase_ps": static * 1e12})
 
-    modelled = model_run(params_path, work / "phase_step", PHASE_CYCLES, band, vd_lock, phase_errors[0])
-    settle_phase = compared("settling run, phase step", phase_errors, modelled, fitted, "phase")
-    modelled = model_run(params_path, work / "frequency_step", FREQUENCY_CYCLES, band, vd_lock,
+    modelled = model_run(params_path, work / "phase_step", PHASE_CYCLES, band, phase_vd, phase_errors[0])
+    settle_phase = compared("settling run, phase step", phase_errors, modelled, fitted, "phase",
+                            parameters=SETTLE_PARAMETERS)
+    modelled = model_run(params_path, work / "frequency_step", FREQUENCY_CYCLES, band, frequency_vd,
                          frequency_errors[0], fstep=settle.FREQUENCY_STEP)
     settle_frequency = compared("settling run, frequency step", frequency_errors, modelled, fitted, "frequency",
-                                fstep=settle.FREQUENCY_STEP)
+                                fstep=settle.FREQUENCY_STEP, parameters=SETTLE_PARAMETERS)
 
     # transistor cycles against the model from the same frequency and phase
     measured = compare.transistor_errors(data, context.vdd)[1]

@@ -62,7 +62,8 @@ def test_segment_deck_places_the_first_reference_edge(tmp_path):
     name, body, includes = settle.deck_run(segment, tmp_path / "ringfit.sp")
     assert name == "phase_step" and includes == (tmp_path / "ringfit.sp",)
     tref = float(re.search(r"\.param tref=(\S+)", body)[1])
-    assert tref == pytest.approx(1.25e-9 - 100e-12)
+    assert tref == pytest.approx(21.25e-9 - 100e-12)
+    assert float(re.search(r"\.param ten=(\S+)", body)[1]) == pytest.approx(tref - 0.6e-9)
     assert ".param pre=0" in body and ".param vd0=0.012300" in body
     stop = float(re.search(r"tran 1p (\S+) 0", body)[1])
     assert stop == pytest.approx(tref + 100.5 * 2.5e-9)
