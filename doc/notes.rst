@@ -869,3 +869,50 @@ they were merged. The commit named is the one that holds the fix.
    settling run (about 100 cycles) and the frequency-step run. Over ten
    cycles gain and offset could not be told apart (the fit put the offset at
    tens of ps), so the offset needs 30 cycles or more, as the zero does.
+
+14. Two-run form
+----------------
+
+14.1 Time step too small at the PFD enable
+   The first settling deck (benches/settle.sp, scratch runs at fast) stopped
+   with a time step too small in the reference's kit inverter at 0.52 ns,
+   where the PFD enable rises, with time steps limited to 5 or 10 ps; it ran
+   only at 2 ps, which cost 106 s of CPU for 20 cycles. The deck now sets
+   chgtol = 1e-16 and abstol = 1e-13 beside the loop's 50 aF on every node,
+   and runs with steps of up to 25 ps. Limits of 10, 25, 50 and 100 ps gave
+   the same phase errors within 0.1 ps, so the edges, not the limit, set the
+   steps.
+
+14.2 The PFD saw the feedback high at its enable
+   In the same runs the error grew by 150 ps a cycle: the fitted divider
+   started with its output high, the PFD took the level as a feedback edge
+   when it was enabled, and DN stayed on until the first reference edge
+   4.4 ns later, which pulled Vd down by 0.17 V. The fitted divider now
+   starts half a cycle from its edge, so the feedback is low at the enable,
+   as the divider's reset leaves it in the whole loop.
+
+14.3 Time of a settling cycle
+   A 20-cycle settling deck from lock at fast took 54.7 s of CPU with the
+   stock ngspice: about 370 time steps a cycle at 6.7 ms a step. The deck
+   holds 370 FinFETs, 180 of them in the PFD and 107 in the pump. Gear
+   integration was slower (164 s against 122 s for 40 cycles of the pull-in),
+   and reltol = 1e-3 or trtol = 20 stopped the operating point. A third of the
+   steps fell at the half cycle, on the falling edges of the reference and
+   the feedback. Both are now 100 ps pulses, whose falling edges come while
+   the PFD still resets, and 40 cycles of the pull-in at fast took 97 s in
+   place of 122 s. The PFD acts on rising edges alone.
+
+14.4 The steps at slow started off lock
+   The first settling run at slow put the transistor's phase step 15 ps
+   behind the model's, with no undershoot, and the step fit ran to its
+   bounds. Released at Vd = +138 mV, the op-amp dipped the control by 10 mV
+   in 0.5 ns and settled 1.9 mV short with a time constant of about 5 ns, so
+   the ring ran slow through the step. The filter itself was not the cause:
+   its transimpedance at slow moved by 0.2 % from Vd = 0 to +157 mV (an AC
+   run biased through 1 G across each C2), and the same step with the ring's
+   curve moved so that lock falls at Vd = 0 followed the model. The first
+   reference edge now comes at the ninth feedback edge, a start run with the
+   PFD held off measures the shortfall and moves the start point by it, and
+   the model starts from the control measured in the cycle before the first
+   edge. The slow steps then stay within 2.1 ps (phase) and 0.9 ps
+   (frequency) of the model.

@@ -124,3 +124,37 @@ def test_slow_time_constant_follows_the_zero():
     fast = tworun.slow_time_constant(typical_loop(c2=9e-12))
     slow = tworun.slow_time_constant(typical_loop(c2=18e-12))
     assert slow / fast == pytest.approx(2, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# the settling segments' figure, offset fitted
+# ------------------------------------------------------------------------------
+SEGMENTS = {"phase": (110e-12, tworun.PHASE_CYCLES, 0.0),
+            "frequency": (10e-12, tworun.FREQUENCY_CYCLES, 0.0025)}
+
+
+def segment_response(kind, **scales):
+    first, cycles, fstep = SEGMENTS[kind]
+    return steps.trajectory(steps.scaled(typical_loop(tau_p=5.64e-9, tau_o=0.29e-9), **scales), first, cycles, fstep)
+
+
+def segment_figure(measured, modelled, kind):
+    return steps.step_error_pct(measured, modelled, typical_loop(tau_p=5.64e-9, tau_o=0.29e-9), kind,
+                                fstep=SEGMENTS[kind][2], parameters=tworun.SETTLE_PARAMETERS)
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+@pytest.mark.parametrize("name", ["gain", "zero"])
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_settling_figure_fails_a_twenty_percent_error(kind, name, scale):
+    assert segment_figure(segment_response(kind, **{name: scale}), segment_response(kind), kind) > 20
+    assert segment_figure(segment_response(kind), segment_response(kind, **{name: scale}), kind) > 20
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+def test_settling_figure_passes_a_static_offset(kind):
+    same = segment_response(kind)
+    assert segment_figure(same, same, kind) < 2
+    shifted = same + 2e-12
+    shifted[0] = same[0]
+    assert segment_figure(shifted, same, kind) < 10

@@ -187,10 +187,12 @@ make test    # measurement tests, then signoff run on each configuration in sign
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
 model, divider, logic, ring_tran, ring_cap, pfd_tran, divider_tran, pump_dc,
 pump_tran, pump_cm, bias_op, opamp_ac, filter_ac, filter_preset,
-loop_behavioural). The model runs on its own with `make cold_start CORNER=slow
-NSEL=2` and `make from_state`, the model is set beside a whole transistor loop
-run with `make compare CORNER=slow LOOP_RUN=FOLDER`, and the controller is
-synthesised with `make logic_synth`.
+loop_behavioural, loop_whole). The model runs on its own with `make cold_start
+CORNER=slow NSEL=2` and `make from_state`. The whole transistor loop from
+calibrated lock, which sign-off runs at typical alone, runs at any corner with
+`make loop_whole CORNER=slow`, which also sets the model beside it in
+doc/records (`make compare` redoes that part from a run folder). The
+controller is synthesised with `make logic_synth`.
 
 The run times quoted here are from the stock ngspice 45 build, which CI runs.
 
