@@ -77,11 +77,15 @@ pending row that stands for it in signoff/pending is named.
      - The whole transistor run only locks from a 100 ps error and gives lock,
        count, sign and power; a settling run with behavioural ring and divider
        gives static phase and both steps.
-     - Bench ``loop`` (rows lock_typical, lock, lock_count, lock_sign, power);
-       its steps and CPU time at typical are recorded in the design notes. The
-       settling run and its known-answer test are not built yet (pending rows
-       ``settling_run``, ``pll:spec:static_phase``,
-       ``pll:spec:phase_step_match`` and ``pll:spec:frequency_step_match``).
+     - Bench ``loop`` in the two-run form: the whole transistor run at
+       typical (rows lock_typical, lock, lock_count, lock_sign, power), ten
+       transistor cycles at slow and fast (lock_count, lock_sign), and at every
+       corner the settling run (lock at slow and fast, settle_lock at typical,
+       static_phase_matched, phase_step_match, frequency_step_match). Static
+       phase is read as the offset of a fit with the fitted loop's slowest
+       decay; ``tests/test_steps.py`` reads 10 ps plus a 300 ns tail as
+       10 +- 0.5 ps. Static phase with mismatch is pending
+       (``pll:spec:static_phase``).
    * - DR-6
      - serious
      - Preset tied each op-amp input to its output through R3 while 2 M set a
@@ -257,9 +261,11 @@ marked as from the model.
      - The settling run starts from the preset state in the band that the
        search keeps, pulls in and settles; the whole run from calibrated lock
        stays a recorded make target at slow and fast.
-     - Not built yet (pending row ``pull_in``). The model's cold start through
-       the logic pulls in from the preset state at every corner and rate
-       (row lock_time, bench ``model``).
+     - Bench ``loop``: the settling run's pull-in from the preset state at
+       every corner, sized by the model's run from the same state (rows lock at
+       slow and fast, settle_lock at typical). ``make loop_whole`` records the
+       whole run from calibrated lock at slow and fast. The model's cold start
+       through the logic pulls in at every corner and rate (row lock_time).
    * - DR-18
      - serious
      - ``opamp_ac`` and ``filter_ac`` loaded each op-amp output with 50 fF,

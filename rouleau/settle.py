@@ -19,11 +19,13 @@ PHASE_START = 100e-12  # s, the reference leads the first feedback edge by this
 PHASE0 = 0.5  # cycles; the feedback is low at the start, and first rises at 1.25 ns
 # Released from the start point, the op-amp dips the control by up to 10 mV in 0.5 ns when the
 # start lies far from Vd = 0 (slow), and it settles 2 mV short with a time constant of about 5 ns.
-# The first reference edge is therefore held back to the ninth feedback edge, the PFD is enabled
-# 0.6 ns before it, the start point of a segment from lock is moved by the shortfall that a start
+# The first reference edge of a segment from lock is therefore held back to the ninth feedback
+# edge, the PFD is enabled 0.6 ns before it, the start point is moved by the shortfall that a start
 # run with the PFD held off shows, and the model starts from the control measured in the cycle
-# before the first edge.
+# before the first edge. A segment from preset starts at Vd = 0, where the op-amp has nothing to
+# settle, and takes the first feedback edge, so the ring's offset has no time to move the start.
 FIRST_EDGE = 9
+PRESET_FIRST_EDGE = 1
 ENABLE_LEAD = 0.6e-9  # s
 TABLE_STEP = 0.005  # V, grid of the ring's table
 EDGE_GAIN = 10  # tanh gain of the feedback edge; 10 % to 90 % spans 0.035 of a cycle
@@ -99,7 +101,8 @@ SAVE_LINES = ".save v(ref) v(fb) v(fst) v(slw) @r.xfilt.r1p[i] @r.xfilt.r1n[i]"
 def deck_run(segment, ringfit_path):
     """(name, body, includes) of a segment's run."""
     period = 1 / (REFERENCE * (1 + segment.fstep))
-    tref = (FIRST_EDGE - PHASE0) / REFERENCE - segment.start
+    first = PRESET_FIRST_EDGE if segment.preset else FIRST_EDGE
+    tref = (first - PHASE0) / REFERENCE - segment.start
     params = {"vd0": f"{segment.vd:.6f}", "phase0": PHASE0, "fstep": f"{segment.fstep:g}",
               "tref": f"{tref:.6e}", "ten": f"{tref - ENABLE_LEAD:.6e}", "pre": 1 if segment.preset else 0}
     stop = tref + (segment.cycles + 0.5) * period

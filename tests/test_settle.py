@@ -81,6 +81,8 @@ def test_frequency_segment_shortens_the_cycle(tmp_path):
 def test_preset_segment_starts_in_preset(tmp_path):
     _, body, _ = settle.deck_run(settle.Segment("pull_in", True, 0.0, 300), tmp_path / "ringfit.sp")
     assert ".param pre=1" in body
+    tref = float(re.search(r"\.param tref=(\S+)", body)[1])
+    assert tref == pytest.approx(1.25e-9 - 100e-12)
 
 
 # ------------------------------------------------------------------------------
