@@ -914,5 +914,14 @@ they were merged. The commit named is the one that holds the fix.
    reference edge now comes at the ninth feedback edge, a start run with the
    PFD held off measures the shortfall and moves the start point by it, and
    the model starts from the control measured in the cycle before the first
-   edge. The slow steps then stay within 2.1 ps (phase) and 0.9 ps
-   (frequency) of the model.
+   edge. In bench ``loop`` at slow (commit 19bcd84, schematic) the steps then
+   stayed within 2.2 ps (phase) and 0.9 ps (frequency) of the model, and the
+   step figures read 12.7 % and 6.3 %.
+
+14.5 The pull-in started a cycle away
+   With the first reference edge held back to the ninth feedback edge for
+   every segment, the ring at Vd = 0 drifted against the reference for nine
+   cycles before the PFD was enabled, so the pull-in started 1.2 ns from its
+   edge at slow and 0.46 ns at typical in place of 100 ps, away from the
+   start that the model had sized it from. The pull-in, which starts at
+   Vd = 0 with nothing to settle, now takes the first feedback edge again.

@@ -135,14 +135,19 @@ def errors(data, vdd):
     return phase.phase_errors(ref, fb)
 
 
-def read(context, segment):
-    """(times, errors, control) of a segment that has run: every reference cycle asked for must
-    pair, and control is Vd averaged over the cycle before the first reference edge, where the
-    model starts."""
-    data = raw.read(context.folder / f"{segment.name}.raw")
-    times, found = errors(data, context.vdd)
+def measured(data, vdd, segment):
+    """(times, errors, control) of a segment's run data: every reference cycle asked for must pair.
+    control is Vd averaged over the cycle before the first reference edge, where the model starts a
+    segment from lock; a segment from preset gives None."""
+    times, found = errors(data, vdd)
     if len(found) < segment.cycles:
         raise edges.MeasureError(f"{segment.name}: {len(found)} cycles paired, {segment.cycles} run")
-    period = 1 / REFERENCE
-    control = edges.average(vector(data, "time"), vector(data, "vd"), times[0] - period, times[0])
+    control = None
+    if not segment.preset:
+        period = 1 / REFERENCE
+        control = edges.average(vector(data, "time"), vector(data, "vd"), times[0] - period, times[0])
     return times[:segment.cycles], found[:segment.cycles], control
+
+
+def read(context, segment):
+    return measured(raw.read(context.folder / f"{segment.name}.raw"), context.vdd, segment)

@@ -160,3 +160,43 @@ def test_settling_figure_passes_a_static_offset(kind):
     shifted = same + 2e-12
     shifted[0] = same[0]
     assert segment_figure(shifted, same, kind) < 10
+
+
+# ------------------------------------------------------------------------------
+# reading a segment
+# ------------------------------------------------------------------------------
+def segment_data(first_edge, cycles, vd_before=0.12, vd_after=0.13, vdd=0.7, error=50e-12):
+    step = 1e-12
+    time = np.arange(0, first_edge + (cycles + 1) * 2.5e-9, step)
+    ref = first_edge + 2.5e-9 * np.arange(cycles + 1)
+
+    def pulses(edges):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level[(time >= edge) & (time < edge + 100e-12)] = vdd
+        return level
+
+    vd = np.where(time < first_edge, vd_before, vd_after)
+    return {"time": time, "ref": pulses(ref), "fb": pulses(ref + error), "vd": vd, "ipump": np.zeros_like(time)}
+
+
+def test_segment_from_lock_reads_errors_and_the_control_before_its_first_edge():
+    data = segment_data(21.15e-9, 20)
+    times, found, control = settle.measured(data, 0.7, settle.Segment("phase_step", False, 0.12, 20))
+    assert len(found) == 20
+    assert pytest.approx(np.full(20, 50e-12), abs=1.5e-12) == found
+    assert times[0] == pytest.approx(21.15e-9, abs=3e-12)
+    assert control == pytest.approx(0.12, abs=1e-3)
+
+
+def test_segment_from_preset_starts_at_the_first_edge_and_gives_no_control():
+    data = segment_data(1.15e-9, 20)
+    times, found, control = settle.measured(data, 0.7, settle.Segment("pull_in", True, 0.0, 20))
+    assert control is None and len(found) == 20
+
+
+def test_short_segment_fails():
+    with pytest.raises(edges.MeasureError):
+        settle.measured(segment_data(21.15e-9, 10), 0.7, settle.Segment("phase_step", False, 0.12, 20))
+    with pytest.raises(edges.MeasureError):
+        settle.measured(segment_data(1.15e-9, 20), 0.7, settle.Segment("phase_step", False, 0.12, 20))
