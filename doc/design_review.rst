@@ -146,10 +146,11 @@ pending row that stands for it in signoff/pending is named.
      - Corners run side by side; the loop bench is held near 20 minutes;
        crossings and doubled wire loads are make targets.
      - CI prints the wall time of the whole test command; the sign-off report
-       (build/signoff/pll/report.json) holds each check's time. With the
-       stock ngspice the loop bench took 20 to 23 minutes a corner and the
-       whole command 2397 s on commit 8dd0b5c, of which the faults took
-       445 s (doc/records/run_times.txt, pending row ``loop_run_time``).
+       (build/signoff/pll/report.json) holds each check's time. In the
+       two-run form the loop bench took 12 to 29 minutes a corner and the
+       whole command 2274 s on commit 2330c22, of which the faults took
+       503 s (doc/records/run_times.txt, the budget in the design notes,
+       pending row ``loop_run_time``).
 
 Second reading of the plan
 --------------------------
@@ -299,8 +300,8 @@ marked as from the model.
        ``model`` takes the local gain at each rate's lock point for rows
        bandwidth and peaking, and ``make compare`` records the model against
        the whole transistor run, cycle by cycle, at each corner in
-       doc/records: from the same frequency it stays within 3.9, 8.6 and
-       1.8 ps at typical, slow and fast. At slow the ring inside the loop
+       doc/records: from the same frequency it stays within 3.9, 8.4 and
+       1.7 ps at typical, slow and fast. At slow the ring inside the loop
        needs 13.4 mV more control than the ring bench for 3.2 GHz, which is
        not explained yet (pending row ``ring_in_loop_slow``).
    * - DR-20

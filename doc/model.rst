@@ -429,14 +429,16 @@ exactly at every frequency.
    side (ROULEAU_THREADS, default 3). The trim leaves fu within 4.5 to 5.9 MHz.
 
 8.4 Model against transistors
-   ``make compare CORNER=C LOOP_RUN=FOLDER`` starts the model from the state
-   of a loop bench run (band, code 16, control and the first phase error,
+   ``make loop_whole CORNER=C`` runs the whole transistor loop from
+   calibrated lock and then ``make compare``, which starts the model from the
+   state of that run (band, code 16, control and the first phase error,
    N = 8) with the corner's fitted parameters, and writes both phase errors
    cycle by cycle to ``doc/records/model_vs_loop-C.txt``. The model is run
    twice, from the transistor run's control (same_vd) and from the control at
    which the model's ring runs at the transistor ring's last free-run
-   frequency (same_f). The loop bench runs are named in the first line of
-   each record. The largest differences over the 41 cycles are given in the
+   frequency (same_f). The runs are named in the first line of each
+   record (loop bench on commit 215288c at typical, ``make loop_whole`` on
+   commit 491f237 at slow and fast, the same circuits). The largest differences over the 41 cycles are given in the
    following table.
 
    =======  =======  =========  ==========  =========  =========
@@ -444,13 +446,21 @@ exactly at every frequency.
             mV       offset mV  same_vd ps  same_f ps  same_f ps
    =======  =======  =========  ==========  =========  =========
    typical  -46.8    -1.0       12.9        3.9        2.7
-   slow     +151.6   -13.4      90.0        8.6        8.6
-   fast     +10.6    +0.3       3.1         1.8        0.9
+   slow     +151.6   -13.3      89.9        8.4        8.4
+   fast     +10.6    +0.3       3.0         1.7        1.0
    =======  =======  =========  ==========  =========  =========
 
    At slow the ring inside the whole loop needs 13.4 mV more control for
    3.2 GHz than the ring bench gives (151.6 mV against 138.2 mV, the loop
    bench's free runs against its own oscillator fit), so the model started
    at the loop's control runs 0.44 % fast and drifts by about 12 ps a cycle.
-   From the same frequency the model stays within 8.6 ps of the transistor
+   From the same frequency the model stays within 8.4 ps of the transistor
    loop. The cause of the offset at slow is not known yet.
+
+8.5 Step responses
+   Bench ``loop`` sets the model beside the transistors on a 100 ps phase
+   step and a 0.25 % reference frequency step at every corner, started from
+   the state of each transistor run, and prints rows phase_step_match and
+   frequency_step_match. The runs, the figure and the results are given in
+   the project overview (Results, section 4.1) and in
+   ``doc/records/settle-CORNER.txt``.

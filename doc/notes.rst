@@ -925,3 +925,39 @@ they were merged. The commit named is the one that holds the fix.
    edge at slow and 0.46 ns at typical in place of 100 ps, away from the
    start that the model had sized it from. The pull-in, which starts at
    Vd = 0 with nothing to settle, now takes the first feedback edge again.
+
+14.6 Core-minute budget of the sign-off run
+   The budget was set from the 20-cycle settling deck at fast (54.7 s of
+   CPU, 14.3) and the sign-off run on commit 8dd0b5c, and it was then held
+   against the sign-off run of make test on commit 2330c22, whose CPU
+   seconds are given in the following table (doc/records/run_times.txt;
+   pfd_tran and pump_cm print no CPU figure, so their wall time stands in).
+
+   ==========  =======  =======  =======  ====================================
+   bench       typical  slow     fast     what sets it
+   ==========  =======  =======  =======  ====================================
+   loop        2510     2291     1642     fits, whole run or ten cycles,
+                                          pull-in, two steps
+   model       739      881      712      fits, three cold starts
+   osc         658      586      880      16 bands, lock points
+   pfd_tran    206      211      231      one offset sweep
+   divider     87       109      79       three ratios, nsel changes
+   pump_cm     54       42       44
+   logic       62                         64 cases, reset test
+   ==========  =======  =======  =======  ====================================
+
+   The benches took about 12 000 s of CPU, or 200 core-minutes, and ran in
+   1757 s on 8 cores, where 8 cores give 234 core-minutes in that time. The
+   loop bench at slow sets the wall time: about 5 minutes of fits (block
+   fits beside ring rows) and then the pull-in, 568 cycles at 1.4 to 2 s a
+   cycle on a loaded machine, one ngspice process that no other run can
+   shorten. The two faults rerun bench model and bench logic at their
+   corners and took 503 s. make test took 2274 s, within the 45 minutes and
+   over the 30 that CI aims at (pending row ``loop_run_time``).
+
+   Each settling segment is only as long as its figure needs: the pull-in is
+   the model's cycles to within 20 ps from the same state plus 10 % and the
+   20 judged cycles (331, 568 and 136 at typical, slow and fast), the phase
+   step 100 cycles (its undershoot and the start of the tail), the
+   frequency step 120 cycles (its peak at about 14 cycles and the decay), and
+   the transistor part 40 cycles at typical and 10 at slow and fast.

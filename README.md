@@ -82,7 +82,7 @@ run that wrote it.
 ## 4. Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/pll.toml`) on commit 8dd0b5c, run as CI runs it (a fresh clone, an
+signoff/pll.toml`) on commit 2330c22, run as CI runs it (a fresh clone, an
 empty HOME and the stock ngspice 45), at the three corners of the
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and C
 +20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). No layout exists, so
@@ -90,21 +90,66 @@ every transistor figure is from schematic netlists. The run ends SIGNOFF
 OPEN: every row in the tables is met at every corner where it applies, and
 the rows not built yet stand in `signoff/pending` with their reasons.
 
-### 4.1 Transistor benches
+### 4.1 Closed loop
 
-The loop bench fits the band and control from the oscillator at the corner,
-moves the control until the ring inside the loop runs within 50 ppm of
-3.2 GHz, and then runs the whole transistor loop for 40 reference cycles from
-a 100 ps phase error. The figures of the transistor benches are given in the
-following table (schematic).
+Bench `loop` runs the loop in the specification's two-run form, with the
+model fitted at the same corner in the same bench. At typical the whole
+transistor loop is run for 40 reference cycles from calibrated frequency lock
+with a 100 ps phase error (the whole run). At slow and fast ten reference
+cycles are run on transistors alone from the same start (the ten cycles). At
+every corner the settling run has the PFD, pump, filter with its op-amp and
+bias on transistors, and the ring and divider fitted to ring runs at the
+corner, with the ring's measured control-port capacitance on fst and slw. It
+pulls in from the preset state (Vd = 0, C2 discharged) in the band kept for
+3.2 GHz, for as many cycles as the model needs from that state plus 10 % and
+the 20 judged cycles, and it takes a 100 ps reference phase step and a
+0.25 % reference frequency step from lock, each as its own segment. The
+figures are given in the following table (schematic, and model where the
+figure compares the two).
+
+| figure | typical | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| phase error, largest of the last 20 cycles (row lock) | 4.94 ps | 13.35 ps | 15.92 ps | at most 20 ps | whole run at typical, settling run at slow and fast |
+| settling run's pull-in, largest error of the last 20 cycles | 14.82 ps | 13.35 ps | 15.92 ps | at most 20 ps | settling run |
+| pull-in from the preset state, cycles run (model within 20 ps after) | 331 (282) | 568 (498) | 136 (105) | | settling run, model |
+| ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | whole run, ten cycles |
+| cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | whole run, ten cycles |
+| supply power in lock at 3.2 GHz, loop and buffers | 5.49 mW | | | at most 20 mW at typical | whole run |
+| settled mean phase error before trim, no mismatch | +0.03 ps | -0.15 ps | +0.42 ps | magnitude at most 10 ps | settling run |
+| model against transistors, phase step (row phase_step_match) | 8.89 % | 12.72 % | 4.32 % | at most 20 % | worse of the two below |
+| model against transistors, frequency step (row frequency_step_match) | 8.89 % | 6.26 % | 4.32 % | at most 20 % | worse of the two below |
+| settling run against the model, phase step / frequency step | 2.22 / 2.90 % | 12.72 / 6.26 % | 3.09 / 3.00 % | | settling run, model |
+| transistor cycles against the model, 100 ps start | 8.89 % | 3.05 % | 4.32 % | | whole run, ten cycles, model |
+| band, lock point and local Kvco of the ring at 3.2 GHz | 4, -47.8 mV, 1.83 GHz/V | 1, +138.2 mV, 1.09 GHz/V | 13, +10.9 mV, 2.06 GHz/V | | ring runs in bench loop |
+
+A step figure is the error of the loop gain or of the zero's frequency that
+the model's response shows against the transistors', each identified by a
+least-squares fit of a linear sampled loop to both responses, taken as the
+larger over the smaller value less one, plus two standard errors of the fit
+(the settling segments also fit the settled error, which is left out of the
+figure). A 20 % error in either parameter in either direction reads above
+20 % (tests/test_steps.py and tests/test_settle.py). The ten cycles identify
+the gain alone, and they are the part that can show a wrong ring gain, since
+the settling run's ring shares the model's fit. The largest difference
+between the model and the transistors, cycle by cycle, was 1.1 to 2.2 ps in
+the settling segments and 1.7 to 3.9 ps on the transistor cycles. The
+segments and the model beside them are recorded in doc/records/settle-CORNER.txt.
+Static phase with the stated threshold offsets (row static_phase) is not
+run yet; the matched pump cancels its own charge, so the figure above is the
+project's row static_phase_matched.
+
+The whole run at slow and fast is a make target (`make loop_whole`), run once
+at each on commit 491f237 and recorded with the model beside it in
+doc/records/model_vs_loop-CORNER.txt: 16.29 and 9.86 ps over the last 20
+cycles, count and sign errors 0, 742 and 1165 s of CPU (schematic).
+
+### 4.2 Transistor benches
+
+The figures of the other transistor benches are given in the following table
+(schematic).
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| phase error, largest of the last 20 cycles | 4.96 ps | 16.29 ps | 9.86 ps | at most 20 ps | loop |
-| ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | loop |
-| cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | loop |
-| supply power in lock at 3.2 GHz, loop and buffers | 5.49 mW | 4.45 mW | 7.97 mW | at most 20 mW at typical | loop |
-| band and control of the lock point | 4, -46.8 mV | 1, +151.6 mV | 13, +10.6 mV | | loop |
 | lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | 0.956 GHz | 2.614 GHz | at most 2.8 GHz | osc |
 | highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | 3.795 GHz | 6.758 GHz | at least 3.6 GHz | osc |
 | least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 9.9 % | 24.2 % | at least 3 % | osc |
@@ -121,12 +166,8 @@ following table (schematic).
 
 The rows from the divider onward are the project's own, from the two
 readings of the plan and of the first loop (Design review, DR-12 to DR-21).
-At slow the phase error of the loop bench undershoots and decays slowly, so
-the lock row holds there with 3.7 ps to spare. That run starts in calibrated
-frequency lock, and the pull-in from the preset state is not run on
-transistors yet (pending row `pull_in`).
 
-### 4.2 Loop model and controller
+### 4.3 Loop model and controller
 
 Bench `model` fits the model's blocks at each corner, writes the parameter
 file and runs the model from reset through `pll_ctrl` at N = 7, 8 and 9. The
@@ -149,23 +190,20 @@ Both planted faults are caught: the missing-reference flop moved to the
 rising edge of fb fails 7 checks of the logic bench, and a decimal slip in C1
 raises the peaking to 5.6 to 8.2 dB.
 
-The model set beside the whole transistor loop from the same start, cycle by
-cycle, is recorded in doc/records at each corner. From the same frequency it
-stays within 3.9, 8.6 and 1.8 ps of the transistor run at typical, slow and
-fast. At slow the ring inside the loop needs 13.4 mV more control for 3.2 GHz
-than the ring bench gives, which is not explained yet (pending row
-`ring_in_loop_slow`). The step responses that the specification compares are
-not run yet.
+In the whole transistor run at slow the ring needs 13.4 mV more control for
+3.2 GHz than the ring bench gives, which is not explained yet (pending row
+`ring_in_loop_slow`). The ten cycles at slow start the model at the control
+where its ring runs at the transistor ring's measured frequency in the loop,
+so this offset does not enter the step figures.
 
-### 4.3 Run time
+### 4.4 Run time
 
-In that run `make test` took 2397 s on 8 cores, 1940 s for the benches with
-every corner side by side and 445 s for the two faults. The longest benches
-were the oscillator bench (992 to 1335 s a corner) and the loop bench (1177 to
-1364 s). The times of every bench at every corner are in
-doc/records/run_times.txt. The whole transistor loop still runs at slow and
-fast, where the specification's two-run form is to take its place (pending
-row `loop_run_time`).
+In that run `make test` took 2274 s on 8 cores, 1757 s for the benches with
+every corner side by side and 503 s for the two faults. The longest bench was
+the loop bench at slow (1757 s wall, 2291 s of CPU), most of it the 568-cycle
+pull-in. The times of every bench at every corner are in
+doc/records/run_times.txt, and the core-minute budget is in the design notes
+(doc/notes.rst, section 14).
 
 ## 5. Commands
 
@@ -211,4 +249,5 @@ The run times quoted here are from the stock ngspice 45 build, which CI runs.
   drawn by `make plots` and not redrawn since.
 - doc/records: block bench figures at one corner (`make records`), the model
   beside the whole transistor loop cycle by cycle at each corner
-  (`make compare`), and each bench's time in the sign-off run.
+  (`make loop_whole`), the settling run's segments with the model beside
+  them (bench loop), and each bench's time in the sign-off run.
