@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from . import compare, coldstart, edges, icarus, loop, loopmodel, model, ngspice, params, phase, settle, steps
+from . import compare, edges, loop, loopmodel, model, ngspice, params, phase, settle, steps
 
 THREADS = int(os.environ.get("ROULEAU_THREADS", 3))
 TARGET = loop.TARGET
