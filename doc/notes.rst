@@ -930,7 +930,7 @@ they were merged. The commit named is the one that holds the fix.
    The budget was set from the 20-cycle settling deck at fast (54.7 s of
    CPU, 14.3) and the sign-off run on commit 8dd0b5c, and it was then held
    against the sign-off run of make test on commit 2330c22, whose CPU
-   seconds are given in the following table (doc/records/run_times.txt;
+   seconds are given in the following table (read with rouleau.runtimes;
    pfd_tran and pump_cm print no CPU figure, so their wall time stands in).
 
    ==========  =======  =======  =======  ====================================
@@ -953,7 +953,12 @@ they were merged. The commit named is the one that holds the fix.
    cycle on a loaded machine, one ngspice process that no other run can
    shorten. The two faults rerun bench model and bench logic at their
    corners and took 503 s. make test took 2274 s, within the 45 minutes and
-   over the 30 that CI aims at (pending row ``loop_run_time``).
+   over the 30 that CI aims at (pending row ``loop_run_time``). A second
+   sign-off run on commit 6bd209f, with the same circuits and benches, took
+   2501 s, and its loop bench at slow took 2020 s, over the 30 minutes a
+   corner, because the pull-in shared the cores with more runs. Starting the
+   pull-in beside the block fits, which size it, would take about 5 minutes
+   off that corner.
 
    Each settling segment is only as long as its figure needs: the pull-in is
    the model's cycles to within 20 ps from the same state plus 10 % and the

@@ -201,7 +201,11 @@ so this offset does not enter the step figures.
 In that run `make test` took 2274 s on 8 cores, 1757 s for the benches with
 every corner side by side and 503 s for the two faults. The longest bench was
 the loop bench at slow (1757 s wall, 2291 s of CPU), most of it the 568-cycle
-pull-in. The times of every bench at every corner are in
+pull-in. A second sign-off run, on commit 6bd209f with the same circuits and
+benches and the same figures, took 2501 s (2021 s for the benches, 468 s for
+the faults), and there the loop bench at slow took 2020 s, over the 30
+minutes a corner that the design allows (pending row `loop_run_time`). The
+times of every bench at every corner in that second run are in
 doc/records/run_times.txt, and the core-minute budget is in the design notes
 (doc/notes.rst, section 14).
 
