@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, edges, icarus, model, params, phase, raw, tuning
+from . import deck, edges, icarus, model, ngspice, params, phase, raw, tuning
 
 N_SEL = 1  # the loop bench runs at N = 8
 ICP = 16  # the loop bench's pump code
@@ -149,8 +149,7 @@ def record(folder, params_path, out, work, corner):
                      f"{at_vd * 1e12:12.3f} {at_f * 1e12:11.3f} {(at_vd - measured_error) * 1e12:12.3f} "
                      f"{(at_f - measured_error) * 1e12:11.3f}")
     lines.append("")
-    lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
-              for name, value in figures.items()]
+    lines += [ngspice.figure_line(name, value, 4) for name, value in figures.items()]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return figures
@@ -170,7 +169,7 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(ngspice.figure_line(name, value, 4))
     return 0
 
 

@@ -85,10 +85,15 @@ def check(text, code, log="the log"):
         raise SimulationError(f"ngspice: {line.strip()[:160]}; see {log}")
 
 
+def figure_line(name, value, digits=6):
+    """One 'name = number' line, floats to the given significant digits."""
+    return f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}"
+
+
 def report(figures, out=sys.stdout):
     """Prints figures as the sign-off tool reads them, one 'name = number' a line."""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+        print(figure_line(name, value), file=out)
 
 
 def command(work):

@@ -161,8 +161,7 @@ def write_record(path, corner, figures, pulled, phase_pair, frequency_pair):
                      f"{cell(frequency_pair[0], k, 22)} {cell(frequency_pair[1], k, 17)} "
                      f"{cell(pulled[::10], k, 9)}")
     lines.append("")
-    lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
-              for name, value in figures.items()]
+    lines += [ngspice.figure_line(name, value, 4) for name, value in figures.items()]
     path.write_text("\n".join(line.rstrip() for line in lines) + "\n")
 
 
