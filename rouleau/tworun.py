@@ -14,7 +14,7 @@ from . import compare, edges, loop, loopmodel, model, ngspice, params, phase, se
 
 THREADS = int(os.environ.get("ROULEAU_THREADS", 3))
 TARGET = loop.TARGET
-NSEL, ICP = 1, 16
+ICP = 16
 LOCK_ERROR = 20e-12  # s
 LOCK_CYCLES = 20
 WHOLE_CORNERS = ("typical",)  # the whole transistor run; the others take ten cycles from lock
@@ -188,10 +188,9 @@ def bench(context):
     # transistor cycles, the pull-in and the two steps side by side
     whole = corner in WHOLE_CORNERS
     cycles = WHOLE_CYCLES if whole else TEN_CYCLES
-    gain = model.local_gain(rows, band, vd_lock)
     pull = settle.Segment("pull_in", True, 0.0, pull_in)
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        transistor = pool.submit(loop.transistor_run, context, band, vd_lock, gain, cycles)
+        transistor = pool.submit(loop.transistor_run, context, band, vd_lock, fitted.kvco, cycles)
         pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
         stepping = pool.submit(step_segments, context, vd_lock, ringfit)
         concurrent.futures.wait([transistor, pulling, stepping])
@@ -205,7 +204,7 @@ def bench(context):
                "ring_fst_ff": cfst * 1e15, "ring_slw_ff": cslw * 1e15, "pull_in_cycles": pull_in}
 
     # settling run
-    times, pulled, _ = settle.read(context, segments[0])
+    _, pulled, _ = settle.read(context, segments[0])
     settle_lock = abs(phase.worst(pulled[-LOCK_CYCLES:])) * 1e12
     phase_times, phase_errors, phase_vd = settle.read(context, segments[1])
     _, frequency_errors, frequency_vd = settle.read(context, segments[2])
@@ -225,7 +224,7 @@ def bench(context):
 
     # transistor cycles against the model from the same frequency and phase
     measured = compare.transistor_errors(data, context.vdd)[1]
-    same_f = model.band_curve(rows, band).control_for(free_frequency / 1e9)
+    same_f = curve.control_for(free_frequency / 1e9)
     modelled = model_run(params_path, work / "transistor", len(measured) + compare.ALIGN_CYCLES, band, same_f,
                          measured[0])
     _, pairs = compare.align(measured, modelled)
