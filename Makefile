@@ -89,8 +89,10 @@ run_times:
 # ------------------------------------------------------------------------------
 # controller synthesis check
 # ------------------------------------------------------------------------------
+LOGIC_SOURCES := rtl/pll_ctrl_pkg.sv $(filter-out rtl/pll_ctrl_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
 logic_synth:
-	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
+	yosys -q -p 'read_slang $(LOGIC_SOURCES); synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop

@@ -59,19 +59,24 @@ class Result:
 # ------------------------------------------------------------------------------
 # build
 # ------------------------------------------------------------------------------
+def logic_sources(folder):
+    """The controller's sources in compile order: packages first, then by name."""
+    return sorted(sorted(Path(folder).glob("*.sv")), key=lambda path: not path.name.endswith("_pkg.sv"))
+
+
 def sources(runner, rtl=None):
     """Model, logic and bench sources for one runner, in a fixed order."""
     if runner not in RUNNERS:
         raise IcarusError(f"unknown runner {runner!r}, expected one of {', '.join(RUNNERS)}")
     rtl = Path(rtl) if rtl else ROOT / "rtl"
-    logic = sorted(rtl.glob("*.sv"))
+    logic = logic_sources(rtl)
     if not (rtl / "pll_ctrl.sv").is_file():
         raise IcarusError(f"{rtl / 'pll_ctrl.sv'} does not exist; the model closes around the real logic")
     model = sorted((ROOT / "model").glob("*.sv"))
     if not model:
         raise IcarusError(f"no model sources in {ROOT / 'model'}")
     bench = [ROOT / name for name in BENCH_SOURCES] + [ROOT / "tb" / f"{runner}.sv"]
-    return model + logic + bench
+    return logic + model + bench
 
 
 def build(files, top, out, includes=(), defines=()):

@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .icarus import logic_sources
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH = "tb/pll_ctrl_tb.sv"
@@ -157,7 +159,7 @@ def run(command, cwd):
 
 
 def sources(root):
-    rtl = sorted(str(path.relative_to(root)) for path in (root / "rtl").glob("*.sv"))
+    rtl = [str(path.relative_to(root)) for path in logic_sources(root / "rtl")]
     model = sorted(str(path.relative_to(root)) for path in (root / "model").glob("*.sv"))
     return rtl, model
 
@@ -173,14 +175,14 @@ def build(root, work):
     for image, options in variants.items():
         output = str(work / f"{image}.vvp")
         code, text = run(["iverilog", "-g2012", "-s", "pll_ctrl_tb", *options, "-o", output,
-                          BENCH, REF_CLOCK, *model, *rtl], root)
+                          *rtl, *model, BENCH, REF_CLOCK], root)
         if code != 0 or not model:
             problems.append(f"bench {image} did not build: {text.strip() or 'no model sources'}")
         else:
             images[image] = output
     output = str(work / "reset.vvp")
     code, text = run(["iverilog", "-g2012", "-s", "pll_ctrl_reset_tb", "-o", output,
-                      RESET_BENCH, *rtl], root)
+                      *rtl, RESET_BENCH], root)
     reset = output if code == 0 else None
     return images, reset, problems
 

@@ -2,8 +2,7 @@
 // ctrl_handshake.sv: toggle handshake carrying a bus across clocks
 // =============================================================================
 module ctrl_handshake #(
-  parameter int               WIDTH       = 8,
-  parameter logic [WIDTH-1:0] RESET_VALUE = '0
+  parameter int WIDTH = 8
 ) (
   input  logic             src_clk,
   input  logic             src_rst_n,
@@ -23,11 +22,14 @@ module ctrl_handshake #(
   logic             acknowledge_sync;
   logic             request_sync;
 
+  // Both sides must be reset together. A side reset alone leaves request and
+  // acknowledge apart, so that a copy is lost or repeated.
+
   // source side
   always_ff @(posedge src_clk or negedge src_rst_n)
     if (!src_rst_n) begin
       request <= 1'b0;
-      held    <= RESET_VALUE;
+      held    <= '0;
     end else if (send && !busy) begin
       request <= ~request;
       held    <= src_data;
@@ -55,7 +57,7 @@ module ctrl_handshake #(
   always_ff @(posedge dst_clk or negedge dst_rst_n)
     if (!dst_rst_n) begin
       acknowledge <= 1'b0;
-      dst_data    <= RESET_VALUE;
+      dst_data    <= '0;
       valid       <= 1'b0;
     end else begin
       valid <= request_sync ^ acknowledge;

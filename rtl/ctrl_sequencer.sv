@@ -1,9 +1,11 @@
 // =============================================================================
 // ctrl_sequencer.sv: start-up, band search, trim and lock sequence
 // =============================================================================
-module ctrl_sequencer #(
+module ctrl_sequencer
+  import pll_ctrl_pkg::*;
+#(
   parameter int         COUNT_BITS    = 12,
-  parameter logic [1:0] NSEL_RESET    = 2'b01,
+  parameter logic [1:0] NSEL_RESET    = NSEL_DEFAULT,
   parameter int         BIAS_CYCLES   = 120,
   parameter int         BAND_SETTLE   = 16,
   parameter int         SEARCH_WINDOW = 128,
@@ -31,15 +33,10 @@ module ctrl_sequencer #(
 
   // configuration from the register block
   input  logic                  config_valid,
-  input  logic [1:0]            config_nsel,
-  input  logic                  config_band_override,
-  input  logic [3:0]            config_band,
-  input  logic                  config_icp_override,
-  input  logic [4:0]            config_icp,
-  input  logic [7:0]            config_trim_target,
-  input  logic [1:0]            config_rate_count,
-  input  logic [1:0]            config_restart_count,
-  input  logic [1:0]            config_clear_count,
+  input  config_t               config_copy,
+  input  logic                  bus_ready,
+  output config_t               settings,
+  output logic                  configured,
 
   // analog controls
   output logic                  bias_en,
@@ -90,7 +87,6 @@ module ctrl_sequencer #(
   } state_t;
 
   localparam logic [4:0] TRIM_CODE    = 5'd8;
-  localparam logic [4:0] DEFAULT_CODE = 5'd16;
   localparam int         TARGET_COUNT = SEARCH_WINDOW;
 
   localparam int CAUSE_REACH = 0;
@@ -112,9 +108,7 @@ module ctrl_sequencer #(
   logic                  searched_again;
   logic                  reacquire;
   logic                  loss_event;
-  logic [1:0]            rate_seen;
-  logic [1:0]            restart_seen;
-  logic [1:0]            clear_seen;
+  logic                  bias_done;
   logic                  relock_request;
   logic                  clear_request;
   logic [7:0]            trim_target;
@@ -122,7 +116,6 @@ module ctrl_sequencer #(
   logic [3:0]            band_override_code;
   logic                  icp_override;
   logic [4:0]            icp_override_code;
-  logic [1:0]            nsel_request;
 
   logic [3:0]            tick_count;
   logic [3:0]            tick_next;
@@ -160,6 +153,7 @@ module ctrl_sequencer #(
   assign kept_error   = window_error < step_error ? window_error : step_error;
   assign difference   = {1'b0, up_count} - {1'b0, window_count};
   assign loss_event   = loss && !loss_acknowledge;
+  assign bias_done    = state == S_BIAS && timer == 12'(BIAS_CYCLES - 1);
 
   // icp = 16 x target / difference, rounded
   assign numerator    = {1'b0, trim_target, 5'b0} + 14'(difference[10:0]);
@@ -178,22 +172,24 @@ module ctrl_sequencer #(
   // ===========================================================================
   // Configuration and reference ticks
   // ===========================================================================
+  // The first copy after a reset only sets the counts seen, because a count
+  // that moved while this side was in reset is no command. TRIM and the
+  // overrides are latched at that copy and at each restart or rate write, so
+  // that a write never changes a calibration under way.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tick_count         <= '0;
       ref_tick           <= '0;
       loss_acknowledge   <= 1'b0;
-      rate_seen          <= '0;
-      restart_seen       <= '0;
-      clear_seen         <= '0;
+      settings           <= config_default(NSEL_RESET);
+      configured         <= 1'b0;
       relock_request     <= 1'b0;
       clear_request      <= 1'b0;
-      nsel_request       <= NSEL_RESET;
-      trim_target        <= 8'd44;
+      trim_target        <= TRIM_TARGET_DEFAULT;
       band_override      <= 1'b0;
       band_override_code <= '0;
       icp_override       <= 1'b0;
-      icp_override_code  <= DEFAULT_CODE;
+      icp_override_code  <= ICP_DEFAULT;
     end else begin
       tick_count       <= tick_count + 1'b1;
       ref_tick         <= tick_next ^ (tick_next >> 1);
@@ -202,17 +198,29 @@ module ctrl_sequencer #(
       clear_request    <= 1'b0;
 
       if (config_valid) begin
-        rate_seen          <= config_rate_count;
-        restart_seen       <= config_restart_count;
-        clear_seen         <= config_clear_count;
-        relock_request     <= config_rate_count != rate_seen || config_restart_count != restart_seen;
-        clear_request      <= config_clear_count != clear_seen;
-        nsel_request       <= config_nsel;
-        trim_target        <= config_trim_target;
-        band_override      <= config_band_override;
-        band_override_code <= config_band;
-        icp_override       <= config_icp_override;
-        icp_override_code  <= config_icp;
+        settings       <= config_copy;
+        configured     <= 1'b1;
+        relock_request <= configured && (config_copy.rate_count != settings.rate_count ||
+                                         config_copy.restart_count != settings.restart_count);
+        clear_request  <= configured && config_copy.clear_count != settings.clear_count;
+      end
+
+      // With the bus held in reset the loop starts on the reset values.
+      if (bias_done && !bus_ready)
+        configured <= 1'b1;
+
+      if (config_valid && !configured) begin
+        trim_target        <= config_copy.trim_target;
+        band_override      <= config_copy.band_override;
+        band_override_code <= config_copy.band;
+        icp_override       <= config_copy.icp_override;
+        icp_override_code  <= config_copy.icp;
+      end else if (relock_request) begin
+        trim_target        <= settings.trim_target;
+        band_override      <= settings.band_override;
+        band_override_code <= settings.band;
+        icp_override       <= settings.icp_override;
+        icp_override_code  <= settings.icp;
       end
     end
 
@@ -226,7 +234,7 @@ module ctrl_sequencer #(
       step            <= '0;
       trial           <= 4'd8;
       kept_band       <= 4'd8;
-      icp_code        <= DEFAULT_CODE;
+      icp_code        <= ICP_DEFAULT;
       start_count     <= '0;
       window_count    <= '0;
       step_count      <= '0;
@@ -250,10 +258,9 @@ module ctrl_sequencer #(
         lock_lost_event <= 1'b0;
       end
 
-      // A relock during bias takes the new rate and lets the bias settle.
-      if (relock_request && state == S_BIAS) begin
-        nsel <= nsel_request;
-      end else if (relock_request) begin
+      // A relock during bias lets the bias settle, and nsel follows the
+      // settings there.
+      if (relock_request && state != S_BIAS) begin
         state          <= S_RATE;
         timer          <= '0;
         searched_again <= 1'b0;
@@ -279,9 +286,16 @@ module ctrl_sequencer #(
       end else begin
         case (state)
           // bias settling, divider in reset
-          S_BIAS:
-            if (timer == 12'(BIAS_CYCLES - 1))
-              state <= S_START;
+          // The search waits for the first configuration copy, unless the bus
+          // is held in reset.
+          S_BIAS: begin
+            nsel <= settings.nsel;
+            if (bias_done) begin
+              timer <= timer;
+              if (configured || !bus_ready)
+                state <= S_START;
+            end
+          end
 
           // band search, four binary steps
           S_START: begin
@@ -472,7 +486,7 @@ module ctrl_sequencer #(
           // rate change with the PFD disabled
           S_RATE: begin
             if (timer == 12'd2)
-              nsel <= nsel_request;
+              nsel <= settings.nsel;
             if (timer == 12'(PREPARE - 1)) begin
               timer <= '0;
               state <= S_START;
@@ -519,7 +533,7 @@ module ctrl_sequencer #(
       fdn      <= 1'b0;
       div_rst  <= 1'b1;
       band     <= 4'd8;
-      icp      <= DEFAULT_CODE;
+      icp      <= ICP_DEFAULT;
       locked   <= 1'b0;
       cal_fail <= 1'b0;
       arm      <= 1'b0;

@@ -1,8 +1,10 @@
 // =============================================================================
 // pll_ctrl.sv: loop controller top
 // =============================================================================
-module pll_ctrl #(
-  parameter logic [1:0] NSEL_RESET = 2'b01
+module pll_ctrl
+  import pll_ctrl_pkg::*;
+#(
+  parameter logic [1:0] NSEL_RESET = NSEL_DEFAULT
 ) (
   input  logic        rst_n,
   input  logic        ref_clk,
@@ -33,9 +35,7 @@ module pll_ctrl #(
   output logic        cal_fail
 );
 
-  localparam int COUNT_BITS  = 12;
-  localparam int CONFIG_BITS = 27;
-  localparam int STATUS_BITS = 42;
+  localparam int COUNT_BITS = 12;
 
   // ===========================================================================
   // Reference domain reset and inputs
@@ -46,6 +46,7 @@ module pll_ctrl #(
   logic missing;
   logic lost_sync;
   logic missing_sync;
+  logic bus_ready;
 
   ctrl_reset_sync u_ref_reset_sync (
     .clk        (ref_clk),
@@ -59,6 +60,13 @@ module pll_ctrl #(
     .rst_n (ref_rst_n),
     .d     ({wide, lost, missing}),
     .q     ({wide_sync, lost_sync, missing_sync})
+  );
+
+  // bus out of reset, as seen by the sequencer
+  ctrl_reset_sync u_bus_ready_sync (
+    .clk        (ref_clk),
+    .rst_n      (presetn),
+    .rst_n_sync (bus_ready)
   );
 
   // ===========================================================================
@@ -108,17 +116,18 @@ module pll_ctrl #(
     .lost     (lock_lost)
   );
 
-  logic                   config_valid;
-  logic [CONFIG_BITS-1:0] config_ref;
-  logic [CONFIG_BITS-1:0] config_apb;
-  logic [4:0]             state_code;
-  logic [3:0]             cause;
-  logic [7:0]             band_count;
-  logic [10:0]            trim_difference;
-  logic                   ref_lost_event;
-  logic                   lock_lost_event;
-  logic                   hold_sequence;
-  logic                   locked_sequence;
+  logic        config_valid;
+  config_t     config_ref;
+  config_t     settings_ref;
+  logic        configured;
+  logic [4:0]  state_code;
+  logic [3:0]  cause;
+  logic [7:0]  band_count;
+  logic [10:0] trim_difference;
+  logic        ref_lost_event;
+  logic        lock_lost_event;
+  logic        hold_sequence;
+  logic        locked_sequence;
 
   ctrl_sequencer #(
     .COUNT_BITS (COUNT_BITS),
@@ -135,15 +144,10 @@ module pll_ctrl #(
     .lock_clean            (lock_clean),
     .lock_lost             (lock_lost),
     .config_valid          (config_valid),
-    .config_nsel           (config_ref[1:0]),
-    .config_band_override  (config_ref[6]),
-    .config_band           (config_ref[5:2]),
-    .config_icp_override   (config_ref[12]),
-    .config_icp            (config_ref[11:7]),
-    .config_trim_target    (config_ref[20:13]),
-    .config_rate_count     (config_ref[22:21]),
-    .config_restart_count  (config_ref[24:23]),
-    .config_clear_count    (config_ref[26:25]),
+    .config_copy           (config_ref),
+    .bus_ready             (bus_ready),
+    .settings              (settings_ref),
+    .configured            (configured),
     .bias_en               (bias_en),
     .pfd_en                (pfd_en),
     .preset                (preset),
@@ -172,80 +176,91 @@ module pll_ctrl #(
   // ===========================================================================
   // Register block and its handshakes
   // ===========================================================================
-  logic                   config_send;
-  logic                   config_busy;
-  logic                   status_busy;
-  logic                   status_valid_unused;
-  logic [STATUS_BITS-1:0] status_ref;
-  logic [STATUS_BITS-1:0] status_apb;
+  // Both sides of each handshake are reset when either reset pin is low, so
+  // that their toggles always restart together. The reference side's
+  // settings and the bus registers keep their own resets.
+  logic    link_rst_n;
+  logic    link_ref_rst_n;
+  logic    link_bus_rst_n;
+  logic    config_send;
+  logic    config_busy;
+  config_t config_apb;
+  logic    status_busy;
+  logic    status_valid;
+  status_t status_ref;
+  status_t status_apb;
 
-  ctrl_handshake #(
-    .WIDTH       (CONFIG_BITS),
-    .RESET_VALUE ({6'b0, 8'd44, 1'b0, 5'd16, 1'b0, 4'd0, NSEL_RESET})
-  ) u_config_handshake (
+  assign link_rst_n = rst_n && presetn;
+
+  ctrl_reset_sync u_link_ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (link_rst_n),
+    .rst_n_sync (link_ref_rst_n)
+  );
+
+  ctrl_reset_sync u_link_bus_reset (
+    .clk        (pclk),
+    .rst_n      (link_rst_n),
+    .rst_n_sync (link_bus_rst_n)
+  );
+
+  ctrl_handshake #(.WIDTH($bits(config_t))) u_config_handshake (
     .src_clk   (pclk),
-    .src_rst_n (presetn),
+    .src_rst_n (link_bus_rst_n),
     .send      (config_send),
     .src_data  (config_apb),
     .busy      (config_busy),
     .dst_clk   (ref_clk),
-    .dst_rst_n (ref_rst_n),
+    .dst_rst_n (link_ref_rst_n),
     .valid     (config_valid),
     .dst_data  (config_ref)
   );
 
-  assign status_ref = {state_code, locked_sequence && !lost_sync && !missing_sync, cal_fail, hold_sequence || lost_sync || missing_sync,
-                       cause, ref_lost_event, lock_lost_event, band, band_count, icp,
-                       trim_difference};
+  always_comb begin
+    status_ref.state           = state_code;
+    status_ref.locked          = locked_sequence && !lost_sync && !missing_sync;
+    status_ref.cal_fail        = cal_fail;
+    status_ref.hold            = hold_sequence || lost_sync || missing_sync;
+    status_ref.cause           = cause;
+    status_ref.ref_lost        = ref_lost_event;
+    status_ref.lock_lost       = lock_lost_event;
+    status_ref.band            = band;
+    status_ref.band_count      = band_count;
+    status_ref.icp             = icp;
+    status_ref.trim_difference = trim_difference;
+    status_ref.configured      = configured;
+    status_ref.settings        = settings_ref;
+  end
 
-  ctrl_handshake #(
-    .WIDTH       (STATUS_BITS),
-    .RESET_VALUE ('0)
-  ) u_status_handshake (
+  ctrl_handshake #(.WIDTH($bits(status_t))) u_status_handshake (
     .src_clk   (ref_clk),
-    .src_rst_n (ref_rst_n),
+    .src_rst_n (link_ref_rst_n),
     .send      (!status_busy),
     .src_data  (status_ref),
     .busy      (status_busy),
     .dst_clk   (pclk),
-    .dst_rst_n (presetn),
-    .valid     (status_valid_unused),
+    .dst_rst_n (link_bus_rst_n),
+    .valid     (status_valid),
     .dst_data  (status_apb)
   );
 
   ctrl_regs #(.NSEL_RESET(NSEL_RESET)) u_regs (
-    .pclk                   (pclk),
-    .presetn                (presetn),
-    .psel                   (psel),
-    .penable                (penable),
-    .pwrite                 (pwrite),
-    .paddr                  (paddr),
-    .pwdata                 (pwdata),
-    .prdata                 (prdata),
-    .pready                 (pready),
-    .pslverr                (pslverr),
-    .config_send            (config_send),
-    .config_busy            (config_busy),
-    .config_nsel            (config_apb[1:0]),
-    .config_band_override   (config_apb[6]),
-    .config_band            (config_apb[5:2]),
-    .config_icp_override    (config_apb[12]),
-    .config_icp             (config_apb[11:7]),
-    .config_trim_target     (config_apb[20:13]),
-    .config_rate_count      (config_apb[22:21]),
-    .config_restart_count   (config_apb[24:23]),
-    .config_clear_count     (config_apb[26:25]),
-    .status_state           (status_apb[41:37]),
-    .status_locked          (status_apb[36]),
-    .status_cal_fail        (status_apb[35]),
-    .status_hold            (status_apb[34]),
-    .status_cause           (status_apb[33:30]),
-    .status_ref_lost        (status_apb[29]),
-    .status_lock_lost       (status_apb[28]),
-    .status_band            (status_apb[27:24]),
-    .status_band_count      (status_apb[23:16]),
-    .status_icp             (status_apb[15:11]),
-    .status_trim_difference (status_apb[10:0])
+    .pclk         (pclk),
+    .presetn      (presetn),
+    .link_rst_n   (link_bus_rst_n),
+    .psel         (psel),
+    .penable      (penable),
+    .pwrite       (pwrite),
+    .paddr        (paddr),
+    .pwdata       (pwdata),
+    .prdata       (prdata),
+    .pready       (pready),
+    .pslverr      (pslverr),
+    .config_send  (config_send),
+    .config_busy  (config_busy),
+    .settings     (config_apb),
+    .status_valid (status_valid),
+    .status       (status_apb)
   );
 
 endmodule
