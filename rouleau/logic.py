@@ -61,7 +61,7 @@ def plan():
     ]
     cases += [Case(f"step{point}_{corner}_n{nsel + 7}", "step", corner, nsel, point=point)
               for corner, nsel in (("slow", 2), ("typical", 1)) for point in range(12)]
-    steps = ["search1", "search2", "search3", "search4", "search5", "trim_up", "trim_dn"]
+    steps = ["search1", "search2", "search3", "search4", "search5", "trim_zero", "trim_forced"]
     for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast")):
         extra = ["bias", "acquire", "lock"] if corner == "slow" else []
         cases += [Case(f"loss_{step}_{corner}_n{nsel + 7}", f"loss_{step}", corner, nsel,
@@ -71,6 +71,9 @@ def plan():
     cases.remove(next(case for case in cases if case.name == "loss_search5_fast_n7"))
     cases.append(Case("loss_search5_fast_n8", "loss_search5", "fast", 1, reference="cold_n8_fast"))
     cases.append(Case("loss_lock_delays", "loss_lock", image="delays", reference="cold_n8_typical"))
+    cases += [Case(f"band_override_{corner}_n{nsel + 7}", "band_override", corner, nsel, reference=reference)
+              for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast"),
+                                              ("typical", 1, "cold_n8_typical"))]
     return cases
 
 

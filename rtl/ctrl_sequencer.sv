@@ -74,10 +74,10 @@ module ctrl_sequencer
     S_FIFTH_COUNT  = 5'd7,
     S_FIFTH_DECIDE = 5'd8,
     S_TRIM_START   = 5'd9,
-    S_UP_SETTLE    = 5'd10,
-    S_UP_COUNT     = 5'd11,
-    S_DN_SETTLE    = 5'd12,
-    S_DN_COUNT     = 5'd13,
+    S_ZERO_SETTLE  = 5'd10,
+    S_ZERO_COUNT   = 5'd11,
+    S_FORCE_SETTLE = 5'd12,
+    S_FORCE_COUNT  = 5'd13,
     S_DIVIDE       = 5'd14,
     S_PREPARE      = 5'd15,
     S_ACQUIRE      = 5'd16,
@@ -103,7 +103,8 @@ module ctrl_sequencer
   logic [COUNT_BITS-1:0] start_count;
   logic [COUNT_BITS-1:0] window_count;
   logic [COUNT_BITS-1:0] step_count;
-  logic [COUNT_BITS-1:0] up_count;
+  logic [COUNT_BITS-1:0] zero_count;
+  logic                  force_up;
   logic [3:0]            step_band;
   logic                  searched_again;
   logic                  reacquire;
@@ -151,12 +152,13 @@ module ctrl_sequencer
   assign step_error   = distance(step_count);
   assign window_error = distance(window_count);
   assign kept_error   = window_error < step_error ? window_error : step_error;
-  assign difference   = {1'b0, up_count} - {1'b0, window_count};
+  assign difference   = force_up ? {1'b0, window_count} - {1'b0, zero_count}
+                                 : {1'b0, zero_count} - {1'b0, window_count};
   assign loss_event   = loss && !loss_acknowledge;
   assign bias_done    = state == S_BIAS && timer == 12'(BIAS_CYCLES - 1);
 
-  // icp = 16 x target / difference, rounded
-  assign numerator    = {1'b0, trim_target, 5'b0} + 14'(difference[10:0]);
+  // icp = 8 x target / difference, rounded
+  assign numerator    = {2'b0, trim_target, 4'b0} + 14'(difference[10:0]);
   assign denominator  = {2'b0, difference[10:0], 1'b0};
 
   ctrl_divide #(.WIDTH(14)) u_divide (
@@ -239,7 +241,8 @@ module ctrl_sequencer
       window_count    <= '0;
       step_count      <= '0;
       step_band       <= '0;
-      up_count        <= '0;
+      zero_count      <= '0;
+      force_up        <= 1'b0;
       searched_again  <= 1'b0;
       reacquire       <= 1'b0;
       divide_start    <= 1'b0;
@@ -274,7 +277,7 @@ module ctrl_sequencer
           // return starts the band search again.
           S_START, S_SETTLE, S_COUNT, S_DECIDE,
           S_FIFTH_SETTLE, S_FIFTH_COUNT, S_FIFTH_DECIDE,
-          S_TRIM_START, S_UP_SETTLE, S_UP_COUNT, S_DN_SETTLE, S_DN_COUNT,
+          S_TRIM_START, S_ZERO_SETTLE, S_ZERO_COUNT, S_FORCE_SETTLE, S_FORCE_COUNT,
           S_DIVIDE:
             state <= S_START;
           S_PREPARE, S_ACQUIRE, S_LOCKED: begin
@@ -389,38 +392,42 @@ module ctrl_sequencer
             end
 
           // pump trim, preset on
+          // The trim reads the ring's gain between Vd = 0 and a forced control
+          // on the side where the loop will lock, which the Vd = 0 window
+          // shows, so that the gain read is near the lock point's own.
           S_TRIM_START: begin
             timer <= '0;
             if (icp_override) begin
               icp_code <= icp_override_code;
               state    <= S_PREPARE;
             end else begin
-              state <= S_UP_SETTLE;
+              state <= S_ZERO_SETTLE;
             end
           end
 
-          S_UP_SETTLE:
+          S_ZERO_SETTLE:
             if (timer == 12'(TRIM_SETTLE - 1)) begin
               timer       <= '0;
               start_count <= fb_count;
-              state       <= S_UP_COUNT;
+              state       <= S_ZERO_COUNT;
             end
 
-          S_UP_COUNT:
+          S_ZERO_COUNT:
             if (timer == 12'(TRIM_WINDOW - 1)) begin
-              timer    <= '0;
-              up_count <= live_count;
-              state    <= S_DN_SETTLE;
+              timer      <= '0;
+              zero_count <= live_count;
+              force_up   <= live_count < COUNT_BITS'(TRIM_WINDOW);
+              state      <= S_FORCE_SETTLE;
             end
 
-          S_DN_SETTLE:
+          S_FORCE_SETTLE:
             if (timer == 12'(TRIM_SETTLE - 1)) begin
               timer       <= '0;
               start_count <= fb_count;
-              state       <= S_DN_COUNT;
+              state       <= S_FORCE_COUNT;
             end
 
-          S_DN_COUNT:
+          S_FORCE_COUNT:
             if (timer == 12'(TRIM_WINDOW - 1)) begin
               timer        <= '0;
               window_count <= live_count;
@@ -509,19 +516,19 @@ module ctrl_sequencer
   logic in_trim;
   logic in_loop;
 
-  logic trim_up;
-  logic trim_down;
+  logic trim_zero;
+  logic trim_force;
   logic settling;
 
-  assign in_search = state == S_SETTLE || state == S_COUNT || state == S_DECIDE ||
-                     state == S_FIFTH_SETTLE || state == S_FIFTH_COUNT ||
-                     state == S_FIFTH_DECIDE;
-  assign trim_up   = state == S_UP_SETTLE || state == S_UP_COUNT;
-  assign trim_down = state == S_DN_SETTLE || state == S_DN_COUNT;
-  assign in_trim   = trim_up || trim_down;
-  assign in_loop   = state == S_ACQUIRE || state == S_LOCKED;
-  assign settling  = state == S_SETTLE || state == S_FIFTH_SETTLE ||
-                     state == S_UP_SETTLE || state == S_DN_SETTLE;
+  assign in_search  = state == S_SETTLE || state == S_COUNT || state == S_DECIDE ||
+                      state == S_FIFTH_SETTLE || state == S_FIFTH_COUNT ||
+                      state == S_FIFTH_DECIDE;
+  assign trim_zero  = state == S_ZERO_SETTLE || state == S_ZERO_COUNT;
+  assign trim_force = state == S_FORCE_SETTLE || state == S_FORCE_COUNT;
+  assign in_trim    = trim_zero || trim_force;
+  assign in_loop    = state == S_ACQUIRE || state == S_LOCKED;
+  assign settling   = state == S_SETTLE || state == S_FIFTH_SETTLE ||
+                      state == S_ZERO_SETTLE || state == S_FORCE_SETTLE;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -540,9 +547,9 @@ module ctrl_sequencer
     end else begin
       bias_en  <= 1'b1;
       pfd_en   <= in_loop;
-      hold     <= !(in_loop || in_trim);
-      fup      <= trim_up;
-      fdn      <= trim_down;
+      hold     <= !(in_loop || trim_force);
+      fup      <= trim_force && force_up;
+      fdn      <= trim_force && !force_up;
       band     <= in_search ? trial : kept_band;
       icp      <= in_trim ? TRIM_CODE : icp_code;
       locked   <= state == S_LOCKED;

@@ -29,8 +29,8 @@ module pll_ctrl_tb #(
   localparam int S_BIAS         = 1;
   localparam int S_COUNT        = 4;
   localparam int S_FIFTH_COUNT  = 7;
-  localparam int S_UP_COUNT     = 11;
-  localparam int S_DN_COUNT     = 13;
+  localparam int S_ZERO_COUNT   = 11;
+  localparam int S_FORCE_COUNT  = 13;
   localparam int S_ACQUIRE      = 16;
   localparam int S_LOCKED       = 17;
   localparam int S_FAIL         = 18;
@@ -525,6 +525,25 @@ module pll_ctrl_tb #(
           $sformatf("cal_fail after %s, STATUS %h", us(waited), status));
   endtask
 
+  // BAND_EN set to the band that the search keeps, so that the trim runs
+  // with no search window before it.
+  task automatic case_band_override(input string name);
+    real waited;
+    if (!$value$plusargs("expect_band=%d", expect_band) ||
+        !$value$plusargs("expect_icp=%d", expect_icp)) begin
+      check(name, 0, "no undisturbed band and icp given");
+      return;
+    end
+    start(16'h1010 | 16'(expect_band));
+    wait_lock(10 * US, waited);
+    check_lock_after(name, 10 * US, waited);
+    check_codes({name, "_codes"});
+    check({name, "_flags"}, cal_fail === 1'b0 && dut.fup === 1'b0 && dut.fdn === 1'b0,
+          $sformatf("cal_fail %b fup %b fdn %b", cal_fail, dut.fup, dut.fdn));
+    figure("icp", dut.icp);
+    figure("difference", $signed(dut.u_ctrl.trim_difference));
+  endtask
+
   task automatic case_registers(input string name);
     logic [15:0] value;
     real         waited;
@@ -568,7 +587,7 @@ module pll_ctrl_tb #(
     wait_lock(10 * US, waited);
     apb_read(COUNT, value);
     difference = $signed(value);
-    expected   = (32 * 22 + difference) / (2 * difference);
+    expected   = (16 * 22 + difference) / (2 * difference);
     check({name, "_trim"}, waited >= 0.0 && dut.icp == expected,
           $sformatf("icp %0d with TRIM 22 and COUNT %0d (expected %0d)", dut.icp, difference, expected));
 
@@ -621,8 +640,8 @@ module pll_ctrl_tb #(
     else if (name == "loss_search3") case_loss(name, S_COUNT, 3, 160e-9);
     else if (name == "loss_search4") case_loss(name, S_COUNT, 4, 160e-9);
     else if (name == "loss_search5") case_loss(name, S_FIFTH_COUNT, 1, 160e-9);
-    else if (name == "loss_trim_up") case_loss(name, S_UP_COUNT, 1, 640e-9);
-    else if (name == "loss_trim_dn") case_loss(name, S_DN_COUNT, 1, 640e-9);
+    else if (name == "loss_trim_zero") case_loss(name, S_ZERO_COUNT, 1, 640e-9);
+    else if (name == "loss_trim_forced") case_loss(name, S_FORCE_COUNT, 1, 640e-9);
     else if (name == "loss_acquire") case_loss(name, S_ACQUIRE, 1, 200e-9);
     else if (name == "loss_lock") case_loss(name, S_LOCKED, 1, 1 * US);
     else if (name == "quiet_lock") case_quiet_lock(name);
@@ -634,6 +653,7 @@ module pll_ctrl_tb #(
     else if (name == "slip") case_slip(name);
     else if (name == "step") case_step($sformatf("step_point%0d", point), point);
     else if (name == "no_lock") case_no_lock(name);
+    else if (name == "band_override") case_band_override(name);
     else if (name == "registers") case_registers(name);
     else check(name, 0, "no such case");
 
