@@ -17,8 +17,8 @@ RUNNERS = ("cold_start", "from_state")
 BENCH_SOURCES = ("tb/ref_clock.sv", "tb/cycle_log.sv")
 COLUMNS = ("t_ref_s", "err_s", "vd_v", "band", "icp", "state", "lock", "cal_fail")
 FIGURES = {
-    "cold_start": ("lock_us", "locked_us", "err_last_ps", "band", "icp", "vd_v", "locked", "cal_fail",
-                   "clipped_us", "assertions", "cycles"),
+    "cold_start": ("lock_us", "locked_us", "err_last_ps", "band", "icp", "difference", "vd_v", "locked",
+                   "cal_fail", "clipped_us", "assertions", "cycles"),
     "from_state": ("lock_us", "err_last_ps", "vd_v", "clipped_us", "assertions", "cycles"),
 }
 

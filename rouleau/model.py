@@ -423,6 +423,7 @@ def bench(context):
 
     for n, (start, found) in per_rate.items():
         figures[f"lock_us_n{n}"] = start.lock_us
+        figures[f"trim_difference_n{n}"] = start.figures["difference"]
         for key in ("bw_mhz", "peaking_db", "ktau2_ratio", "gardner_ratio", "sampled_ratio", "pm_deg", "fu_mhz",
                     "kvco_ghz_per_v", "icp", "band", "vd_mv"):
             figures[f"{key}_n{n}"] = found[key]

@@ -117,6 +117,7 @@ module cold_start;
     u_log.figure("err_last_ps",  u_log.worst_error(100) / PS);
     u_log.figure("band",         dut.band);
     u_log.figure("icp",          dut.icp);
+    u_log.figure("difference",   $signed(dut.u_ctrl.trim_difference));
     u_log.figure("vd_v",         dut.vd);
     u_log.figure("locked",       locked);
     u_log.figure("cal_fail",     cal_fail);

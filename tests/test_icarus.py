@@ -12,6 +12,7 @@ locked_us = 3.1
 err_last_ps = 0.8
 band = 4
 icp = 16
+difference = 35
 vd_v = -0.048
 locked = 1
 cal_fail = 0
