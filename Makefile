@@ -7,13 +7,35 @@ OUT     ?= build/sim
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/pll.limits.toml', 'rb'))['corner']))")
+
+# Targets that read a committed parameter file or a corner's run folder stop on a
+# corner that the limits do not define.
+check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is not a corner; the corners are $(CORNERS)))
 
 BENCHES := osc loop model divider ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset ring_cap loop_behavioural logic
 
-.PHONY: all setup test unit signoff main plots records cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
+.PHONY: help setup test unit signoff main plots records cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
 
-all: test
+# ------------------------------------------------------------------------------
+# a bare make lists the targets; the sign-off run is make test
+# ------------------------------------------------------------------------------
+help:
+	@echo "make main                  model cold start at typical through pll_ctrl, N = 7, 8, 9 (about 15 s)"
+	@echo "make test                  measurement tests, then signoff run on every configuration (about 45 min on 8 cores)"
+	@echo "make BENCH CORNER=slow     one bench at one corner; benches: $(BENCHES)"
+	@echo "make cold_start CORNER=slow NSEL=2"
+	@echo "                           model cold start from a committed parameter file (NSEL 0, 1, 2 is N = 7, 8, 9)"
+	@echo "make from_state BAND=4 ICP=16 VD=-0.048 PHASE=100e-12 [FSTEP=0.0025]"
+	@echo "                           model run from a given state"
+	@echo "make loop_whole CORNER=slow  whole transistor loop from calibrated lock, with the model beside it"
+	@echo "make compare CORNER=slow   the model beside a loop_whole run folder"
+	@echo "make records CORNER=slow   block bench figures into doc/records"
+	@echo "make run_times             bench times of the last sign-off run into doc/records"
+	@echo "make plots                 datasheet plots into doc/plots"
+	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
+	@echo "corners: $(CORNERS)"
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -55,15 +77,19 @@ CYCLES ?= 4800
 PARAMS ?= tests/cases/$(CORNER).params
 
 cold_start:
-	$(PYTHON) -m rouleau.icarus cold-start --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
+	$(call check_corner)
+	$(PYTHON) -m rouleau.icarus cold-start --params=$(PARAMS) --nsel=$(NSEL) --cycles=$(CYCLES) \
 	  --out build/model/cold_start-$(CORNER)-$(NSEL)
 
 # make from_state BAND=4 ICP=16 VD=-0.048 PHASE=100e-12 FSTEP=0.0025
 FSTEP  ?= 0
 
+# Values go in the --name=value form, so that a negative one written with an
+# exponent (PHASE=-2e-10) is not taken for an option.
 from_state:
-	$(PYTHON) -m rouleau.icarus from-state --params $(PARAMS) --nsel $(NSEL) --cycles $(CYCLES) \
-	  --band $(BAND) --icp $(ICP) --vd $(VD) --phase $(PHASE) --fstep $(FSTEP) --out build/model/from_state-$(CORNER)-$(NSEL)
+	$(call check_corner)
+	$(PYTHON) -m rouleau.icarus from-state --params=$(PARAMS) --nsel=$(NSEL) --cycles=$(CYCLES) \
+	  --band=$(BAND) --icp=$(ICP) --vd=$(VD) --phase=$(PHASE) --fstep=$(FSTEP) --out=build/model/from_state-$(CORNER)-$(NSEL)
 
 # ------------------------------------------------------------------------------
 # model against the whole transistor loop: make compare CORNER=slow
@@ -71,6 +97,7 @@ from_state:
 LOOP_RUN ?= $(OUT)/loop_whole-$(CORNER)/spec/loop_whole/$(CORNER)
 
 compare:
+	$(call check_corner)
 	$(PYTHON) -m rouleau.compare $(LOOP_RUN) $(PARAMS) doc/records/model_vs_loop-$(CORNER).txt \
 	  --corner $(CORNER) --work build/compare
 

@@ -83,29 +83,80 @@ def run(folder, params_path, nsel, cycles):
 # ------------------------------------------------------------------------------
 RATES = {0: 7, 1: 8, 2: 9}
 TABLE_CYCLES = 4800  # 12 us of reference cycles
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pll.limits.toml"
+TABLE_ROWS = (("lock_time", "lock from reset", "us"), ("bandwidth", "bandwidth", "MHz"),
+              ("peaking", "peaking", "dB"))
+
+
+def limits(path=LIMITS):
+    """{row: 'limit' text} of the table's rows, as the locked limits give them."""
+    import tomllib
+
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    found = {}
+    for name, _, unit in TABLE_ROWS:
+        if name not in rows:
+            raise ModelError(f"{path}: no row {name}")
+        low, high = rows[name].get("min"), rows[name].get("max")
+        if low is not None and high is not None:
+            found[name] = f"{low:g} to {high:g} {unit}"
+        elif high is not None:
+            found[name] = f"at most {high:g} {unit}"
+        elif low is not None:
+            found[name] = f"at least {low:g} {unit}"
+        else:
+            raise ModelError(f"{path}: row {name} has no limit")
+    return found
+
+
+def header(params_path):
+    """The first comment line of a parameter file, which names the run that wrote it."""
+    for line in Path(params_path).read_text().splitlines():
+        if line.startswith("#"):
+            return line.lstrip("# ").strip()
+    return "no header: the file does not name the run that wrote it"
 
 
 def table(folder, params_path, cycles=TABLE_CYCLES):
-    """Markdown table of the model's cold start from reset at N = 7, 8 and 9."""
-    lines = ["| N | output | lock from reset | locked at | band | icp | Vd |",
-             "|---|---|---|---|---|---|---|"]
+    """Markdown table of the model's cold start from reset at N = 7, 8 and 9, each figure beside its
+    limit, with the loop's bandwidth and peaking at the trimmed code and the settled control."""
+    from . import model, params
+
+    values, rows = params.read(params_path)
+    bounds = limits()
+    lines = ["| N | output | lock from reset | bandwidth | peaking | band | icp | Vd |",
+             "|---|---|---|---|---|---|---|---|",
+             f"| limit | | {bounds['lock_time']} | {bounds['bandwidth']} | {bounds['peaking']} | | | |"]
     for nsel, ratio in RATES.items():
         start = run(folder, params_path, nsel, cycles)
         if not start.locked:
             raise ModelError(f"no lock within {cycles} reference cycles at N = {ratio}")
-        locked_us = start.figures.get("locked_us", float("nan"))
-        lines.append(f"| {ratio} | {0.4 * ratio:.1f} GHz | {start.lock_us:.2f} us | {locked_us:.2f} us "
-                     f"| {start.band} | {start.icp} | {1e3 * start.vd:+.1f} mV |")
+        loop = model.rate_figures(values, rows, ratio, start)
+        lines.append(f"| {ratio} | {0.4 * ratio:.1f} GHz | {start.lock_us:.2f} us | {loop['bw_mhz']:.2f} MHz "
+                     f"| {loop['peaking_db']:.2f} dB | {start.band} | {start.icp} | {1e3 * start.vd:+.1f} mV |")
     return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        return "usage: python3 -m rouleau.coldstart PARAMS FOLDER"
+    params_path, folder = argv
+    try:
+        print(f"Model cold start from reset through pll_ctrl, from {params_path}:")
+        print(f"  {header(params_path)}\n")
+        print(table(folder, params_path))
+    except (ModelError, OSError, ValueError) as error:
+        return f"error: {error}"
+    print(f"\nEvery rate locked with no model assertion and no cal_fail. The cycle logs are "
+          f"{Path(folder)}/cold_start_nsel0, 1 and 2/cold_start.log for N = 7, 8 and 9.")
+    print("These are model figures from a committed parameter file at one corner. The sign-off, "
+          "which fits the model afresh at every corner and judges every row, is make test "
+          "(signoff run signoff/pll.toml).")
+    return 0
 
 
 if __name__ == "__main__":
     import sys
 
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m rouleau.coldstart PARAMS FOLDER")
-    try:
-        print(f"Model cold start from reset through pll_ctrl, parameters {sys.argv[1]}\n")
-        print(table(sys.argv[2], sys.argv[1]))
-    except (ModelError, OSError) as error:
-        sys.exit(f"error: {error}")
+    sys.exit(main(sys.argv[1:]))

@@ -184,12 +184,18 @@ def run(runner, params, folder, cycles, rtl=None, **plusargs):
 # ------------------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------------------
+def _nsel(text):
+    if text not in ("0", "1", "2"):
+        raise argparse.ArgumentTypeError(f"{text!r}: nsel 0, 1 and 2 select N = 7, 8 and 9")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rouleau.icarus")
     parser.add_argument("runner", choices=[name.replace("_", "-") for name in RUNNERS])
     parser.add_argument("--params", required=True, help="model parameter file")
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles to run")
-    parser.add_argument("--nsel", type=int, choices=(0, 1, 2), default=1)
+    parser.add_argument("--nsel", type=_nsel, default=1, help="0, 1 or 2 for N = 7, 8 or 9")
     parser.add_argument("--out", default="build/model", help="run folder")
     parser.add_argument("--rtl", default=None, help="folder holding pll_ctrl.sv (default rtl/)")
     parser.add_argument("--band", type=int)
