@@ -57,6 +57,30 @@ module pll_params;
   endfunction
 
   // -------------------------------------------------------------------------
+  // ranges
+  // -------------------------------------------------------------------------
+  // A value that no block can have stops the run before it starts, because
+  // a block's assertion would only flag it while the run went on.
+  function automatic void check_ranges();
+    string positive [9] = '{"vdd", "pfd.reset_delay", "pfd.wide_early", "pfd.wide_late",
+                            "pump.iunit_up", "pump.iunit_dn", "filter.r3", "filter.c2",
+                            "filter.vd_max"};
+    string not_negative [5] = '{"pump.ton", "filter.tau_p", "filter.tau_o", "divider.delay",
+                                "bias.settle"};
+    foreach (positive[k])
+      if (!(value[index_of(positive[k])] > 0.0))
+        $fatal(1, "params: %s: %s is %g, and must be positive", file, positive[k],
+               value[index_of(positive[k])]);
+    foreach (not_negative[k])
+      if (!(value[index_of(not_negative[k])] >= 0.0))
+        $fatal(1, "params: %s: %s is %g, and must not be negative", file, not_negative[k],
+               value[index_of(not_negative[k])]);
+    if (!(value[index_of("filter.vd_min")] < 0.0))
+      $fatal(1, "params: %s: filter.vd_min is %g, and must be negative", file,
+             value[index_of("filter.vd_min")]);
+  endfunction
+
+  // -------------------------------------------------------------------------
   // file reader
   // -------------------------------------------------------------------------
   // Any line that does not parse stops the run, because a model that starts
@@ -113,6 +137,7 @@ module pll_params;
     // completeness
     for (k = 0; k < KEYS; k++)
       if (!seen[k]) $fatal(1, "params: %s: missing key %s", name, name_of(k));
+    check_ranges();
     for (band = 0; band < 16; band++) begin
       count = 0;
       for (k = 0; k < rows; k++) if (row_band[k] == band) count++;

@@ -15,6 +15,25 @@ SCALARS = (
 )
 BANDS = range(16)
 
+# values that no block can have stop a run before it starts
+POSITIVE = ("vdd", "pfd.reset_delay", "pfd.wide_early", "pfd.wide_late", "pump.iunit_up", "pump.iunit_dn",
+            "filter.r3", "filter.c2", "filter.vd_max")
+NOT_NEGATIVE = ("pump.ton", "filter.tau_p", "filter.tau_o", "divider.delay", "bias.settle")
+NEGATIVE = ("filter.vd_min",)
+
+
+def check_ranges(values):
+    """Raises on the first value that no block can have."""
+    for key in POSITIVE:
+        if not values[key] > 0:
+            raise ParamsError(f"{key} is {values[key]:g}, and must be positive")
+    for key in NOT_NEGATIVE:
+        if not values[key] >= 0:
+            raise ParamsError(f"{key} is {values[key]:g}, and must not be negative")
+    for key in NEGATIVE:
+        if not values[key] < 0:
+            raise ParamsError(f"{key} is {values[key]:g}, and must be negative")
+
 
 class ParamsError(ValueError):
     """A parameter file that breaks its format."""
@@ -26,6 +45,7 @@ def write(path, values, rows, header):
     extra = [key for key in values if key not in SCALARS]
     if missing or extra:
         raise ParamsError(f"missing keys {missing}, unknown keys {extra}")
+    check_ranges(values)
     lines = [f"# {line}" for line in header]
     for key in SCALARS:
         value = float(values[key])
@@ -72,4 +92,8 @@ def read(path):
         raise ParamsError(f"{path}: missing {', '.join(missing)}")
     if not rows:
         raise ParamsError(f"{path}: no ring rows")
+    try:
+        check_ranges(values)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
     return values, rows

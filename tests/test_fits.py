@@ -118,7 +118,7 @@ def test_garbled_filter_response_fails(damage):
 # ------------------------------------------------------------------------------
 # parameter files
 # ------------------------------------------------------------------------------
-VALUES = {key: 1e-9 for key in params.SCALARS}
+VALUES = {key: 1e-9 for key in params.SCALARS} | {"filter.vd_min": -1e-9}
 ROWS = {(4, 0.0): 3.2e9, (4, 0.05): 3.28e9}
 
 
@@ -139,6 +139,18 @@ def test_parameter_file_bad_line_fails(tmp_path, line):
     path.write_text(path.read_text() + line + "\n")
     with pytest.raises(params.ParamsError):
         params.read(path)
+
+
+@pytest.mark.parametrize("key, value", [("filter.c2", -1e-9), ("filter.r3", 0.0), ("pump.ton", -1e-12),
+                                        ("filter.vd_min", 1e-9)])
+def test_parameter_file_value_no_block_can_have_fails(tmp_path, key, value):
+    path = tmp_path / "corner.params"
+    params.write(path, VALUES, ROWS, [])
+    path.write_text(path.read_text().replace(f"{key:<18} {VALUES[key]:.6e}", f"{key:<18} {value:.6e}"))
+    with pytest.raises(params.ParamsError, match=key):
+        params.read(path)
+    with pytest.raises(params.ParamsError, match=key):
+        params.write(path, VALUES | {key: value}, ROWS, [])
 
 
 def test_parameter_file_missing_key_fails(tmp_path):

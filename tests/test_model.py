@@ -220,6 +220,8 @@ def edited(tmp_path, old, new):
     ("ring  0 -0.30 4.101150e+09", "ring  0 -0.30", "garbled ring row"),
     ("ring  0 -0.30 4.101150e+09", "ring 16 -0.30 4.101150e+09", "out of range"),
     ("ring  0 -0.30 4.101150e+09", "ring  0 +0.00 4.101150e+09", "repeated ring row"),
+    ("filter.c2        1.84e-11", "filter.c2        -1.84e-11", "filter.c2 is .* must be positive"),
+    ("filter.vd_min    -0.25", "filter.vd_min    0.25", "filter.vd_min is .* must be negative"),
 ])
 def test_bad_parameter_file_is_fatal(bench, tmp_path, old, new, message):
     with pytest.raises(icarus.IcarusError, match=message):
