@@ -7,8 +7,9 @@
 * ==================================================================
 * The inverter and the latch leg share one rail pair, so all charge
 * into out passes the starving devices. The bypass devices carry a
-* fixed share of the current, which keeps the starving light and
-* holds the gain from Vd near 1.3 GHz/V at 3.2 GHz.
+* fixed share of the current, which keeps the starving light. The
+* local gain at the lock points of 2.8 to 3.6 GHz spans 1.06 GHz/V
+* (slow) to 2.33 GHz/V (fast), steepest near Vd = 0 (bench osc).
 .subckt ring_cell in latch out fst slw band3 band2 band1 band0 vdd vss
 
 * starving
