@@ -128,9 +128,10 @@ plots:
 	  $(SIGNOFF) sim $(CONFIG) osc --corner $$corner --out $(OUT)/osc-$$corner || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical --out $(OUT)/loop-typical
-	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png \
+	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png "make plots, commit $$(git rev-parse --short HEAD)" \
 	  typical=$(OUT)/osc-typical/spec/osc/typical slow=$(OUT)/osc-slow/spec/osc/slow fast=$(OUT)/osc-fast/spec/osc/fast
-	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png $(OUT)/loop-typical/spec/loop/typical
+	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "make plots, commit $$(git rev-parse --short HEAD)" \
+	  $(OUT)/loop-typical/spec/loop/typical
 
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt

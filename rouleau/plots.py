@@ -1,6 +1,11 @@
 # ==============================================================================
 # plots.py: datasheet plots from bench run folders
 # ==============================================================================
+"""usage: python3 -m rouleau.plots tuning OUT.png RUN CORNER=FOLDER...
+       python3 -m rouleau.plots lock OUT.png RUN FOLDER
+
+RUN names the run that made the folders, and goes in the plot's title.
+"""
 import sys
 from pathlib import Path
 
@@ -16,7 +21,7 @@ def _pyplot():
     return pyplot
 
 
-def tuning(out, folders):
+def tuning(out, run, folders):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(1, len(folders), figsize=(4 * len(folders), 3.6), sharey=True)
     for axis, (corner, folder) in zip(np.atleast_1d(axes), folders.items()):
@@ -29,12 +34,12 @@ def tuning(out, folders):
         axis.set_xlabel("Vd (V)")
         axis.grid(alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("Ring tuning by band (band 0 top), schematic, oscillator bench")
+    figure.suptitle(f"Ring tuning by band (band 0 top), schematic, oscillator bench, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
-def lock(out, folder):
+def lock(out, run, folder):
     pyplot = _pyplot()
     data = raw.read(Path(folder) / "loop.raw")
     time = data["time"]
@@ -51,17 +56,17 @@ def lock(out, folder):
     bottom.set_ylabel("Vd (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Lock from a 100 ps phase error at typical, schematic, loop bench")
+    figure.suptitle(f"Lock from a 100 ps phase error at typical, schematic, loop bench, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) >= 3 and argv[0] == "tuning":
-        tuning(argv[1], dict(item.split("=", 1) for item in argv[2:]))
-    elif len(argv) == 3 and argv[0] == "lock":
-        lock(argv[1], argv[2])
+    if len(argv) >= 4 and argv[0] == "tuning":
+        tuning(argv[1], argv[2], dict(item.split("=", 1) for item in argv[3:]))
+    elif len(argv) == 4 and argv[0] == "lock":
+        lock(argv[1], argv[2], argv[3])
     else:
         print(__doc__, file=sys.stderr)
         return 2
