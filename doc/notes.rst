@@ -966,3 +966,48 @@ they were merged. The commit named is the one that holds the fix.
    step 100 cycles (its undershoot and the start of the tail), the
    frequency step 120 cycles (its peak at about 14 cycles and the decay), and
    the transistor part 40 cycles at typical and 10 at slow and fast.
+
+15. Controller crossings and latching
+-------------------------------------
+
+The entries below come from bench ``logic`` (model, slow and fast parameter
+files). The faults were shown by running the new reset and write cases of
+this branch's bench on the RTL of commit 3fbda3e, and the fixes are on this
+branch.
+
+15.1 The handshake's two sides were reset apart
+   The configuration handshake was reset by ``presetn`` on the bus side and
+   by ``rst_n`` on the reference side, so a reset of one side left the
+   request and acknowledge toggles out of step. An ``rst_n`` pulse in the
+   second search window after two copies brought no fresh copy, and the loop
+   relocked at N = 8 while RATE read N = 9 (slow) or N = 7 (fast). A
+   ``presetn`` pulse while locked or during the search restarted the search
+   and left the loop at the reset rate of N = 8. Both sides of both
+   handshakes are now reset while either pin is low. The first copy after
+   ``rst_n`` sets the counts without a command, and after ``presetn`` the
+   bus side takes back the reference side's settings and counts from the
+   first status copy before it sends anything.
+
+15.2 A write changed the calibration under way
+   TRIM and OVERRIDE were taken into the sequencer with every copy. TRIM = 22
+   with icp 7 and BAND_EN written during either half of the trim ended on icp
+   5 against 10 (slow, N = 9) and 11 (fast, N = 8), and the same write during
+   bias or the search skipped the trim and locked on icp 7, with no flag.
+   The sequencer now latches them at a restart, at a rate write and with the
+   first copy after its reset.
+
+15.3 The package compiled after its users
+   A sorted glob of rtl/ put ``pll_ctrl_pkg.sv`` after the ``ctrl_*`` files,
+   and Icarus and Verilator need a package ahead of its first import. The
+   bench and the model runner list ``*_pkg.sv`` files first, and ``make
+   logic_synth`` names the package first.
+
+15.4 A reference stop while the divider is held in reset
+   A stop that starts in the second or third cycle of the trim's up settling
+   step, while the divider is held in reset, is not seen, because fb has no
+   clock and the watchdog counts fb cycles. It is harmless: the sequencer's
+   timer stands still with the reference, so the divider stays in reset
+   through the stop and the settling step runs its full length after the
+   return. Stops of 2, 10, 40, 200 and 1000 ns there ended on the undisturbed
+   band and icp, with REF_LOST low, at slow (N = 9) and fast (N = 8). A stop
+   in the first cycle, before the divider reset, is seen from 10 ns on.

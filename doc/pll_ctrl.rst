@@ -24,29 +24,35 @@ Every signal that crosses between domains passes a two-flop synchroniser
 following table. The fb domain takes its reset from the reference domain,
 because fb has no clock while the divider is held in reset.
 
-=====================  ========  ========  ====================================
-Signal                 From      To        Crossing
-=====================  ========  ========  ====================================
-wide                   PFD       ref       u_ref_flag_sync (two-flop)
-lost, missing          fb        ref       u_ref_flag_sync (two-flop)
-fb count, Gray coded   fb        ref       u_count_sync.u_gray_sync (two-flop)
-reference tick, Gray   ref       fb        u_fb_monitor.u_tick_sync (two-flop)
-arm, acknowledge       ref       fb        u_fb_monitor.u_control_sync (two-flop)
-configuration          pclk      ref       u_config_handshake (handshake)
-status copy            ref       pclk      u_status_handshake (handshake)
-rst_n                  pin       ref, fb   u_ref_reset_sync, u_fb_monitor.u_reset_sync
-=====================  ========  ========  ====================================
+=====================  ========  =========  ===================================
+Signal                 From      To         Crossing
+=====================  ========  =========  ===================================
+wide                   PFD       ref        u_ref_flag_sync (two-flop)
+lost, missing          fb        ref        u_ref_flag_sync (two-flop)
+fb count, Gray coded   fb        ref        u_count_sync.u_gray_sync (two-flop)
+reference tick, Gray   ref       fb         u_fb_monitor.u_tick_sync (two-flop)
+arm, acknowledge       ref       fb         u_fb_monitor.u_control_sync (two-flop)
+configuration          pclk      ref        u_config_handshake (handshake)
+status copy            ref       pclk       u_status_handshake (handshake)
+rst_n                  pin       ref, fb    u_ref_reset_sync, u_fb_monitor.u_reset_sync
+presetn                pin       ref        u_bus_ready_sync
+rst_n and presetn      pins      ref, pclk  u_link_ref_reset, u_link_bus_reset
+=====================  ========  =========  ===================================
 
 DN is the one input taken without a synchroniser. The missing-reference flop
 samples it on the falling edge of fb, half a cycle away from the edges at
 which DN changes in lock, and DN is steady high when a reference edge is
 missing.
 
+The configuration and status words, their field order and the reset
+values of the rate, the trim target (44) and icp (16) are defined once, in
+the package ``pll_ctrl_pkg``, which must be compiled ahead of the modules.
 The modules are listed in the following table, one a file in ``rtl/``.
 
 ======================  =====================================================
 Module                  Function
 ======================  =====================================================
+pll_ctrl_pkg            configuration and status words, reset values
 pll_ctrl                top, domain wiring, hold and lock outputs
 ctrl_sequencer          start-up, band search, trim, acquisition, relock
 ctrl_lock_detect        lock and loss of lock from wide and fb counts
@@ -150,6 +156,14 @@ no wide pulse in which every completed window counted exactly 64. The fb
 counter changes on the falling edge of fb, so that in lock its code is steady
 at every reference edge and the windows read exact counts.
 
+Lock is thus declared on the PFD's wide flag, whose threshold is the phase
+criterion of ``locked``. That threshold was read at 30 ps at typical, 45 ps at
+slow and 25 ps at fast (bench ``pfd_tran``, schematic, commit 2218292, in 5 ps
+steps), so ``locked`` can rise with a phase error above the 20 ps within which
+the lock time of the specification is judged. The 20 ps figure is read from
+the phase error of the loop model and of the transistor loop, never from
+``locked``.
+
 Loss of lock is declared on wide in 8 consecutive cycles, or on a count error
 of 1 or more in two consecutive windows. The loop then stays in acquisition
 with its codes and the PFD enabled. If it has not locked 4 us (1600 cycles)
@@ -182,13 +196,48 @@ interrupted:
   and icp. Preset stays off, so that the held control is kept. If that fails
   for 4 us, the band search runs again.
 
-6. Rate change and restart
---------------------------
+6. Rate change, restart and resets
+----------------------------------
 
 A write to RATE or a restart through CONTROL disables the PFD, holds the
 pump, sets preset and resets the divider. The new nsel is applied two cycles
 later, with the PFD already disabled, and the band search and trim follow. A
 write made during bias takes the new rate and lets the bias count run on.
+
+The trim target and the overrides (TRIM, OVERRIDE) are latched into the
+sequencer at a restart, at a rate write and with the first configuration
+copy after ``rst_n``. A write at any other time changes the register and
+reaches the reference domain, but the calibration under way and the codes in
+use are kept until the next restart or rate write. A search started again by
+a reference loss or a failed acquisition uses the latched values.
+
+Every configuration copy carries counts of the rate writes, restarts and
+clear commands, and a count that moved since the last copy is the command.
+The two sides of both handshakes are reset together whenever ``rst_n`` or
+``presetn`` is low, so that their toggles always start in step. The
+reactions to each reset are given in the following table.
+
+=================  ==========================================================
+Reset              Reaction
+=================  ==========================================================
+rst_n              The sequencer restarts from bias. Once the first status
+                   copy reaches the bus side, the registers are sent again,
+                   and the search waits in bias for this copy. The counts in
+                   the first copy are taken as they stand, so they relock
+                   nothing, and RATE, TRIM and OVERRIDE apply.
+presetn            The registers take their reset values and the loop runs
+                   on. The first status copy after the reset carries the
+                   reference side's own settings and counts, and the
+                   registers not written since the reset take them back, so
+                   RATE reads the running rate and no command is seen. A
+                   write made in the meantime is kept and acts as usual.
+both               As ``rst_n``. If ``presetn`` is still low at the end of
+                   bias, the loop starts on the reset values.
+=================  ==========================================================
+
+The search thus needs ``pclk`` running once ``presetn`` is high, and the read
+registers show the reset values for the few cycles until the first status
+copy arrives.
 
 7. Calibration failure
 ----------------------
@@ -258,10 +307,10 @@ TRIM       7:0      TARGET      trim target
 =========  =======  ==========  ===============================================
 
 Overrides and the trim target take effect at the next restart or rate
-write. Writes never wait (``pready`` is always high). A write made while the
-previous one is still crossing to the reference domain is sent again once
-the handshake is free, and commands are counted rather than toggled, so that
-two of them never cancel.
+write (section 6). Writes never wait (``pready`` is always high). A write made
+while the previous one is still crossing to the reference domain is sent again
+once the handshake is free, and commands are counted rather than toggled, so
+that two of them never cancel.
 
 The state codes in STATUS are listed in the following table.
 

@@ -36,6 +36,7 @@ class Case:
     nsel: int = 1
     next: int = 1
     point: int = 0
+    length_ns: int = 1000
     image: str = "plain"
     reference: str = ""
 
@@ -71,6 +72,20 @@ def plan():
     cases.remove(next(case for case in cases if case.name == "loss_search5_fast_n7"))
     cases.append(Case("loss_search5_fast_n8", "loss_search5", "fast", 1, reference="cold_n8_fast"))
     cases.append(Case("loss_lock_delays", "loss_lock", image="delays", reference="cold_n8_typical"))
+
+    # Resets of either side run at N = 9 and 7, so that a fall-back to the reset value of N = 8 shows.
+    for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast")):
+        cases += [Case(f"{test}_{corner}_n{nsel + 7}", test, corner, nsel, reference=reference)
+                  for test in ("ref_reset_odd", "ref_reset_even", "bus_reset_lock", "bus_reset_search")]
+
+    # Register writes in every step, and reference stops of three lengths in the first three
+    # cycles of the trim's up settling step; at fast with N = 8, where the fifth window runs.
+    for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 1, "cold_n8_fast")):
+        cases += [Case(f"write_{step}_{corner}_n{nsel + 7}", f"write_{step}", corner, nsel, reference=reference)
+                  for step in ["bias"] + steps + ["acquire", "lock"]]
+        cases += [Case(f"stop_up{cycle}_{length}ns_{corner}_n{nsel + 7}", "stop_up", corner, nsel, point=cycle,
+                       length_ns=length, reference=reference)
+                  for cycle in range(3) for length in (2, 10, 40, 200, 1000)]
     return cases
 
 
@@ -194,7 +209,7 @@ def run_case(case, images, root, references):
     if not params.is_file():
         return Result(case.name, problems=[f"no parameter file {params.name}"])
     arguments = [f"+params={params}", f"+case={case.test}", f"+nsel={case.nsel}", f"+next={case.next}",
-                 f"+point={case.point}"]
+                 f"+point={case.point}", f"+length_ns={case.length_ns}"]
     if case.reference:
         figures = references.get(case.reference, {})
         if "band" not in figures or "icp" not in figures:

@@ -26,9 +26,13 @@ module pll_ctrl_tb #(
   localparam logic [3:0] OVERRIDE = 4'hC;
   localparam logic [3:0] TRIM     = 4'hE;
 
+  localparam logic [15:0] OVERRIDE_RESET = {3'b0, pll_ctrl_pkg::ICP_DEFAULT, 8'b0};
+
   localparam int S_BIAS         = 1;
+  localparam int S_START        = 2;
   localparam int S_COUNT        = 4;
   localparam int S_FIFTH_COUNT  = 7;
+  localparam int S_TRIM_START   = 9;
   localparam int S_UP_COUNT     = 11;
   localparam int S_DN_COUNT     = 13;
   localparam int S_ACQUIRE      = 16;
@@ -97,6 +101,22 @@ module pll_ctrl_tb #(
 
   always @(posedge dut.hold) hold_rises++;
   always @(negedge locked) lock_falls++;
+
+  // sequence steps entered and configuration copies sent
+  int starts;
+  int search_windows;
+  int trim_windows;
+  int copies;
+
+  always @(dut.u_ctrl.state_code)
+    case (int'(dut.u_ctrl.state_code))
+      S_START:    starts++;
+      S_COUNT:    search_windows++;
+      S_UP_COUNT: trim_windows++;
+      default:    ;
+    endcase
+
+  always @(posedge pclk) if (dut.u_ctrl.config_send === 1'b1) copies++;
 
   always @(posedge dut.fb) begin
     fb_edges[fb_edge_count % 256] = $realtime * PS;
@@ -183,12 +203,12 @@ module pll_ctrl_tb #(
   endfunction
 
   // Reset, with the rate written while the loop is still held.
-  task automatic start(input logic [15:0] override = 16'h1000);
+  task automatic start(input logic [15:0] override = OVERRIDE_RESET);
     wait (dut.ready);
     #(10e-9 / PS);
     presetn = 1;
     apb_write(RATE, 16'(nsel));
-    if (override != 16'h1000) apb_write(OVERRIDE, override);
+    if (override != OVERRIDE_RESET) apb_write(OVERRIDE, override);
     if (now() < RESET_TIME) #((RESET_TIME - now()) / PS);
     rst_n = 1;
     reset_release = now();
@@ -310,24 +330,70 @@ module pll_ctrl_tb #(
                     dut.nsel, nsel_changes_enabled, lock_falls));
   endtask
 
-  // Reference stopped for 1 us inside a given step.
-  task automatic case_loss(input string name, input int code, input int visit, input real into);
-    real waited, locked_frequency, held, hold_at;
+  // Undisturbed band and icp at the case's corner and rate.
+  task automatic undisturbed(input string name, output bit given);
+    given = $value$plusargs("expect_band=%d", expect_band) && $value$plusargs("expect_icp=%d", expect_icp);
+    if (!given) check(name, 0, "no undisturbed band and icp given");
+  endtask
+
+  // Step of the sequence by name, and the time into it at which a case acts.
+  task automatic place(input string step, output int code, output int visit, output real into,
+                       output bit known);
+    known = 1;
+    visit = 1;
+    into  = 160e-9;
+    if (step == "bias") begin
+      code = S_BIAS;
+      into = 100e-9;
+    end else if (step == "search1") code = S_COUNT;
+    else if (step == "search2") begin
+      code  = S_COUNT;
+      visit = 2;
+    end else if (step == "search3") begin
+      code  = S_COUNT;
+      visit = 3;
+    end else if (step == "search4") begin
+      code  = S_COUNT;
+      visit = 4;
+    end else if (step == "search5") code = S_FIFTH_COUNT;
+    else if (step == "trim_up") begin
+      code = S_UP_COUNT;
+      into = 640e-9;
+    end else if (step == "trim_dn") begin
+      code = S_DN_COUNT;
+      into = 640e-9;
+    end else if (step == "acquire") begin
+      code = S_ACQUIRE;
+      into = 200e-9;
+    end else if (step == "lock") begin
+      code = S_LOCKED;
+      into = 1 * US;
+    end else
+      known = 0;
+  endtask
+
+  // Waits for a step by name after start(); bias is counted from the reset release.
+  task automatic reach(input string name, input string step, output int code);
+    int  visit;
+    real into;
+    bit  known;
     bit  reached;
-    if (!$value$plusargs("expect_band=%d", expect_band) ||
-        !$value$plusargs("expect_icp=%d", expect_icp)) begin
-      check(name, 0, "no undisturbed band and icp given");
-      return;
-    end
+    place(step, code, visit, into, known);
+    reached = known;
+    if (known && code != S_BIAS) wait_state(code, visit, 20 * US, reached);
+    if (known) #(into / PS);
+    check({name, "_reached"}, reached, $sformatf("step %s, state %0d visit %0d", step, code, visit));
+  endtask
+
+  // Reference stopped for 1 us inside a given step.
+  task automatic case_loss(input string name, input string step);
+    real waited, locked_frequency, held, hold_at;
+    int  code;
+    bit  given;
+    undisturbed(name, given);
+    if (!given) return;
     start();
-    if (code == S_BIAS) begin
-      reached = 1;
-      #(into / PS);
-    end else begin
-      wait_state(code, visit, 20 * US, reached);
-      #(into / PS);
-    end
-    check({name, "_reached"}, reached, $sformatf("state %0d visit %0d", code, visit));
+    reach(name, step, code);
 
     locked_frequency     = fb_frequency(64);
     hold_rises = 0;
@@ -535,8 +601,8 @@ module pll_ctrl_tb #(
 
     // reset values
     apb_read(RATE, value);     check({name, "_rate_reset"}, value == 16'(nsel), $sformatf("RATE %h", value));
-    apb_read(TRIM, value);     check({name, "_trim_reset"}, value == 16'd44, $sformatf("TRIM %h", value));
-    apb_read(OVERRIDE, value); check({name, "_override_reset"}, value == 16'h1000, $sformatf("OVERRIDE %h", value));
+    apb_read(TRIM, value);     check({name, "_trim_reset"}, value == 16'(pll_ctrl_pkg::TRIM_TARGET_DEFAULT), $sformatf("TRIM %h", value));
+    apb_read(OVERRIDE, value); check({name, "_override_reset"}, value == OVERRIDE_RESET, $sformatf("OVERRIDE %h", value));
     apb_read(CONTROL, value);  check({name, "_control_reset"}, value == 16'h0000, $sformatf("CONTROL %h", value));
 
     // slave errors
@@ -589,6 +655,158 @@ module pll_ctrl_tb #(
     check({name, "_clear"}, value[13:12] == 2'b00, $sformatf("STATUS %h", value));
   endtask
 
+  // rst_n pulsed in the second search window after an odd or even number of
+  // configuration copies. The second copy rewrites TRIM with its own value.
+  task automatic case_ref_reset(input string name, input int sent);
+    real waited;
+    bit  reached;
+    bit  given;
+    undisturbed(name, given);
+    if (!given) return;
+    start();
+    if (sent == 2) begin
+      wait (copies == 1);
+      apb_write(TRIM, 16'(pll_ctrl_pkg::TRIM_TARGET_DEFAULT));
+    end
+    wait_state(S_COUNT, 2, 20 * US, reached);
+    #(160e-9 / PS);
+    check({name, "_copies"}, reached && copies == sent,
+          $sformatf("%0d configuration copies before the pulse, second window reached %b", copies, reached));
+
+    rst_n = 0;
+    #(20e-9 / PS);
+    rst_n = 1;
+    reset_release = now();
+    wait_lock(10 * US, waited);
+    check_lock_after({name, "_relock"}, 10 * US, waited);
+    check({name, "_nsel"}, dut.nsel == nsel, $sformatf("nsel %0d, %0d written", dut.nsel, nsel));
+    check_codes({name, "_codes"});
+  endtask
+
+  // presetn pulsed while locked or in the second search window.
+  task automatic case_bus_reset(input string name, input bit in_lock);
+    real waited;
+    bit  reached;
+    int  started;
+    bit  given;
+    undisturbed(name, given);
+    if (!given) return;
+    start();
+    if (in_lock) begin
+      wait_lock(10 * US, waited);
+      reached = waited >= 0.0;
+    end else begin
+      wait_state(S_COUNT, 2, 20 * US, reached);
+      #(160e-9 / PS);
+    end
+    check({name, "_reached"}, reached, $sformatf("locked or in the second search window %b", reached));
+
+    lock_falls = 0;
+    started    = starts;
+    @(negedge pclk);
+    #(1e-9 / PS);
+    presetn = 0;
+    #(20e-9 / PS);
+    presetn = 1;
+    if (in_lock)
+      #(1 * US / PS);
+    else begin
+      wait_lock(10 * US - (now() - reset_release), waited);
+      check_lock_after({name, "_lock"}, 10 * US, waited < 0.0 ? -1.0 : now() - reset_release);
+    end
+    check({name, "_kept"}, starts == started && lock_falls == 0 && locked === 1'b1,
+          $sformatf("%0d new starts and %0d losses of lock after the bus reset, locked %b",
+                    starts - started, lock_falls, locked));
+    check({name, "_nsel"}, dut.nsel == nsel, $sformatf("nsel %0d, %0d written", dut.nsel, nsel));
+    check_codes({name, "_codes"});
+  endtask
+
+  // Restart through CONTROL, up to the acquisition that follows.
+  task automatic restart(output bit reached);
+    apb_write(CONTROL, 16'h0001);
+    wait_state(S_START, 1, 1 * US, reached);
+    if (reached) wait_state(S_ACQUIRE, 1, 5 * US, reached);
+  endtask
+
+  // TRIM and both overrides written inside a step. The calibration under way
+  // keeps its codes; a restart then takes the overrides, and a second one
+  // with ICP_EN cleared takes the trim target.
+  task automatic case_write(input string name, input string step);
+    real         waited;
+    bit          reached;
+    int          code;
+    int          difference;
+    int          expected;
+    logic [15:0] value;
+    bit          given;
+    undisturbed(name, given);
+    if (!given) return;
+    start();
+    reach(name, step, code);
+    apb_write(TRIM, 16'd22);
+    apb_write(OVERRIDE, 16'h2000 | 16'h0700 | 16'h0010 | 16'(expect_band));
+    wait_lock(10 * US - (now() - reset_release), waited);
+    if (code == S_LOCKED) #(0.5 * US / PS);
+    check({name, "_codes"}, locked === 1'b1 && dut.band == expect_band && dut.icp == expect_icp &&
+                            search_windows == 4 && trim_windows == 1,
+          $sformatf("locked %b band %0d icp %0d (undisturbed band %0d icp %0d), %0d search and %0d trim windows",
+                    locked, dut.band, dut.icp, expect_band, expect_icp, search_windows, trim_windows));
+
+    search_windows = 0;
+    trim_windows   = 0;
+    restart(reached);
+    check({name, "_override"}, reached && dut.band == expect_band && dut.icp == 7 &&
+                               search_windows == 0 && trim_windows == 0,
+          $sformatf("after a restart band %0d icp %0d, %0d search and %0d trim windows",
+                    dut.band, dut.icp, search_windows, trim_windows));
+
+    trim_windows = 0;
+    apb_write(OVERRIDE, 16'h0010 | 16'(expect_band));
+    restart(reached);
+    apb_read(COUNT, value);
+    difference = $signed(value);
+    expected   = difference > 0 ? (32 * 22 + difference) / (2 * difference) : -1;
+    check({name, "_trim"}, reached && dut.icp == expected && dut.band == expect_band &&
+                           search_windows == 0 && trim_windows == 1 && cal_fail === 1'b0,
+          $sformatf("after a second restart icp %0d with TRIM 22 and COUNT %0d (expected %0d), band %0d, %0d trim windows",
+                    dut.icp, difference, expected, dut.band, trim_windows));
+  endtask
+
+  // Reference stopped in one of the first three cycles of the trim's up
+  // settling step, in two of which the divider is held in reset.
+  task automatic case_stop_up(input string name, input int cycle, input real length);
+    real waited;
+    bit  reached;
+    bit  given;
+    undisturbed(name, given);
+    if (!given) return;
+    start();
+    wait_state(S_TRIM_START, 1, 20 * US, reached);
+    repeat (cycle) @(posedge ref_clk);
+    check({name, "_reached"}, reached, "trim start");
+
+    stop_reference(length);
+    #((missing_edge - now()) / PS);
+    figure("div_rst", dut.div_rst);
+    wait fork;
+    @(posedge ref_clk);
+    return_edge = now();
+
+    wait_lock(10 * US, waited);
+    check_lock_after({name, "_relock"}, 10 * US, waited);
+    check_codes({name, "_codes"});
+    check({name, "_flags"}, cal_fail === 1'b0, $sformatf("cal_fail %b", cal_fail));
+    figure("ref_lost", dut.u_ctrl.ref_lost_event);
+  endtask
+
+  // divider ratio against RATE
+  task automatic check_rate();
+    logic [15:0] value;
+    apb_read(RATE, value);
+    check("rate_read", int'(value) + 7 == dut.u_divider.ratio,
+          $sformatf("RATE %h, divider ratio %0d", value, dut.u_divider.ratio));
+  endtask
+
   // ===========================================================================
   // Run
   // ===========================================================================
@@ -596,6 +814,7 @@ module pll_ctrl_tb #(
   int    next;
   int    limit_us;
   int    point;
+  int    length_ns;
 
   // Simulated-time limit for a case that hangs.
   initial begin
@@ -612,19 +831,17 @@ module pll_ctrl_tb #(
     if (!$value$plusargs("nsel=%d", nsel)) nsel = 1;
     if (!$value$plusargs("next=%d", next)) next = 1;
     if (!$value$plusargs("point=%d", point)) point = 0;
+    if (!$value$plusargs("length_ns=%d", length_ns)) length_ns = 1000;
 
     if (name == "cold") case_cold($sformatf("cold_n%0d", nsel + 7));
     else if (name == "rate") case_rate($sformatf("rate_n%0d_to_n%0d", nsel + 7, next + 7), next);
-    else if (name == "loss_bias") case_loss(name, S_BIAS, 1, 100e-9);
-    else if (name == "loss_search1") case_loss(name, S_COUNT, 1, 160e-9);
-    else if (name == "loss_search2") case_loss(name, S_COUNT, 2, 160e-9);
-    else if (name == "loss_search3") case_loss(name, S_COUNT, 3, 160e-9);
-    else if (name == "loss_search4") case_loss(name, S_COUNT, 4, 160e-9);
-    else if (name == "loss_search5") case_loss(name, S_FIFTH_COUNT, 1, 160e-9);
-    else if (name == "loss_trim_up") case_loss(name, S_UP_COUNT, 1, 640e-9);
-    else if (name == "loss_trim_dn") case_loss(name, S_DN_COUNT, 1, 640e-9);
-    else if (name == "loss_acquire") case_loss(name, S_ACQUIRE, 1, 200e-9);
-    else if (name == "loss_lock") case_loss(name, S_LOCKED, 1, 1 * US);
+    else if (name.substr(0, 4) == "loss_") case_loss(name, name.substr(5, name.len() - 1));
+    else if (name.substr(0, 5) == "write_") case_write(name, name.substr(6, name.len() - 1));
+    else if (name == "ref_reset_odd") case_ref_reset(name, 1);
+    else if (name == "ref_reset_even") case_ref_reset(name, 2);
+    else if (name == "bus_reset_lock") case_bus_reset(name, 1);
+    else if (name == "bus_reset_search") case_bus_reset(name, 0);
+    else if (name == "stop_up") case_stop_up($sformatf("stop_up%0d_%0dns", point, length_ns), point, length_ns * 1e-9);
     else if (name == "quiet_lock") case_quiet_lock(name);
     else if (name == "too_fast") case_unreachable(name, 15, 1.12);
     else if (name == "too_slow") case_unreachable(name, 0, 0.88);
@@ -637,6 +854,7 @@ module pll_ctrl_tb #(
     else if (name == "registers") case_registers(name);
     else check(name, 0, "no such case");
 
+    check_rate();
     check("model_assertions", dut.assertions() == 0, $sformatf("%0d", dut.assertions()));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -108,3 +108,11 @@ def test_plusargs_reach_the_run(tmp_path):
 def test_runner_needs_the_real_logic(tmp_path):
     with pytest.raises(icarus.IcarusError, match="pll_ctrl.sv does not exist"):
         icarus.sources("cold_start", rtl=tmp_path)
+
+
+def test_packages_compile_first(tmp_path):
+    for name in ("ctrl_a.sv", "pll_ctrl.sv", "pll_ctrl_pkg.sv", "zeta_pkg.sv"):
+        write(tmp_path, "", name)
+    names = [path.name for path in icarus.logic_sources(tmp_path)]
+    assert names == ["pll_ctrl_pkg.sv", "zeta_pkg.sv", "ctrl_a.sv", "pll_ctrl.sv"]
+    assert icarus.sources("cold_start", rtl=tmp_path)[0].name == "pll_ctrl_pkg.sv"

@@ -71,6 +71,21 @@ def test_plan_names_are_unique_and_references_undisturbed():
     assert sum(case.test == "rate" for case in cases) == 6
 
 
+def test_plan_disturbs_every_step_at_slow_and_fast():
+    cases = logic.plan()
+    steps = ["bias", "search1", "search2", "search3", "search4", "search5", "trim_up", "trim_dn",
+             "acquire", "lock"]
+    for corner in ("slow", "fast"):
+        tests = [case.test for case in cases if case.corner == corner]
+        for test in ["ref_reset_odd", "ref_reset_even", "bus_reset_lock", "bus_reset_search"]:
+            assert test in tests
+        assert [step for step in steps if f"write_{step}" in tests] == steps
+        stops = {(case.point, case.length_ns) for case in cases if case.corner == corner and case.test == "stop_up"}
+        assert {point for point, _ in stops} == {0, 1, 2} and len(stops) >= 9
+    # resets run away from the reset rate, so that a fall-back to it shows
+    assert all(case.nsel != 1 for case in cases if "reset" in case.test)
+
+
 def test_a_case_without_its_parameters_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "CASES", tmp_path)
     result = logic.run_case(logic.Case("cold_n8", "cold"), {"plain": "none.vvp"}, tmp_path, {})
