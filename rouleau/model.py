@@ -404,6 +404,65 @@ def nearest_limit(values, low, high):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
+def loop_figures(folder, path, values, rows):
+    """Cold start and loop figures at each rate from one parameter file; gives (figures, per rate)."""
+    figures = {}
+    per_rate = {}
+    for nsel, n in RATES.items():
+        start = coldstart.run(folder, path, nsel, CYCLES)
+        per_rate[n] = (start, rate_figures(values, rows, n, start))
+
+    for n, (start, found) in per_rate.items():
+        figures[f"lock_us_n{n}"] = start.lock_us
+        figures[f"trim_difference_n{n}"] = start.figures["difference"]
+        for key in ("bw_mhz", "peaking_db", "ktau2_ratio", "gardner_ratio", "sampled_ratio", "pm_deg", "fu_mhz",
+                    "kvco_ghz_per_v", "icp", "band", "vd_mv"):
+            figures[f"{key}_n{n}"] = found[key]
+    figures["lock_us"] = max(start.lock_us for start, _ in per_rate.values())
+    figures["bw_mhz"] = nearest_limit([found["bw_mhz"] for _, found in per_rate.values()], 6, 10)
+    figures["peaking_db"] = max(found["peaking_db"] for _, found in per_rate.values())
+    figures["ktau2_ratio"] = max(found["ktau2_ratio"] for _, found in per_rate.values())
+    gains = [found["kvco_ghz_per_v"] for _, found in per_rate.values()]
+    figures["kvco_min_ghz_per_v"], figures["kvco_max_ghz_per_v"] = min(gains), max(gains)
+    return figures, per_rate
+
+
+def case_file(argv):
+    """Loop figures from a committed parameter file, with no fits."""
+    if len(argv) < 2:
+        print("usage: python3 -m rouleau.model case PARAMS OUT [--iunit-up-scale=X] [--iunit-dn-scale=X]",
+              file=sys.stderr)
+        return 2
+    source, folder = Path(argv[0]), Path(argv[1])
+    scales = {"pump.iunit_up": 1.0, "pump.iunit_dn": 1.0}
+    for option in argv[2:]:
+        name, _, value = option.partition("=")
+        key = {"--iunit-up-scale": "pump.iunit_up", "--iunit-dn-scale": "pump.iunit_dn"}.get(name)
+        if key is None:
+            print(f"error: unknown option {option}", file=sys.stderr)
+            return 2
+        scales[key] = float(value)
+
+    # A pump mismatch runs on a scaled copy in the run folder, never on the case file.
+    folder.mkdir(parents=True, exist_ok=True)
+    values, rows = params.read(source)
+    path = source
+    if any(scale != 1.0 for scale in scales.values()):
+        values.update({key: values[key] * scale for key, scale in scales.items()})
+        path = folder / source.name
+        params.write(path, values, rows, [f"Copy of {source.name} with the pump's unit currents scaled "
+                                          f"(up {scales['pump.iunit_up']}, dn {scales['pump.iunit_dn']}), "
+                                          f"written by rouleau/model.py on commit {commit()}; do not edit."])
+    try:
+        figures, _ = loop_figures(folder, path, values, rows)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures["cold_start_cpu_s"] = coldstart.cpu_seconds()
+    ngspice.report(figures, sys.stdout)
+    return 0
+
+
 def bench(context):
     started, source = time.monotonic(), commit()
     values, extra = block_fits(context, THREADS)
@@ -415,26 +474,10 @@ def bench(context):
     path = context.folder / f"{context.corner}.params"
     params.write(path, values, rows, header)
 
-    figures = {}
-    per_rate = {}
-    for nsel, n in RATES.items():
-        start = coldstart.run(context.folder, path, nsel, CYCLES)
-        per_rate[n] = (start, rate_figures(values, rows, n, start))
-
-    for n, (start, found) in per_rate.items():
-        figures[f"lock_us_n{n}"] = start.lock_us
-        figures[f"trim_difference_n{n}"] = start.figures["difference"]
-        for key in ("bw_mhz", "peaking_db", "ktau2_ratio", "gardner_ratio", "sampled_ratio", "pm_deg", "fu_mhz",
-                    "kvco_ghz_per_v", "icp", "band", "vd_mv"):
-            figures[f"{key}_n{n}"] = found[key]
+    figures, per_rate = loop_figures(context.folder, path, values, rows)
+    for n, (start, _) in per_rate.items():
         if kept[n] != start.band:
             figures[f"band_predicted_n{n}"] = kept[n]
-    figures["lock_us"] = max(start.lock_us for start, _ in per_rate.values())
-    figures["bw_mhz"] = nearest_limit([found["bw_mhz"] for _, found in per_rate.values()], 6, 10)
-    figures["peaking_db"] = max(found["peaking_db"] for _, found in per_rate.values())
-    figures["ktau2_ratio"] = max(found["ktau2_ratio"] for _, found in per_rate.values())
-    gains = [found["kvco_ghz_per_v"] for _, found in per_rate.values()]
-    figures["kvco_min_ghz_per_v"], figures["kvco_max_ghz_per_v"] = min(gains), max(gains)
 
     figures.update({f"fit_{key.replace('.', '_')}": value for key, value in values.items()})
     figures.update(extra)
@@ -444,4 +487,6 @@ def bench(context):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["case"]:
+        sys.exit(case_file(sys.argv[2:]))
     sys.exit(ngspice.command(bench))

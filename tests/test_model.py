@@ -5,11 +5,12 @@ import math
 
 import pytest
 
-from rouleau import icarus
+from rouleau import icarus, model, params
 
 MODEL = icarus.ROOT / "model"
 BENCHES = icarus.ROOT / "tests" / "sv"
 TYPICAL = icarus.ROOT / "tests" / "cases" / "provisional" / "typical.params"
+FITTED = icarus.ROOT / "tests" / "cases" / "typical.params"
 
 R3, C2, TAU_P, TAU_O = 12.6e3, 18.4e-12, 5.76e-9, 0.398e-9
 STEPS = ((1e-9, 10e-6), (1.5e-9, -10e-6), (4e-9, -7e-6), (30e-9, 7e-6))  # (time, change of current)
@@ -243,6 +244,30 @@ def test_cold_start_locks_at_typical(tmp_path):
     assert figures["band"] == 4
     late = [cycle for cycle in result.log.cycles if cycle.t_ref_s > 8e-6]
     assert late and all(abs(cycle.err_s) < 20e-12 and cycle.lock == 1 for cycle in late)
+
+
+def test_trim_code_is_the_rounded_quotient_of_its_difference(tmp_path):
+    figures = icarus.run("cold_start", TYPICAL, tmp_path, 2000, nsel=2).log.figures
+    difference = int(figures["difference"])
+    assert difference > 0
+    assert figures["icp"] == (16 * 44 + difference) // (2 * difference)
+
+
+def test_case_mode_scales_a_copy_and_leaves_the_case_file(tmp_path, capsys):
+    before = FITTED.read_text()
+    assert model.case_file([str(FITTED), str(tmp_path), "--iunit-dn-scale=0.9"]) == 0
+    assert FITTED.read_text() == before
+    source, _ = params.read(FITTED)
+    copy, _ = params.read(tmp_path / FITTED.name)
+    assert copy["pump.iunit_dn"] == pytest.approx(0.9 * source["pump.iunit_dn"], rel=1e-6)
+    assert copy["pump.iunit_up"] == pytest.approx(source["pump.iunit_up"], rel=1e-6)
+    printed = capsys.readouterr().out
+    assert all(f"trim_difference_n{n} = " in printed and f"bw_mhz_n{n} = " in printed for n in (7, 8, 9))
+
+
+def test_case_mode_refuses_an_unknown_option(tmp_path):
+    assert model.case_file([str(TYPICAL), str(tmp_path), "--iunit-scale=0.9"]) == 2
+    assert model.case_file([str(TYPICAL)]) == 2
 
 
 def test_operating_point_run_settles(tmp_path):
