@@ -1011,3 +1011,34 @@ branch.
    return. Stops of 2, 10, 40, 200 and 1000 ns there ended on the undisturbed
    band and icp, with REF_LOST low, at slow (N = 9) and fast (N = 8). A stop
    in the first cycle, before the divider reset, is seen from 10 ns on.
+
+16. Trim at the lock point
+--------------------------
+
+16.1 The trim read the gain across Vd = 0
+   The trim forced the pump up and then down at icp = 8 and read the ring's
+   gain over Vd = 0 +- 2 Icp R3, which is +-0.17 V at slow. At slow with
+   N = 8 the loop locks at +138 mV in band 1, above the knee of the tuning
+   curve, where the band moves 1.09 GHz/V against 1.27 GHz/V over the
+   reading. The trim chose code 10 and left the bandwidth at 6.51 MHz (bench
+   model on commit 3db7226, schematic rows), inside the 6 to 10 MHz row but
+   below the aim of 6.6 MHz, and the transistor loop locks higher still.
+
+   The trim now reads between Vd = 0 and one forced control on the side of
+   the lock point. The same case reads 1.19 GHz/V, chooses code 11 and gives
+   7.24 MHz, and the nine cases lie at 7.19 to 8.14 MHz (bench ``model`` in
+   case mode on commit 63b2942, case files of commit 3db7226). Over the nine
+   cases the ratio of the lock-point gain to the gain read narrowed from 0.86
+   to 1.07 to 0.92 to 1.06 (ring rows of the case files). A higher target
+   alone would have raised every case by the same factor and kept the spread
+   of the reading across Vd = 0.
+
+16.2 No Vd = 0 window before a start with BAND_EN set
+   The kept band's search count places the lock point on one side of
+   Vd = 0, but a start with BAND_EN set skips the search and counts no
+   window at Vd = 0. The trim's first window is therefore counted at Vd = 0
+   with the pump held, in place of one of the two forced windows, and it
+   reads four times finer than the 128-cycle search window. In the
+   band-override cases of bench ``logic`` (commit 2739c58) a start with
+   BAND_EN set on the cold start's band chose the cold start's icp at slow
+   (N = 9), fast (N = 7) and typical (N = 8).
