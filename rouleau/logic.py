@@ -62,7 +62,7 @@ def plan():
     ]
     cases += [Case(f"step{point}_{corner}_n{nsel + 7}", "step", corner, nsel, point=point)
               for corner, nsel in (("slow", 2), ("typical", 1)) for point in range(12)]
-    steps = ["search1", "search2", "search3", "search4", "search5", "trim_up", "trim_dn"]
+    steps = ["search1", "search2", "search3", "search4", "search5", "trim_zero", "trim_forced"]
     for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast")):
         extra = ["bias", "acquire", "lock"] if corner == "slow" else []
         cases += [Case(f"loss_{step}_{corner}_n{nsel + 7}", f"loss_{step}", corner, nsel,
@@ -72,6 +72,9 @@ def plan():
     cases.remove(next(case for case in cases if case.name == "loss_search5_fast_n7"))
     cases.append(Case("loss_search5_fast_n8", "loss_search5", "fast", 1, reference="cold_n8_fast"))
     cases.append(Case("loss_lock_delays", "loss_lock", image="delays", reference="cold_n8_typical"))
+    cases += [Case(f"band_override_{corner}_n{nsel + 7}", "band_override", corner, nsel, reference=reference)
+              for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast"),
+                                              ("typical", 1, "cold_n8_typical"))]
 
     # Resets of either side run at N = 9 and 7, so that a fall-back to the reset value of N = 8 shows.
     for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 0, "cold_n7_fast")):
@@ -79,11 +82,11 @@ def plan():
                   for test in ("ref_reset_odd", "ref_reset_even", "bus_reset_lock", "bus_reset_search")]
 
     # Register writes in every step, and reference stops of three lengths in the first three
-    # cycles of the trim's up settling step; at fast with N = 8, where the fifth window runs.
+    # cycles of the trim's first settling step; at fast with N = 8, where the fifth window runs.
     for corner, nsel, reference in (("slow", 2, "cold_n9_slow"), ("fast", 1, "cold_n8_fast")):
         cases += [Case(f"write_{step}_{corner}_n{nsel + 7}", f"write_{step}", corner, nsel, reference=reference)
                   for step in ["bias"] + steps + ["acquire", "lock"]]
-        cases += [Case(f"stop_up{cycle}_{length}ns_{corner}_n{nsel + 7}", "stop_up", corner, nsel, point=cycle,
+        cases += [Case(f"stop_trim{cycle}_{length}ns_{corner}_n{nsel + 7}", "stop_trim", corner, nsel, point=cycle,
                        length_ns=length, reference=reference)
                   for cycle in range(3) for length in (2, 10, 40, 200, 1000)]
     return cases
