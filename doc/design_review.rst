@@ -126,7 +126,7 @@ pending row that stands for it in signoff/pending is named.
      - A reference loss during bias, search or trim aborts the step; a trim
        difference of zero or less, or an icp outside 1 to 31, raises cal_fail.
      - Bench ``logic`` (model): a 1 us stop in each search window and each
-       trim half at slow, N = 9, and fast, N = 7 (fifth window at fast,
+       trim window at slow, N = 9, and fast, N = 7 (fifth window at fast,
        N = 8), in bias and in acquisition, leaves band and icp equal to the
        undisturbed run, and the loop relocks at most 6.67 us after the
        return.

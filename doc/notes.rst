@@ -1003,7 +1003,7 @@ branch.
    logic_synth`` names the package first.
 
 15.4 A reference stop while the divider is held in reset
-   A stop that starts in the second or third cycle of the trim's up settling
+   A stop that starts in the second or third cycle of the trim's first settling
    step, while the divider is held in reset, is not seen, because fb has no
    clock and the watchdog counts fb cycles. It is harmless: the sequencer's
    timer stands still with the reference, so the divider stays in reset

@@ -65,7 +65,8 @@ passive devices.
 
 The controller runs the start-up sequence from reset: bias, filter preset, a
 band search of four binary steps and a fifth window on the other bracketing
-band, a pump trim of 512 reference cycles up and then down, and acquisition.
+band, a pump trim over a window at Vd = 0 and a window forced toward the lock
+point, 512 reference cycles each, and acquisition.
 It declares lock after 256 reference cycles with no wide pulse and exact
 counts, holds the pump and keeps its codes when a reference edge is missing,
 relocks on a rate change, and raises cal_fail when calibration cannot
