@@ -46,6 +46,60 @@ cstub6    stub6    0  {3f*cscale}
 cstub7    stub7    0  {3f*cscale}
 
 * ==================================================================
+* Wire load
+* ==================================================================
+* The loop bench puts 50 aF on every node as its stand-in for the
+* wiring, and this bench carries the same, so the tuning curve that
+* the fits read is the one the ring has inside the loop. It slows
+* the ring by 0.18 % at slow.
+.option cshunt=5e-17
+
+* ==================================================================
+* Band bank at rest
+* ==================================================================
+* A bank node whose switch is off has only that switch's leakage to
+* vss, so the operating point leaves it at 0 V. The ring's swing then
+* pumps it up to about 0.42 vdd over some 50 ns, and band 1 at slow
+* slowed by 0.056 % after the five cycles that this bench reads. Every
+* node of an open branch therefore starts at that level, as after the
+* band search, and every closed one at 0 V.
+.ic v(xring.xstage1.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage1.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage2.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage2.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage3.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage3.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage4.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xring.xstage4.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+
+.ic v(xring.xstage1.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage1.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage2.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage2.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage3.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage3.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage4.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xring.xstage4.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+
+.ic v(xring.xstage1.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage1.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage2.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage2.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage3.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage3.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage4.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xring.xstage4.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+
+.ic v(xring.xstage1.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage1.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage2.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage2.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage3.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage3.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage4.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xring.xstage4.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+
+* ==================================================================
 * Start-up kick
 * ==================================================================
 * The operating point is the balanced state, which can last for many
