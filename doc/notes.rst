@@ -966,3 +966,78 @@ they were merged. The commit named is the one that holds the fix.
    step 100 cycles (its undershoot and the start of the tail), the
    frequency step 120 cycles (its peak at about 14 cycles and the decay), and
    the transistor part 40 cycles at typical and 10 at slow and fast.
+
+17. The slow ring inside the loop
+---------------------------------
+
+At slow the loop bench's free runs needed +151.6 mV for 3.2 GHz in band 1,
+where the ring bench read +138.2 mV (pending row ``ring_in_loop_slow``). The
+runs below took the loop deck and the ring bench deck as they stood on
+commit 3fbda3e and changed one thing at a time (scratch runs at slow, band 1,
+schematic). Frequencies are averaged over whole clock cycles, and the
+control over the same cycles.
+
+17.1 The ring follows its average control
+   The loop deck was run with the PFD held off for 20 ns, from the control
+   of the loop bench's last free run. In the free run's own window (2.5 to
+   6 ns) the ring ran at 3.200022 GHz with Vd averaged at +147.87 mV and the
+   control common mode 5.03 mV above vdd/2. The same deck with the ring's
+   control ports on ideal sources at those two averages read 3.199971 GHz,
+   16 ppm lower, so the op-amp's output stage and its ripple at the ring's
+   frequency do not move the ring. With the PFD on, pulling in from a
+   +99 ps start, the ring averaged 3.210330 GHz over 12 to 28 ns at
+   +158.12 mV and +5.10 mV, and ideal sources at those averages gave
+   3.210268 GHz, so the pump's pulses move it by 19 ppm. The loop deck on
+   ideal sources at +138.2 mV and vdd/2, without the wire stand-in and with
+   1 ps steps, read 3.198784 GHz against 3.198783 GHz from the ring bench in
+   the same window. The divider, the spine and dummy buffers, the band
+   tie-offs and the supplies of the loop deck therefore leave the ring
+   unchanged.
+
+17.2 The parts of the offset
+   Inside the loop the ring averaged +147.87 mV, 9.67 mV above the ring
+   bench's figure. The table below gives each difference between the two
+   decks, measured by changing it alone in the ring bench deck near the
+   same control. At 1.08 GHz/V a millivolt is 337 ppm.
+
+   ================================================  =========  =========
+   difference                                        frequency  control
+                                                     (ppm)      (mV)
+   ================================================  =========  =========
+   50 aF on every node in the loop deck              -1772      +5.26
+   control common mode 5.03 mV above vdd/2           -896       +2.66
+   window 2.5 to 6 ns against the first five cycles  -377       +1.12
+   steps of up to 2 ps against 1 ps                  -215       +0.64
+   op-amp, loads and supplies of the loop deck       +15        -0.04
+   sum                                               -3245      +9.63
+   ================================================  =========  =========
+
+   The parts add to 9.63 mV against the 9.67 mV measured. The loop bench
+   reports the control it starts the free run from, and the filter leaves
+   that state as the ring starts. Vd dipped to +141 mV within the first
+   nanosecond and averaged +147.87 mV over the window, 3.73 mV below the
+   start, which makes up the rest of the 13.4 mV. Over 20 ns the free-run
+   control then rose by a further 1.4 mV.
+
+17.3 The bank's open branches settle slowly
+   At a fixed control the ring bench's frequency kept falling after its
+   five cycles, to 3.198206 GHz after 100 ns at +138.2 mV, 558 ppm below the
+   five-cycle figure of 3.199990 GHz. The node between a bank capacitor and
+   its open switch has no DC path but the switch's leakage, so the
+   operating point leaves it at 0 V. The ring's swing pumps it up through
+   the switch, and it reached 0.264 V after 40 ns at slow. Started at
+   0.27 V, the same run read 3.198279 GHz over its first five cycles and
+   3.198215 GHz after 40 ns. The level holds within a few millivolts over
+   20 ns when started at 0.28 V at slow, 0.294 V at typical and 0.309 V at
+   fast, which is 0.42 vdd at each corner. At typical the first five cycles
+   had read 0.05 % below the settled ring, and at fast 0.01 %.
+
+17.4 Fix
+   The ring bench now carries the loop deck's 50 aF on every node, and both
+   ring decks start the open bank branches at 0.42 vdd and the closed ones
+   at 0 V. At slow, band 1, +138.2 mV the ring bench now reads 3.192577 GHz
+   over its five cycles and 3.192550 GHz over 20 to 40 ns. The figures of
+   every bench that reads the ring bench move (osc, model, divider and the
+   loop bench's fit), and so do the transistor loop runs, by the bank's
+   start. The wire stand-in slows the ring by 0.122 % at typical (band 4,
+   -49.5 mV) and by 0.036 % at fast (band 13, +10.9 mV).

@@ -2,10 +2,11 @@
 # test_osc.py: band figures and printed-figure parsing on known tables
 # ==============================================================================
 import math
+import re
 
 import pytest
 
-from rouleau import deck, osc, tuning
+from rouleau import deck, loop, osc, tuning
 
 
 def table_of(base=4.6, step=0.06, gain=0.4):
@@ -162,3 +163,31 @@ def test_body_drops_title_and_end(tmp_path):
     assert "title line" not in text and ".end\n" not in text + "\n" and "\nop\n" not in text
     assert str((tmp_path / "../spice/x.sp").resolve()) in text
     assert text.strip().endswith(".endc") and ".param band=3" in text
+
+
+# ==============================================================================
+# the ring as the loop deck has it
+# ==============================================================================
+def bank_starts(path, prefix):
+    """{(stage, half, bit): expression} of the .ic lines on the ring's bank nodes."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"\.ic v\({re.escape(prefix)}xstage(\d)\.(xpos|xneg)\.bank(\d)\)=\{{(.+)\}}$", line.strip())
+        if match:
+            found[int(match[1]), match[2], int(match[3])] = match[4]
+    return found
+
+
+def test_ring_bench_carries_the_loop_wire_load():
+    option = re.search(r"(?m)^\.option cshunt=(\S+)$", tuning.DECK.read_text())
+    assert option and f".option cshunt={option[1]}" == loop.WIRE
+
+
+def test_open_bank_branches_start_at_rest_in_both_decks():
+    bench = bank_starts(tuning.DECK, "xring.")
+    whole = bank_starts(loop.DECK, "xpll.xring.")
+    assert len(bench) == 32 and bench == whole
+    for band in range(16):
+        for (stage, half, bit), expression in bench.items():
+            value = eval(expression, {"floor": math.floor, "vdd": 1.0, "band": band})
+            assert value == pytest.approx(0.0 if band >> bit & 1 else 0.42), (band, stage, half, bit)
