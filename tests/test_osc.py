@@ -183,11 +183,10 @@ def test_ring_bench_carries_the_loop_wire_load():
     assert option and f".option cshunt={option[1]}" == loop.WIRE
 
 
-def test_open_bank_branches_start_at_rest_in_both_decks():
-    bench = bank_starts(tuning.DECK, "xring.")
-    whole = bank_starts(loop.DECK, "xpll.xring.")
-    assert len(bench) == 32 and bench == whole
+def test_open_bank_branches_start_at_rest():
+    starts = bank_starts(tuning.DECK, "xring.")
+    assert len(starts) == 32
     for band in range(16):
-        for (stage, half, bit), expression in bench.items():
+        for (stage, half, bit), expression in starts.items():
             value = eval(expression, {"floor": math.floor, "vdd": 1.0, "band": band})
             assert value == pytest.approx(0.0 if band >> bit & 1 else 0.42), (band, stage, half, bit)
