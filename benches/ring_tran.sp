@@ -112,10 +112,15 @@ cstub7    stub7    0  {3f*cscale}
 * ==================================================================
 * Transient and figures
 * ==================================================================
-* Edges 2 to 7 of the I spine give the frequency, within 0.1 % of a
-* long run, and the supply currents are averaged over the same five
-* cycles. The stop time grows with band to cover band 15 at slow.
-.tran 1p {2.6n+0.33n*band} 0 1p
+* Edges 2 to 7 of the I spine give the frequency, and the supply
+* currents are averaged over the same five cycles. With the bank at
+* rest the figure is within 20 ppm of one read over 10 ns. The stop
+* time grows with band to cover band 15 at slow.
+*
+* Steps are held to 2 ps, as in the loop bench, so both benches read
+* the same ring. Against 0.25 ps steps the ring reads 274 ppm slow at
+* 2 ps and 63 ppm slow at 1 ps (slow, band 1).
+.tran 1p {2.6n+0.33n*band} 0 2p
 
 .control
 run

@@ -183,6 +183,11 @@ def test_ring_bench_carries_the_loop_wire_load():
     assert option and f".option cshunt={option[1]}" == loop.WIRE
 
 
+def test_ring_bench_steps_as_the_loop_deck():
+    line = re.search(r"(?m)^\.tran 1p \S+ 0 (\d+(?:\.\d+)?)p$", tuning.DECK.read_text())
+    assert line and float(line[1]) * 1e-12 == pytest.approx(loop.MAX_STEP)
+
+
 def test_open_bank_branches_start_at_rest():
     starts = bank_starts(tuning.DECK, "xring.")
     assert len(starts) == 32
