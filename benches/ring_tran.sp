@@ -119,7 +119,7 @@ cstub7    stub7    0  {3f*cscale}
 *
 * Steps are held to 2 ps, as in the loop bench, so both benches read
 * the same ring. Against 0.25 ps steps the ring reads 274 ppm slow at
-* 2 ps and 63 ppm slow at 1 ps (slow, band 1).
+* 2 ps and 60 ppm slow at 1 ps (slow, band 1).
 .tran 1p {2.6n+0.33n*band} 0 2p
 
 .control
