@@ -38,8 +38,9 @@ PUMP_CODES = (4, 10, 16, 22, 28, 31)
 # ==============================================================================
 # ring rows
 # ==============================================================================
+# steps of up to 2 ps, as in the ring bench's own transient and the loop deck
 RING_CONTROL = """
-tran 1p {stop:.4e} 0 1p
+tran 1p {stop:.4e} 0 2p
 set wr_singlescale
 wrdata {name}.txt v(spine_i)
 """

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from rouleau import deck, loop, osc, tuning
+from rouleau import deck, loop, model, osc, tuning
 
 
 def table_of(base=4.6, step=0.06, gain=0.4):
@@ -186,6 +186,8 @@ def test_ring_bench_carries_the_loop_wire_load():
 def test_ring_bench_steps_as_the_loop_deck():
     line = re.search(r"(?m)^\.tran 1p \S+ 0 (\d+(?:\.\d+)?)p$", tuning.DECK.read_text())
     assert line and float(line[1]) * 1e-12 == pytest.approx(loop.MAX_STEP)
+    fit = re.search(r"(?m)^tran 1p \S+ 0 (\d+(?:\.\d+)?)p$", model.RING_CONTROL)
+    assert fit and fit[1] == line[1]
 
 
 def test_open_bank_branches_start_at_rest():
