@@ -972,10 +972,10 @@ they were merged. The commit named is the one that holds the fix.
 
 At slow the loop bench's free runs needed +151.6 mV for 3.2 GHz in band 1,
 where the ring bench read +138.2 mV (pending row ``ring_in_loop_slow``). The
-runs below took the loop deck and the ring bench deck as they stood on
-commit 3fbda3e and changed one thing at a time (scratch runs at slow, band 1,
-schematic). Frequencies are averaged over whole clock cycles, and the
-control over the same cycles.
+runs of 17.1 to 17.3 took the loop deck and the ring bench deck as they
+stood on commit 3fbda3e and changed one thing at a time (scratch runs at
+slow, band 1, schematic). Frequencies are averaged over whole clock cycles,
+and the control over the same cycles.
 
 17.1 The ring follows its average control
    The loop deck was run with the PFD held off for 20 ns, from the control
@@ -1033,11 +1033,88 @@ control over the same cycles.
    had read 0.05 % below the settled ring, and at fast 0.01 %.
 
 17.4 Fix
-   The ring bench now carries the loop deck's 50 aF on every node, and both
-   ring decks start the open bank branches at 0.42 vdd and the closed ones
-   at 0 V. At slow, band 1, +138.2 mV the ring bench now reads 3.192577 GHz
-   over its five cycles and 3.192550 GHz over 20 to 40 ns. The figures of
-   every bench that reads the ring bench move (osc, model, divider and the
-   loop bench's fit), and so do the transistor loop runs, by the bank's
-   start. The wire stand-in slows the ring by 0.122 % at typical (band 4,
-   -49.5 mV) and by 0.036 % at fast (band 13, +10.9 mV).
+   The ring bench deck now carries the loop deck's 50 aF on every node,
+   starts the open bank branches at 0.42 vdd and the closed ones at 0 V, and
+   holds its steps to 2 ps as the loop deck does. The model bench's ring rows
+   take the same steps. With the bank at rest, the first five cycles read
+   within 20 ppm of the cycles over 10 ns (slow in bands 0, 1 and 15, fast in
+   band 15, scratch runs on commit 3c47a0e), so the ring bench's five cycles
+   and the loop bench's window of 2.5 to 6 ns now read the same ring.
+
+   The step was matched to the loop deck rather than shortened, so that both
+   benches carry the same error. The table below gives that error at slow,
+   band 1, +138.2 mV, against a run with 0.25 ps steps (3.192768 GHz).
+
+   =========  ==========  =======
+   step       frequency   error
+   (ps)       (GHz)       (ppm)
+   =========  ==========  =======
+   2          3.191894    -274
+   1          3.192577    -60
+   0.5        3.192729    -12
+   =========  ==========  =======
+
+17.5 Lock points
+   The table below gives the lock point of each rate from osc on commit
+   3c47a0e (schematic, 443, 485 and 832 s of CPU at slow, typical and fast),
+   with the control of osc on commit 0a2e67d beside it.
+
+   =======  =====  ====  ========  ==========  ==========
+   corner   rate   band  Vd        local gain  Vd before
+            (GHz)        (mV)      (GHz/V)     (mV)
+   =======  =====  ====  ========  ==========  ==========
+   typical  2.8    6     -38.76    1.599       -39.4
+   typical  3.2    4     -46.63    1.832       -49.5
+   typical  3.6    3     +27.33    1.900       +25.8
+   slow     2.8    2     +94.75    1.059       +88.9
+   slow     3.2    1     +145.72   1.064       +138.2
+   slow     3.6    0     +127.55   1.246       +117.8
+   fast     2.8    15    -83.54    1.719       -83.8
+   fast     3.2    13    +11.38    2.083       +10.9
+   fast     3.6    10    +16.53    2.322       +15.6
+   =======  =====  ====  ========  ==========  ==========
+
+   Over the corners and rates the gain spans 1.06 to 2.32 GHz/V, a ratio of
+   2.2 as before. At slow the largest band step is 13.3 % and the overlap
+   there 10.0 %. The five runs of band 4 at typical within 50 mV of its lock
+   point now lie 0.21 MHz rms about a quadratic through them, against the
+   1.3 MHz of note 9.5, so that wobble came from the bank settling during
+   the five cycles.
+
+17.6 What remains at slow
+   The ring bench puts 3.2 GHz at +145.72 mV, 5.85 mV below the loop bench's
+   +151.57 mV, which is 0.19 % of frequency at 1.064 GHz/V. The table below
+   gives the parts of that residual.
+
+   ==================================================  =========
+   part                                                control
+                                                       (mV)
+   ==================================================  =========
+   free run's start control above its window average   +3.70
+   control common mode 5.03 mV above vdd/2             +2.67
+   loop deck's bank started at 0 V                     -0.51
+   op-amp, loads and supplies of the loop deck         -0.05
+   sum                                                 +5.81
+   ==================================================  =========
+
+   The ring bench deck, set as the loop deck's free run has it (Vd at
+   +147.87 mV, common mode at +5.03 mV, bank started at 0 V), read
+   3.199974 GHz over 2.5 to 6 ns, against 3.200022 GHz in the loop. With the
+   bank at rest the same run read 3.199437 GHz, and at the ring bench's own
+   common mode it puts 3.2 GHz 2.15 mV below the window average (scratch
+   runs on commit 3c47a0e, slow, band 1, schematic).
+
+   The first and third parts belong to the loop bench. Its free run reports
+   the control it starts from, and the filter leaves that state within the
+   first nanosecond (17.2). Its deck also starts the open bank branches at
+   0 V, where the ring runs 168 ppm fast in the window. With the bank started
+   at rest and the control read as the window's average, the loop bench
+   would read the ring bench's control plus 2.6 mV.
+
+   The common mode is the remainder. Inside the loop the filter's output
+   common mode sat 5.03 mV above vdd/2 over the free run's window (17.1),
+   and the ring runs 176 ppm slower for each millivolt of it at slow.
+   The ring bench holds both control ports symmetric about vdd/2, because
+   the oscillator bench's netlist holds only the ring and the clock buffer,
+   so it cannot take the common mode from the blocks that set it. The model
+   carries no common mode either.
