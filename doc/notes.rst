@@ -1015,8 +1015,8 @@ and the control over the same cycles.
    The parts add to 9.63 mV against the 9.67 mV measured. The loop bench
    reports the control it starts the free run from, and the filter leaves
    that state as the ring starts. Vd dipped to +141 mV within the first
-   nanosecond and averaged +147.87 mV over the window, 3.73 mV below the
-   start, which makes up the rest of the 13.4 mV. Over 20 ns the free-run
+   nanosecond and averaged +147.87 mV over the window, 3.70 mV below the
+   start of +151.57 mV, which makes up the rest of the 13.4 mV. Over 20 ns the free-run
    control then rose by a further 1.4 mV.
 
 17.3 The bank's open branches settle slowly
@@ -1080,6 +1080,12 @@ and the control over the same cycles.
    point now lie 0.21 MHz rms about a quadratic through them, against the
    1.3 MHz of note 9.5, so that wobble came from the bank settling during
    the five cycles.
+
+   Fitted to the new ring rows, bench model still meets the bandwidth and
+   peaking rows at every corner and rate. The bandwidth after trim lies
+   between 6.38 MHz (slow, 3.2 GHz) and 8.07 MHz, and the peaking is at most
+   1.17 dB (fast, 2.8 GHz). These are model runs on commit d58cb0a at slow
+   and 9611e55 at typical and fast, with 692, 629 and 658 s of CPU.
 
 17.6 What remains at slow
    The ring bench puts 3.2 GHz at +145.72 mV, 5.85 mV below the loop bench's
