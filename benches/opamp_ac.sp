@@ -2,6 +2,7 @@ opamp_ac
 * ---------------------------------------------------------------------------
 * opamp_ac.sp  op-amp gain, loop gain, swing and noise
 * ---------------------------------------------------------------------------
+.include ../spice/filter.sp
 
 .param band=4
 
@@ -10,6 +11,7 @@ Vdd    vdd   0     {vdd}
 Vdda   vdda  0     {vdd}
 Vdr    vdr   0     {vdd}
 Vcm    vcm   0     {vdd/2}
+Vpre   preset 0    0
 Ibias  vdd   vbn   10u
 Nref   vbn   vbn   0     0     nmos_lvt l=40n nfin=4
 
@@ -23,27 +25,37 @@ Rb10   b1    0     {floor(band/2)-2*floor(band/4) > 0.5 ? 1g : 1}
 Rb01   b0    vdr   {band-2*floor(band/2) > 0.5 ? 1 : 1g}
 Rb00   b0    0     {band-2*floor(band/2) > 0.5 ? 1g : 1}
 
-* differential drive
+* ---------------------------------------------------------------------------
+* loop gain inside the filter
+* ---------------------------------------------------------------------------
+* The pump pins are left open, as the pump's outputs are. The loop is
+* broken at the op-amp's inputs by the filter's own probes: a series
+* voltage in one run and a current into the summing nodes in the other
+* (Middlebrook's double injection, in Tian's two-run form).
+Iinp   0     xp    dc 0
+Iinn   xn    0     dc 0
+Xlg    xp    xn    preset vcm   vbn   lgf   lgs   vdda  0     filter
+Xrlg   lgf   lgs   b3 b2 b1 b0 lg0 lg1 lg2 lg3 lg4 lg5 lg6 lg7 vdr 0 ring
+Ijp    0     xlg.sp  dc 0 ac 0
+Ijn    xlg.sn  0     dc 0 ac 0
+
+* differential drive of the bare op-amps
 Vin    vin   0     dc 0 ac 1
 Edp    dp    vcm   vin   0     0.5
 Edn    dn    vcm   vin   0     -0.5
 
 * ---------------------------------------------------------------------------
-* open loop at vcm
+* open loop at vcm, for the noise
 * ---------------------------------------------------------------------------
 * The inductors close a unity loop at DC only, so the outputs sit at vcm.
+* The ring is the load, and C2's branch, open at DC and 12.6 k at the noise
+* frequency, is left out.
 Cop    dp    olp   1
 Con    dn    oln   1
 Lop    olop  oln   1G
 Lon    olon  olp   1G
-Xol    olp   oln   olop  olon  vcm   vbn   vdda  0     opamp
-
-* ring and the C2 branch
+Xol    olp   oln   olop  olon  vcm   vbn   vdd   0     opamp
 Xrol   olon  olop  b3 b2 b1 b0 ol0 ol1 ol2 ol3 ol4 ol5 ol6 ol7 vdr 0 ring
-Rfop   olop  fop   {12.6k*rscale} noisy=0
-Cfop   fop   vcm   {18.4p*cscale}
-Rfon   olon  fon   {12.6k*rscale} noisy=0
-Cfon   fon   vcm   {18.4p*cscale}
 
 * ---------------------------------------------------------------------------
 * open loop at the swing ends
@@ -57,32 +69,6 @@ Lsn    swon  swfn  1G
 Vswn   swfn  swp   {0.1-vdd/2}
 Xsw    swp   swn   swop  swon  vcm   vbn   vdd   0     opamp
 Xrsw   swon  swop  b3 b2 b1 b0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vdr 0 ring
-Rfsp   swop  fsp   {12.6k*rscale}
-Cfsp   fsp   vcm   {18.4p*cscale}
-Rfsn   swon  fsn   {12.6k*rscale}
-Cfsn   fsn   vcm   {18.4p*cscale}
-
-* ---------------------------------------------------------------------------
-* loop gain with the filter network
-* ---------------------------------------------------------------------------
-* The loop is broken at the op-amp inputs, whose gates draw no current.
-Clgp   dp    lgp   1
-Clgn   dn    lgn   1
-Llgp   sumn  lgp   1G
-Llgn   sump  lgn   1G
-Xlg    lgp   lgn   lgop  lgon  vcm   vbn   vdd   0     opamp
-Xrlg   lgon  lgop  b3 b2 b1 b0 lg0 lg1 lg2 lg3 lg4 lg5 lg6 lg7 vdr 0 ring
-R1a    xa    ja    {1k*rscale}
-R2a    ja    sump  {6k*rscale}
-R1b    xb    jb    {1k*rscale}
-R2b    jb    sumn  {6k*rscale}
-C1     ja    jb    {0.48p*cscale}
-Rba    sump  vcm   {2Meg*rscale}
-Rbb    sumn  vcm   {2Meg*rscale}
-R3a    lgop  ma    {12.6k*rscale}
-C2a    ma    sump  {18.4p*cscale}
-R3b    lgon  mb    {12.6k*rscale}
-C2b    mb    sumn  {18.4p*cscale}
 
 * At fast, with the rings in place, Newton and every stepping method fail from
 * the default start, so the op-amps' inner nodes get node sets as well. Node
@@ -90,16 +76,16 @@ C2b    mb    sumn  {18.4p*cscale}
 .nodeset v(vbn)=0.32
 + v(olop)={vdd/2} v(olon)={vdd/2} v(olp)={vdd/2} v(oln)={vdd/2}
 + v(swop)={vdd-0.1} v(swon)=0.1 v(swp)={vdd/2} v(swn)={vdd/2}
-+ v(lgop)={vdd/2} v(lgon)={vdd/2} v(lgp)={vdd/2} v(lgn)={vdd/2}
++ v(lgf)={vdd/2} v(lgs)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
 + v(xol.tail)=0.17 v(xol.ctail)=0.175 v(xol.vcmc)=0.32
 + v(xol.d1n)={vdd-0.35} v(xol.d1p)={vdd-0.35} v(xol.gld)={vdd-0.35}
 + v(xol.cd1)={vdd-0.32} v(xol.cd2)={vdd-0.32} v(xol.cms)={vdd/2}
 + v(xsw.tail)=0.17 v(xsw.ctail)=0.175 v(xsw.vcmc)=0.32
 + v(xsw.d1n)={vdd-0.35} v(xsw.d1p)={vdd-0.35} v(xsw.gld)={vdd-0.35}
 + v(xsw.cd1)={vdd-0.32} v(xsw.cd2)={vdd-0.32} v(xsw.cms)={vdd/2}
-+ v(xlg.tail)=0.17 v(xlg.ctail)=0.175 v(xlg.vcmc)=0.32
-+ v(xlg.d1n)={vdd-0.35} v(xlg.d1p)={vdd-0.35} v(xlg.gld)={vdd-0.35}
-+ v(xlg.cd1)={vdd-0.32} v(xlg.cd2)={vdd-0.32} v(xlg.cms)={vdd/2}
++ v(xlg.xamp.tail)=0.17 v(xlg.xamp.ctail)=0.175 v(xlg.xamp.vcmc)=0.32
++ v(xlg.xamp.d1n)={vdd-0.35} v(xlg.xamp.d1p)={vdd-0.35} v(xlg.xamp.gld)={vdd-0.35}
++ v(xlg.xamp.cd1)={vdd-0.32} v(xlg.xamp.cd2)={vdd-0.32} v(xlg.xamp.cms)={vdd/2}
 
 .control
 op
@@ -107,11 +93,11 @@ let supply_ua = -1e6*i(vdda)
 let power_uw = supply_ua*v(vdda)
 let swing_high_v = v(swop)
 let swing_low_v = v(swon)
-let cm_offset_mv = 1e3*((v(olop)+v(olon))/2-v(vcm))
-let ring_mean = (v(ol0)+v(ol1)+v(ol2)+v(ol3)+v(ol4)+v(ol5)+v(ol6)+v(ol7))/8
-let ring_spread_mv = 1e3*(abs(v(ol0)-ring_mean)+abs(v(ol1)-ring_mean)+abs(v(ol2)-ring_mean)+abs(v(ol3)-ring_mean)+abs(v(ol4)-ring_mean)+abs(v(ol5)-ring_mean)+abs(v(ol6)-ring_mean)+abs(v(ol7)-ring_mean))
-let tail_vds_v = v(xol.tail)
-let pair_vds_v = v(xol.d1n)-v(xol.tail)
+let cm_offset_mv = 1e3*((v(lgf)+v(lgs))/2-v(vcm))
+let ring_mean = (v(lg0)+v(lg1)+v(lg2)+v(lg3)+v(lg4)+v(lg5)+v(lg6)+v(lg7))/8
+let ring_spread_mv = 1e3*(abs(v(lg0)-ring_mean)+abs(v(lg1)-ring_mean)+abs(v(lg2)-ring_mean)+abs(v(lg3)-ring_mean)+abs(v(lg4)-ring_mean)+abs(v(lg5)-ring_mean)+abs(v(lg6)-ring_mean)+abs(v(lg7)-ring_mean))
+let tail_vds_v = v(xlg.xamp.tail)
+let pair_vds_v = v(xlg.xamp.d1n)-v(xlg.xamp.tail)
 echo "ring_spread_mv = $&ring_spread_mv"
 echo "tail_vds_v = $&tail_vds_v"
 echo "pair_vds_v = $&pair_vds_v"
@@ -121,17 +107,39 @@ echo "swing_low_v = $&swing_low_v"
 echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
 
+* ---------------------------------------------------------------------------
+* double injection
+* ---------------------------------------------------------------------------
+* Voltage run: ap - sp = +0.5 and an - sn = -0.5. The op-amp's gain in the
+* filter is its output over the input difference, Tv the return over it.
+alter @v.xlg.vlpp[acmag] = 0.5
+alter @v.xlg.vlpn[acmag] = -0.5
 ac dec 40 1k 20G
-let aol = v(olop)-v(olon)
+let gate = v(xlg.ap)-v(xlg.an)
+let aol = (v(lgf)-v(lgs))/gate
+let tv = -(v(xlg.sp)-v(xlg.sn))/gate
+let asw_db = db(v(swop)-v(swon))
+let swing_gain_db = asw_db[0]
+setplot const
+alter @v.xlg.vlpp[acmag] = 0
+alter @v.xlg.vlpn[acmag] = 0
+
+* Current run: 0.5 into sp and out of sn. The probes carry the share that
+* reaches the gates, from s to a; the rest goes into the network.
+alter ijp acmag = 0.5
+alter ijn acmag = 0.5
+ac dec 40 1k 20G
+let igate = -i(v.xlg.vlpp)+i(v.xlg.vlpn)
+let ti = (1-igate)/igate
+let tv = ac1.tv
+let aol = ac1.aol
+let tlg = (tv*ti-1)/(tv+ti+2)
+
 let aol_db = db(aol)
 let aol_ph = 180/pi*cph(aol)
-let asw_db = db(v(swop)-v(swon))
-let tlg = v(sump)-v(sumn)
 let tlg_db = db(tlg)
 let tlg_ph = 180/pi*cph(tlg)
-
 let dc_gain_db = aol_db[0]
-let swing_gain_db = asw_db[0]
 let ugb_hz = -1
 let ph_ugb = 0
 let loop_hz = -1
@@ -149,7 +157,7 @@ echo "ugb_mhz = $&ugb_mhz"
 echo "pm_unity_deg = $&pm_unity_deg"
 echo "loop_ugb_mhz = $&loop_ugb_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
-echo "swing_gain_db = $&swing_gain_db"
+echo "swing_gain_db = $&ac1.swing_gain_db"
 
 * Noise from .noise needs the default solver.
 noise v(olop,olon) vin lin 1 10e6 10e6 1

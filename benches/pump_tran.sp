@@ -1,7 +1,8 @@
 pump_tran: charge per pulse of the charge pump
 * ---------------------------------------------------------------------------
-* pump_tran.sp  charge per pulse into the filter's input network
+* pump_tran.sp  charge per pulse into the loop filter
 * ---------------------------------------------------------------------------
+.include ../spice/filter.sp
 
 .param code = 16
 
@@ -9,6 +10,8 @@ pump_tran: charge per pulse of the charge pump
 vbiasdd bvdd  0     {vdd}
 vpumpdd pvdd  0     {vdd}
 vdrvdd  dvdd  0     {vdd}
+vfiltdd fvdd  0     {vdd}
+vringdd rvdd  0     {vdd}
 
 * bias
 ven     en    0     {vdd}
@@ -76,15 +79,22 @@ xdrvdnb 0 dvdd dnbin dnb INVx1_ASAP7_75t_R
 
 xpump   up upb dn dnb hold fup fdn icp4 icp3 icp2 icp1 icp0 iref vcm xp xn pvdd 0 pump
 
-* ammeters at the pump pins, then R1, C1 and R2 into the virtual ground
+* ammeters at the pump pins, then the filter with the ring on fst and slw
 vqp     xp    xpl   0
 vqn     xn    xnl   0
-r1p     xpl   jp    {1k*rscale}
-r1n     xnl   jn    {1k*rscale}
-c1      jp    jn    {0.48p*cscale}
-r2p     jp    vg    {6k*rscale}
-r2n     jn    vg    {6k*rscale}
-vvg     vg    0     {vdd/2}
+vpre    preset 0    0
+xfilt   xpl xnl preset vcm vbn fst slw fvdd 0 filter
+xring   fst slw b3 b2 b1 b0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rvdd 0 ring
+
+* band 4, as in the loop at 3.2 GHz
+vb3     b3    0     0
+vb2     b2    0     {vdd}
+vb1     b1    0     0
+vb0     b0    0     0
+
+* The ring runs, as in the loop. One starved rail held 20 mV off during the
+* operating point starts it.
+.ic v(xring.xstage1.xpos.nrail)=0.02
 
 .control
 tran 1p 34n 0 1p

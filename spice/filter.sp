@@ -26,7 +26,12 @@ C2p    mp    sp    {18.4p*cscale}
 R3n    fst   mn    {12.6k*rscale}
 C2n    mn    sn    {18.4p*cscale}
 
-Xamp   sn    sp    slw   fst   vcm   vbn   vdd   vss   opamp
+Xamp   an    ap    slw   fst   vcm   vbn   vdd   vss   opamp
+
+* Loop probes at the op-amp's inputs: shorts in every analysis, and the
+* series injection of bench opamp_ac's loop gain.
+Vlpp   ap    sp    0
+Vlpn   an    sn    0
 
 * ---------------------------------------------------------------------------
 * preset

@@ -6,9 +6,12 @@ import math
 import numpy as np
 import pytest
 
+from rouleau import netlist
 from rouleau.loopmodel import Loop, figures
 
 PERIOD = 2.5e-9
+FILTER = netlist.filter_values()
+R3, C2 = FILTER.r3, FILTER.c2
 
 
 def second_order(zeta, wn, n=8, r3=10e3, icp=10e-6):
@@ -70,16 +73,16 @@ def test_divide_ratio_divides_gain():
 # stability bound
 # ------------------------------------------------------------------------------
 def test_gardner_bound_known_value():
-    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, period=PERIOD)
-    tau2 = 12.6e3 * 18.4e-12
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, period=PERIOD)
+    tau2 = R3 * C2
     assert loop.gardner_bound() == pytest.approx(4 * tau2 ** 2 / (PERIOD * (PERIOD + 2 * tau2)))
-    assert loop.gain == pytest.approx(10e-6 * 2 * 12.6e3 * 1.1e9 / 8)
+    assert loop.gain == pytest.approx(10e-6 * 2 * R3 * 1.1e9 / 8)
     assert loop.gardner_ratio() == pytest.approx(loop.gain * tau2 / loop.gardner_bound())
 
 
 def test_sampled_poles_reproduce_gardner_for_series_rc():
     # series R C: the sampled loop is stable while K T < 4 / (2 + T / tau2)
-    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, period=PERIOD)
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, period=PERIOD)
     assert loop.sampled_ratio() == pytest.approx(loop.gardner_ratio(), rel=1e-6)
     limit = 4 / (2 + PERIOD / loop.tau2) / PERIOD
     assert loop.gain / limit == pytest.approx(loop.sampled_ratio(), rel=1e-6)
@@ -122,20 +125,20 @@ def stepped_error(loop, scale, cycles=4000):
 
 def test_sampled_poles_against_stepped_loop():
     # third pole and op-amp pole: the poles' verdict must match a cycle-by-cycle run
-    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, tau_p=5.76e-9, tau_o=0.4e-9, period=PERIOD)
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, tau_p=FILTER.third_pole, tau_o=0.4e-9, period=PERIOD)
     critical = 1 / loop.sampled_ratio()
     assert stepped_error(loop, 0.9 * critical) < 1e-3
     assert stepped_error(loop, 1.1 * critical) > 1e3
 
 
 def test_stability_ratio_takes_the_worse():
-    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, tau_p=5.76e-9, period=PERIOD)
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, tau_p=FILTER.third_pole, period=PERIOD)
     assert loop.stability_ratio() == max(loop.gardner_ratio(), loop.sampled_ratio())
 
 
 def test_nominal_loop_figures():
     # the plan's nominal loop: 5.5 MHz crossover, near 72 deg
-    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, tau_p=2 * 0.48e-12 * 6e3, period=PERIOD)
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, tau_p=FILTER.third_pole, period=PERIOD)
     values = figures(loop)
     assert values["fu_mhz"] == pytest.approx(5.45, abs=0.05)
     assert values["pm_deg"] == pytest.approx(71.7, abs=0.5)
@@ -144,7 +147,7 @@ def test_nominal_loop_figures():
 
 @pytest.mark.parametrize("field, value", [("icp", 0.0), ("kvco", -1e9), ("r3", float("nan")), ("tau_p", -1e-9)])
 def test_bad_loop_fails(field, value):
-    arguments = dict(icp=10e-6, kvco=1.1e9, n=8, r3=12.6e3, c2=18.4e-12, period=PERIOD)
+    arguments = dict(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, period=PERIOD)
     arguments[field] = value
     with pytest.raises(ValueError):
         Loop(**arguments)
