@@ -97,9 +97,9 @@ module pll_filter (
     i_pole = drive + pole_start * ep;
   endfunction
 
-  // The op-amp output stops at its swing, and C2 is held with it, so the
-  // model recovers from the rail at once. The transistor filter's slower
-  // recovery is not modelled.
+  // The op-amp output stops at its swing while C2 goes on integrating, as
+  // the summing nodes leave vcm in the transistor filter. The output leaves
+  // the rail only once C2 has given back what it took beyond it.
   function automatic void advance(input real t);
     if (!configured) return;
     step(t - t_state);
@@ -108,9 +108,7 @@ module pll_filter (
       clipped_time += t - t_state;
       v_out = v_out > vd_max ? vd_max : vd_min;
     end
-    if (v_c2 > vd_max) v_c2 = vd_max;
-    if (v_c2 < vd_min) v_c2 = vd_min;
-    if (v_out != v_out) fail("state is not a number");
+    if (v_out != v_out || v_c2 != v_c2) fail("state is not a number");
     t_state = t;
     vd = v_out;
   endfunction

@@ -145,6 +145,7 @@ module pll_model #(
     u_pfd.configure(u_params.get("pfd.reset_delay"), u_params.get("pfd.wide_early"),
                     u_params.get("pfd.wide_late"));
     u_pump.configure(u_params.get("pump.iunit_up"), u_params.get("pump.iunit_dn"),
+                     u_params.get("pump.offset_up"), u_params.get("pump.offset_dn"),
                      u_params.get("pump.ton"));
     u_filter.configure(u_params.get("filter.r3"), u_params.get("filter.c2"),
                        u_params.get("filter.tau_p"), u_params.get("filter.tau_o"),

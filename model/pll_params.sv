@@ -10,7 +10,7 @@ module pll_params;
   // -------------------------------------------------------------------------
   // scalar keys
   // -------------------------------------------------------------------------
-  localparam int KEYS = 15;
+  localparam int KEYS = 17;
   function automatic string name_of(input int k);
     case (k)
       0:  return "vdd";
@@ -19,15 +19,17 @@ module pll_params;
       3:  return "pfd.wide_late";
       4:  return "pump.iunit_up";
       5:  return "pump.iunit_dn";
-      6:  return "pump.ton";
-      7:  return "filter.r3";
-      8:  return "filter.c2";
-      9:  return "filter.tau_p";
-      10: return "filter.tau_o";
-      11: return "filter.vd_max";
-      12: return "filter.vd_min";
-      13: return "divider.delay";
-      14: return "bias.settle";
+      6:  return "pump.offset_up";
+      7:  return "pump.offset_dn";
+      8:  return "pump.ton";
+      9:  return "filter.r3";
+      10: return "filter.c2";
+      11: return "filter.tau_p";
+      12: return "filter.tau_o";
+      13: return "filter.vd_max";
+      14: return "filter.vd_min";
+      15: return "divider.delay";
+      16: return "bias.settle";
       default: return "";
     endcase
   endfunction
@@ -67,6 +69,7 @@ module pll_params;
                             "filter.vd_max"};
     string not_negative [5] = '{"pump.ton", "filter.tau_p", "filter.tau_o", "divider.delay",
                                 "bias.settle"};
+    string sides [2] = '{"up", "dn"};
     foreach (positive[k])
       if (!(value[index_of(positive[k])] > 0.0))
         $fatal(1, "params: %s: %s is %g, and must be positive", file, positive[k],
@@ -78,6 +81,10 @@ module pll_params;
     if (!(value[index_of("filter.vd_min")] < 0.0))
       $fatal(1, "params: %s: filter.vd_min is %g, and must be negative", file,
              value[index_of("filter.vd_min")]);
+    foreach (sides[k])
+      if (!(value[index_of({"pump.iunit_", sides[k]})] + value[index_of({"pump.offset_", sides[k]})] > 0.0))
+        $fatal(1, "params: %s: pump.offset_%s is %g, and leaves code 1 with no %s current", file,
+               sides[k], value[index_of({"pump.offset_", sides[k]})], sides[k]);
   endfunction
 
   // -------------------------------------------------------------------------

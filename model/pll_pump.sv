@@ -19,6 +19,8 @@ module pll_pump (
 
   real iunit_up;
   real iunit_dn;
+  real offset_up;
+  real offset_dn;
   real ton;
   bit  configured;
   int  failures;
@@ -39,11 +41,17 @@ module pll_pump (
     if (failures <= 20) $error("model pump: %s at %0.3f ns", message, $realtime / 1e3);
   endtask
 
-  task automatic configure(input real up_a, input real dn_a, input real ton_s);
-    if (!(up_a > 0.0 && dn_a > 0.0 && ton_s >= 0.0))
-      fail($sformatf("parameters out of range: up %g, dn %g, ton %g", up_a, dn_a, ton_s));
+  // Each side's current is the fitted line through the codes, code x iunit
+  // plus offset, so code 1 must still give a current of the right sign.
+  task automatic configure(input real up_a, input real dn_a, input real up_offset_a,
+                           input real dn_offset_a, input real ton_s);
+    if (!(up_a > 0.0 && dn_a > 0.0 && up_a + up_offset_a > 0.0 && dn_a + dn_offset_a > 0.0 && ton_s >= 0.0))
+      fail($sformatf("parameters out of range: up %g, dn %g, offsets %g and %g, ton %g",
+                     up_a, dn_a, up_offset_a, dn_offset_a, ton_s));
     iunit_up   = up_a;
     iunit_dn   = dn_a;
+    offset_up  = up_offset_a;
+    offset_dn  = dn_offset_a;
     ton        = ton_s;
     configured = 1;
   endtask
@@ -105,7 +113,10 @@ module pll_pump (
 
     source |= stuck[0];
     sink   |= stuck[1];
-    current = (source ? code * iunit_up : 0.0) - (sink ? code * iunit_dn : 0.0);
+    if (code > 0.0)
+      current = (source ? code * iunit_up + offset_up : 0.0) - (sink ? code * iunit_dn + offset_dn : 0.0);
+    else
+      current = 0.0;
   end
 
 endmodule

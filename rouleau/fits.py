@@ -64,6 +64,35 @@ def threshold(x, y, level):
 
 
 # ==============================================================================
+# control swing from the op-amp's gain
+# ==============================================================================
+def gain_swing(vds, gains_db, drop_db=6.0):
+    """(low, high, gain at Vd = 0 in dB): the control on each side where the gain has fallen drop_db.
+
+    The levels must hold one within 10 mV of Vd = 0 and run past the drop on both sides. The drop is
+    interpolated linearly between the two levels that bracket it, the first met going outward.
+    """
+    vds, gains = _clean(vds, gains_db, 3)
+    gains = gains.astype(float)
+    centre = int(np.argmin(np.abs(vds)))
+    if abs(vds[centre]) > 0.01:
+        raise FitError(f"no level within 10 mV of Vd = 0 (nearest {vds[centre]:g} V)")
+    reference = float(gains[centre])
+    target = reference - drop_db
+    ends = []
+    for sign in (-1, 1):
+        side = [(abs(vd), gain) for k, (vd, gain) in enumerate(zip(vds, gains)) if k != centre and vd * sign > 0]
+        points = [(0.0, reference)] + sorted(side)
+        for (inner, inner_gain), (outer, outer_gain) in zip(points, points[1:]):
+            if outer_gain < target:
+                ends.append(sign * (inner + (outer - inner) * (inner_gain - target) / (inner_gain - outer_gain)))
+                break
+        else:
+            raise FitError(f"the gain never falls {drop_db:g} dB on the {'high' if sign > 0 else 'low'} side")
+    return ends[0], ends[1], reference
+
+
+# ==============================================================================
 # filter transimpedance
 # ==============================================================================
 @dataclass

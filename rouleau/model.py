@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import coldstart, deck, edges, fits, loopmodel, ngspice, params, tuning
+from . import coldstart, deck, edges, fits, loopmodel, netlist, ngspice, params, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -27,7 +27,7 @@ RISES = 7
 
 # filter fit
 FIT_BAND = (20e3, 50e6)  # Hz
-C1, R2 = 0.48e-12, 6e3  # nominal, for the pole hint only
+GAIN_DROP = 6.0  # dB, the op-amp's gain at the ends of the model's swing against Vd = 0
 
 # one feedback cycle after two from reset, enough for the edge-to-edge delay
 DIVIDER_SHORT = {"fclk": "3.2g", "n": 8, "cycles": 1, "tskip": "{trst+2*n*tclk}"}
@@ -182,8 +182,8 @@ cwide  wide  0  {{1f*cscale}}
 vpump  vddq  0  {{vdd}}
 xbias  vddq iref vbn vbp vcm vddq 0  bias
 xpump  up upb dn dnb 0 0 0 vddq 0 0 0 0 iref vcm xp xn vddq 0  pump
-rxp    xp    vcm  {{1k*rscale}}
-rxn    xn    vcm  {{1k*rscale}}
+rxp    xp    vcm  {{{r1:g}*rscale}}
+rxn    xn    vcm  {{{r1:g}*rscale}}
 
 * The operating point does not converge at the fast corner, so the run
 * starts from uic with en low, which resets the latches.
@@ -222,7 +222,7 @@ def pfd_deck(offsets):
                  ".meas tran reset_delay_ps param='min(up_fall-up_rise, dn_fall-dn_rise)*1e12'"]
     stop = PFD_FIRST + len(cycles) * PFD_PERIOD
     return PFD_DECK.format(ref="\n+ ".join(ref), fb="\n+ ".join(fb), stop=stop, step=PFD_STEP,
-                           measures="\n".join(measures))
+                           measures="\n".join(measures), r1=netlist.filter_values().r1)
 
 
 def pfd_levels(log, offsets):
@@ -277,7 +277,8 @@ def fit_pfd(context, threads):
 
 def block_runs(context):
     """(name, body, includes) of every block deck but the ring's."""
-    runs = [("model_filter", deck.body(BENCHES / "model_filter.sp"), ())]
+    runs = [("model_filter", deck.body(BENCHES / "model_filter.sp"), ()),
+            ("filter_swing", deck.body(BENCHES / "filter_swing.sp"), ())]
     for code in PUMP_CODES:
         runs.append((f"pump_c{code}", deck.body(BENCHES / "pump_dc.sp", {"code": code}, PUMP_CONTROL), ()))
     runs.append(("divider", deck.body(BENCHES / "divider_tran.sp", DIVIDER_SHORT), ()))
@@ -286,20 +287,30 @@ def block_runs(context):
     return runs
 
 
-def fit_filter(context, log):
+def fit_filter(context, log, swing_log):
+    """The transimpedance fit, the model's swing where the op-amp's gain has fallen GAIN_DROP from
+    Vd = 0, and figures of the swing's source: the gain at Vd = 0 and the op-amp's hard rail."""
     data = np.loadtxt(context.folder / "model_filter_ac.txt", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 3:
         raise fits.FitError("model_filter_ac.txt is not a table of frequency, real and imaginary parts")
     band = (data[:, 0] >= FIT_BAND[0] * 0.999) & (data[:, 0] <= FIT_BAND[1] * 1.001)
     scale = float(os.environ.get("SIGNOFF_RSCALE", 1)) * float(os.environ.get("SIGNOFF_CSCALE", 1))
-    fit = fits.filter_response(data[band, 0], data[band, 1] + 1j * data[band, 2], 2 * C1 * R2 * scale)
-    high, low = deck.figure(log, "vd_high_v"), deck.figure(log, "vd_low_v")
-    if not low < 0 < high:
-        raise fits.FitError(f"swing {low:g} to {high:g} V does not straddle 0")
+    fit = fits.filter_response(data[band, 0], data[band, 1] + 1j * data[band, 2],
+                               netlist.filter_values().third_pole * scale)
+
+    rail_high, rail_low = deck.figure(log, "vd_high_v"), deck.figure(log, "vd_low_v")
+    count = int(deck.figure(swing_log, "levels"))
+    vds = [deck.figure(swing_log, f"level_vd_{k}") for k in range(count)]
+    gains = [deck.figure(swing_log, f"level_db_{k}") for k in range(count)]
+    low, high, gain_db = fits.gain_swing(vds, gains, GAIN_DROP)
+    if not rail_low < low < 0 < high < rail_high:
+        raise fits.FitError(f"swing {low:g} to {high:g} V does not lie within the rails {rail_low:g} to {rail_high:g} V")
 
     # The swing is cut to the 0.1 mV grid of the ring rows, inward, so that the clipped control
     # lies exactly on the end rows and never beyond them.
-    return fit, math.floor(high * 1e4) / 1e4, math.ceil(low * 1e4) / 1e4
+    swing = {"high": math.floor(high * 1e4) / 1e4, "low": math.ceil(low * 1e4) / 1e4, "gain_db": gain_db,
+             "rail_high": rail_high, "rail_low": rail_low}
+    return fit, swing
 
 
 def fit_pump(logs):
@@ -344,7 +355,7 @@ def fit_turn_on(log):
 def block_fits(context, threads):
     runs = block_runs(context)
     logs = dict(zip((run[0] for run in runs), context.run_many(runs, threads)))
-    fit, high, low = fit_filter(context, logs["model_filter"])
+    fit, swing = fit_filter(context, logs["model_filter"], logs["filter_swing"])
     up, down, up_offset, down_offset = fit_pump([logs[f"pump_c{code}"] for code in PUMP_CODES])
     reset_delay, wide_early, wide_late = fit_pfd(context, threads)
     values = {
@@ -354,21 +365,24 @@ def block_fits(context, threads):
         "pfd.wide_late": wide_late,
         "pump.iunit_up": up,
         "pump.iunit_dn": down,
+        "pump.offset_up": up_offset,
+        "pump.offset_dn": down_offset,
         "pump.ton": fit_turn_on(logs["pump_tran"]),
         "filter.r3": fit.r3,
         "filter.c2": fit.c2,
         "filter.tau_p": fit.tau_p,
         "filter.tau_o": fit.tau_o,
-        "filter.vd_max": high,
-        "filter.vd_min": low,
+        "filter.vd_max": swing["high"],
+        "filter.vd_min": swing["low"],
         "divider.delay": deck.figure(logs["divider"], "clk_fb_ps") * 1e-12,
         "bias.settle": deck.figure(logs["bias"], "settle_ns") * 1e-9,
     }
     extra = {
         "fit_mag_error_pct": fit.magnitude_error_pct,
         "fit_phase_error_deg": fit.phase_error_deg,
-        "pump_offset_up_ua": up_offset * 1e6,
-        "pump_offset_dn_ua": down_offset * 1e6,
+        "filter_gain_db": swing["gain_db"],
+        "filter_rail_high_v": swing["rail_high"],
+        "filter_rail_low_v": swing["rail_low"],
     }
     return values, extra
 
@@ -387,12 +401,18 @@ def commit():
     return head + ("+modified" if state.stdout.strip() else "")
 
 
+def pump_current(values, code):
+    """A, the mean of the source and sink currents at one code, each the fitted line through the codes."""
+    up = code * values["pump.iunit_up"] + values["pump.offset_up"]
+    down = code * values["pump.iunit_dn"] + values["pump.offset_dn"]
+    return (up + down) / 2
+
+
 def rate_figures(values, rows, n, start):
     """Loop figures of one rate at the trimmed code and the local gain at the settled control."""
     band, vd, icp = start.band, start.vd, start.icp
     gain = local_gain(rows, band, vd)
-    iunit = (values["pump.iunit_up"] + values["pump.iunit_dn"]) / 2
-    loop = loopmodel.Loop(icp=icp * iunit, kvco=gain, n=n, r3=values["filter.r3"], c2=values["filter.c2"],
+    loop = loopmodel.Loop(icp=pump_current(values, icp), kvco=gain, n=n, r3=values["filter.r3"], c2=values["filter.c2"],
                           tau_p=values["filter.tau_p"], tau_o=values["filter.tau_o"])
     found = loopmodel.figures(loop)
     found.update({"kvco_ghz_per_v": gain / 1e9, "icp": icp, "band": band, "vd_mv": 1e3 * vd})

@@ -8,7 +8,7 @@ from pathlib import Path
 SCALARS = (
     "vdd",
     "pfd.reset_delay", "pfd.wide_early", "pfd.wide_late",
-    "pump.iunit_up", "pump.iunit_dn", "pump.ton",
+    "pump.iunit_up", "pump.iunit_dn", "pump.offset_up", "pump.offset_dn", "pump.ton",
     "filter.r3", "filter.c2", "filter.tau_p", "filter.tau_o", "filter.vd_max", "filter.vd_min",
     "divider.delay",
     "bias.settle",
@@ -33,6 +33,10 @@ def check_ranges(values):
     for key in NEGATIVE:
         if not values[key] < 0:
             raise ParamsError(f"{key} is {values[key]:g}, and must be negative")
+    for side in ("up", "dn"):
+        if not values[f"pump.iunit_{side}"] + values[f"pump.offset_{side}"] > 0:
+            raise ParamsError(f"pump.offset_{side} is {values[f'pump.offset_{side}']:g}, "
+                              f"and leaves code 1 with no {side} current")
 
 
 class ParamsError(ValueError):

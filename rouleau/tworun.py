@@ -75,8 +75,7 @@ def fit(context, threads):
 
 
 def fitted_loop(values, rows, band, vd):
-    iunit = (values["pump.iunit_up"] + values["pump.iunit_dn"]) / 2
-    return loopmodel.Loop(icp=ICP * iunit, kvco=model.local_gain(rows, band, vd), n=loop.RATIO,
+    return loopmodel.Loop(icp=model.pump_current(values, ICP), kvco=model.local_gain(rows, band, vd), n=loop.RATIO,
                           r3=values["filter.r3"], c2=values["filter.c2"], tau_p=values["filter.tau_p"],
                           tau_o=values["filter.tau_o"])
 

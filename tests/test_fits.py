@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from rouleau import fits, params
+from rouleau import fits, netlist, params
 from rouleau.fits import FitError
 
 # ------------------------------------------------------------------------------
@@ -58,15 +58,54 @@ def test_threshold_without_one_crossing_fails(y):
 
 
 # ------------------------------------------------------------------------------
+# control swing from the op-amp's gain
+# ------------------------------------------------------------------------------
+LEVELS = np.array([0.0, 0.1, 0.2, 0.25, 0.35, 0.45, -0.1, -0.15, -0.25, -0.3])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_swing_known_ends(order):
+    # 50 dB at zero, falling 20 dB a volt on the high side and 30 dB a volt on the low side
+    gains = np.where(LEVELS > 0, 50 - 20 * LEVELS, 50 + 30 * LEVELS)
+    low, high, reference = fits.gain_swing(LEVELS[::order], gains[::order])
+    assert high == pytest.approx(0.3, abs=1e-12)
+    assert low == pytest.approx(-0.2, abs=1e-12)
+    assert reference == 50
+
+
+def test_gain_swing_takes_the_first_drop_going_outward():
+    gains = np.array([50, 49, 43, 47, 40, 30, 49, 48, 40, 30])
+    low, high, _ = fits.gain_swing(LEVELS, gains)
+    assert high == pytest.approx(0.1 + 0.1 * (49 - 44) / (49 - 43))
+    assert low == pytest.approx(-(0.15 + 0.1 * (48 - 44) / (48 - 40)))
+
+
+@pytest.mark.parametrize("damage", ["no zero", "no drop", "short", "nan"])
+def test_gain_swing_without_a_clear_answer_fails(damage):
+    levels, gains = LEVELS.copy(), 50 - 20 * np.abs(LEVELS)
+    if damage == "no zero":
+        levels = levels + 0.05
+    elif damage == "no drop":
+        gains = 50 - 5 * np.abs(levels)
+    elif damage == "short":
+        levels, gains = levels[:2], gains[:2]
+    else:
+        gains[3] = float("nan")
+    with pytest.raises(FitError):
+        fits.gain_swing(levels, gains)
+
+
+# ------------------------------------------------------------------------------
 # filter transimpedance
 # ------------------------------------------------------------------------------
-R3, C2, TAU_P, TAU_O = 12.6e3, 18.4e-12, 5.76e-9, 0.35e-9
+FILTER = netlist.filter_values()
+R3, C2, TAU_P, TAU_O = FILTER.r3, FILTER.c2, FILTER.third_pole, 0.35e-9
 FREQUENCY = np.logspace(np.log10(20e3), np.log10(100e6), 120)
 
 
 def test_filter_fitted_back_from_its_response():
     response = fits.impedance(FREQUENCY, R3, C2, TAU_P, TAU_O)
-    found = fits.filter_response(FREQUENCY, response, pole_hint=5.76e-9)
+    found = fits.filter_response(FREQUENCY, response, pole_hint=TAU_P)
     assert found.r3 == pytest.approx(R3, rel=1e-5)
     assert found.c2 == pytest.approx(C2, rel=1e-5)
     assert found.tau_p == pytest.approx(TAU_P, rel=1e-4)
@@ -76,29 +115,29 @@ def test_filter_fitted_back_from_its_response():
 
 def test_filter_fit_tells_a_factor_two_in_r3():
     response = fits.impedance(FREQUENCY, 2 * R3, C2, TAU_P, TAU_O)
-    found = fits.filter_response(FREQUENCY, response, pole_hint=5.76e-9)
+    found = fits.filter_response(FREQUENCY, response, pole_hint=TAU_P)
     assert found.r3 == pytest.approx(2 * R3, rel=1e-4)
 
 
 def test_filter_fit_with_a_far_pole_stays_close():
     s = 2j * np.pi * FREQUENCY
     response = fits.impedance(FREQUENCY, R3, C2, TAU_P, TAU_O) / (1 + s * 40e-12)
-    found = fits.filter_response(FREQUENCY, response, pole_hint=5.76e-9)
+    found = fits.filter_response(FREQUENCY, response, pole_hint=TAU_P)
     assert found.r3 == pytest.approx(R3, rel=0.01)
     assert found.c2 == pytest.approx(C2, rel=0.01)
     assert found.tau_p == pytest.approx(TAU_P, rel=0.03)
 
 
 def test_filter_fit_assigns_poles_by_hint():
-    response = fits.impedance(FREQUENCY, R3, C2, 0.35e-9, 5.76e-9)
-    found = fits.filter_response(FREQUENCY, response, pole_hint=6e-9)
-    assert found.tau_p == pytest.approx(5.76e-9, rel=1e-4)
+    response = fits.impedance(FREQUENCY, R3, C2, TAU_O, TAU_P)
+    found = fits.filter_response(FREQUENCY, response, pole_hint=1.04 * TAU_P)
+    assert found.tau_p == pytest.approx(TAU_P, rel=1e-4)
 
 
 def test_filter_of_wrong_sign_fails():
     response = -fits.impedance(FREQUENCY, R3, C2, TAU_P, TAU_O)
     with pytest.raises(FitError):
-        fits.filter_response(FREQUENCY, response, pole_hint=5.76e-9)
+        fits.filter_response(FREQUENCY, response, pole_hint=TAU_P)
 
 
 @pytest.mark.parametrize("damage", ["nan", "short", "order"])
@@ -112,7 +151,7 @@ def test_garbled_filter_response_fails(damage):
     else:
         frequency[[3, 4]] = frequency[[4, 3]]
     with pytest.raises(FitError):
-        fits.filter_response(frequency, response, pole_hint=5.76e-9)
+        fits.filter_response(frequency, response, pole_hint=TAU_P)
 
 
 # ------------------------------------------------------------------------------
@@ -142,7 +181,8 @@ def test_parameter_file_bad_line_fails(tmp_path, line):
 
 
 @pytest.mark.parametrize("key, value", [("filter.c2", -1e-9), ("filter.r3", 0.0), ("pump.ton", -1e-12),
-                                        ("filter.vd_min", 1e-9)])
+                                        ("filter.vd_min", 1e-9), ("pump.offset_up", -1e-9),
+                                        ("pump.offset_dn", -2e-9)])
 def test_parameter_file_value_no_block_can_have_fails(tmp_path, key, value):
     path = tmp_path / "corner.params"
     params.write(path, VALUES, ROWS, [])

@@ -5,13 +5,15 @@ import math
 
 import pytest
 
-from rouleau import icarus
+from rouleau import icarus, netlist
 
 MODEL = icarus.ROOT / "model"
 BENCHES = icarus.ROOT / "tests" / "sv"
 TYPICAL = icarus.ROOT / "tests" / "cases" / "provisional" / "typical.params"
 
-R3, C2, TAU_P, TAU_O = 12.6e3, 18.4e-12, 5.76e-9, 0.398e-9
+FILTER = netlist.filter_values()
+R3, C2, TAU_P, TAU_O = FILTER.r3, FILTER.c2, FILTER.third_pole, 0.398e-9
+FILTER_ARGS = {"r3": R3, "c2": C2, "tau_p": TAU_P}
 STEPS = ((1e-9, 10e-6), (1.5e-9, -10e-6), (4e-9, -7e-6), (30e-9, 7e-6))  # (time, change of current)
 BAND4 = (2.9128, 2.9329, 2.9701, 3.0285, 3.1066, 3.1965, 3.2888,
          3.3770, 3.4579, 3.5309, 3.5961, 3.6541, 3.7058)
@@ -60,7 +62,7 @@ def test_step_response_starts_at_rest():
 
 
 def test_filter_matches_its_transimpedance(bench):
-    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 0})
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 0, **FILTER_ARGS})
     rows = [(float(t), float(v)) for t, v in lines(out, "vd")]
     assert len(rows) == 120
     scale = max(abs(v) for _, v in rows)
@@ -70,7 +72,7 @@ def test_filter_matches_its_transimpedance(bench):
 
 
 def test_preset_leaves_the_two_poles(bench):
-    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 1})
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 1, **FILTER_ARGS})
     rows = [(float(t), float(v)) for t, v in lines(out, "vd")]
     for t, v in rows:
         expected = sum(change * preset_response(t - start) for start, change in STEPS)
@@ -80,10 +82,41 @@ def test_preset_leaves_the_two_poles(bench):
 
 
 def test_filter_stops_at_its_swing(bench):
-    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 2})
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 2, **FILTER_ARGS})
     values = [float(v) for _, v in lines(out, "vd")]
     assert max(values) == pytest.approx(0.1, abs=1e-12)
     assert min(values) == pytest.approx(-0.1, abs=1e-12)
+
+
+def integrator_step(t):
+    """Control before the op-amp pole for a 1 A step: 2 (1 + s R3 C2) / (s C2 (1 + s tau_p))."""
+    if t <= 0:
+        return 0.0
+    return 2 / C2 * (t + (R3 * C2 - TAU_P) * (1 - math.exp(-t / TAU_P)))
+
+
+def test_filter_winds_up_at_its_rail(bench):
+    # 10 uA for 500 ns from 1 ns, then -10 uA: the output holds the top rail until C2 has come back
+    out, _ = icarus.simulate(bench("filter_step", "filter"), {"mode": 3, **FILTER_ARGS})
+    rows = [(float(t), float(v)) for t, v in lines(out, "vd")]
+    assert len(rows) == 500
+
+    def unclipped(t):
+        return 10e-6 * (integrator_step(t - 1e-9) - 2 * integrator_step(t - 501e-9))
+
+    low, high = 502e-9, 1001e-9
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if unclipped(middle) > 0.1 else (low, middle)
+    leaves = low
+    assert 600e-9 < leaves < 900e-9
+    slope = -2 * 10e-6 / C2
+    for t, v in rows:
+        if 30e-9 <= t < leaves:
+            assert v == pytest.approx(0.1, abs=1e-12), t
+        elif leaves + 20 * TAU_O < t and unclipped(t) - slope * TAU_O > -0.1 + 1e-3:
+            assert v == pytest.approx(unclipped(t) - slope * TAU_O, abs=1e-6), t
+    assert rows[-1][1] == pytest.approx(-0.1, abs=1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -176,12 +209,13 @@ def test_pfd_pulse_and_overlap(bench):
 def test_pump_charge(bench):
     out, _ = icarus.simulate(bench("pump_charge", "pump"), {})
     charge = {name: float(value) for name, value in lines(out, "charge")}
-    assert charge["up40"] == pytest.approx(16 * 0.625e-6 * 27.5e-12, rel=1e-9)
+    # source 0.625 uA a code plus 20 nA, sink 0.7 uA a code less 30 nA
+    assert charge["up40"] == pytest.approx((16 * 0.625e-6 + 0.02e-6) * 27.5e-12, rel=1e-9)
     assert charge["up10"] == 0.0
-    assert charge["dn100"] == pytest.approx(-16 * 0.7e-6 * 87.5e-12, rel=1e-9)
+    assert charge["dn100"] == pytest.approx(-(16 * 0.7e-6 - 0.03e-6) * 87.5e-12, rel=1e-9)
     assert charge["hold"] == 0.0
-    assert charge["fup1000"] == pytest.approx(5 * 0.625e-6 * 1e-9, rel=1e-9)
-    assert charge["stuck1000"] == pytest.approx(5 * 0.625e-6 * 1e-9, rel=1e-9)
+    assert charge["fup1000"] == pytest.approx((5 * 0.625e-6 + 0.02e-6) * 1e-9, rel=1e-9)
+    assert charge["stuck1000"] == pytest.approx((5 * 0.625e-6 + 0.02e-6) * 1e-9, rel=1e-9)
 
 
 def test_pump_before_the_bias_settles_asserts(bench):
@@ -222,6 +256,7 @@ def edited(tmp_path, old, new):
     ("ring  0 -0.30 4.101150e+09", "ring  0 +0.00 4.101150e+09", "repeated ring row"),
     ("filter.c2        1.84e-11", "filter.c2        -1.84e-11", "filter.c2 is .* must be positive"),
     ("filter.vd_min    -0.25", "filter.vd_min    0.25", "filter.vd_min is .* must be negative"),
+    ("pump.offset_dn   0", "pump.offset_dn   -7e-07", "pump.offset_dn is .* no dn current"),
 ])
 def test_bad_parameter_file_is_fatal(bench, tmp_path, old, new, message):
     with pytest.raises(icarus.IcarusError, match=message):

@@ -15,6 +15,7 @@ module filter_step;
   real  tick;
   int   mode;
   real  scale;
+  real  r3, c2, tau_p;
 
   pll_filter u_filter (.current(current), .preset(preset), .sample(sample), .vd(vd), .strobe(strobe));
 
@@ -30,10 +31,23 @@ module filter_step;
 
   initial begin
     if (!$value$plusargs("mode=%d", mode)) mode = 0;
-    u_filter.configure(12.6e3, 18.4e-12, 5.76e-9, 0.398e-9, mode == 2 ? -0.1 : -10.0, mode == 2 ? 0.1 : 10.0);
+    if (!($value$plusargs("r3=%f", r3) && $value$plusargs("c2=%f", c2) && $value$plusargs("tau_p=%f", tau_p)))
+      $fatal(1, "filter_step: +r3, +c2 and +tau_p are needed");
+    u_filter.configure(r3, c2, tau_p, 0.398e-9, mode >= 2 ? -0.1 : -10.0, mode >= 2 ? 0.1 : 10.0);
     scale = mode == 2 ? 10.0 : 1.0;
     #1 preset = mode == 1;
-    fork
+    if (mode == 3) fork
+      // held at the top rail for 500 ns, then driven back for 500 ns
+      begin
+        #999    current = 10e-6;
+        #500000 current = -10e-6;
+      end
+      begin
+        #999;
+        repeat (500) #2000 $display("vd %.6e %.12e", $realtime * PS, u_filter.value_now());
+      end
+    join
+    else fork
       begin
         #999    current = 10e-6 * scale;
         #500    current = 0.0;

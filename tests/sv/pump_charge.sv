@@ -32,7 +32,7 @@ module pump_charge;
   endtask
 
   initial begin
-    u_pump.configure(0.625e-6, 0.7e-6, 12.5e-12);
+    u_pump.configure(0.625e-6, 0.7e-6, 0.02e-6, -0.03e-6, 12.5e-12);
     if ($test$plusargs("nobias")) bias_ok = 0;
     #100 up = 1; #40 up = 0;             measure("up40");
     #100 up = 1; #10 up = 0;             measure("up10");
