@@ -37,10 +37,6 @@ Itn    txn   0     10u
 Xtrim  txp   txn   pret  vcm   vbn   tfst  tslw  vdd   0     filter
 Xtring tfst  tslw  b3 b2 b1 b0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 vdr 0 ring
 
-* corner scales, read back in the AC plot
-Vrs    rs    0     dc {rscale} ac {rscale}
-Vcs    cs    0     dc 0 ac {cscale}
-
 * At fast, with the rings in place, Newton and every stepping method fail from
 * the default start, so the ring phases get node sets as well.
 .nodeset v(vbn)=0.32 v(fst)={vdd/2} v(slw)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
@@ -62,19 +58,19 @@ echo "xp_dc_v = $&xp_v"
 
 * With C2 shorted, Vd is 2 Icp R3 plus the switch resistance.
 let vd_trim_mv = 1e3*(v(tfst)-v(tslw))
-let trim_error_pct = 100*(v(tfst)-v(tslw))/(2*10e-6*12.6e3*v(rs))-100
+let trim_error_pct = 100*(v(tfst)-v(tslw))/(2*10e-6*@r.xtrim.r3p[resistance])-100
 let trim_xp_mv = 1e3*(v(txp)-v(vcm))
 echo "vd_trim_mv = $&vd_trim_mv"
 echo "trim_error_pct = $&trim_error_pct"
 echo "trim_xp_mv = $&trim_xp_mv"
 
+* The ideal Z(s) takes the values of the filter instance, corner scales
+* included, so the errors are the op-amp's alone.
 ac dec 50 20k 200e6
-let rsc = mean(real(v(rs)))
-let csc = mean(real(v(cs)))
-let r2 = 6e3*rsc
-let r3 = 12.6e3*rsc
-let c1 = 0.48e-12*csc
-let c2 = 18.4e-12*csc
+let r2 = @r.xdut.r2p[resistance]
+let r3 = @r.xdut.r3p[resistance]
+let c1 = @c.xdut.c1[capacitance]
+let c2 = @c.xdut.c2p[capacitance]
 let s = j(2*pi*frequency)
 let zideal = 2*(1+s*r3*c2)/(s*c2*(1+s*2*c1*r2))
 let ratio = (v(fst)-v(slw))/zideal

@@ -43,9 +43,16 @@ Xpump  up    upb   dn    dnb   hold  fup   fdn   icp4  icp3  icp2  icp1  icp0
 +      iref  vcm   xp    xn    vdd   0     pump
 Xfilt  xp    xn    preset vcm  vbn   fst   slw   vddf  0     filter
 
-* ring starving gates
-Clf    fst   0     50f
-Cls    slw   0     50f
+* ---------------------------------------------------------------------------
+* ring load
+* ---------------------------------------------------------------------------
+* The ring itself loads fst and slw, running in band 4 as in the loop at
+* 3.2 GHz, because its starving gates are the load the loop has there. A
+* ring left at its balanced point would start to oscillate part way through
+* the run, so one starved rail starts 20 mV off. ring_pp shows that it runs.
+Vdr    vdr   0     pwl(0 0 {tramp} {vdd})
+Xring  fst   slw   0 vdr 0 0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 vdr 0 ring
+.ic v(xring.xstage1.xpos.nrail)=0.02
 
 .tran 1p {tend} 0 1p uic
 
@@ -86,6 +93,7 @@ Cls    slw   0     50f
 .meas tran xn_first_mv      param='1e3*xn_first'
 .meas tran xp_end_mv        param='1e3*xp_end'
 .meas tran xn_end_mv        param='1e3*xn_end'
+.meas tran ring_pp          pp   v(rp0) from={tend-40*period} to={tend}
 .meas tran filter_supply_ua param='-1e6*ifilt'
 .meas tran other_supply_ua  param='-1e6*irest'
 .end

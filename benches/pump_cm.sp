@@ -79,8 +79,14 @@ Vqp    xp    xpf   0
 Vqn    xn    xnf   0
 
 Xfilt  xpf   xnf   preset vcm  vbn   fst   slw   vdd   0     filter
-Clf    fst   0     50f
-Cls    slw   0     50f
+
+* The ring itself loads fst and slw, running in band 4 as in the loop at
+* 3.2 GHz, because its starving gates are the load the loop has there. A
+* ring held at its balanced point would start to oscillate part way through
+* a run, so one starved rail is held 20 mV off during the operating point.
+Vdr    vdr   0     {vdd}
+Xring  fst   slw   0 vdr 0 0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 vdr 0 ring
+.ic v(xring.xstage1.xpos.nrail)=0.02
 
 * The operating point is found in hold with the op-amp inputs switched to
 * the level under test. The CMFB holds the outputs at vcm, so C2 starts
@@ -93,8 +99,8 @@ Sinn   init  xfilt.sn rel 0 swinit
 
 .control
 let half   = vdd/2
-let rbias  = 2e6*rscale
-let c2     = 18.4e-12*cscale
+let rbias  = @r.xfilt.rbp[resistance]
+let c2     = @c.xfilt.c2p[capacitance]
 let tquiet = tstop - period + 1.1n
 
 * ---------------------------------------------------------------------------
@@ -210,6 +216,7 @@ meas tran vout3 avg vout from=$&tstart to=$&tstop
 meas tran c2start3 find vc2 at=$&tstart
 let vc2step = vc2 - c2start3
 meas tran c2step3 find vc2step at=$&tstop
+meas tran ringpp3 pp v(rp0) from=$&tstart to=$&tstop
 
 let settled_mv       = 1e3*vin3
 let settled_pump_na  = 1e9*ilock3
@@ -219,6 +226,7 @@ let settled_net_na   = -1e9*c2*c2step3/(tstop - tstart)
 let pump_out_mv      = 1e3*vx3
 let opamp_out_mv     = 1e3*vout3
 let settled_shift_mv = abs(settled_mv)
+let ring_pp_mv       = 1e3*ringpp3
 echo "settled_mv = $&settled_mv"
 echo "settled_pump_na = $&settled_pump_na"
 echo "settled_quiet_na = $&settled_quiet_na"
@@ -227,6 +235,7 @@ echo "settled_net_na = $&settled_net_na"
 echo "pump_out_mv = $&pump_out_mv"
 echo "opamp_out_mv = $&opamp_out_mv"
 echo "settled_shift_mv = $&settled_shift_mv"
+echo "ring_pp_mv = $&ring_pp_mv"
 .endc
 
 .end
