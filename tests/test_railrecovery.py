@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from rouleau import railrecovery
+from rouleau import params, railrecovery
 from rouleau.railrecovery import RecoveryError, TIMES
 
 
@@ -66,7 +66,7 @@ def test_model_log_figures_are_skipped(tmp_path):
 def test_model_run_holds_the_rail_and_comes_back(tmp_path):
     case = railrecovery.ROOT / "tests" / "cases" / "provisional" / "slow.params"
     time, vd, _ = railrecovery.model_run(case, tmp_path)
-    swing = 0.2325  # the provisional slow file's vd_max
+    swing = params.read(case)[0]["filter.vd_max"]
     found = railrecovery.recovery(time, vd, swing)
     assert found["peak_v"] == pytest.approx(swing, abs=1e-12)
     assert 0 < found["inside_ns"] < found["zero_ns"] < 100
