@@ -57,7 +57,9 @@ model/pll_model.sv      pll_model    loop top around pll_ctrl
 2.2 Charge pump
    A switch conducts once its UP or DN pulse has lasted ``pump.ton``, so
    pulses shorter than that deliver no charge (the dead zone). The source
-   delivers ``icp x pump.iunit_up`` and the sink ``icp x pump.iunit_dn``.
+   delivers ``icp x pump.iunit_up + pump.offset_up`` and the sink
+   ``icp x pump.iunit_dn + pump.offset_dn``, the fitted lines through the
+   codes, and code 0 delivers nothing.
    ``fup`` and ``fdn`` turn the source or the sink on with no turn-on delay,
    and ``hold`` turns both off, overriding the detector and the force inputs.
    The pump delivers no current until the bias has settled. A positive
@@ -80,9 +82,12 @@ model/pll_model.sv      pll_model    loop top around pll_ctrl
 
    While ``preset`` is high each C2 is shorted, so Vd settles to 2 I r3
    through the two poles. The op-amp output stops at ``filter.vd_min`` and
-   ``filter.vd_max``, and the C2 voltage is held within the same swing.
-   The model therefore leaves the rail as soon as the current reverses, and
-   the slower recovery of the transistor filter from the rail is not modelled.
+   ``filter.vd_max``, while the C2 voltage goes on integrating the pump
+   current, as it does in the transistor filter once the summing nodes leave
+   vcm. After the current reverses, the output leaves the rail only when the
+   unclipped control has come back inside the swing. The swing ends are the
+   controls at which the op-amp's gain has fallen 6 dB from its gain at
+   Vd = 0, well inside the op-amp's hard rail.
 
 2.4 Ring oscillator
    The frequency of each band follows the measured rows of that band through
@@ -112,7 +117,11 @@ The model reads its parameters from the file named by ``+params=FILE``. Each
 line holds one ``key value`` pair in SI units, or one ring row
 ``ring BAND VD FREQ``, and ``#`` starts a comment. An unknown or repeated key,
 a repeated ring row, a value that does not parse, a missing key and a band
-with fewer than two rows each stop the run. A file may hold at most 512 ring
+with fewer than two rows each stop the run. So does a value out of its range:
+the supply, the detector's delays, the pump's steps, r3, c2 and
+``filter.vd_max`` must be positive, the other delays and poles must not be
+negative, ``filter.vd_min`` must be negative, and each side of the pump must
+deliver current at code 1. A file may hold at most 512 ring
 rows, and at most 32 in one band. The keys are given in the
 following table, with the provisional typical values.
 
@@ -125,13 +134,15 @@ pfd.wide_early       s      30e-12        feedback this early or more raises wid
 pfd.wide_late        s      30e-12        feedback this late or more raises wide
 pump.iunit_up        A      0.625e-6      source current per code step
 pump.iunit_dn        A      0.625e-6      sink current per code step
+pump.offset_up       A      0             source current at code 0 of the line
+pump.offset_dn       A      0             sink current at code 0 of the line
 pump.ton             s      12.5e-12      switch turn-on
 filter.r3            ohm    12.6e3        zero resistor of each side
 filter.c2            F      18.4e-12      integrating capacitor of each side
 filter.tau_p         s      5.76e-9       third pole, 2 C1 Rx
 filter.tau_o         s      0.398e-9      op-amp pole
-filter.vd_max        V      0.25          top of the control swing
-filter.vd_min        V      -0.25         bottom of the control swing
+filter.vd_max        V      0.25          top of the swing, op-amp gain 6 dB down
+filter.vd_min        V      -0.25         bottom of the swing, op-amp gain 6 dB down
 divider.delay        s      23.5e-12      ring edge to feedback edge
 bias.settle          s      200e-9        bias settling after bias_en
 ring                 -      58 rows       band 0..15, Vd in V, frequency in Hz
@@ -148,7 +159,7 @@ with band 4 at typical taken from a ring_tran sweep at 50 mV steps
 and cscale, with the op-amp pole at 400 MHz at every corner, and the control
 swing is +-(vdd/2 - 0.1) V. The pump turn-on and the divider delay are the
 typical figures of the pump_tran and divider_tran benches at every corner,
-and the bias settling is the plan's budget.
+the pump has no offset, and the bias settling is the plan's budget.
 
 4. Assertions
 -------------
@@ -320,9 +331,13 @@ for the transistor loop bench's calibration on commit 54d5790 (schematic).
 ---------
 
 The model holds no device noise and no supply or substrate coupling. The
-ring's frequency responds to the control with no delay of its own, the filter
-leaves the rail at once, the bias output is a step, and the divider counts
-exactly at every frequency.
+ring's frequency responds to the control with no delay of its own, the bias
+output is a step, and the divider counts exactly at every frequency. The
+model's control stops at its swing, where the transistor control goes on
+rising more slowly as the op-amp's gain falls (section 8.6). While the
+output is clipped, the filter integrates the whole pump current, which the
+transistor pump keeps up only while its outputs stay within their
+compliance.
 
 8. Model bench
 --------------
@@ -339,10 +354,13 @@ exactly at every frequency.
    ===============  ===================================  ====================================
    filter.r3, c2,   benches/model_filter.sp, AC, with    fit of the transimpedance, magnitude
    tau_p, tau_o     the ring on fst and slw              and phase, 20 kHz to 50 MHz
-   filter.vd_max,   the same deck, operating point       Vd with 5 uA held into or out of xp
-   vd_min
-   pump.iunit_up,   benches/pump_dc.sp at codes 4, 10,   slope of a line through the six
-   iunit_dn         16, 22, 28 and 31, xp and xn at vcm  currents, UP and DN apart
+   filter.vd_max,   benches/filter_swing.sp, the ring    Vd at which the op-amp's gain at
+   vd_min           on fst and slw, 1 kHz AC at held     1 kHz has fallen 6 dB from its gain
+                    levels of Vd                         at Vd = 0, each side apart
+   pump.iunit_up,   benches/pump_dc.sp at codes 4, 10,   slope and intercept of a line
+   iunit_dn,        16, 22, 28 and 31, xp and xn at vcm  through the six currents, UP and
+   offset_up,                                            DN apart
+   offset_dn
    pump.ton         benches/pump_tran.sp, the 40 ps      width at which the line through the
                     and 100 ps UP pulses                 two pulse charges reaches zero
    pfd.reset_delay  PFD deck of rouleau/model.py,        the shorter of the UP and DN widths
@@ -366,8 +384,8 @@ exactly at every frequency.
 
 8.2 Loop figures
    The open-loop gain is G(s) = Icp Z(s) Kvco / (N s), with Z(s) the fitted
-   transimpedance, Icp the code that the logic's trim chose in the cold start
-   times the mean of ``pump.iunit_up`` and ``pump.iunit_dn``, and Kvco the
+   transimpedance, Icp the mean of the source and sink currents at the code
+   that the logic's trim chose in the cold start, and Kvco the
    ring's local gain at that rate's lock point. The lock point is the band
    kept and the mean Vd of the last 100 cycles of the cold start, and the
    gain is the least-squares slope of the band's rows within 50 mV of it.
@@ -464,3 +482,29 @@ exactly at every frequency.
    frequency_step_match. The runs, the figure and the results are given in
    the project overview (Results, section 4.1) and in
    ``doc/records/settle-CORNER.txt``.
+
+8.6 Recovery from the rail
+   Bench ``rail_recovery`` (``rouleau/railrecovery.py``) drives the
+   transistor pump at code 16, the filter and the ring in band 4 past the top
+   of the swing and back. The source is forced from 4 ns to 300 ns and the
+   sink from 300 ns to 600 ns. The model's pump and filter are run from the
+   corner's committed parameter file under the same drive
+   (``tb/rail_recovery.sv``), and the bench prints for each the highest
+   control and the times after the release at which the control comes back
+   inside the model's swing and crosses zero. No row reads these figures.
+   The results at slow are given in the following table (``rail_recovery``,
+   slow, commit 8e5d2c5, schematic beside the model).
+
+   ==========  =========  ===========  ===========
+   Run         Highest    Inside       Through
+               control V  +-0.290 V    zero
+   ==========  =========  ===========  ===========
+   transistor  0.563      7.19 ns      21.99 ns
+   model       0.290      6.00 ns      21.83 ns
+   ==========  =========  ===========  ===========
+
+   The transistor control keeps rising beyond the model's swing as the
+   op-amp's gain falls, and the summing nodes move up to 53.7 mV apart. The
+   model holds its output at the swing while C2 winds up, and crosses zero
+   0.16 ns before the transistor filter. The bench has not been run at
+   typical or fast.

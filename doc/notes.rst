@@ -966,3 +966,93 @@ they were merged. The commit named is the one that holds the fix.
    step 100 cycles (its undershoot and the start of the tail), the
    frequency step 120 cycles (its peak at about 14 cycles and the decay), and
    the transistor part 40 cycles at typical and 10 at slow and fast.
+
+19. Model rail and one filter netlist
+-------------------------------------
+
+19.1 The model's swing was the op-amp's hard rail
+   The model took its control swing from the op-amp's hard rail, Vd with
+   5 uA forced into or out of xp and C2 open (+-0.667 V at typical), while
+   the op-amp's gain there is far down, and it clamped the C2 voltage to the
+   same swing (the design review, DR-26). A model run that reached the rail
+   therefore left it as soon as the current reversed. The swing is now the
+   control at which the op-amp's gain at 1 kHz has fallen 6 dB from its gain
+   at Vd = 0 (bench ``filter_swing``, the ring on fst and slw), and C2 goes
+   on integrating while the output is clipped. The fitted swings, with the
+   pump offsets of 19.2, are given in the following table (bench ``model``,
+   schematic, slow on commit 1fe27a5, typical on commit d46c49e and fast on
+   commit 8e5d2c5).
+
+   =======  =============  =========  ===========
+   corner   hard rail (V)  swing (V)  pump offset
+   =======  =============  =========  ===========
+   typical  +-0.667        +-0.358    48.6 nA
+   slow     +-0.615        +-0.290    143.8 nA
+   fast     +-0.710        +-0.436    35.6 nA
+   =======  =============  =========  ===========
+
+19.2 The pump model dropped its offset
+   The line through the six pump_dc codes was fitted with an intercept,
+   but the model used the slope alone (a minor point of the design review,
+   read with DR-26), so its pump read 0.8 %, 2.0 % and 0.6 % low at code 10
+   at typical, slow and fast. The parameter files now carry
+   ``pump.offset_up`` and ``pump.offset_dn``, and the model delivers code x
+   step + offset at every code but 0. The provisional files carry no offset.
+
+19.3 Benches drew the filter again
+   ``opamp_ac`` drew the filter network by hand, so its phase margin could
+   not see a change to the filter netlist, and the filter's values were
+   typed again in five benches and six tests (the design review, DR-27).
+   ``opamp_ac``, ``filter_ac``, ``pump_tran``, ``pump_cm`` and
+   ``filter_preset`` now instantiate the filter subcircuit, each deck reads
+   the element values it needs from the instance (corner scales included),
+   and the tests and the model bench read them from the netlist through
+   ``rouleau/netlist.py``. ``opamp_ac`` takes the op-amp's loop gain inside
+   the filter by double injection at two zero-volt probes placed in the
+   filter at the op-amp's inputs.
+
+   With the C1 slip fault applied to a copy of the tree, ``opamp_ac`` at
+   slow moved as given in the following table (schematic, commit 936d17e).
+
+   ============================  ========  =============
+   figure                        as drawn  C1 at 4.8 pF
+   ============================  ========  =============
+   phase margin in filter (deg)  77.96     80.12
+   loop crossover (MHz)          302.4     303.4
+   ============================  ========  =============
+
+   The margin moves by +2.2 deg and still meets its row (at least 60 deg),
+   so the fault is caught by the loop's peaking, not by this row. As drawn,
+   the margin at slow reads 78.0 deg, against 84.3 deg from the hand-drawn
+   network broken by 1 G inductors (section 7.2, commit 2fb9bbe). The
+   filter instance adds the preset switches and the probes, and the two
+   ways of breaking the loop differ, and which of these makes the 6 deg has
+   not been separated. ``filter_ac`` at slow is unchanged at 1.54 % and
+   3.47 deg against H(s) (schematic, commit 8e5d2c5), with the ideal
+   response now built from the instance's values.
+
+19.4 Recovery from the rail at slow
+   Bench ``rail_recovery`` drives the transistor pump at code 16, the filter
+   and the ring in band 4 with the source forced from 4 ns to 300 ns and the
+   sink from 300 ns to 600 ns, and runs the model's pump and filter from the
+   committed slow parameter file under the same drive. The figures are
+   given in the following table (``rail_recovery``, slow, commit 8e5d2c5,
+   schematic beside the model). Times are taken from the release at 300 ns.
+
+   =====================================  ==========  =======
+   figure                                 transistor  model
+   =====================================  ==========  =======
+   highest control (V)                    0.563       0.290
+   control at release (V)                 0.563       0.290
+   back inside +-0.290 V (ns)             7.19        6.00
+   through zero (ns)                      21.99       21.83
+   =====================================  ==========  =======
+
+   The transistor control passes the model's swing at 19.7 ns and keeps
+   rising more and more slowly as the op-amp's gain falls, to 0.563 V at
+   release, while the summing nodes move up to 53.7 mV apart. The model
+   clips at 0.290 V from 19.0 ns, and its C2 integrates the whole pump
+   current until the release. The model comes back inside its swing 1.2 ns
+   early and crosses zero 0.16 ns (0.7 %) early. The bench took 539 s of
+   CPU, nearly all of it the 120 030 ngspice steps. It has not been run at
+   typical or fast.
