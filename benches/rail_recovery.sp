@@ -50,8 +50,9 @@ Xpump  up    upb   dn    dnb   hold  fup   fdn   icp4  icp3  icp2  icp1  icp0
 Xfilt  xp    xn    preset vcm  vbn   fst   slw   vdd   0     filter
 Xring  fst   slw   b3 b2 b1 b0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 vdr 0 ring
 
-* The ring runs, as in the loop: its balanced point would not last the run.
-* One starved rail held 20 mV off during the operating point starts it.
+* The ring runs, as in the loop, because its balanced point would not last
+* the run. One starved rail held 20 mV off during the operating point starts
+* it.
 .ic v(xring.xstage1.xpos.nrail)={kick}
 
 .control
