@@ -506,5 +506,5 @@ compliance.
    The transistor control keeps rising beyond the model's swing as the
    op-amp's gain falls, and the summing nodes move up to 53.7 mV apart. The
    model holds its output at the swing while C2 winds up, and crosses zero
-   0.16 ns before the transistor filter. The bench has not been run at
-   typical or fast.
+   0.16 ns before the transistor filter. At typical ngspice finds no
+   operating point for the bench's deck, and at fast it has not been run.

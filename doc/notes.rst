@@ -1054,5 +1054,33 @@ they were merged. The commit named is the one that holds the fix.
    clips at 0.290 V from 19.0 ns, and its C2 integrates the whole pump
    current until the release. The model comes back inside its swing 1.2 ns
    early and crosses zero 0.16 ns (0.7 %) early. The bench took 539 s of
-   CPU, nearly all of it the 120 030 ngspice steps. It has not been run at
-   typical or fast.
+   CPU, nearly all of it the 120 030 ngspice steps.
+
+   At typical ngspice finds no operating point (commit 0a8fc66): gmin
+   stepping, source stepping and the transient fallback all fail. Node sets
+   on the outputs, the ring phases and the op-amp's inner nodes did not
+   help, nor did holding the pump in hold at the start, and scratch copies
+   without the ring or without the kick on the starved rail failed the same
+   way, so the pump, bias and filter with preset on are the cause. The
+   bench has not been mended and has not been run at fast.
+
+19.5 The ring on fst and slw in the transient benches
+   ``pump_cm`` and ``filter_preset`` loaded fst and slw with 50 fF, against
+   the ring's 196 to 332 fF (section 7). Both now carry the ring itself in
+   band 4, because its starving gates are the load that the loop has there
+   and nothing has to be typed in. A ring left at its balanced point would
+   start to oscillate part way through a run, so one starved rail is set
+   20 mV off at the start and the ring runs from the first step. Each deck
+   prints the ring's swing (``ring_pp``).
+
+   ``pump_cm`` at slow reads a settled input common-mode shift of 10.06 mV
+   (row input_cm, at most 30 mV) with the ring swinging 0.69 V (schematic,
+   commit 230666e), and took 77 s of CPU. ``filter_preset`` at slow was
+   stopped by the bench's default time-out of 30 minutes (schematic, commit
+   230666e). Its run holds 0.92 us at steps of at most 1 ps. A scratch copy
+   with the release at 20 ns and 130 ns of pulses took 560 s of CPU, about
+   3.7 ms a step, so the whole deck needs about 57 minutes. In that scratch
+   run the ring swung 0.69 V, xp and xn spiked 72.8 and 73.3 mV from vcm at
+   the pump edges, and the held levels sat 6.2 mV from vcm, close to the
+   figures of pending row ``dr6_pulse_train``. The bench's own figures with
+   the ring are pending (row ``bench_loads``).
