@@ -4,8 +4,10 @@ rail_recovery: pump and filter driven past the top rail and back, ring on fst an
 * ---------------------------------------------------------------------------
 .include ../spice/filter.sp
 
-* The preset holds Vd at 0 for the operating point. The source then runs
-* forced until trel, past the rail, and the sink from trel to the end.
+* The preset holds Vd at 0 until tpre. The source then runs forced until
+* trel, past the rail, and the sink from trel to the end. Preset rises just
+* after the operating point, because with preset on ngspice finds none at
+* typical.
 .param code=16 band=4 kick=0.02 edge=10p
 .param tpre=2n tup=4n trel=300n tend=600n tstep=5p
 .csparam tend = {tend}
@@ -17,7 +19,7 @@ Vdr    vdr   0     {vdd}
 Ven    en    0     {vdd}
 
 * controls, detector idle
-Vpre   preset 0    pwl(0 {vdd} {tpre} {vdd} {tpre+edge} 0)
+Vpre   preset 0    pwl(0 0 {edge} {vdd} {tpre} {vdd} {tpre+edge} 0)
 Vhold  hold  0     0
 Vfup   fup   0     pwl(0 0 {tup} 0 {tup+edge} {vdd} {trel} {vdd} {trel+edge} 0)
 Vfdn   fdn   0     pwl(0 0 {trel} 0 {trel+edge} {vdd})
