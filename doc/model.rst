@@ -492,19 +492,20 @@ compliance.
    (``tb/rail_recovery.sv``), and the bench prints for each the highest
    control and the times after the release at which the control comes back
    inside the model's swing and crosses zero. No row reads these figures.
-   The results at slow are given in the following table (``rail_recovery``,
-   slow, commit 8e5d2c5, schematic beside the model).
+   The results are given in the following table (``rail_recovery``,
+   schematic beside the model, commit 3f1f03d).
 
-   ==========  =========  ===========  ===========
-   Run         Highest    Inside       Through
-               control V  +-0.290 V    zero
-   ==========  =========  ===========  ===========
-   transistor  0.563      7.19 ns      21.99 ns
-   model       0.290      6.00 ns      21.83 ns
-   ==========  =========  ===========  ===========
+   =======  ==========  =========  ===========  ===========
+   Corner   Run         Highest    Inside       Through
+                        control V  the swing    zero
+   =======  ==========  =========  ===========  ===========
+   typical  transistor  0.567      3.45 ns      69.20 ns
+   typical  model       0.358      3.00 ns      71.18 ns
+   slow     transistor  0.564      7.17 ns      21.96 ns
+   slow     model       0.290      6.00 ns      21.83 ns
+   =======  ==========  =========  ===========  ===========
 
    The transistor control keeps rising beyond the model's swing as the
-   op-amp's gain falls, and the summing nodes move up to 53.7 mV apart. The
-   model holds its output at the swing while C2 winds up, and crosses zero
-   0.16 ns before the transistor filter. At typical ngspice finds no
-   operating point for the bench's deck, and at fast it has not been run.
+   op-amp's gain falls. The model holds its output at the swing while C2
+   winds up, and crosses zero 1.98 ns late at typical and 0.13 ns early at slow.
+   The bench has not been run at fast.

@@ -1031,38 +1031,42 @@ they were merged. The commit named is the one that holds the fix.
    3.47 deg against H(s) (schematic, commit 8e5d2c5), with the ideal
    response now built from the instance's values.
 
-19.4 Recovery from the rail at slow
+19.4 Recovery from the rail
    Bench ``rail_recovery`` drives the transistor pump at code 16, the filter
    and the ring in band 4 with the source forced from 4 ns to 300 ns and the
    sink from 300 ns to 600 ns, and runs the model's pump and filter from the
-   committed slow parameter file under the same drive. The figures are
-   given in the following table (``rail_recovery``, slow, commit 8e5d2c5,
-   schematic beside the model). Times are taken from the release at 300 ns.
+   committed parameter file of the corner under the same drive. The figures
+   are given in the following table (``rail_recovery``, schematic beside the
+   model, commit 3f1f03d). Times are taken from the release at 300 ns.
 
-   =====================================  ==========  =======
-   figure                                 transistor  model
-   =====================================  ==========  =======
-   highest control (V)                    0.563       0.290
-   control at release (V)                 0.563       0.290
-   back inside +-0.290 V (ns)             7.19        6.00
-   through zero (ns)                      21.99       21.83
-   =====================================  ==========  =======
+   =======  ==========  =========  ===========  =======  ============
+   corner   run         highest    inside the   through  summing
+                        control V  swing, ns    zero ns  nodes, mV
+   =======  ==========  =========  ===========  =======  ============
+   typical  transistor  0.567      3.45         69.20    7.9
+   typical  model       0.358      3.00         71.18
+   slow     transistor  0.564      7.17         21.96    53.0
+   slow     model       0.290      6.00         21.83
+   =======  ==========  =========  ===========  =======  ============
 
-   The transistor control passes the model's swing at 19.7 ns and keeps
-   rising more and more slowly as the op-amp's gain falls, to 0.563 V at
-   release, while the summing nodes move up to 53.7 mV apart. The model
-   clips at 0.290 V from 19.0 ns, and its C2 integrates the whole pump
-   current until the release. The model comes back inside its swing 1.2 ns
-   early and crosses zero 0.16 ns (0.7 %) early. The bench took 539 s of
-   CPU, nearly all of it the 120 030 ngspice steps.
+   The transistor control passes the model's swing (105 ns at typical, 20 ns
+   at slow) and keeps rising more and more slowly as the op-amp's gain
+   falls, to about 0.56 V at release. The model clips at its swing from
+   101 ns and 19 ns, and its C2 integrates the whole pump current until the
+   release. The model crosses zero 1.98 ns (2.9 %) late at typical and
+   0.13 ns (0.6 %) early at slow. The bench took 844 s of CPU at typical
+   and 524 s at slow, nearly all of it ngspice (149 540 and 120 030 steps).
+   It has not been run at fast.
 
-   At typical ngspice finds no operating point (commit 0a8fc66): gmin
-   stepping, source stepping and the transient fallback all fail. Node sets
-   on the outputs, the ring phases and the op-amp's inner nodes did not
-   help, nor did holding the pump in hold at the start, and scratch copies
-   without the ring or without the kick on the starved rail failed the same
-   way, so the pump, bias and filter with preset on are the cause. The
-   bench has not been mended and has not been run at fast.
+   With preset on at time zero, as first drawn, ngspice found no operating
+   point at typical: gmin stepping, source stepping and the transient
+   fallback all failed, with or without node sets, and in scratch copies
+   without the ring or without the kick on the starved rail as well. With
+   preset off it converges at once by gmin stepping, and the circuit's
+   symmetry puts Vd within 0.1 mV of 0. Preset now rises 10 ps after the
+   operating point. A first run at slow with preset on from the start
+   (commit 8e5d2c5) read 7.19 ns and 21.99 ns for the transistor and 6.00 ns
+   and 21.83 ns for the model.
 
 19.5 The ring on fst and slw in the transient benches
    ``pump_cm`` and ``filter_preset`` loaded fst and slw with 50 fF, against
