@@ -981,7 +981,9 @@ they were merged. The commit named is the one that holds the fix.
    on integrating while the output is clipped. The fitted swings, with the
    pump offsets of 19.2, are given in the following table (bench ``model``,
    schematic, slow on commit 1fe27a5, typical on commit d46c49e and fast on
-   commit 8e5d2c5).
+   commit 8e5d2c5, whose file header adds "+modified" for uncommitted edits
+   to a document and a test that the bench does not read). The hard rail at
+   typical and slow is from the fits on commit 3db7226.
 
    =======  =============  =========  ===========
    corner   hard rail (V)  swing (V)  pump offset
@@ -1022,7 +1024,8 @@ they were merged. The commit named is the one that holds the fix.
    ============================  ========  =============
 
    The margin moves by +2.2 deg and still meets its row (at least 60 deg),
-   so the fault is caught by the loop's peaking, not by this row. As drawn,
+   so this row does not catch the fault, whose entry names row peaking
+   (not run here). As drawn,
    the margin at slow reads 78.0 deg, against 84.3 deg from the hand-drawn
    network broken by 1 G inductors (section 7.2, commit 2fb9bbe). The
    filter instance adds the preset switches and the probes, and the two
