@@ -1200,3 +1200,128 @@ and the control over the same cycles.
    the oscillator bench's netlist holds only the ring and the clock buffer,
    so it cannot take the common mode from the blocks that set it. The model
    carries no common mode either.
+
+19. Model rail and one filter netlist
+-------------------------------------
+
+19.1 The model's swing was the op-amp's hard rail
+   The model took its control swing from the op-amp's hard rail, Vd with
+   5 uA forced into or out of xp and C2 open (+-0.667 V at typical), while
+   the op-amp's gain there is far down, and it clamped the C2 voltage to the
+   same swing (the design review, DR-26). A model run that reached the rail
+   therefore left it as soon as the current reversed. The swing is now the
+   control at which the op-amp's gain at 1 kHz has fallen 6 dB from its gain
+   at Vd = 0 (bench ``filter_swing``, the ring on fst and slw), and C2 goes
+   on integrating while the output is clipped. The fitted swings, with the
+   pump offsets of 19.2, are given in the following table (bench ``model``,
+   schematic, slow on commit 1fe27a5, typical on commit d46c49e and fast on
+   commit 8e5d2c5, whose file header adds "+modified" for uncommitted edits
+   to a document and a test that the bench does not read). The hard rail at
+   typical and slow is from the fits on commit 3db7226.
+
+   =======  =============  =========  ===========
+   corner   hard rail (V)  swing (V)  pump offset
+   =======  =============  =========  ===========
+   typical  +-0.667        +-0.358    48.6 nA
+   slow     +-0.615        +-0.290    143.8 nA
+   fast     +-0.710        +-0.436    35.6 nA
+   =======  =============  =========  ===========
+
+19.2 The pump model dropped its offset
+   The line through the six pump_dc codes was fitted with an intercept,
+   but the model used the slope alone (a minor point of the design review,
+   read with DR-26), so its pump read 0.8 %, 2.0 % and 0.6 % low at code 10
+   at typical, slow and fast. The parameter files now carry
+   ``pump.offset_up`` and ``pump.offset_dn``, and the model delivers code x
+   step + offset at every code but 0. The provisional files carry no offset.
+
+19.3 Benches drew the filter again
+   ``opamp_ac`` drew the filter network by hand, so its phase margin could
+   not see a change to the filter netlist, and the filter's values were
+   typed again in five benches and six tests (the design review, DR-27).
+   ``opamp_ac``, ``filter_ac``, ``pump_tran``, ``pump_cm`` and
+   ``filter_preset`` now instantiate the filter subcircuit, each deck reads
+   the element values it needs from the instance (corner scales included),
+   and the tests and the model bench read them from the netlist through
+   ``rouleau/netlist.py``. ``opamp_ac`` takes the op-amp's loop gain inside
+   the filter by double injection at two zero-volt probes placed in the
+   filter at the op-amp's inputs.
+
+   With the C1 slip fault applied to a copy of the tree, ``opamp_ac`` at
+   slow moved as given in the following table (schematic, commit 936d17e).
+
+   ============================  ========  =============
+   figure                        as drawn  C1 at 4.8 pF
+   ============================  ========  =============
+   phase margin in filter (deg)  77.96     80.12
+   loop crossover (MHz)          302.4     303.4
+   ============================  ========  =============
+
+   The margin moves by +2.2 deg and still meets its row (at least 60 deg),
+   so this row does not catch the fault, whose entry names row peaking
+   (not run here). As drawn,
+   the margin at slow reads 78.0 deg, against 84.3 deg from the hand-drawn
+   network broken by 1 G inductors (section 7.2, commit 2fb9bbe). The
+   filter instance adds the preset switches and the probes, and the two
+   ways of breaking the loop differ, and which of these makes the 6 deg has
+   not been separated. ``filter_ac`` at slow is unchanged at 1.54 % and
+   3.47 deg against H(s) (schematic, commit 8e5d2c5), with the ideal
+   response now built from the instance's values.
+
+19.4 Recovery from the rail
+   Bench ``rail_recovery`` drives the transistor pump at code 16, the filter
+   and the ring in band 4 with the source forced from 4 ns to 300 ns and the
+   sink from 300 ns to 600 ns, and runs the model's pump and filter from the
+   committed parameter file of the corner under the same drive. The figures
+   are given in the following table (``rail_recovery``, schematic beside the
+   model, commit 3f1f03d). Times are taken from the release at 300 ns.
+
+   =======  ==========  =========  ===========  =======  ============
+   corner   run         highest    inside the   through  summing
+                        control V  swing, ns    zero ns  nodes, mV
+   =======  ==========  =========  ===========  =======  ============
+   typical  transistor  0.567      3.45         69.20    7.9
+   typical  model       0.358      3.00         71.18
+   slow     transistor  0.564      7.17         21.96    53.0
+   slow     model       0.290      6.00         21.83
+   =======  ==========  =========  ===========  =======  ============
+
+   The transistor control passes the model's swing (105 ns at typical, 20 ns
+   at slow) and keeps rising more and more slowly as the op-amp's gain
+   falls, to about 0.56 V at release. The model clips at its swing from
+   101 ns and 19 ns, and its C2 integrates the whole pump current until the
+   release. The model crosses zero 1.98 ns (2.9 %) late at typical and
+   0.13 ns (0.6 %) early at slow. The bench took 844 s of CPU at typical
+   and 524 s at slow, nearly all of it ngspice (149 540 and 120 030 steps).
+   It has not been run at fast.
+
+   With preset on at time zero, as first drawn, ngspice found no operating
+   point at typical: gmin stepping, source stepping and the transient
+   fallback all failed, with or without node sets, and in scratch copies
+   without the ring or without the kick on the starved rail as well. With
+   preset off it converges at once by gmin stepping, and the circuit's
+   symmetry puts Vd within 0.1 mV of 0. Preset now rises 10 ps after the
+   operating point. A first run at slow with preset on from the start
+   (commit 8e5d2c5) read 7.19 ns and 21.99 ns for the transistor and 6.00 ns
+   and 21.83 ns for the model.
+
+19.5 The ring on fst and slw in the transient benches
+   ``pump_cm`` and ``filter_preset`` loaded fst and slw with 50 fF, against
+   the ring's 196 to 332 fF (section 7). Both now carry the ring itself in
+   band 4, because its starving gates are the load that the loop has there
+   and nothing has to be typed in. A ring left at its balanced point would
+   start to oscillate part way through a run, so one starved rail is set
+   20 mV off at the start and the ring runs from the first step. Each deck
+   prints the ring's swing (``ring_pp``).
+
+   ``pump_cm`` at slow reads a settled input common-mode shift of 10.06 mV
+   (row input_cm, at most 30 mV) with the ring swinging 0.69 V (schematic,
+   commit 230666e), and took 77 s of CPU. ``filter_preset`` at slow was
+   stopped by the bench's default time-out of 30 minutes (schematic, commit
+   230666e). Its run holds 0.92 us at steps of at most 1 ps. A scratch copy
+   with the release at 20 ns and 130 ns of pulses took 560 s of CPU, about
+   3.7 ms a step, so the whole deck needs about 57 minutes. In that scratch
+   run the ring swung 0.69 V, xp and xn spiked 72.8 and 73.3 mV from vcm at
+   the pump edges, and the held levels sat 6.2 mV from vcm, close to the
+   figures of pending row ``dr6_pulse_train``. The bench's own figures with
+   the ring are pending (row ``bench_loads``).
