@@ -50,11 +50,12 @@ Xfilt  xp    xn    preset vcm  vbn   fst   slw   vddf  0     filter
 * 3.2 GHz, because its starving gates are the load the loop has there. A
 * ring left at its balanced point would start to oscillate part way through
 * the run, so one starved rail starts 20 mV off. ring_pp shows that it runs.
+* Steps of 2 ps, as in the loop deck, since the running ring sets the step.
 Vdr    vdr   0     pwl(0 0 {tramp} {vdd})
 Xring  fst   slw   0 vdr 0 0 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 vdr 0 ring
 .ic v(xring.xstage1.xpos.nrail)=0.02
 
-.tran 1p {tend} 0 1p uic
+.tran 1p {tend} 0 2p uic
 
 * ---------------------------------------------------------------------------
 * release and pulse train
