@@ -59,6 +59,46 @@ Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
 .ic v(xpll.fst)={vdd/2+vd0/2} v(xpll.slw)={vdd/2-vd0/2}
 .ic v(xpll.xring.xstage1.xpos.nrail)=0.02
 
+* The ring's open bank branches start at the level that the ring's swing
+* pumps them to, and the closed ones at 0 V, as in the ring bench. From the
+* 0 V of the operating point the ring runs 168 ppm fast over the free run's
+* window in band 1 at slow.
+.ic v(xpll.xring.xstage1.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage1.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage2.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage2.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage3.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage3.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage4.xpos.bank3)={0.42*vdd*(1-floor(band/8))}
+.ic v(xpll.xring.xstage4.xneg.bank3)={0.42*vdd*(1-floor(band/8))}
+
+.ic v(xpll.xring.xstage1.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage1.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage2.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage2.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage3.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage3.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage4.xpos.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+.ic v(xpll.xring.xstage4.xneg.bank2)={0.42*vdd*(1-floor(band/4)+2*floor(band/8))}
+
+.ic v(xpll.xring.xstage1.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage1.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage2.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage2.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage3.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage3.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage4.xpos.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+.ic v(xpll.xring.xstage4.xneg.bank1)={0.42*vdd*(1-floor(band/2)+2*floor(band/4))}
+
+.ic v(xpll.xring.xstage1.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage1.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage2.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage2.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage3.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage3.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage4.xpos.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+.ic v(xpll.xring.xstage4.xneg.bank0)={0.42*vdd*(1-band+2*floor(band/2))}
+
 * The divider starts from the state that its reset leaves, as after the
 * controller's release of rst, and the PFD from its reset state (UP and DN
 * low); left free, the PFD's latches settle with UP or DN high, which moves

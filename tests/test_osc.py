@@ -197,3 +197,7 @@ def test_open_bank_branches_start_at_rest():
         for (stage, half, bit), expression in starts.items():
             value = eval(expression, {"floor": math.floor, "vdd": 1.0, "band": band})
             assert value == pytest.approx(0.0 if band >> bit & 1 else 0.42), (band, stage, half, bit)
+
+
+def test_loop_deck_starts_the_bank_as_the_ring_bench():
+    assert bank_starts(loop.DECK, "xpll.xring.") == bank_starts(tuning.DECK, "xring.")
