@@ -26,15 +26,17 @@ class CompareError(ValueError):
 # the transistor run
 # ==============================================================================
 def start_state(log_text):
-    """(band, vd in V, first phase error in s) from the whole run's printed figures."""
+    """(band, vd in V, first phase error in s) from the whole run's printed figures. vd is the
+    kept free run's control over its window, which the ring runs at once the filter has left the
+    start control of the deck."""
     values = deck.figures(log_text)
-    missing = [name for name in ("band", "vd0_mv", "first_error_ps") if name not in values]
+    missing = [name for name in ("band", "vd_free_mv", "first_error_ps") if name not in values]
     if missing:
         raise CompareError(f"the loop log prints no {', '.join(missing)}")
     band = values["band"]
     if band != int(band) or not 0 <= band <= 15:
         raise CompareError(f"band {band:g} is not 0 to 15")
-    vd, error = values["vd0_mv"] * 1e-3, values["first_error_ps"] * 1e-12
+    vd, error = values["vd_free_mv"] * 1e-3, values["first_error_ps"] * 1e-12
     if not (math.isfinite(vd) and math.isfinite(error)):
         raise CompareError("the start state holds a value that is not a number")
     return int(band), vd, error
@@ -135,7 +137,7 @@ def record(folder, params_path, out, work, corner):
              f"bench loop_whole in {folder} (schematic) and tb/from_state.sv with {params_path}, on commit "
              f"{model.commit()}.",
              f"# Start: corner {corner}, N = 8, band {band}, icp {ICP}, first error {first * 1e12:+.2f} ps. "
-             f"same_vd starts the model at the transistor run's control ({vd * 1e3:+.3f} mV), same_f at "
+             f"same_vd starts the model at the free run's window control ({vd * 1e3:+.3f} mV), same_f at "
              f"{matched * 1e3:+.3f} mV, where the model's ring runs at the transistor ring's free-run "
              f"{frequency / 1e9:.6f} GHz.",
              "# Model cycle k + " + ", ".join(f"{offset} ({name})" for name, (offset, _) in runs.items())

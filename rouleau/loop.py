@@ -152,19 +152,31 @@ def fit_oscillator(context):
 
 
 def free_run(runs, band, vd, name):
-    """The whole loop with the PFD held off: the ring's frequency in it, the feedback edges, and
-    the delay from the reference source to the PFD's input."""
+    """The whole loop with the PFD held off from control vd: (frequency, control, feedback edges,
+    reference delay) as free_run_figures reads them."""
     stop = CALIBRATION["stop"]
     data = runs.run(name, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, stop)
-    vdd = runs.context.vdd
-    time, level, band = data["time"], vdd / 2, 0.05 * vdd
-    clock = edges.crossings(time, vector(data, "clk"), level, True, band)
-    frequency = edges.frequency(clock, start=stop - CALIBRATION["window"])
-    fb = edges.crossings(time, vector(data, "fb"), level, True, band)
-    ref = edges.crossings(time, vector(data, "ref"), level, True, band)
+    return free_run_figures(data, runs.context.vdd, stop, name)
+
+
+def free_run_figures(data, vdd, stop, name="free run"):
+    """The ring's frequency over the last CALIBRATION window of a free run, the control Vd averaged
+    over the same clock cycles, the feedback edges, and the delay from the reference source to the
+    PFD's input.
+
+    The control is read in the window rather than taken from the run's start, because the filter
+    leaves its start state within the first nanosecond (3.7 mV lower in band 1 at slow).
+    """
+    time, level, hysteresis = vector(data, "time"), vdd / 2, 0.05 * vdd
+    clock = edges.crossings(time, vector(data, "clk"), level, True, hysteresis)
+    counted = clock[clock >= stop - CALIBRATION["window"]]
+    frequency = edges.frequency(counted)
+    control = edges.average(time, vector(data, "vd"), counted[0], counted[-1])
+    fb = edges.crossings(time, vector(data, "fb"), level, True, hysteresis)
+    ref = edges.crossings(time, vector(data, "ref"), level, True, hysteresis)
     if len(fb) < 2 or len(ref) == 0:
         raise edges.MeasureError(f"{name}: too few feedback or reference edges in the free run")
-    return frequency, fb, ref[0] - (FREE_DELAY + SOURCE_MIDPOINT)
+    return frequency, control, fb, ref[0] - (FREE_DELAY + SOURCE_MIDPOINT)
 
 
 def first_reference(fb, period=1 / REFERENCE):
@@ -182,20 +194,22 @@ def first_reference(fb, period=1 / REFERENCE):
 
 
 def calibrate(runs, band, vd, gain):
-    """Move the control until the ring in the loop runs at the target: (vd, relative error, feedback
-    edges, reference delay, frequency) of the best free run.
+    """Move the start control until the ring in the loop runs at the target: (start control, window
+    control, relative error, feedback edges, reference delay, frequency) of the best free run.
 
     The first step uses the oscillator bench's gain; later steps use the gain seen between the
-    last two runs, since the ring inside the loop carries other loads and ripple on its control.
+    window controls of the last two runs, since the ring inside the loop carries other loads and
+    ripple on its control. A step moves the start control, the only one the deck sets.
     """
     points, best = [], None
     for attempt in range(CALIBRATION["runs"]):
-        frequency, fb, ref_delay = free_run(runs, band, vd, f"free{attempt}")
+        frequency, control, fb, ref_delay = free_run(runs, band, vd, f"free{attempt}")
         error = frequency / TARGET - 1
-        print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
-        points.append((vd, frequency))
-        if best is None or abs(error) < abs(best[1]):
-            best = (vd, error, fb, ref_delay, frequency)
+        print(f"free run {attempt}: vd {control * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm, "
+              f"started at {vd * 1e3:.3f} mV")
+        points.append((control, frequency))
+        if best is None or abs(error) < abs(best[2]):
+            best = (vd, control, error, fb, ref_delay, frequency)
         if abs(error) < CALIBRATION["tolerance"]:
             break
         if len(points) > 1 and points[-1][0] != points[-2][0]:
@@ -209,14 +223,15 @@ def transistor_run(context, band, vd, gain, cycles, name="loop"):
     """The whole transistor loop from calibrated frequency lock with a PHASE_START error: (figures,
     data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock error or power."""
     runs = LoopRuns(context)
-    vd, error, fb, ref_delay, frequency = calibrate(runs, band, vd, gain)
+    vd, control, error, fb, ref_delay, frequency = calibrate(runs, band, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (cycles + 0.6) / REFERENCE
     params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     data = runs.run(name, params, stop)
     figures = analyse(data, RATIO, context.vdd, lock_cycles=LOCK_CYCLES if cycles >= LOCK_CYCLES else None)
-    figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6, "steps": len(data["time"])})
+    figures.update({"band": band, "vd0_mv": vd * 1e3, "vd_free_mv": control * 1e3, "calibration_ppm": error * 1e6,
+                    "steps": len(data["time"])})
     return figures, data, frequency
 
 

@@ -12,14 +12,15 @@ lock_error_ps = 4.99427
 first_error_ps = 99.2085
 band = 4
 vd0_mv = -46.7857
+vd_free_mv = -49.1021
 """
 
 
 def test_start_state_known_answer():
-    assert compare.start_state(LOG) == (4, pytest.approx(-46.7857e-3), pytest.approx(99.2085e-12))
+    assert compare.start_state(LOG) == (4, pytest.approx(-49.1021e-3), pytest.approx(99.2085e-12))
 
 
-@pytest.mark.parametrize("text", ["", LOG.replace("band = 4", "band = 4.5"), LOG.replace("vd0_mv", "vd_mv"),
+@pytest.mark.parametrize("text", ["", LOG.replace("band = 4", "band = 4.5"), LOG.replace("vd_free_mv", "vd_mv"),
                                   LOG.replace("band = 4", "band = 17")])
 def test_garbled_start_state_fails(text):
     with pytest.raises(CompareError):
@@ -74,6 +75,12 @@ def test_missing_run_folder_fails(tmp_path):
 def test_free_run_frequency_takes_the_last_run():
     text = "free run 0: vd 138.208 mV, 3.185982 GHz, error -4380.7 ppm\nfree run 1: vd 151.603 mV, 3.199991 GHz, error -2.8 ppm\n"
     assert compare.free_run_frequency(text) == pytest.approx(3.199991e9)
+
+
+def test_free_run_frequency_reads_the_window_control_line():
+    text = ("free run 0: vd 142.420 mV, 3.192101 GHz, error -2468.4 ppm, started at 146.110 mV\n"
+            "free run 1: vd 148.391 mV, 3.200031 GHz, error 9.7 ppm, started at 152.081 mV\n")
+    assert compare.free_run_frequency(text) == pytest.approx(3.200031e9)
 
 
 def test_missing_free_run_fails():

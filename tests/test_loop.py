@@ -146,3 +146,68 @@ def test_first_reference_refuses_a_feedback_edge_ahead_of_it():
     # a premature first edge, 2.82 ns ahead of a regular second one
     with pytest.raises(MeasureError):
         loop.first_reference(np.array([0.29e-9, 3.11e-9, 5.61e-9]))
+
+
+# ------------------------------------------------------------------------------
+# free runs
+# ------------------------------------------------------------------------------
+def free_data(frequency, start, settled, stop=loop.CALIBRATION["stop"]):
+    """A free run whose control falls from start to settled within 1 ns, with feedback edges every
+    eight clock cycles and the reference source's first edge after FREE_DELAY."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    ring = np.arange(0.05e-9, stop, 1 / frequency)
+    control = settled + (start - settled) * np.exp(-time / 0.2e-9)
+    ref = np.array([loop.FREE_DELAY + loop.SOURCE_MIDPOINT + 20e-12])
+    return {"time": time, "clk": clock(time, ring, 0.5 / frequency), "fb": clock(time, ring[::8], 4 / frequency),
+            "ref": clock(time, ref, PERIOD / 2), "vd": control}
+
+
+def test_free_run_reads_the_control_over_the_frequency_window():
+    data = free_data(3.2e9, 0.1516, 0.1479)
+    frequency, control, fb, delay = loop.free_run_figures(data, VDD, loop.CALIBRATION["stop"])
+    assert frequency == pytest.approx(3.2e9, rel=1e-5)
+    assert control == pytest.approx(0.1479, abs=1e-7)
+    assert len(fb) > 2 and delay == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_free_run_control_is_the_window_average():
+    data = free_data(3.2e9, 0.15, 0.15)
+    stop = loop.CALIBRATION["stop"]
+    data["vd"] = 0.15 + 0.01 * (data["time"] > stop - 1e-9)
+    _, control, _, _ = loop.free_run_figures(data, VDD, stop)
+    # the window's cycles run from its first clock edge to its last
+    edges = np.arange(0.05e-9, stop, 1 / 3.2e9)
+    counted = edges[edges >= stop - loop.CALIBRATION["window"]]
+    expected = 0.15 + 0.01 * (counted[-1] - (stop - 1e-9)) / (counted[-1] - counted[0])
+    assert control == pytest.approx(expected, abs=2e-6)
+
+
+def test_free_run_without_a_vd_vector_fails():
+    data = free_data(3.2e9, 0.15, 0.15)
+    del data["vd"]
+    with pytest.raises(MeasureError):
+        loop.free_run_figures(data, VDD, loop.CALIBRATION["stop"])
+
+
+class FakeLoop:
+    """Free runs of a ring at 1.06 GHz/V about +148 mV whose control falls 3.7 mV from its start."""
+
+    context = type("Context", (), {"vdd": VDD})
+
+    def __init__(self):
+        self.starts = []
+
+    def run(self, name, params, stop):
+        start = float(params["vd0"])
+        self.starts.append(start)
+        return free_data(3.2e9 + 1.06e9 * (start - 0.0037 - 0.148), start, start - 0.0037, stop)
+
+
+def test_calibration_keeps_the_start_and_window_controls():
+    runs = FakeLoop()
+    start, control, error, _, _, frequency = loop.calibrate(runs, 1, 0.1382, 1.06e9)
+    assert abs(error) < loop.CALIBRATION["tolerance"]
+    assert control == pytest.approx(0.148, abs=0.1e-3)
+    assert start - control == pytest.approx(0.0037, abs=1e-6)
+    assert frequency == pytest.approx(3.2e9 * (1 + error))
+    assert len(runs.starts) <= 3
