@@ -3,16 +3,19 @@ ring_tran
 * ring_tran.sp  ring frequency and power at one band and Vd
 * ------------------------------------------------------------------
 
-.param band=8 vd=0 kick=0.02
+.param band=8 vd=0 cm=0 kick=0.02
 
 * ==================================================================
 * Supplies and controls
 * ==================================================================
+* cm is the controls' common mode above vdd/2, which the oscillator
+* bench reads from the filter at each run's Vd (ring_cm.sp). The
+* ring runs 176 ppm slower for each millivolt of it at slow.
 vring    vdd_ring   0  {vdd}
 vbuffer  vdd_buffer 0  {vdd}
 vdummy   vdd_dummy  0  {vdd}
-vfast    fst        0  {vdd/2+vd/2}
-vslow    slw        0  {vdd/2-vd/2}
+vfast    fst        0  {vdd/2+cm+vd/2}
+vslow    slw        0  {vdd/2+cm-vd/2}
 vband3   band3      0  {vdd*floor(band/8)}
 vband2   band2      0  {vdd*(floor(band/4)-2*floor(band/8))}
 vband1   band1      0  {vdd*(floor(band/2)-2*floor(band/4))}

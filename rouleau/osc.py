@@ -4,10 +4,15 @@
 import math
 import os
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from . import deck, ngspice, tuning
 
 DECK = tuning.DECK
+COMMON_DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_cm.sp"
+COMMON_TABLE = "ring_cm.txt"
 BANDS = range(16)
 CONTROLS = (-0.3, 0.0, 0.3)
 WINDOW = (2.8, 3.6)  # GHz
@@ -20,6 +25,59 @@ TIE = 0.03  # V
 THREADS = int(os.environ.get("ROULEAU_THREADS", "1"))
 
 
+# ==============================================================================
+# control common mode
+# ==============================================================================
+class CommonMode:
+    """The controls' common mode above vdd/2 against Vd, as the filter sets it with the pump idle,
+    read linearly between the points of one DC sweep."""
+
+    def __init__(self, controls, values):
+        controls, values = np.asarray(controls, dtype=float), np.asarray(values, dtype=float)
+        if len(controls) < 2 or controls.shape != values.shape:
+            raise ValueError("the common-mode sweep needs two points or more, each with a value")
+        if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(values))) or np.any(np.diff(controls) <= 0):
+            raise ValueError("the common-mode sweep holds a value that is not a number or a Vd out of order")
+        self.controls, self.values = controls, values
+
+    def __call__(self, vd):
+        if not self.controls[0] - 1e-9 <= vd <= self.controls[-1] + 1e-9:
+            raise ValueError(f"Vd {vd:+.4f} V lies outside the common-mode sweep "
+                             f"({self.controls[0]:+.3f} to {self.controls[-1]:+.3f} V)")
+        return float(np.interp(vd, self.controls, self.values))
+
+    @classmethod
+    def read(cls, path):
+        """From the two columns (Vd, common mode) that ring_cm.sp writes; a missing file or a line
+        that does not parse is fatal."""
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"{path} does not exist")
+        rows = []
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                rows.append((float(words[0]), float(words[1])))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not 'vd cm': {line.strip()[:80]}") from None
+        if not rows:
+            raise ValueError(f"{path} holds no points")
+        return cls(*zip(*rows))
+
+
+def common_mode(context):
+    """The corner's CommonMode, from one DC sweep of the bias, the idle pump and the filter."""
+    context.run("ring_cm", deck.body(COMMON_DECK))
+    return CommonMode.read(context.folder / COMMON_TABLE)
+
+
+# ==============================================================================
+# bands and lock points
+# ==============================================================================
 def band_figures(table):
     """Figures of a table {(band, vd): GHz}; band 0 is the fastest."""
     bands = sorted({band for band, _ in table})
@@ -56,7 +114,7 @@ def coarse_controls(table, target):
     return found
 
 
-def lock_point(context, table, target, prefix):
+def lock_point(context, table, target, prefix, common=None):
     """(band, vd, gain) that the band search keeps for the target: the band whose control lies
     nearest 0 V, read from runs within 50 mV of it. New runs are added to table."""
     coarse = coarse_controls(table, target)
@@ -71,7 +129,7 @@ def lock_point(context, table, target, prefix):
             continue
         runs = {vd: value for (each, vd), value in table.items() if each == band}
         try:
-            vd, gain, runs = tuning.operating_point(context, band, target, THREADS, coarse[band], prefix, runs)
+            vd, gain, runs = tuning.operating_point(context, band, target, THREADS, coarse[band], prefix, runs, common)
         except tuning.TuningError as error:
             print(f"{target:g} GHz, band {band}: {error}")
             continue
@@ -81,14 +139,16 @@ def lock_point(context, table, target, prefix):
     return best
 
 
-def gain_figures(context, table):
+def gain_figures(context, table, common=None):
     """Band, control and local gain of the lock point at each rate, and the gain's range."""
     figures, gains = {}, []
     for ratio, target in RATES.items():
-        point = lock_point(context, table, target, f"n{ratio}")
+        point = lock_point(context, table, target, f"n{ratio}", common)
         band, vd, gain = point if point else (math.nan, math.nan, math.nan)
         print(f"lock point at {target:g} GHz: band {band}, vd {vd * 1e3:+.2f} mV, kvco {gain:.4f} GHz/V")
         figures.update({f"band_n{ratio}": band, f"vd_n{ratio}": vd, f"kvco_n{ratio}_ghz_per_v": gain})
+        if common is not None:
+            figures[f"cm_n{ratio}_mv"] = common(vd) * 1e3 if point else math.nan
         gains.append(gain)
         if target == TARGET:
             figures.update({"kvco_ghz_per_v": gain, "target_band": band, "target_vd": vd})
@@ -97,24 +157,26 @@ def gain_figures(context, table):
     return figures
 
 
-def frequency(context, name, band, vd):
+def frequency(context, name, band, vd, common=None):
     """The ring's frequency in GHz at one band and Vd, from one run of the ring bench."""
-    log = context.run(name, deck.body(DECK, {"band": band, "vd": vd}))
+    log = context.run(name, deck.body(DECK, tuning.ring_params(band, vd, common)))
     return deck.figure(log, "freq_ghz")
 
 
-def sweep(context, bands=BANDS, controls=CONTROLS):
+def sweep(context, bands=BANDS, controls=CONTROLS, common=None):
     """{(band, vd): GHz} over every band and control, side by side."""
     keys = [(band, vd) for band in bands for vd in controls]
-    runs = [(tuning.run_name("ring", band, vd), deck.body(DECK, {"band": band, "vd": vd})) for band, vd in keys]
+    runs = [(tuning.run_name("ring", band, vd), deck.body(DECK, tuning.ring_params(band, vd, common)))
+            for band, vd in keys]
     logs = context.run_many(runs, THREADS)
     return {key: deck.figure(log, "freq_ghz") for key, log in zip(keys, logs)}
 
 
 def bench(context):
-    table = sweep(context)
+    common = common_mode(context)
+    table = sweep(context, common=common)
     figures = band_figures(table)
-    figures.update(gain_figures(context, table))
+    figures.update(gain_figures(context, table, common))
     tuning.write_table(context.folder / "tuning.txt", table)
     print((context.folder / "tuning.txt").read_text(), end="")
     figures["osc_cpu_s"] = context.cpu_seconds

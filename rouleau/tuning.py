@@ -110,15 +110,24 @@ def run_name(prefix, band, vd):
     return f"{prefix}_b{band}_v{vd:+.4f}"
 
 
-def sweep(context, band, controls, threads=1, prefix="ring"):
+def ring_params(band, vd, common=None):
+    """The ring bench's parameters; common gives the controls' common mode in V at a Vd, and
+    without it the controls sit about vdd/2."""
+    params = {"band": band, "vd": f"{vd:.6f}"}
+    if common is not None:
+        params["cm"] = f"{common(vd):.6f}"
+    return params
+
+
+def sweep(context, band, controls, threads=1, prefix="ring", common=None):
     """{vd: f_ghz} of one band, one ring bench run a control, run side by side."""
     controls = [round(float(vd), 6) for vd in controls]
-    runs = [(run_name(prefix, band, vd), deck.body(DECK, {"band": band, "vd": f"{vd:.6f}"})) for vd in controls]
+    runs = [(run_name(prefix, band, vd), deck.body(DECK, ring_params(band, vd, common))) for vd in controls]
     logs = context.run_many(runs, threads)
     return {vd: deck.figure(log, "freq_ghz") for vd, log in zip(controls, logs)}
 
 
-def operating_point(context, band, target_ghz, threads=1, start=0.0, prefix="op", runs=None):
+def operating_point(context, band, target_ghz, threads=1, start=0.0, prefix="op", runs=None, common=None):
     """(vd, gain_ghz_per_v, runs) of one band at the target: runs at OFFSETS around the best guess
     until a run below the target and one above it both lie within SPAN of its control, and the
     control lies within RECENTRE of the runs' centre. runs may hold earlier runs of the band."""
@@ -129,7 +138,7 @@ def operating_point(context, band, target_ghz, threads=1, start=0.0, prefix="op"
             raise TuningError(f"band {band} does not reach {target_ghz:g} GHz within Vd of +-{REACH:g} V")
         wanted = [centre + offset for offset in OFFSETS]
         new = [vd for vd in wanted if not any(abs(vd - old) < COVERED for old in runs)]
-        runs.update(sweep(context, band, new, threads, prefix))
+        runs.update(sweep(context, band, new, threads, prefix, common))
         curve = Curve(runs)
         if not curve.values[0] <= target_ghz <= curve.values[-1]:
             centre = _step_outside(curve, target_ghz, centre)

@@ -32,10 +32,18 @@ def test_band_figures_of_known_table():
 
 
 class FakeRing:
-    """Stands in for ngspice: prints the frequency of a known ring for each deck."""
+    """Stands in for ngspice: prints the frequency of a known ring for each deck, slowed by
+    slowing per volt of the controls' common mode, which the common-mode deck gives as common(vd)."""
 
-    def __init__(self, function, folder):
+    def __init__(self, function, folder, common=lambda vd: 0.0, slowing=0.0):
         self.function, self.folder, self.cpu_seconds, self.runs = function, folder, 0.0, []
+        self.common, self.slowing, self.modes = common, slowing, []
+
+    def run(self, name, body):
+        assert name == "ring_cm" and "vdiff" in body and "wrdata ring_cm.txt cm" in body
+        sweep = [k / 100 for k in range(-50, 51)]
+        (self.folder / osc.COMMON_TABLE).write_text("".join(f"{vd:.10e} {self.common(vd):.10e}\n" for vd in sweep))
+        return ""
 
     def run_many(self, runs, threads=1):
         logs = []
@@ -43,8 +51,11 @@ class FakeRing:
             lines = body.split("\n")
             band = int([line for line in lines if line.startswith(".param band=")][-1][12:])
             vd = float([line for line in lines if line.startswith(".param vd=")][-1][10:])
+            mode = [float(line[10:]) for line in lines if line.startswith(".param cm=")]
             self.runs.append((band, vd))
-            logs.append(f"freq_ghz = {self.function(band, vd):.9f}\n")
+            self.modes.append((vd, mode[-1] if mode else None))
+            slowed = 1 - self.slowing * (mode[-1] if mode else 0.0)
+            logs.append(f"freq_ghz = {self.function(band, vd) * slowed:.9f}\n")
         return logs
 
 
@@ -201,3 +212,76 @@ def test_open_bank_branches_start_at_rest():
 
 def test_loop_deck_starts_the_bank_as_the_ring_bench():
     assert bank_starts(loop.DECK, "xpll.xring.") == bank_starts(tuning.DECK, "xring.")
+
+
+# ==============================================================================
+# control common mode
+# ==============================================================================
+def test_every_ring_run_takes_the_common_mode_at_its_control(tmp_path):
+    common = lambda vd: 0.006 - 0.01 * vd + 0.05 * vd**2
+    ring = FakeRing(lines_of(), tmp_path, common)
+    osc.bench(ring)
+    assert ring.modes and all(mode == pytest.approx(common(vd), abs=2e-6) for vd, mode in ring.modes)
+
+
+def test_common_mode_moves_the_lock_point(tmp_path):
+    # a ring 176 ppm slower per mV of common mode, as at slow
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "raised").mkdir()
+    plain = osc.bench(FakeRing(lines_of(), tmp_path / "plain"))
+    raised = osc.bench(FakeRing(lines_of(), tmp_path / "raised", lambda vd: 0.005, slowing=0.176))
+    assert raised["target_band"] == plain["target_band"]
+    scale = 1 / (1 - 0.176 * 0.005)
+    assert raised["target_vd"] == pytest.approx((scale * (1 + 0.4 * plain["target_vd"]) - 1) / 0.4, abs=1e-4)
+    assert raised["cm_n8_mv"] == pytest.approx(5.0)
+
+
+def test_common_mode_is_read_between_the_sweep_points(tmp_path):
+    path = tmp_path / osc.COMMON_TABLE
+    path.write_text("-5.0e-01 8.0e-02\n0.0 6.0e-03\n5.0e-01 8.0e-02\n")
+    common = osc.CommonMode.read(path)
+    assert common(0.25) == pytest.approx(0.043)
+    with pytest.raises(ValueError):
+        common(0.51)
+
+
+@pytest.mark.parametrize("text", ["", "0.0 0.006\n", "0.0 0.006\n0.1\n", "0.0 0.006\n0.1 nan\n", "0.1 0.006\n0.0 0.006\n",
+                                  "0.0 0.006\n0.1 x\n"])
+def test_garbled_common_mode_sweep_fails(tmp_path, text):
+    path = tmp_path / osc.COMMON_TABLE
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        osc.CommonMode.read(path)
+
+
+def test_missing_common_mode_sweep_fails(tmp_path):
+    with pytest.raises(ValueError):
+        osc.CommonMode.read(tmp_path / osc.COMMON_TABLE)
+
+
+def test_ring_bench_puts_the_common_mode_on_both_controls():
+    sources = {}
+    for line in tuning.DECK.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("vfast", "vslow"):
+            sources[words[0]] = words[3].strip("{}")
+    names = {"vdd": 0.7, "vd": 0.15, "cm": 0.005}
+    assert eval(sources["vfast"], {}, names) == pytest.approx(0.35 + 0.005 + 0.075)
+    assert eval(sources["vslow"], {}, names) == pytest.approx(0.35 + 0.005 - 0.075)
+    assert re.search(r"(?m)^\.param band=\S+ vd=\S+ cm=0 ", tuning.DECK.read_text())
+
+
+def test_common_mode_deck_holds_the_blocks_that_set_it():
+    text = osc.COMMON_DECK.read_text()
+    instances = {line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")}
+    assert instances == {"bias", "pump", "filter"}
+    assert ".include ../spice/filter.sp" in text
+    # the blocks come from the netlist, never redrawn here
+    assert not re.search(r"(?im)^\s*\.subckt", text) and not re.search(r"(?im)^\s*[mn]\w*\s", text)
+
+
+def test_oscillator_bench_netlists_the_common_mode_blocks():
+    import tomllib
+    config = tomllib.loads((osc.COMMON_DECK.parent.parent / "signoff" / "pll.toml").read_text())
+    cells = [bench for bench in config["bench"] if bench["name"] == "osc"][0]["cell"]
+    assert {"ring", "clkbuf", "bias", "pump", "opamp"} <= set(cells)

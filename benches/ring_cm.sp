@@ -1,0 +1,53 @@
+ring_cm: control common mode that the filter gives the ring
+* ------------------------------------------------------------------
+* ring_cm.sp  filter output common mode against Vd at DC
+* ------------------------------------------------------------------
+.include ../spice/filter.sp
+
+* ==================================================================
+* Supplies and controls, as the loop holds them in a free run
+* ==================================================================
+vsupply  vdd    0  {vdd}
+ven      en     0  {vdd}
+vpreset  preset 0  0
+vhold    hold   0  0
+vup      up     0  0
+vupb     upb    0  {vdd}
+vdn      dn     0  0
+vdnb     dnb    0  {vdd}
+vfup     fup    0  0
+vfdn     fdn    0  0
+vicp4    icp4   0  {vdd}
+vicp3    icp3   0  0
+vicp2    icp2   0  0
+vicp1    icp1   0  0
+vicp0    icp0   0  0
+
+* ==================================================================
+* Bias, idle pump and filter
+* ==================================================================
+xbias    en iref vbn vbp vcm vdd 0  bias
+xpump    up upb dn dnb hold fup fdn icp4 icp3 icp2 icp1 icp0 iref vcm xp xn vdd 0  pump
+xfilter  xp xn preset vcm vbn fst slw vdd 0  filter
+
+* ==================================================================
+* Control difference
+* ==================================================================
+* At DC the integrator leaves the difference of the outputs open. A
+* floating source sets it in place of the charge on C2, and leaves
+* the common mode to the op-amp's own feedback. The ring's control
+* ports draw only gate leakage and are left off (they moved the
+* common mode by 3 uV at slow).
+vdiff    fst    slw  0
+
+* Vd from -0.5 to 0.5 V covers the ring bench's reach of 0.45 V.
+.dc vdiff -0.5 0.5 0.01
+
+.control
+run
+let supply = v(vdd)
+let cm = (v(fst) + v(slw))/2 - supply/2
+set wr_singlescale
+wrdata ring_cm.txt cm
+.endc
+.end
