@@ -34,14 +34,20 @@ xfilter  xp xn preset vcm vbn fst slw vdd 0  filter
 * Control difference
 * ==================================================================
 * At DC the integrator leaves the difference of the outputs open. A
-* floating source sets it in place of the charge on C2, and leaves
-* the common mode to the op-amp's own feedback. The ring's control
-* ports draw only gate leakage and are left off (they moved the
-* common mode by 3 uV at slow).
-vdiff    fst    slw  0
+* servo current into the pump's outputs stands in for the charge on
+* C2 and holds fst - slw at vtarget to within 0.02 mV, so the op-amp
+* stays in its linear range with its outputs unloaded. A floating
+* source across fst and slw would instead force the output stage, and
+* its common mode then rose to 10.7 mV at 0.3 V at slow against
+* 2.7 mV with the servo. The ring's control ports draw only gate
+* leakage and are left off (they moved the common mode by 3 uV).
+vtarget  target 0  0
+esense   diff   0  fst slw 1
+gservop  0      xp target diff 1m
+gservon  xn     0  target diff 1m
 
 * Vd from -0.5 to 0.5 V covers the ring bench's reach of 0.45 V.
-.dc vdiff -0.5 0.5 0.01
+.dc vtarget -0.5 0.5 0.01
 
 .control
 run

@@ -1200,3 +1200,105 @@ and the control over the same cycles.
    the oscillator bench's netlist holds only the ring and the clock buffer,
    so it cannot take the common mode from the blocks that set it. The model
    carries no common mode either.
+
+17.7 The loop deck's bank
+   The loop deck now starts the ring's open bank branches at 0.42 vdd and
+   the closed ones at 0 V, with the ring bench's own initial conditions
+   under the xpll.xring prefix, so the free run's window reads the settled
+   ring as the ring bench does.
+
+17.8 The free run's control
+   A free run now reports Vd averaged over the clock cycles that give its
+   frequency (the last 3.5 ns of the 6 ns run), and the calibration steps
+   the start control by the gain seen between those averages. The whole
+   run prints both controls, vd0_mv (the deck's start) and vd_free_mv (the
+   kept free run's window). The model beside the whole loop (same_vd) now
+   starts from vd_free_mv, because the filter leaves the start control
+   within the first nanosecond and the ring then runs at the window's
+   control. Its same_f start and the loop bench's ten-cycle runs read the
+   free run's frequency and are unchanged.
+
+   At slow in band 1, with the bank started at rest, a free run started at
+   +152.080 mV ran at 3.199980 GHz with +148.335 mV over its window, so
+   3.2 GHz lies at +148.35 mV in the loop (loop deck on commit 4c05bd6,
+   schematic, 32 s of CPU). The window control lies 3.75 mV below the start.
+
+17.9 Control common mode
+   Deck ``ring_cm.sp`` holds the bias, the pump with UP and DN low at code
+   16, and the filter, as the loop holds them in a free run. A floating
+   source between fst and slw sets Vd in place of the charge on C2, and a
+   DC sweep from -0.5 to +0.5 V in 10 mV steps gives the outputs' common
+   mode above vdd/2 (1.2 s of CPU at slow). With the ring on the control
+   ports the common mode moved by 3 uV, so the deck leaves it off. The
+   table below gives the sweep at slow (commit 0ec44fb, schematic).
+
+   ========  ===========
+   Vd        common mode
+   (mV)      (mV)
+   ========  ===========
+   -500      80.9
+   -300      10.68
+   0         6.07
+   +148      5.91
+   +300      10.68
+   +500      80.9
+   ========  ===========
+
+   Bench osc runs the sweep once a corner and sets each ring run's controls
+   at vdd/2 + cm +- Vd/2, with cm read linearly between the sweep's points
+   at that run's Vd. The sweep holds the pump idle, as in the free runs. In
+   lock the pump's UP and DN overlap also moves the op-amp's input common
+   mode (bench pump_cm, design review DR-14), which the sweep leaves out.
+   The model bench's ring rows and the loop bench's own oscillator fit still
+   hold the controls about vdd/2.
+
+17.10 Lock points at slow
+   The table below gives the lock points of osc at slow on commit 0ec44fb
+   (schematic, 489 s of CPU), with those of commit 3c47a0e from 17.5 beside
+   them.
+
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+   rate   band  Vd        local gain  common mode  band    Vd        gain
+   (GHz)        (mV)      (GHz/V)     (mV)         before  before    before
+                                                           (mV)      (GHz/V)
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+   2.8    2     +97.47    1.038       5.98         2       +94.75    1.059
+   3.2    0     -145.01   1.453       5.92         1       +145.72   1.064
+   3.6    0     +130.87   1.237       5.93         0       +127.55   1.246
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+
+   Band 1 now puts 3.2 GHz at +148.91 mV (1.054 GHz/V through the runs
+   within 50 mV), so band 0 lies nearer 0 V by 3.9 mV and the band search
+   keeps it for 3.2 GHz at slow. Typical and fast were not run with the
+   common mode. The bands' reach and steps moved by under 0.2 % (band_low
+   0.954 GHz, band_high 3.775 GHz, overlap 10.1 %, largest step 13.3 %).
+
+17.11 What remains at slow
+   The table below sets the loop's free runs beside the ring bench at the
+   same band, both at slow (osc on commit 0ec44fb, free runs on commits
+   4c05bd6 and 0ec44fb, schematic). The loop's control for 3.2 GHz is read
+   from the kept free run through the local gain.
+
+   ====  ===========  ==========  ========  ========
+   band  ring bench   loop        residual  residual
+         (mV)         (mV)        (mV)      (ppm)
+   ====  ===========  ==========  ========  ========
+   1     +148.91      +148.35     -0.56     -185
+   0     -145.01      -145.45     -0.44     -199
+   ====  ===========  ==========  ========  ========
+
+   The band 0 calibration took three free runs (126 s of CPU). Both
+   residuals have the ring in the loop about 190 ppm faster than the ring
+   bench at the same control, which is 1.1 mV of common mode. The loop
+   deck starts fst and slw about vdd/2, and over the band 1 window the
+   common mode averaged 5.03 mV and was still rising (4.88 mV over 2.5 to
+   4 ns), against 5.92 mV from the sweep. A scratch copy of the loop deck
+   that started the common mode at +5.915 mV read 4.46 mV over the same
+   window, falling, and put 3.2 GHz at +148.05 mV (39 s of CPU). Within
+   6 ns the loop's common mode therefore depends on its start and lies
+   0.9 to 1.5 mV below the DC sweep, and where a locked loop settles is
+   not known from runs this short. The input common mode settles through
+   2 M and C2 in 37 us (design review DR-14).
+
+   The residual is three to four times the calibration's 50 ppm tolerance,
+   so pending row ``ring_in_loop_slow`` stays, with this reason.

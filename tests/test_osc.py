@@ -40,7 +40,7 @@ class FakeRing:
         self.common, self.slowing, self.modes = common, slowing, []
 
     def run(self, name, body):
-        assert name == "ring_cm" and "vdiff" in body and "wrdata ring_cm.txt cm" in body
+        assert name == "ring_cm" and "wrdata ring_cm.txt cm" in body
         sweep = [k / 100 for k in range(-50, 51)]
         (self.folder / osc.COMMON_TABLE).write_text("".join(f"{vd:.10e} {self.common(vd):.10e}\n" for vd in sweep))
         return ""
@@ -275,6 +275,9 @@ def test_common_mode_deck_holds_the_blocks_that_set_it():
     text = osc.COMMON_DECK.read_text()
     instances = {line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")}
     assert instances == {"bias", "pump", "filter"}
+    # the difference is held by a servo into the pump's outputs, never forced across fst and slw
+    assert not re.search(r"(?im)^v\w*\s+fst\s+slw\b", text)
+    assert re.search(r"(?im)^\.dc\s+vtarget\s+-0\.5\s+0\.5\s", text)
     assert ".include ../spice/filter.sp" in text
     # the blocks come from the netlist, never redrawn here
     assert not re.search(r"(?im)^\s*\.subckt", text) and not re.search(r"(?im)^\s*[mn]\w*\s", text)
