@@ -1221,40 +1221,48 @@ and the control over the same cycles.
    At slow in band 1, with the bank started at rest, a free run started at
    +152.080 mV ran at 3.199980 GHz with +148.335 mV over its window, so
    3.2 GHz lies at +148.35 mV in the loop (loop deck on commit 4c05bd6,
-   schematic, 32 s of CPU). The window control lies 3.75 mV below the start.
+   schematic, 32 s of CPU). The window control lies 3.75 mV below the start,
+   and +148.35 mV is the ring bench's control then plus 2.6 mV, as 17.6 gave.
 
 17.9 Control common mode
    Deck ``ring_cm.sp`` holds the bias, the pump with UP and DN low at code
-   16, and the filter, as the loop holds them in a free run. A floating
-   source between fst and slw sets Vd in place of the charge on C2, and a
-   DC sweep from -0.5 to +0.5 V in 10 mV steps gives the outputs' common
-   mode above vdd/2 (1.2 s of CPU at slow). With the ring on the control
-   ports the common mode moved by 3 uV, so the deck leaves it off. The
-   table below gives the sweep at slow (commit 0ec44fb, schematic).
+   16, and the filter, as the loop holds them in a free run. At DC the
+   integrator leaves the difference of the outputs open, so a servo current
+   into the pump's outputs holds fst - slw at the swept Vd in place of the
+   charge on C2, and the op-amp stays in its linear range. A DC sweep from
+   -0.5 to +0.5 V in 10 mV steps gives the outputs' common mode above
+   vdd/2 (0.7 s of CPU at slow). With the ring on the control ports the
+   common mode moved by 3 uV, so the deck leaves it off.
 
-   ========  ===========
-   Vd        common mode
-   (mV)      (mV)
-   ========  ===========
-   -500      80.9
-   -300      10.68
-   0         6.07
-   +148      5.91
-   +300      10.68
-   +500      80.9
-   ========  ===========
+   The first form of the deck set Vd with a voltage source across fst and
+   slw. That source forces the op-amp's output stage, and the common mode
+   then rose with Vd (5.91 mV at +148 mV and 10.68 mV at +300 mV) where the
+   servo gives a common mode that falls. The table below gives the servo's
+   sweep at slow (commit 395467a, schematic). It is even in Vd to 0.01 mV.
+
+   ===============  ===========
+   Vd, either sign  common mode
+   (mV)             (mV)
+   ===============  ===========
+   0                6.07
+   148              5.44
+   230              4.36
+   300              2.74
+   430              -3.22
+   500              -8.63
+   ===============  ===========
 
    Bench osc runs the sweep once a corner and sets each ring run's controls
-   at vdd/2 + cm +- Vd/2, with cm read linearly between the sweep's points
-   at that run's Vd. The sweep holds the pump idle, as in the free runs. In
-   lock the pump's UP and DN overlap also moves the op-amp's input common
-   mode (bench pump_cm, design review DR-14), which the sweep leaves out.
-   The model bench's ring rows and the loop bench's own oscillator fit still
-   hold the controls about vdd/2.
+   at vdd/2 + cm + Vd/2 and vdd/2 + cm - Vd/2, with cm read linearly
+   between the sweep's points at that run's Vd. The sweep holds the pump
+   idle, as in the free runs. In lock the pump's UP and DN overlap also
+   moves the op-amp's input common mode (bench pump_cm, design review
+   DR-14), which the sweep leaves out. The model bench's ring rows and the
+   loop bench's own oscillator fit still hold the controls about vdd/2.
 
 17.10 Lock points at slow
-   The table below gives the lock points of osc at slow on commit 0ec44fb
-   (schematic, 489 s of CPU), with those of commit 3c47a0e from 17.5 beside
+   The table below gives the lock points of osc at slow on commit 395467a
+   (schematic, 449 s of CPU), with those of commit 3c47a0e from 17.5 beside
    them.
 
    =====  ====  ========  ==========  ===========  ======  ========  ==========
@@ -1262,43 +1270,44 @@ and the control over the same cycles.
    (GHz)        (mV)      (GHz/V)     (mV)         before  before    before
                                                            (mV)      (GHz/V)
    =====  ====  ========  ==========  ===========  ======  ========  ==========
-   2.8    2     +97.47    1.038       5.98         2       +94.75    1.059
-   3.2    0     -145.01   1.453       5.92         1       +145.72   1.064
-   3.6    0     +130.87   1.237       5.93         0       +127.55   1.246
+   2.8    2     +97.42    1.036       5.81         2       +94.75    1.059
+   3.2    0     -145.16   1.384       5.46         1       +145.72   1.064
+   3.6    0     +130.67   1.243       5.59         0       +127.55   1.246
    =====  ====  ========  ==========  ===========  ======  ========  ==========
 
-   Band 1 now puts 3.2 GHz at +148.91 mV (1.054 GHz/V through the runs
-   within 50 mV), so band 0 lies nearer 0 V by 3.9 mV and the band search
+   Band 1 now puts 3.2 GHz at +148.60 mV (1.063 GHz/V through the runs
+   within 50 mV), so band 0 lies nearer 0 V by 3.4 mV and the band search
    keeps it for 3.2 GHz at slow. Typical and fast were not run with the
-   common mode. The bands' reach and steps moved by under 0.2 % (band_low
-   0.954 GHz, band_high 3.775 GHz, overlap 10.1 %, largest step 13.3 %).
+   common mode. The bands' reach and steps moved by under 0.1 % (band_low
+   0.955 GHz, band_high 3.781 GHz, overlap 10.0 %, largest step 13.3 %).
 
 17.11 What remains at slow
    The table below sets the loop's free runs beside the ring bench at the
-   same band, both at slow (osc on commit 0ec44fb, free runs on commits
-   4c05bd6 and 0ec44fb, schematic). The loop's control for 3.2 GHz is read
-   from the kept free run through the local gain.
+   same band, both at slow (osc on commit 395467a, free runs on commits
+   4c05bd6 and 0ec44fb with the same loop deck and reading, schematic). The
+   loop's control for 3.2 GHz is read from the kept free run through the
+   local gain.
 
    ====  ===========  ==========  ========  ========
    band  ring bench   loop        residual  residual
          (mV)         (mV)        (mV)      (ppm)
    ====  ===========  ==========  ========  ========
-   1     +148.91      +148.35     -0.56     -185
-   0     -145.01      -145.45     -0.44     -199
+   1     +148.60      +148.35     -0.25     -83
+   0     -145.16      -145.45     -0.29     -125
    ====  ===========  ==========  ========  ========
 
-   The band 0 calibration took three free runs (126 s of CPU). Both
-   residuals have the ring in the loop about 190 ppm faster than the ring
-   bench at the same control, which is 1.1 mV of common mode. The loop
-   deck starts fst and slw about vdd/2, and over the band 1 window the
-   common mode averaged 5.03 mV and was still rising (4.88 mV over 2.5 to
-   4 ns), against 5.92 mV from the sweep. A scratch copy of the loop deck
-   that started the common mode at +5.915 mV read 4.46 mV over the same
-   window, falling, and put 3.2 GHz at +148.05 mV (39 s of CPU). Within
-   6 ns the loop's common mode therefore depends on its start and lies
-   0.9 to 1.5 mV below the DC sweep, and where a locked loop settles is
-   not known from runs this short. The input common mode settles through
-   2 M and C2 in 37 us (design review DR-14).
+   The band 0 calibration took three free runs (126 s of CPU). The 5.85 mV
+   of 17.6 is therefore down to 0.25 mV in band 1. The loop deck starts fst
+   and slw about vdd/2, and over the band 1 window the common mode averaged
+   5.03 mV and was still rising (4.88 mV over 2.5 to 4 ns), against 5.43 mV
+   from the sweep at that Vd. Those 0.40 mV make -0.21 mV of control, and
+   the op-amp, loads and supplies of the loop deck the -0.05 mV of 17.6.
 
-   The residual is three to four times the calibration's 50 ppm tolerance,
-   so pending row ``ring_in_loop_slow`` stays, with this reason.
+   The loop's common mode within its 6 ns depends on how it is started. A
+   scratch copy of the loop deck that started it at +5.915 mV read 4.46 mV
+   over the same window, falling, and put 3.2 GHz at +148.05 mV (39 s of
+   CPU). The input common mode settles through 2 M and C2 in 37 us (design
+   review DR-14), so where a locked loop's output common mode settles is
+   not known from runs this short. The residual is above the calibration's
+   50 ppm tolerance and the ring bench's 20 ppm, so pending row
+   ``ring_in_loop_slow`` stays, with this reason.
