@@ -168,7 +168,7 @@ def sweep(context, bands=BANDS, controls=CONTROLS, common=None):
     keys = [(band, vd) for band in bands for vd in controls]
     runs = [(tuning.run_name("ring", band, vd), deck.body(DECK, tuning.ring_params(band, vd, common)))
             for band, vd in keys]
-    logs = context.run_many(runs, THREADS)
+    logs = tuning.ring_logs(context, runs, THREADS)
     return {key: deck.figure(log, "freq_ghz") for key, log in zip(keys, logs)}
 
 

@@ -2,11 +2,12 @@
 # tuning.py: ring tuning curves and their local gain
 # ==============================================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import deck
+from . import deck, ngspice
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_tran.sp"
 SPAN = 0.05  # V, half-width of the runs that give a local gain
@@ -16,6 +17,7 @@ COVERED = 0.0125  # V, an earlier run this near a wanted control stands for it
 MAX_STEP = 0.15  # V, largest move of the centre when the runs miss the target
 REACH = 0.45  # V, no band is searched for beyond this control
 ROUNDS = 5
+RETRY_KICK = 0.03  # V, for a run whose operating point fails at the deck's own kick
 HEADER = ("band", "vd", "f_ghz")
 
 
@@ -119,11 +121,40 @@ def ring_params(band, vd, common=None):
     return params
 
 
+def ring_logs(context, runs, threads=1):
+    """Logs of ring bench runs (name, body), side by side.
+
+    At fast the transient's first point fails now and then at one control and converges a few
+    microvolts away ("Timestep too small" at the initial timepoint). Such a run is run once more
+    with the kick at RETRY_KICK, which leaves the frequency unchanged to 1 ppm. Every other failure
+    stands.
+    """
+    try:
+        return context.run_many(runs, threads)
+    except ngspice.SimulationError as error:
+        failed = error
+    logs, again = [], []
+    for name, body in runs:
+        path = Path(context.folder) / f"{name}.log"
+        text = path.read_text(errors="replace") if path.is_file() else ""
+        if re.search(r"(?i)timestep too small; initial timepoint", text):
+            again.append(len(logs))
+        elif not re.search(r"(?m)^\s*freq_ghz\s*=\s*\S", text):
+            raise failed
+        else:
+            ngspice.check(text, 0, path)
+        logs.append(text)
+    retried = context.run_many([(f"{runs[k][0]}_kick", runs[k][1] + f"\n.param kick={RETRY_KICK:g}") for k in again], threads)
+    for k, text in zip(again, retried):
+        logs[k] = text
+    return logs
+
+
 def sweep(context, band, controls, threads=1, prefix="ring", common=None):
     """{vd: f_ghz} of one band, one ring bench run a control, run side by side."""
     controls = [round(float(vd), 6) for vd in controls]
     runs = [(run_name(prefix, band, vd), deck.body(DECK, ring_params(band, vd, common))) for vd in controls]
-    logs = context.run_many(runs, threads)
+    logs = ring_logs(context, runs, threads)
     return {vd: deck.figure(log, "freq_ghz") for vd, log in zip(controls, logs)}
 
 

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from rouleau import deck, loop, model, osc, tuning
+from rouleau import deck, loop, model, ngspice, osc, tuning
 
 
 def table_of(base=4.6, step=0.06, gain=0.4):
@@ -288,3 +288,46 @@ def test_oscillator_bench_netlists_the_common_mode_blocks():
     config = tomllib.loads((osc.COMMON_DECK.parent.parent / "signoff" / "pll.toml").read_text())
     cells = [bench for bench in config["bench"] if bench["name"] == "osc"][0]["cell"]
     assert {"ring", "clkbuf", "bias", "pump", "opamp"} <= set(cells)
+
+
+# ==============================================================================
+# operating-point retry
+# ==============================================================================
+class FlakyRing:
+    """Writes each run's log; the runs named in stuck fail at the first timepoint unless kicked
+    at the retry level, and those in broken fail whatever the kick."""
+
+    def __init__(self, folder, stuck=(), broken=()):
+        self.folder, self.stuck, self.broken, self.batches = folder, set(stuck), set(broken), []
+
+    def run_many(self, runs, threads=1):
+        self.batches.append([name for name, _ in runs])
+        failure, logs = None, []
+        for name, body in runs:
+            kicked = f".param kick={tuning.RETRY_KICK:g}" in body
+            if name in self.broken or (name in self.stuck and not kicked):
+                text = ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"x\"\n"
+                        if name in self.stuck else "Error: unknown subckt: ring\n")
+                failure = failure or ngspice.SimulationError(f"ngspice exited with 1; see {name}.log")
+            else:
+                text = "freq_ghz = 3.72894\n"
+            (self.folder / f"{name}.log").write_text(text)
+            logs.append(text)
+        if failure:
+            raise failure
+        return logs
+
+
+def test_stuck_operating_point_runs_again_with_another_kick(tmp_path):
+    ring = FlakyRing(tmp_path, stuck={"b"})
+    logs = tuning.ring_logs(ring, [("a", "body a"), ("b", "body b"), ("c", "body c")])
+    assert [deck.figure(log, "freq_ghz") for log in logs] == [3.72894] * 3
+    assert ring.batches == [["a", "b", "c"], ["b_kick"]]
+
+
+def test_other_failures_stand(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        tuning.ring_logs(FlakyRing(tmp_path, stuck={"b"}, broken={"c"}), [("a", "x"), ("b", "x"), ("c", "x")])
+    ring = FlakyRing(tmp_path, stuck={"b"}, broken={"b_kick"})
+    with pytest.raises(ngspice.SimulationError):
+        tuning.ring_logs(ring, [("a", "x"), ("b", "x")])
