@@ -1277,8 +1277,8 @@ and the control over the same cycles.
 
    Band 1 now puts 3.2 GHz at +148.60 mV (1.063 GHz/V through the runs
    within 50 mV), so band 0 lies nearer 0 V by 3.4 mV and the band search
-   keeps it for 3.2 GHz at slow. Typical and fast were not run with the
-   common mode. The bands' reach and steps moved by under 0.1 % (band_low
+   keeps it for 3.2 GHz at slow. Typical and fast are given in 17.12.
+   The bands' reach and steps moved by under 0.1 % (band_low
    0.955 GHz, band_high 3.781 GHz, overlap 10.0 %, largest step 13.3 %).
 
 17.11 What remains at slow
@@ -1311,3 +1311,33 @@ and the control over the same cycles.
    not known from runs this short. The residual is above the calibration's
    50 ppm tolerance and the ring bench's 20 ppm, so pending row
    ``ring_in_loop_slow`` stays, with this reason.
+
+17.12 Typical and fast
+   The table below gives the lock points of osc with the common mode at
+   typical (commit 364a05d, 556 s of CPU) and fast (commit 236a4ba, 700 s
+   of CPU), schematic, with the controls of 17.5 beside them. The sweep puts
+   the common mode 1.42 mV above vdd/2 at typical and 1.90 mV below it at
+   fast at every lock point.
+
+   =======  =====  ====  ========  ==========  ==========
+   corner   rate   band  Vd        local gain  Vd before
+            (GHz)        (mV)      (GHz/V)     (mV)
+   =======  =====  ====  ========  ==========  ==========
+   typical  2.8    6     -38.38    1.596       -38.76
+   typical  3.2    4     -46.26    1.829       -46.63
+   typical  3.6    3     +27.84    1.878       +27.33
+   fast     2.8    15    -83.56    1.726       -83.54
+   fast     3.2    13    +10.79    2.095       +11.38
+   fast     3.6    10    +15.91    2.334       +16.53
+   =======  =====  ====  ========  ==========  ==========
+
+   Over the corners and rates the gain now spans 1.04 to 2.33 GHz/V, a
+   ratio of 2.25. The bands are those of 17.5 except at slow, 3.2 GHz.
+
+   The first run at fast stopped at the transient's first point in band 10
+   at +74.03 mV (cm -1.90 mV, "Timestep too small" at node
+   xring.xstage1.xpos.prail). The same deck converged at +74.00 mV, at
+   cm -1.90 mV and -1.50 mV, and with the kick at 10, 25 and 30 mV, and read
+   3.72894 GHz with each kick. A ring bench run whose first timepoint fails
+   is therefore run once more with a 30 mV kick, and any other failure still
+   stops the bench. On commit 236a4ba that retry was taken once at fast.
