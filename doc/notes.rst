@@ -1201,6 +1201,147 @@ and the control over the same cycles.
    so it cannot take the common mode from the blocks that set it. The model
    carries no common mode either.
 
+17.7 The loop deck's bank
+   The loop deck now starts the ring's open bank branches at 0.42 vdd and
+   the closed ones at 0 V, with the ring bench's own initial conditions
+   under the xpll.xring prefix, so the free run's window reads the settled
+   ring as the ring bench does.
+
+17.8 The free run's control
+   A free run now reports Vd averaged over the clock cycles that give its
+   frequency (the last 3.5 ns of the 6 ns run), and the calibration steps
+   the start control by the gain seen between those averages. The whole
+   run prints both controls, vd0_mv (the deck's start) and vd_free_mv (the
+   kept free run's window). The model beside the whole loop (same_vd) now
+   starts from vd_free_mv, because the filter leaves the start control
+   within the first nanosecond and the ring then runs at the window's
+   control. Its same_f start and the loop bench's ten-cycle runs read the
+   free run's frequency and are unchanged.
+
+   At slow in band 1, with the bank started at rest, a free run started at
+   +152.080 mV ran at 3.199980 GHz with +148.335 mV over its window, so
+   3.2 GHz lies at +148.35 mV in the loop (loop deck on commit 4c05bd6,
+   schematic, 32 s of CPU). The window control lies 3.75 mV below the start,
+   and +148.35 mV is the ring bench's control then plus 2.6 mV, as 17.6 gave.
+
+17.9 Control common mode
+   Deck ``ring_cm.sp`` holds the bias, the pump with UP and DN low at code
+   16, and the filter, as the loop holds them in a free run. At DC the
+   integrator leaves the difference of the outputs open, so a servo current
+   into the pump's outputs holds fst - slw at the swept Vd in place of the
+   charge on C2, and the op-amp stays in its linear range. A DC sweep from
+   -0.5 to +0.5 V in 10 mV steps gives the outputs' common mode above
+   vdd/2 (0.7 s of CPU at slow). With the ring on the control ports the
+   common mode moved by 3 uV, so the deck leaves it off.
+
+   The first form of the deck set Vd with a voltage source across fst and
+   slw. That source forces the op-amp's output stage, and the common mode
+   then rose with Vd (5.91 mV at +148 mV and 10.68 mV at +300 mV) where the
+   servo gives a common mode that falls. The table below gives the servo's
+   sweep at slow (commit 395467a, schematic). It is even in Vd to 0.01 mV.
+
+   ===============  ===========
+   Vd, either sign  common mode
+   (mV)             (mV)
+   ===============  ===========
+   0                6.07
+   148              5.44
+   230              4.36
+   300              2.74
+   430              -3.22
+   500              -8.63
+   ===============  ===========
+
+   Bench osc runs the sweep once a corner and sets each ring run's controls
+   at vdd/2 + cm + Vd/2 and vdd/2 + cm - Vd/2, with cm read linearly
+   between the sweep's points at that run's Vd. The sweep holds the pump
+   idle, as in the free runs. In lock the pump's UP and DN overlap also
+   moves the op-amp's input common mode (bench pump_cm, design review
+   DR-14), which the sweep leaves out. The model bench's ring rows and the
+   loop bench's own oscillator fit still hold the controls about vdd/2.
+
+17.10 Lock points at slow
+   The table below gives the lock points of osc at slow on commit 395467a
+   (schematic, 449 s of CPU), with those of commit 3c47a0e from 17.5 beside
+   them.
+
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+   rate   band  Vd        local gain  common mode  band    Vd        gain
+   (GHz)        (mV)      (GHz/V)     (mV)         before  before    before
+                                                           (mV)      (GHz/V)
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+   2.8    2     +97.42    1.036       5.81         2       +94.75    1.059
+   3.2    0     -145.16   1.384       5.46         1       +145.72   1.064
+   3.6    0     +130.67   1.243       5.59         0       +127.55   1.246
+   =====  ====  ========  ==========  ===========  ======  ========  ==========
+
+   Band 1 now puts 3.2 GHz at +148.60 mV (1.063 GHz/V through the runs
+   within 50 mV), so band 0 lies nearer 0 V by 3.4 mV and the band search
+   keeps it for 3.2 GHz at slow. Typical and fast are given in 17.12.
+   The bands' reach and steps moved by under 0.1 % (band_low
+   0.955 GHz, band_high 3.781 GHz, overlap 10.0 %, largest step 13.3 %).
+
+17.11 What remains at slow
+   The table below sets the loop's free runs beside the ring bench at the
+   same band, both at slow (osc on commit 395467a, free runs on commits
+   4c05bd6 and 0ec44fb with the same loop deck and reading, schematic). The
+   loop's control for 3.2 GHz is read from the kept free run through the
+   local gain.
+
+   ====  ===========  ==========  ========  ========
+   band  ring bench   loop        residual  residual
+         (mV)         (mV)        (mV)      (ppm)
+   ====  ===========  ==========  ========  ========
+   1     +148.60      +148.35     -0.25     -83
+   0     -145.16      -145.45     -0.29     -125
+   ====  ===========  ==========  ========  ========
+
+   The band 0 calibration took three free runs (126 s of CPU). The 5.85 mV
+   of 17.6 is therefore down to 0.25 mV in band 1. The loop deck starts fst
+   and slw about vdd/2, and over the band 1 window the common mode averaged
+   5.03 mV and was still rising (4.88 mV over 2.5 to 4 ns), against 5.43 mV
+   from the sweep at that Vd. Those 0.40 mV make -0.21 mV of control, and
+   the op-amp, loads and supplies of the loop deck the -0.05 mV of 17.6.
+
+   The loop's common mode within its 6 ns depends on how it is started. A
+   scratch copy of the loop deck that started it at +5.915 mV read 4.46 mV
+   over the same window, falling, and put 3.2 GHz at +148.05 mV (39 s of
+   CPU). The input common mode settles through 2 M and C2 in 37 us (design
+   review DR-14), so where a locked loop's output common mode settles is
+   not known from runs this short. The residual is above the calibration's
+   50 ppm tolerance and the ring bench's 20 ppm, so pending row
+   ``ring_in_loop_slow`` stays, with this reason.
+
+17.12 Typical and fast
+   The table below gives the lock points of osc with the common mode at
+   typical (commit 364a05d, 556 s of CPU) and fast (commit 236a4ba, 700 s
+   of CPU), schematic, with the controls of 17.5 beside them. The sweep puts
+   the common mode 1.42 mV above vdd/2 at typical and 1.90 mV below it at
+   fast at every lock point.
+
+   =======  =====  ====  ========  ==========  ==========
+   corner   rate   band  Vd        local gain  Vd before
+            (GHz)        (mV)      (GHz/V)     (mV)
+   =======  =====  ====  ========  ==========  ==========
+   typical  2.8    6     -38.38    1.596       -38.76
+   typical  3.2    4     -46.26    1.829       -46.63
+   typical  3.6    3     +27.84    1.878       +27.33
+   fast     2.8    15    -83.56    1.726       -83.54
+   fast     3.2    13    +10.79    2.095       +11.38
+   fast     3.6    10    +15.91    2.334       +16.53
+   =======  =====  ====  ========  ==========  ==========
+
+   Over the corners and rates the gain now spans 1.04 to 2.33 GHz/V, a
+   ratio of 2.25. The bands are those of 17.5 except at slow, 3.2 GHz.
+
+   The first run at fast stopped at the transient's first point in band 10
+   at +74.03 mV (cm -1.90 mV, "Timestep too small" at node
+   xring.xstage1.xpos.prail). The same deck converged at +74.00 mV, at
+   cm -1.90 mV and -1.50 mV, and with the kick at 10, 25 and 30 mV, and read
+   3.72894 GHz with each kick. A ring bench run whose first timepoint fails
+   is therefore run once more with a 30 mV kick, and any other failure still
+   stops the bench. On commit 236a4ba that retry was taken once at fast.
+
 19. Model rail and one filter netlist
 -------------------------------------
 
