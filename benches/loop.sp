@@ -8,10 +8,10 @@ loop: the whole loop on transistors from preset codes
 *------------------------------------------------------------------------------
 * start point
 *------------------------------------------------------------------------------
-* band and vd0 are the lock point fitted from the oscillator bench; tref
-* places the first reference edge; pfd_on is 0 for the free-running runs
-* that measure the oscillator inside the loop.
-.param band=8 vd0=0 tref=2n pfd_on=1 fref=400meg ten=20p
+* band and vd0 are the lock point fitted from the oscillator bench and code
+* the pump's code; tref places the first reference edge; pfd_on is 0 for
+* the free-running runs that measure the oscillator inside the loop.
+.param band=8 code=16 vd0=0 tref=2n pfd_on=1 fref=400meg ten=20p
 
 *------------------------------------------------------------------------------
 * supplies and reference
@@ -31,17 +31,17 @@ Xpen1   0 rvdd pens  penb  INVx2_ASAP7_75t_R
 Xpen2   0 rvdd penb  pen   INVx2_ASAP7_75t_R
 
 *------------------------------------------------------------------------------
-* the IP: N = 8, code 16, preset and hold off
+* the IP: N = 8, preset and hold off
 *------------------------------------------------------------------------------
 Xpll    ref vdd pen 0 0 0 0 0 0 vdd
-+       b3 b2 b1 b0 vdd 0 0 0 0
++       b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0
 +       clki clkq fb wide vdd 0  pll
 
 * spine loads
 Cspi    clki   0  {400f*cscale}
 Cspq    clkq   0  {400f*cscale}
 
-* tie-offs: 1 ohm to the rail that the code asks for, 1 G to the other
+* tie-offs: 1 ohm to the rail that band and code ask for, 1 G to the other
 Rb31    b3   vdd  {floor(band/8) > 0.5 ? 1 : 1g}
 Rb30    b3   0    {floor(band/8) > 0.5 ? 1g : 1}
 Rb21    b2   vdd  {floor(band/4)-2*floor(band/8) > 0.5 ? 1 : 1g}
@@ -50,6 +50,16 @@ Rb11    b1   vdd  {floor(band/2)-2*floor(band/4) > 0.5 ? 1 : 1g}
 Rb10    b1   0    {floor(band/2)-2*floor(band/4) > 0.5 ? 1g : 1}
 Rb01    b0   vdd  {band-2*floor(band/2) > 0.5 ? 1 : 1g}
 Rb00    b0   0    {band-2*floor(band/2) > 0.5 ? 1g : 1}
+Ricp41  icp4 vdd  {floor(code/16) > 0.5 ? 1 : 1g}
+Ricp40  icp4 0    {floor(code/16) > 0.5 ? 1g : 1}
+Ricp31  icp3 vdd  {floor(code/8)-2*floor(code/16) > 0.5 ? 1 : 1g}
+Ricp30  icp3 0    {floor(code/8)-2*floor(code/16) > 0.5 ? 1g : 1}
+Ricp21  icp2 vdd  {floor(code/4)-2*floor(code/8) > 0.5 ? 1 : 1g}
+Ricp20  icp2 0    {floor(code/4)-2*floor(code/8) > 0.5 ? 1g : 1}
+Ricp11  icp1 vdd  {floor(code/2)-2*floor(code/4) > 0.5 ? 1 : 1g}
+Ricp10  icp1 0    {floor(code/2)-2*floor(code/4) > 0.5 ? 1g : 1}
+Ricp01  icp0 vdd  {code-2*floor(code/2) > 0.5 ? 1 : 1g}
+Ricp00  icp0 0    {code-2*floor(code/2) > 0.5 ? 1g : 1}
 
 *------------------------------------------------------------------------------
 * initial state: the filter at the fitted control

@@ -11,10 +11,11 @@ settle: the settling run, PFD to filter on transistors around the fitted ring
 * start point and reference
 *------------------------------------------------------------------------------
 * vd0 and phase0 set the filter's control and the feedback phase at the
-* start; fstep is the reference's relative frequency offset. With pre = 1
-* the filter starts in preset, which ends at tpre; ten raises the PFD enable.
+* start; fstep is the reference's relative frequency offset and code the
+* pump's code. With pre = 1 the filter starts in preset, which ends at tpre;
+* ten raises the PFD enable.
 .param vd0=0 phase0=0 fstep=0 fref=400meg tref=2n pre=1 tpre=0.2n ten=0.5n
-.param nfb=8 cfst=250f cslw=260f
+.param nfb=8 cfst=250f cslw=260f code=16
 
 * The reference and feedback are 100 ps pulses, so their falling edges come
 * while the PFD is still busy with the rising ones; the PFD acts on rising
@@ -34,13 +35,25 @@ Xpre1   0 rvdd pres  preb  INVx2_ASAP7_75t_R
 Xpre2   0 rvdd preb  preset INVx2_ASAP7_75t_R
 
 *------------------------------------------------------------------------------
-* transistor blocks, connected as in the loop top; code 16, hold off
+* transistor blocks, connected as in the loop top; pump code from code, hold off
 *------------------------------------------------------------------------------
 Xbias   vdd iref vbn vbp vcm vdd 0  bias
 Xpfd    ref fb pen up upb dn dnb wide vdd 0  pfd
-Xpump   up upb dn dnb 0 0 0 vdd 0 0 0 0 iref vcm xp xn vdd 0  pump
+Xpump   up upb dn dnb 0 0 0 icp4 icp3 icp2 icp1 icp0 iref vcm xp xn vdd 0  pump
 Xfilt   xp xn preset vcm vbn fst slw vdd 0  filter
 Cwide   wide   0  {1f*cscale}
+
+* code tie-offs: 1 ohm to the rail that the code asks for, 1 G to the other
+Ricp41  icp4 vdd  {floor(code/16) > 0.5 ? 1 : 1g}
+Ricp40  icp4 0    {floor(code/16) > 0.5 ? 1g : 1}
+Ricp31  icp3 vdd  {floor(code/8)-2*floor(code/16) > 0.5 ? 1 : 1g}
+Ricp30  icp3 0    {floor(code/8)-2*floor(code/16) > 0.5 ? 1g : 1}
+Ricp21  icp2 vdd  {floor(code/4)-2*floor(code/8) > 0.5 ? 1 : 1g}
+Ricp20  icp2 0    {floor(code/4)-2*floor(code/8) > 0.5 ? 1g : 1}
+Ricp11  icp1 vdd  {floor(code/2)-2*floor(code/4) > 0.5 ? 1 : 1g}
+Ricp10  icp1 0    {floor(code/2)-2*floor(code/4) > 0.5 ? 1g : 1}
+Ricp01  icp0 vdd  {code-2*floor(code/2) > 0.5 ? 1 : 1g}
+Ricp00  icp0 0    {code-2*floor(code/2) > 0.5 ? 1g : 1}
 
 *------------------------------------------------------------------------------
 * fitted ring and divider

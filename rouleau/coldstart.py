@@ -79,6 +79,56 @@ def run(folder, params_path, nsel, cycles):
 
 
 # ------------------------------------------------------------------------------
+# trimmed code
+# ------------------------------------------------------------------------------
+# The trim ends about 2000 reference cycles after reset at every rate: bias, five search windows
+# and two trim windows, all counted in reference cycles.
+TRIM_CYCLES = 2100
+PAST_TRIM = (15, 16, 17)  # prepare, acquire, locked
+FAILED = 18
+HELD_CODE = 20  # least cycles that must show the code after the trim
+
+
+@dataclass
+class Trim:
+    band: int
+    icp: int
+    cycle: int  # first cycle whose status shows the loop past its trim
+
+
+def trimmed(cycles, held=HELD_CODE):
+    """Band and pump code of a cold start's log at the first cycle past the trim. The code must
+    hold to the end of the run, and no cycle may show a failed calibration."""
+    if not cycles:
+        raise ModelError("the run holds no cycle")
+    if any(cycle.cal_fail or cycle.state == FAILED for cycle in cycles):
+        raise ModelError("the cold start failed its calibration before the trim ended")
+    past = [k for k, cycle in enumerate(cycles) if cycle.state in PAST_TRIM]
+    if not past:
+        raise ModelError(f"the trim has not ended within {len(cycles)} cycles")
+    first = past[0]
+    if len(cycles) - first < held:
+        raise ModelError(f"the trim ended {len(cycles) - first} cycles before the run's end, "
+                         f"{held} are needed to read the code")
+    codes = {(cycle.band, cycle.icp) for cycle in cycles[first:]}
+    if len(codes) != 1:
+        raise ModelError(f"band or icp moves after the trim: {sorted(codes)}")
+    band, icp = codes.pop()
+    return Trim(band, icp, first)
+
+
+def trimmed_code(folder, params_path, nsel=1, cycles=TRIM_CYCLES):
+    """The model's cold start from reset through the real logic, run until the trim has chosen
+    the pump code."""
+    try:
+        result = icarus.run("cold_start", params_path, Path(folder) / f"trim_nsel{nsel}", cycles, nsel=nsel)
+    except icarus.IcarusError as error:
+        raise ModelError(str(error)) from None
+    _cpu[0] += result.cpu_seconds
+    return trimmed(result.log.cycles)
+
+
+# ------------------------------------------------------------------------------
 # cold start at each rate, as a table
 # ------------------------------------------------------------------------------
 RATES = {0: 7, 1: 8, 2: 9}

@@ -13,6 +13,7 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
 REFERENCE = 400e6  # Hz, as the deck's fref
 TARGET = RATIO * REFERENCE  # Hz
+DEFAULT_CODE = 16  # the pump's code before trim
 SOURCE_MIDPOINT = 5e-12  # s, from a pulse source's delay to the middle of its 10 ps edge
 FREE_DELAY = 1e-9  # s, the reference source's delay in the free runs
 PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
@@ -151,11 +152,12 @@ def fit_oscillator(context):
     return band, vd, gain * 1e9
 
 
-def free_run(runs, band, vd, name):
+def free_run(runs, band, code, vd, name):
     """The whole loop with the PFD held off: the ring's frequency in it, the feedback edges, and
     the delay from the reference source to the PFD's input."""
     stop = CALIBRATION["stop"]
-    data = runs.run(name, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, stop)
+    params = {"band": band, "code": code, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}
+    data = runs.run(name, params, stop)
     vdd = runs.context.vdd
     time, level, band = data["time"], vdd / 2, 0.05 * vdd
     clock = edges.crossings(time, vector(data, "clk"), level, True, band)
@@ -181,7 +183,7 @@ def first_reference(fb, period=1 / REFERENCE):
     return first
 
 
-def calibrate(runs, band, vd, gain):
+def calibrate(runs, band, code, vd, gain):
     """Move the control until the ring in the loop runs at the target: (vd, relative error, feedback
     edges, reference delay, frequency) of the best free run.
 
@@ -190,7 +192,7 @@ def calibrate(runs, band, vd, gain):
     """
     points, best = [], None
     for attempt in range(CALIBRATION["runs"]):
-        frequency, fb, ref_delay = free_run(runs, band, vd, f"free{attempt}")
+        frequency, fb, ref_delay = free_run(runs, band, code, vd, f"free{attempt}")
         error = frequency / TARGET - 1
         print(f"free run {attempt}: vd {vd * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm")
         points.append((vd, frequency))
@@ -205,25 +207,27 @@ def calibrate(runs, band, vd, gain):
     return best
 
 
-def transistor_run(context, band, vd, gain, cycles, name="loop"):
-    """The whole transistor loop from calibrated frequency lock with a PHASE_START error: (figures,
-    data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock error or power."""
+def transistor_run(context, band, code, vd, gain, cycles, name="loop"):
+    """The whole transistor loop from calibrated frequency lock with a PHASE_START error, the pump
+    at code: (figures, data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock
+    error or power."""
     runs = LoopRuns(context)
-    vd, error, fb, ref_delay, frequency = calibrate(runs, band, vd, gain)
+    vd, error, fb, ref_delay, frequency = calibrate(runs, band, code, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (cycles + 0.6) / REFERENCE
-    params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
+    params = {"band": band, "code": code, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     data = runs.run(name, params, stop)
     figures = analyse(data, RATIO, context.vdd, lock_cycles=LOCK_CYCLES if cycles >= LOCK_CYCLES else None)
-    figures.update({"band": band, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6, "steps": len(data["time"])})
+    figures.update({"band": band, "icp": code, "vd0_mv": vd * 1e3, "calibration_ppm": error * 1e6,
+                    "steps": len(data["time"])})
     return figures, data, frequency
 
 
 def whole(context, cycles=REFERENCE_CYCLES):
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
-    figures, data, _ = transistor_run(context, band, vd, gain, cycles)
+    figures, data, _ = transistor_run(context, band, DEFAULT_CODE, vd, gain, cycles)
     figures.update({"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9, "loop_steps": figures.pop("steps"),
                     "bench_cpu_s": context.cpu_seconds})
     return figures

@@ -88,6 +88,7 @@ class Segment:
     preset: bool  # start with C2 discharged at Vd = 0, in preset
     vd: float  # V, the filter's control at the start
     cycles: int
+    code: int  # pump code
     start: float = PHASE_START  # s, first error asked for
     fstep: float = 0.0  # relative reference offset from the first edge
 
@@ -104,17 +105,18 @@ def deck_run(segment, ringfit_path):
     first = PRESET_FIRST_EDGE if segment.preset else FIRST_EDGE
     tref = (first - PHASE0) / REFERENCE - segment.start
     params = {"vd0": f"{segment.vd:.6f}", "phase0": PHASE0, "fstep": f"{segment.fstep:g}",
-              "tref": f"{tref:.6e}", "ten": f"{tref - ENABLE_LEAD:.6e}", "pre": 1 if segment.preset else 0}
+              "tref": f"{tref:.6e}", "ten": f"{tref - ENABLE_LEAD:.6e}", "pre": 1 if segment.preset else 0,
+              "code": segment.code}
     stop = tref + (segment.cycles + 0.5) * period
     control = f"tran 1p {stop:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{segment.name}.raw")
     return segment.name, deck.body(DECK, params, control) + "\n" + SAVE_LINES, (ringfit_path,)
 
 
-def start_run(vd, ringfit_path, name="start"):
+def start_run(vd, ringfit_path, code, name="start"):
     """(name, body, includes) of a run from the start point at vd with the PFD held off, up to the
     time of the first reference edge."""
     tref = (FIRST_EDGE - PHASE0) / REFERENCE - PHASE_START
-    params = {"vd0": f"{vd:.6f}", "phase0": PHASE0, "tref": f"{tref:.6e}", "ten": "1", "pre": 0}
+    params = {"vd0": f"{vd:.6f}", "phase0": PHASE0, "tref": f"{tref:.6e}", "ten": "1", "pre": 0, "code": code}
     control = f"tran 1p {tref:.6e} 0 {MAX_STEP:g}\n" + SAVED.format(file=f"{name}.raw")
     return name, deck.body(DECK, params, control) + "\n" + SAVE_LINES, (ringfit_path,)
 

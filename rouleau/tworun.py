@@ -10,11 +10,10 @@ import time
 
 import numpy as np
 
-from . import compare, edges, loop, loopmodel, model, ngspice, params, phase, settle, steps
+from . import coldstart, compare, edges, loop, loopmodel, model, ngspice, params, phase, settle, steps
 
 THREADS = int(os.environ.get("ROULEAU_THREADS", 3))
 TARGET = loop.TARGET
-ICP = 16
 LOCK_ERROR = 20e-12  # s
 LOCK_CYCLES = 20
 WHOLE_CORNERS = ("typical",)  # the whole transistor run; the others take ten cycles from lock
@@ -34,11 +33,18 @@ SETTLE_PARAMETERS = ("gain", "zero", "offset")
 # model fitted at the corner
 # ==============================================================================
 def fit_rows(context, threads):
-    """Ring rows for the model at N = 8: every band at Vd = 0 and +0.3 V, and the kept band at the
-    coarse controls and either side of its lock point."""
+    """Ring rows for the model at N = 8: every band at Vd = 0 and +0.3 V, the band on the other
+    side of the target also at -0.3 V, and the kept band at the coarse controls and either side of
+    its lock point."""
     rows = model.band_rows(context, threads)
     band = model.kept_band(rows, TARGET)
     wanted = {(each, 0.3): 1 / rows[each, 0.0] for each in range(16)}
+
+    # The search may keep the band on the other side of the target, and the trim then reads it
+    # within +-0.2 V; the bench refuses that band later, but the model must reach its trim.
+    other = band - 1 if rows[band, 0.0] < TARGET else band + 1
+    if 0 <= other <= 15:
+        wanted[other, -0.3] = 1.3 / rows[other, 0.0]
     period = 1 / rows[band, 0.0]
     for vd in model.COARSE_CONTROLS:
         wanted.setdefault((band, vd), period * (1.3 if vd < 0 else 1.05))
@@ -74,9 +80,9 @@ def fit(context, threads):
     return values, rows, band, path
 
 
-def fitted_loop(values, rows, band, vd):
+def fitted_loop(values, rows, band, code, vd):
     iunit = (values["pump.iunit_up"] + values["pump.iunit_dn"]) / 2
-    return loopmodel.Loop(icp=ICP * iunit, kvco=model.local_gain(rows, band, vd), n=loop.RATIO,
+    return loopmodel.Loop(icp=code * iunit, kvco=model.local_gain(rows, band, vd), n=loop.RATIO,
                           r3=values["filter.r3"], c2=values["filter.c2"], tau_p=values["filter.tau_p"],
                           tau_o=values["filter.tau_o"])
 
@@ -90,8 +96,8 @@ def slow_time_constant(fitted, cycles=600):
     return -fitted.period / float(np.median(np.log(late[1:] / late[:-1])))
 
 
-def model_run(params_path, folder, cycles, band, vd, first, fstep=0.0):
-    return np.array(compare.model_errors(params_path, folder, cycles, band, vd, first, fstep=fstep))
+def model_run(params_path, folder, cycles, band, code, vd, first, fstep=0.0):
+    return np.array(compare.model_errors(params_path, folder, cycles, band, code, vd, first, fstep=fstep))
 
 
 def pull_in_length(errors, limit=LOCK_ERROR, judged=LOCK_CYCLES, margin=PULL_IN_MARGIN):
@@ -108,20 +114,29 @@ def pull_in_length(errors, limit=LOCK_ERROR, judged=LOCK_CYCLES, margin=PULL_IN_
     return int(math.ceil(settled * margin)) + judged, settled
 
 
-def pull_in_cycles(params_path, folder, band):
+def pull_in_cycles(params_path, folder, band, code):
     """Cycles of the settling run's pull-in, from the model's run from the preset state."""
-    return pull_in_length(model_run(params_path, folder, PULL_IN_MODEL_CYCLES, band, 0.0, settle.PHASE_START))
+    return pull_in_length(model_run(params_path, folder, PULL_IN_MODEL_CYCLES, band, code, 0.0, settle.PHASE_START))
 
 
-def step_segments(context, vd_lock, ringfit):
+def trimmed_code(params_path, folder, band):
+    """The pump code that the model's cold start at N = 8 chose after trim, in the band fitted."""
+    trim = coldstart.trimmed_code(folder, params_path, nsel=1)
+    if trim.band != band:
+        raise edges.MeasureError(f"the model's search kept band {trim.band}, the bench fitted band {band}")
+    print(f"trim: code {trim.icp} in band {trim.band}, read at cycle {trim.cycle} of the model's cold start")
+    return trim.icp
+
+
+def step_segments(context, vd_lock, ringfit, code):
     """The phase-step and frequency-step segments from lock, run side by side after a start run
     that measures how far short of vd_lock the control settles; (segments, start point)."""
-    context.run_many([settle.start_run(vd_lock, ringfit)])
+    context.run_many([settle.start_run(vd_lock, ringfit, code)])
     shortfall = vd_lock - settle.settled_control(context)
     start = vd_lock + shortfall
     print(f"start point {start * 1e3:+.3f} mV, {shortfall * 1e3:+.3f} mV beyond the lock point")
-    segments = [settle.Segment("phase_step", False, start, PHASE_CYCLES),
-                settle.Segment("frequency_step", False, start, FREQUENCY_CYCLES, start=0.0,
+    segments = [settle.Segment("phase_step", False, start, PHASE_CYCLES, code),
+                settle.Segment("frequency_step", False, start, FREQUENCY_CYCLES, code, start=0.0,
                                fstep=settle.FREQUENCY_STEP)]
     context.run_many([settle.deck_run(segment, ringfit) for segment in segments], len(segments))
     return segments, start
@@ -174,32 +189,33 @@ def bench(context):
     values, rows, band, params_path = fit(context, THREADS)
     curve = model.band_curve(rows, band)
     vd_lock = curve.control_for(TARGET / 1e9)
-    fitted = fitted_loop(values, rows, band, vd_lock)
+    work = context.folder / "model"
+    code = trimmed_code(params_path, work, band)
+    fitted = fitted_loop(values, rows, band, code, vd_lock)
     cfst, cslw = settle.control_capacitance(context, band)
     ringfit = context.folder / "ringfit.sp"
     ringfit.write_text(settle.ringfit(curve, curve.controls[0], curve.controls[-1], cfst, cslw))
     print(f"band {band}, lock at {vd_lock * 1e3:+.2f} mV, kvco {fitted.kvco / 1e9:.3f} GHz/V, "
           f"control ports {cfst * 1e15:.1f} and {cslw * 1e15:.1f} fF")
 
-    work = context.folder / "model"
-    pull_in, predicted = pull_in_cycles(params_path, work / "pull_in", band)
+    pull_in, predicted = pull_in_cycles(params_path, work / "pull_in", band, code)
     print(f"pull-in: {pull_in} cycles, the model within {LOCK_ERROR * 1e12:g} ps after {predicted}")
 
     # transistor cycles, the pull-in and the two steps side by side
     whole = corner in WHOLE_CORNERS
     cycles = WHOLE_CYCLES if whole else TEN_CYCLES
-    pull = settle.Segment("pull_in", True, 0.0, pull_in)
+    pull = settle.Segment("pull_in", True, 0.0, pull_in, code)
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        transistor = pool.submit(loop.transistor_run, context, band, vd_lock, fitted.kvco, cycles)
+        transistor = pool.submit(loop.transistor_run, context, band, code, vd_lock, fitted.kvco, cycles)
         pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
-        stepping = pool.submit(step_segments, context, vd_lock, ringfit)
+        stepping = pool.submit(step_segments, context, vd_lock, ringfit, code)
         concurrent.futures.wait([transistor, pulling, stepping])
         pulling.result()
         segments, start_vd = stepping.result()
         found, data, free_frequency = transistor.result()
     segments = [pull] + segments
 
-    figures = {"band": band, "vd_lock_mv": vd_lock * 1e3, "step_start_mv": start_vd * 1e3,
+    figures = {"band": band, "icp_trimmed": code, "vd_lock_mv": vd_lock * 1e3, "step_start_mv": start_vd * 1e3,
                "kvco_ghz_per_v": fitted.kvco / 1e9,
                "ring_fst_ff": cfst * 1e15, "ring_slw_ff": cslw * 1e15, "pull_in_cycles": pull_in}
 
@@ -213,11 +229,11 @@ def bench(context):
                     "phase_step_vd_mv": phase_vd * 1e3, "frequency_step_vd_mv": frequency_vd * 1e3,
                     "static_phase_signed_ps": static * 1e12, "matched_static_phase_ps": abs(static) * 1e12})
 
-    phase_model = modelled = model_run(params_path, work / "phase_step", PHASE_CYCLES, band, phase_vd,
+    phase_model = modelled = model_run(params_path, work / "phase_step", PHASE_CYCLES, band, code, phase_vd,
                                        phase_errors[0])
     settle_phase = compared("settling run, phase step", phase_errors, modelled, fitted, "phase",
                             parameters=SETTLE_PARAMETERS)
-    frequency_model = modelled = model_run(params_path, work / "frequency_step", FREQUENCY_CYCLES, band,
+    frequency_model = modelled = model_run(params_path, work / "frequency_step", FREQUENCY_CYCLES, band, code,
                                            frequency_vd, frequency_errors[0], fstep=settle.FREQUENCY_STEP)
     settle_frequency = compared("settling run, frequency step", frequency_errors, modelled, fitted, "frequency",
                                 fstep=settle.FREQUENCY_STEP, parameters=SETTLE_PARAMETERS)
@@ -225,8 +241,8 @@ def bench(context):
     # transistor cycles against the model from the same frequency and phase
     measured = compare.transistor_errors(data, context.vdd)[1]
     same_f = curve.control_for(free_frequency / 1e9)
-    modelled = model_run(params_path, work / "transistor", len(measured) + compare.ALIGN_CYCLES, band, same_f,
-                         measured[0])
+    modelled = model_run(params_path, work / "transistor", len(measured) + compare.ALIGN_CYCLES, band, code,
+                         same_f, measured[0])
     _, pairs = compare.align(measured, modelled)
     pairs = np.array(pairs)
     transistor_phase = compared("transistor cycles, phase step", pairs[:, 0], pairs[:, 1], fitted, "phase",

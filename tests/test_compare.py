@@ -11,16 +11,18 @@ LOG = """oscillator fit: band 4, vd -48.32 mV, kvco 1.837 GHz/V
 lock_error_ps = 4.99427
 first_error_ps = 99.2085
 band = 4
+icp = 10
 vd0_mv = -46.7857
 """
 
 
 def test_start_state_known_answer():
-    assert compare.start_state(LOG) == (4, pytest.approx(-46.7857e-3), pytest.approx(99.2085e-12))
+    assert compare.start_state(LOG) == (4, 10, pytest.approx(-46.7857e-3), pytest.approx(99.2085e-12))
 
 
 @pytest.mark.parametrize("text", ["", LOG.replace("band = 4", "band = 4.5"), LOG.replace("vd0_mv", "vd_mv"),
-                                  LOG.replace("band = 4", "band = 17")])
+                                  LOG.replace("band = 4", "band = 17"), LOG.replace("icp = 10", "icp = 32"),
+                                  LOG.replace("icp = 10\n", "")])
 def test_garbled_start_state_fails(text):
     with pytest.raises(CompareError):
         compare.start_state(text)
@@ -90,7 +92,7 @@ START = dict(nsel=1, band=4, icp=16, vd="-0.047749")
 
 def test_no_step_keeps_the_plain_run(tmp_path):
     plain = compare.icarus.run("from_state", TYPICAL, tmp_path / "plain", 30, phase="99.2e-12", **START)
-    stepped = compare.model_errors(TYPICAL, tmp_path / "zero", 30, 4, -0.047749, 99.2e-12, fstep=0.0)
+    stepped = compare.model_errors(TYPICAL, tmp_path / "zero", 30, 4, 16, -0.047749, 99.2e-12, fstep=0.0)
     assert stepped == [cycle.err_s for cycle in plain.log.cycles]
 
 
@@ -110,4 +112,4 @@ def test_frequency_step_moves_the_reference(tmp_path, fstep):
 
 def test_frequency_step_out_of_range_fails(tmp_path):
     with pytest.raises(compare.icarus.IcarusError, match="fstep"):
-        compare.model_errors(TYPICAL, tmp_path, 10, 4, -0.047749, 0.0, fstep=0.5)
+        compare.model_errors(TYPICAL, tmp_path, 10, 4, 16, -0.047749, 0.0, fstep=0.5)

@@ -58,19 +58,19 @@ def test_ringfit_refuses_empty_span_and_capacitance():
 # segments
 # ------------------------------------------------------------------------------
 def test_segment_deck_places_the_first_reference_edge(tmp_path):
-    segment = settle.Segment("phase_step", False, 0.0123, 100)
+    segment = settle.Segment("phase_step", False, 0.0123, 100, 10)
     name, body, includes = settle.deck_run(segment, tmp_path / "ringfit.sp")
     assert name == "phase_step" and includes == (tmp_path / "ringfit.sp",)
     tref = float(re.search(r"\.param tref=(\S+)", body)[1])
     assert tref == pytest.approx(21.25e-9 - 100e-12)
     assert float(re.search(r"\.param ten=(\S+)", body)[1]) == pytest.approx(tref - 0.6e-9)
-    assert ".param pre=0" in body and ".param vd0=0.012300" in body
+    assert ".param pre=0" in body and ".param vd0=0.012300" in body and ".param code=10" in body
     stop = float(re.search(r"tran 1p (\S+) 0", body)[1])
     assert stop == pytest.approx(tref + 100.5 * 2.5e-9)
 
 
 def test_frequency_segment_shortens_the_cycle(tmp_path):
-    segment = settle.Segment("frequency_step", False, 0.0, 120, start=0.0, fstep=0.0025)
+    segment = settle.Segment("frequency_step", False, 0.0, 120, 10, start=0.0, fstep=0.0025)
     _, body, _ = settle.deck_run(segment, tmp_path / "ringfit.sp")
     assert ".param fstep=0.0025" in body
     tref = float(re.search(r"\.param tref=(\S+)", body)[1])
@@ -79,7 +79,7 @@ def test_frequency_segment_shortens_the_cycle(tmp_path):
 
 
 def test_preset_segment_starts_in_preset(tmp_path):
-    _, body, _ = settle.deck_run(settle.Segment("pull_in", True, 0.0, 300), tmp_path / "ringfit.sp")
+    _, body, _ = settle.deck_run(settle.Segment("pull_in", True, 0.0, 300, 10), tmp_path / "ringfit.sp")
     assert ".param pre=1" in body
     tref = float(re.search(r"\.param tref=(\S+)", body)[1])
     assert tref == pytest.approx(1.25e-9 - 100e-12)
@@ -182,7 +182,7 @@ def segment_data(first_edge, cycles, vd_before=0.12, vd_after=0.13, vdd=0.7, err
 
 def test_segment_from_lock_reads_errors_and_the_control_before_its_first_edge():
     data = segment_data(21.15e-9, 20)
-    times, found, control = settle.measured(data, 0.7, settle.Segment("phase_step", False, 0.12, 20))
+    times, found, control = settle.measured(data, 0.7, settle.Segment("phase_step", False, 0.12, 20, 10))
     assert len(found) == 20
     assert pytest.approx(np.full(20, 50e-12), abs=1.5e-12) == found
     assert times[0] == pytest.approx(21.15e-9, abs=3e-12)
@@ -191,12 +191,12 @@ def test_segment_from_lock_reads_errors_and_the_control_before_its_first_edge():
 
 def test_segment_from_preset_starts_at_the_first_edge_and_gives_no_control():
     data = segment_data(1.15e-9, 20)
-    times, found, control = settle.measured(data, 0.7, settle.Segment("pull_in", True, 0.0, 20))
+    times, found, control = settle.measured(data, 0.7, settle.Segment("pull_in", True, 0.0, 20, 10))
     assert control is None and len(found) == 20
 
 
 def test_short_segment_fails():
     with pytest.raises(edges.MeasureError):
-        settle.measured(segment_data(21.15e-9, 10), 0.7, settle.Segment("phase_step", False, 0.12, 20))
+        settle.measured(segment_data(21.15e-9, 10), 0.7, settle.Segment("phase_step", False, 0.12, 20, 10))
     with pytest.raises(edges.MeasureError):
-        settle.measured(segment_data(1.15e-9, 20), 0.7, settle.Segment("phase_step", False, 0.12, 20))
+        settle.measured(segment_data(1.15e-9, 20), 0.7, settle.Segment("phase_step", False, 0.12, 20, 10))
