@@ -153,3 +153,14 @@ def measured(data, vdd, segment):
 
 def read(context, segment):
     return measured(raw.read(context.folder / f"{segment.name}.raw"), context.vdd, segment)
+
+
+def charged(data, vdd, segment):
+    """(errors, charges) of a segment's run, cycle by cycle: the net pump charge through the
+    filter's R1 in the reference cycle centred on each edge. Every cycle asked for must pair."""
+    times, found = errors(data, vdd)
+    centres, charges = phase.cycle_charge(vector(data, "time"), vector(data, "ipump"), times)
+    found = found[np.isin(times, centres)]
+    if len(found) < segment.cycles:
+        raise edges.MeasureError(f"{segment.name}: {len(found)} cycles with charge, {segment.cycles} run")
+    return found[:segment.cycles], charges[:segment.cycles]

@@ -16,8 +16,8 @@ START_TOLERANCE = 5e-12  # s, largest gap between two runs' first errors
 SCALE_RANGE = (0.05, 20.0)  # bounds of a fitted scale
 ITERATIONS = 60
 DERIVATIVE_STEP = 1e-5  # in log scale
-STATIC_CYCLES = 10
-TAU_GRID = (20e-9, 3e-6, 120)  # s, s, points
+STATIC_SKIP = 1  # first cycles of a static-phase start left out
+STATIC_CYCLES = 3  # least cycles of a static-phase start after those
 
 
 class StepError(ValueError):
@@ -261,39 +261,51 @@ def step_error_pct(measured, modelled, loop, kind, fstep=0.0, parameters=PARAMET
 # ==============================================================================
 # static phase
 # ==============================================================================
-def _offset_fit(times, errors, tau):
-    basis = np.column_stack([np.ones(len(times)), np.exp(-(times - times[0]) / tau)])
-    solution, _, _, _ = np.linalg.lstsq(basis, errors, rcond=None)
-    residual = errors - basis @ solution
-    return float(solution[0]), float(residual @ residual)
+class OutsideStarts(StepError):
+    """The charge's zero lies beyond every start; estimate is where the line through the two
+    nearest starts crosses zero."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
 
 
-def static_phase(times, errors, tau=None):
-    """The settled phase error in s, the constant term of a fit of c + a exp(-(t - t0) / tau)
-    over the cycles given, with tau given or searched from 20 ns to 3 us."""
-    times, errors = _checked(times, "times"), _checked(errors)
-    if len(times) != len(errors):
-        raise StepError(f"{len(times)} times beside {len(errors)} errors")
-    if len(errors) < STATIC_CYCLES:
-        raise StepError(f"{len(errors)} cycles, a static phase needs {STATIC_CYCLES} or more")
-    if np.any(np.diff(times) <= 0):
-        raise StepError("times do not rise")
-    if tau is not None:
-        if not (math.isfinite(tau) and tau > 0):
-            raise StepError(f"time constant {tau} s")
-        return _offset_fit(times, errors, tau)[0]
+def start_point(errors, charges, skip=STATIC_SKIP):
+    """(phase error in s, net pump charge in C) of one short start, each the mean over the cycles
+    after the first skip; errors and charges pair cycle by cycle."""
+    errors, charges = _checked(errors), _checked(charges, "charges")
+    if len(errors) != len(charges):
+        raise StepError(f"{len(errors)} errors beside {len(charges)} charges")
+    if len(errors) < skip + STATIC_CYCLES:
+        raise StepError(f"{len(errors)} cycles, a start needs {skip + STATIC_CYCLES} or more")
+    return float(np.mean(errors[skip:])), float(np.mean(charges[skip:]))
 
-    # grid, then golden section about the best point
-    low, high, points = TAU_GRID
-    grid = np.geomspace(low, high, points)
-    costs = [_offset_fit(times, errors, each)[1] for each in grid]
-    best = int(np.argmin(costs))
-    left, right = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, points - 1)])
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        first, second = right - golden * (right - left), left + golden * (right - left)
-        if _offset_fit(times, errors, math.exp(first))[1] <= _offset_fit(times, errors, math.exp(second))[1]:
-            right = second
-        else:
-            left = first
-    return _offset_fit(times, errors, math.exp((left + right) / 2))[0]
+
+def balance(points):
+    """(phase error in s at which the net pump charge per cycle is zero, charge slope in C/s) from
+    the (phase error, charge) of two starts or more, in any order: the zero of the line through
+    the two starts that bracket it. A late feedback edge draws UP charge, so the charge must rise
+    with the phase error at every step; a zero beyond every start raises OutsideStarts."""
+    values = np.asarray(points, dtype=float)
+    if values.ndim != 2 or values.shape[1] != 2 or len(values) < 2:
+        raise StepError(f"two or more (phase, charge) starts are needed, not shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise StepError("a start holds a value that is not a number")
+    values = values[np.argsort(values[:, 0])]
+    phases, charges = values[:, 0], values[:, 1]
+    if np.any(np.diff(phases) <= 0):
+        raise StepError("two starts share one phase error")
+    slopes = np.diff(charges) / np.diff(phases)
+    if np.any(slopes <= 0):
+        raise StepError("the charge does not rise with the phase error: a sign is wrong")
+
+    def zero(k):
+        return phases[k] - charges[k] / slopes[k]
+
+    inside = np.nonzero((charges[:-1] <= 0) & (charges[1:] >= 0))[0]
+    if not len(inside):
+        k = 0 if charges[0] > 0 else len(slopes) - 1
+        raise OutsideStarts(f"the charge is {'positive' if charges[0] > 0 else 'negative'} at every start "
+                            f"({phases[0] * 1e12:+.2f} to {phases[-1] * 1e12:+.2f} ps)", zero(k))
+    k = int(inside[0])
+    return float(zero(k)), float(slopes[k])

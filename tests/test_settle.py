@@ -86,7 +86,7 @@ def test_preset_segment_starts_in_preset(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# pull-in length and the fitted loop's slow decay
+# pull-in length
 # ------------------------------------------------------------------------------
 def test_pull_in_length_counts_to_the_last_cycle_outside():
     errors = np.concatenate([np.linspace(500e-12, 25e-12, 300), np.full(400, 5e-12)])
@@ -112,20 +112,6 @@ def typical_loop(**changes):
     values = dict(icp=16 * 0.639e-6, kvco=1.83e9, n=8, r3=12.5e3, c2=18.45e-12, tau_p=0.0, tau_o=0.0)
     values.update(changes)
     return loopmodel.Loop(**values)
-
-
-def test_slow_time_constant_meets_the_continuous_loop():
-    loop = typical_loop()
-    # e' = -kvco T Vd / n and Vd = icp e Z / T give s^2 + K s + K / tau2 = 0, K = 2 icp r3 kvco / n
-    gain = loop.icp * 2 * loop.r3 * loop.kvco / loop.n
-    slow = (gain - math.sqrt(gain ** 2 - 4 * gain / loop.tau2)) / 2
-    assert tworun.slow_time_constant(loop) == pytest.approx(1 / slow, rel=0.05)
-
-
-def test_slow_time_constant_follows_the_zero():
-    fast = tworun.slow_time_constant(typical_loop(c2=9e-12))
-    slow = tworun.slow_time_constant(typical_loop(c2=18e-12))
-    assert slow / fast == pytest.approx(2, rel=0.15)
 
 
 # ------------------------------------------------------------------------------
@@ -200,3 +186,43 @@ def test_short_segment_fails():
         settle.measured(segment_data(21.15e-9, 10), 0.7, settle.Segment("phase_step", False, 0.12, 20, 10))
     with pytest.raises(edges.MeasureError):
         settle.measured(segment_data(1.15e-9, 20), 0.7, settle.Segment("phase_step", False, 0.12, 20, 10))
+
+
+# ------------------------------------------------------------------------------
+# pump charge of a static-phase start
+# ------------------------------------------------------------------------------
+def charged_data(errors, current=7e-6, overlap=50e-12, dn_extra=0.0, vdd=0.7):
+    """Reference and feedback pulses with the given errors, and the pump current through R1: UP
+    from the reference edge to the later edge plus the overlap, DN from the feedback edge, each
+    cycle's net charge current * error - dn_extra."""
+    first, period, step = 21.15e-9, 2.5e-9, 0.05e-12
+    time = np.arange(0, first + (len(errors) + 0.5) * period, step)
+    ref = first + period * np.arange(len(errors))
+    fb = ref + np.asarray(errors)
+    current_wave = np.zeros_like(time)
+    for r, f in zip(ref, fb):
+        end = max(r, f) + overlap
+        current_wave[(time >= r) & (time < end)] += current
+        current_wave[(time >= f) & (time < end + dn_extra / current)] -= current
+
+    def pulses(edges):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level[(time >= edge) & (time < edge + 100e-12)] = vdd
+        return level
+
+    return {"time": time, "ref": pulses(ref), "fb": pulses(fb), "vd": np.zeros_like(time), "ipump": current_wave}
+
+
+def test_charged_reads_each_cycle_in_order():
+    errors = [3e-12, 2.8e-12, -2e-12, 2.5e-12, 2.4e-12, 2.3e-12]
+    data = charged_data(errors, dn_extra=0.7e-18)
+    found, charges = settle.charged(data, 0.7, settle.Segment("static_c10_1", False, 0.1, 6, 10, start=3e-12))
+    assert found == pytest.approx(errors, abs=1.5e-12)
+    assert charges == pytest.approx(7e-6 * np.array(errors) - 0.7e-18, abs=0.1e-18)
+
+
+def test_charged_refuses_a_short_run():
+    data = charged_data([3e-12] * 4)
+    with pytest.raises(edges.MeasureError):
+        settle.charged(data, 0.7, settle.Segment("static_c10_1", False, 0.1, 6, 10, start=3e-12))

@@ -175,45 +175,90 @@ def test_garbled_input_fails(case):
 
 
 # ------------------------------------------------------------------------------
-# static phase
+# static phase by the pump charge
 # ------------------------------------------------------------------------------
-TIMES = np.arange(100) * PERIOD
+PUMP = 10 * 0.7e-6  # A, code 10 at slow
+BALANCE = 1.3e-12  # s
 
 
-def tail(offset, amplitude=-15e-12, tau=300e-9):
-    return offset + amplitude * np.exp(-TIMES / tau)
+def charge(phase, zero=BALANCE, gain=PUMP):
+    return gain * (phase - zero)
 
 
-@pytest.mark.parametrize("tau", [300e-9, None])
-def test_static_phase_known_answer(tau):
-    assert steps.static_phase(TIMES, tail(10e-12), tau) == pytest.approx(10e-12, abs=0.5e-12)
-    assert steps.static_phase(TIMES, tail(-6e-12, amplitude=20e-12), tau) == pytest.approx(-6e-12, abs=0.5e-12)
+@pytest.mark.parametrize("phases", [(-3e-12, 3e-12), (3e-12, -3e-12)])
+def test_balance_known_answer_in_both_orders(phases):
+    found, slope = steps.balance([(phase, charge(phase)) for phase in phases])
+    assert found == pytest.approx(BALANCE, abs=0.01e-12)
+    assert slope == pytest.approx(PUMP, rel=1e-9)
 
 
-def test_static_phase_later_start_and_fast_tail():
-    times = 40e-9 + TIMES
-    errors = 4e-12 + 30e-12 * np.exp(-TIMES / 40e-9)
-    assert steps.static_phase(times, errors) == pytest.approx(4e-12, abs=0.05e-12)
+def test_balance_of_a_negative_zero():
+    found, _ = steps.balance([(-3e-12, charge(-3e-12, -0.4e-12)), (3e-12, charge(3e-12, -0.4e-12))])
+    assert found == pytest.approx(-0.4e-12, abs=0.01e-12)
 
 
-@pytest.mark.parametrize("tau", [300e-9, None])
-def test_static_phase_with_timing_noise(tau):
-    noisy = tail(10e-12) + np.random.default_rng(3).normal(0, 0.1e-12, len(TIMES))
-    assert steps.static_phase(TIMES, noisy, tau) == pytest.approx(10e-12, abs=0.5e-12)
+def test_balance_takes_the_bracketing_pair_of_three():
+    # a bend in the charge beyond the zero must not move it
+    points = [(-3e-12, charge(-3e-12)), (3e-12, charge(3e-12)), (9e-12, 3 * charge(9e-12))]
+    assert steps.balance(points)[0] == pytest.approx(BALANCE, abs=0.01e-12)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "lengths", "order", "tau"])
-def test_garbled_static_phase_fails(case):
-    times, errors, tau = TIMES.copy(), tail(10e-12), None
+@pytest.mark.parametrize("zero", [5e-12, -5e-12])
+def test_balance_beyond_the_starts_gives_the_estimate(zero):
+    with pytest.raises(steps.OutsideStarts) as outside:
+        steps.balance([(phase, charge(phase, zero)) for phase in (-3e-12, 3e-12)])
+    assert outside.value.estimate == pytest.approx(zero, abs=0.01e-12)
+
+
+def test_balance_catches_a_factor_of_two_and_a_sign():
+    # a pump at twice the current reads the same zero, and its slope shows the factor
+    doubled = steps.balance([(phase, charge(phase, gain=2 * PUMP)) for phase in (-3e-12, 3e-12)])
+    assert doubled[1] == pytest.approx(2 * PUMP)
+    # a charge read with its sign swapped falls with the phase error
+    with pytest.raises(steps.StepError):
+        steps.balance([(phase, -charge(phase)) for phase in (-3e-12, 3e-12)])
+
+
+@pytest.mark.parametrize("case", ["one", "nan", "same", "shape", "empty"])
+def test_garbled_balance_fails(case):
+    points = {"one": [(1e-12, 0.0)],
+              "nan": [(-3e-12, charge(-3e-12)), (3e-12, math.nan)],
+              "same": [(3e-12, charge(3e-12)), (3e-12, charge(3e-12) + 1e-18)],
+              "shape": [(-3e-12, charge(-3e-12), 0.0), (3e-12, charge(3e-12), 0.0)],
+              "empty": []}[case]
+    with pytest.raises(steps.StepError):
+        steps.balance(points)
+
+
+def start_cycles(phase, cycles=6, drift=-0.1e-12, noise=0.0):
+    errors = phase + drift * np.arange(cycles)
+    charges = charge(errors) + np.random.default_rng(5).normal(0, noise, cycles)
+    charges[0] = 10 * charges[0]  # the first cycle after the enable
+    return errors, charges
+
+
+def test_start_point_leaves_out_the_first_cycle():
+    errors, charges = start_cycles(3e-12)
+    phase, found = steps.start_point(errors, charges)
+    assert phase == pytest.approx(np.mean(errors[1:]))
+    assert found == pytest.approx(charge(phase), rel=1e-9)
+
+
+def test_two_noisy_starts_read_the_balance():
+    points = [steps.start_point(*start_cycles(phase, noise=0.5e-18)) for phase in (-3e-12, 3e-12)]
+    assert steps.balance(points)[0] == pytest.approx(BALANCE, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "lengths", "two_rows"])
+def test_garbled_start_fails(case):
+    errors, charges = start_cycles(3e-12)
     if case == "nan":
-        errors[50] = math.nan
+        charges[3] = math.nan
     elif case == "short":
-        times, errors = times[:5], errors[:5]
+        errors, charges = errors[:3], charges[:3]
     elif case == "lengths":
-        errors = errors[:-1]
-    elif case == "order":
-        times[10], times[11] = times[11], times[10]
-    elif case == "tau":
-        tau = -300e-9
-    with pytest.raises(StepError):
-        steps.static_phase(times, errors, tau)
+        charges = charges[:-1]
+    elif case == "two_rows":
+        errors = np.vstack([errors, errors])
+    with pytest.raises(steps.StepError):
+        steps.start_point(errors, charges)
