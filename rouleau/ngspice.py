@@ -7,12 +7,18 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 # Lines that make a run's results worthless, though ngspice may still exit 0.
 FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|unable to open input file|undefined parameter|"
                    r"too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname")
+
+# Most ngspice processes that one bench runs at once, over all of its threads. The sign-off run
+# starts every bench and corner side by side on 8 cores, so each bench keeps to its share.
+PROCESSES = int(os.environ.get("ROULEAU_PROCESSES", 3))
 
 
 class SimulationError(RuntimeError):
@@ -33,6 +39,9 @@ class Context:
                 raise SimulationError(f"{path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = 0.0
+        self.slots = threading.BoundedSemaphore(max(1, PROCESSES))
+        self.wall_seconds = {}  # by run name, from the process's start to its end
+        self._guard, self._running, self._cancelled, self._cancel_all = threading.Lock(), {}, set(), False
 
     @classmethod
     def from_environment(cls):
@@ -68,11 +77,37 @@ class Context:
         lines = [f"* {name} at {self.corner}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {Path(path).resolve()}" for path in includes]
         deck.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        log.write_text(done.stdout)
-        check(done.stdout, done.returncode, log)
-        return done.stdout
+        with self.slots:
+            with self._guard:
+                if self._cancel_all or name in self._cancelled:
+                    raise SimulationError(f"{name} was cancelled before it started")
+                started = time.monotonic()
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                           errors="replace")
+                self._running[name] = process
+            output, _ = process.communicate()
+            with self._guard:
+                del self._running[name]
+            self.wall_seconds[name] = time.monotonic() - started
+        log.write_text(output)
+        if name in self._cancelled:
+            raise SimulationError(f"{name} was cancelled; see {log}")
+        check(output, process.returncode, log)
+        return output
+
+    def cancel(self, name=None):
+        """Stop the run of that name, or with None every run, running or still to start; each
+        caller gets a SimulationError."""
+        with self._guard:
+            if name is None:
+                self._cancelled.update(self._running)
+                self._cancel_all = True
+            else:
+                self._cancelled.add(name)
+            for each, process in self._running.items():
+                if each in self._cancelled:
+                    process.kill()
 
 
 def check(text, code, log="the log"):
