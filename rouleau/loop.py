@@ -225,6 +225,9 @@ def transistor_run(context, band, code, vd, gain, cycles, name="loop"):
 
 
 def whole(context, cycles=REFERENCE_CYCLES):
+    from .model import commit
+
+    print(f"run: bench loop_whole at corner {context.corner} on commit {commit()} (schematic)")
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
     figures, data, _ = transistor_run(context, band, DEFAULT_CODE, vd, gain, cycles)

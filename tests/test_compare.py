@@ -7,7 +7,8 @@ import pytest
 from rouleau import compare
 from rouleau.compare import CompareError
 
-LOG = """oscillator fit: band 4, vd -48.32 mV, kvco 1.837 GHz/V
+LOG = """run: bench loop_whole at corner typical on commit 240fe75 (schematic)
+oscillator fit: band 4, vd -48.32 mV, kvco 1.837 GHz/V
 lock_error_ps = 4.99427
 first_error_ps = 99.2085
 band = 4
@@ -26,6 +27,14 @@ def test_start_state_known_answer():
 def test_garbled_start_state_fails(text):
     with pytest.raises(CompareError):
         compare.start_state(text)
+
+
+def test_run_name_is_read_once():
+    assert compare.run_name(LOG) == "bench loop_whole at corner typical on commit 240fe75 (schematic)"
+    with pytest.raises(CompareError):
+        compare.run_name(LOG.replace("run: ", "ran: "))
+    with pytest.raises(CompareError):
+        compare.run_name(LOG + LOG)
 
 
 def test_transistor_errors_from_known_edges():
