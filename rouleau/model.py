@@ -1,8 +1,10 @@
 # ==============================================================================
 # model.py: block fits, the model's cold starts and loop figures
 # ==============================================================================
+import concurrent.futures
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -253,9 +255,15 @@ def fit_pfd(context, threads):
         tests = pfd_tests(brackets)
         if not tests:
             break
-        log = context.run_many([(f"pfd_r{round_}", pfd_deck(tests))], threads)[0]
-        found, delay = pfd_levels(log, tests)
-        reset_delay = delay if reset_delay is None else reset_delay
+        # each side in a deck of its own, the two side by side
+        sides = [(kind, [test for test in tests if test * sign > 0]) for kind, sign in (("early", -1), ("late", 1))]
+        sides = [(kind, side) for kind, side in sides if side]
+        logs = context.run_many([(f"pfd_r{round_}_{kind}", pfd_deck(side)) for kind, side in sides], threads)
+        found = {}
+        for (_, side), log in zip(sides, logs):
+            side_levels, delay = pfd_levels(log, side)
+            found.update(side_levels)
+            reset_delay = delay if reset_delay is None else reset_delay
         levels.update(found)
         for side, sign in enumerate((-1, 1)):
             for offset in sorted(abs(test) for test in tests if test * sign > 0):
@@ -341,17 +349,13 @@ def fit_turn_on(log):
     return -offset / slope
 
 
-def block_fits(context, threads):
-    runs = block_runs(context)
-    logs = dict(zip((run[0] for run in runs), context.run_many(runs, threads)))
+def block_values(context, logs):
+    """Fitted values of every block but the PFD, and the fits' own figures, from the logs of
+    block_runs by run name."""
     fit, high, low = fit_filter(context, logs["model_filter"])
     up, down, up_offset, down_offset = fit_pump([logs[f"pump_c{code}"] for code in PUMP_CODES])
-    reset_delay, wide_early, wide_late = fit_pfd(context, threads)
     values = {
         "vdd": context.vdd,
-        "pfd.reset_delay": reset_delay,
-        "pfd.wide_early": wide_early,
-        "pfd.wide_late": wide_late,
         "pump.iunit_up": up,
         "pump.iunit_dn": down,
         "pump.ton": fit_turn_on(logs["pump_tran"]),
@@ -370,6 +374,23 @@ def block_fits(context, threads):
         "pump_offset_up_ua": up_offset * 1e6,
         "pump_offset_dn_ua": down_offset * 1e6,
     }
+    return values, extra
+
+
+def pfd_values(context, threads):
+    reset_delay, wide_early, wide_late = fit_pfd(context, threads)
+    return {"pfd.reset_delay": reset_delay, "pfd.wide_early": wide_early, "pfd.wide_late": wide_late}
+
+
+def block_fits(context, threads):
+    """(values, extra) of every block. The PFD's rounds, one after another, run beside the other
+    block runs."""
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        pfd = pool.submit(pfd_values, context, threads)
+        runs = block_runs(context)
+        logs = dict(zip((run[0] for run in runs), context.run_many(runs, threads)))
+        values, extra = block_values(context, logs)
+        values.update(pfd.result())
     return values, extra
 
 
@@ -437,7 +458,9 @@ def bench(context):
 
     figures.update({f"fit_{key.replace('.', '_')}": value for key, value in values.items()})
     figures.update(extra)
-    figures["model_cpu_s"] = context.cpu_seconds + coldstart.cpu_seconds()
+    # The block runs and the PFD's rounds overlap, so CPU is read over every child at once.
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["model_wall_s"] = time.monotonic() - started
     return figures
 

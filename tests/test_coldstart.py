@@ -93,3 +93,48 @@ def test_table_refuses_a_run_that_never_locks(monkeypatch):
     monkeypatch.setattr(coldstart, "run", fake_run(12.0, False))
     with pytest.raises(ModelError):
         coldstart.table("unused", "unused")
+
+
+# ------------------------------------------------------------------------------
+# trimmed code
+# ------------------------------------------------------------------------------
+def trim_log(states, codes, band=1, cal_fail=0):
+    return [Cycle((k + 1) * PERIOD, 0.0, 0.0, band, code, state, 0, cal_fail)
+            for k, (state, code) in enumerate(zip(states, codes))]
+
+
+def trim_run(code=10, after=40, moved=None):
+    """Search at code 16, trim at 8, the divide at 16 with the status a state behind, then the code."""
+    states = [4] * 100 + [11] * 50 + [13] * 30 + [14] * 3 + [16] * after
+    codes = [16] * 100 + [8] * 50 + [8] * 10 + [16] * 20 + [code] * (3 + after)
+    if moved is not None:
+        codes[-1] = moved
+    return trim_log(states, codes)
+
+
+@pytest.mark.parametrize("code", [10, 12])
+def test_trimmed_code_known_answer(code):
+    trim = coldstart.trimmed(trim_run(code))
+    assert (trim.band, trim.icp, trim.cycle) == (1, code, 183)
+
+
+def test_trimmed_code_refuses_a_run_that_ends_in_the_trim():
+    with pytest.raises(ModelError):
+        coldstart.trimmed(trim_run()[:183])
+    with pytest.raises(ModelError):
+        coldstart.trimmed(trim_run(after=10))
+
+
+def test_trimmed_code_refuses_a_moving_code_and_a_failed_calibration():
+    with pytest.raises(ModelError):
+        coldstart.trimmed(trim_run(moved=11))
+    rows = trim_run()
+    rows[120] = Cycle(rows[120].t_ref_s, 0.0, 0.0, 1, 8, 11, 0, 1)
+    with pytest.raises(ModelError):
+        coldstart.trimmed(rows)
+    rows = trim_run()
+    rows[150] = Cycle(rows[150].t_ref_s, 0.0, 0.0, 1, 8, 18, 0, 0)
+    with pytest.raises(ModelError):
+        coldstart.trimmed(rows)
+    with pytest.raises(ModelError):
+        coldstart.trimmed([])
