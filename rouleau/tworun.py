@@ -155,8 +155,8 @@ def static_point(context, segment):
 
 def from_lock(context, vd_lock, ringfit, code, threads):
     """The settling run's segments from lock: a start run that measures how far short of vd_lock
-    the control settles, then side by side the phase step, the frequency step and the
-    static-phase starts at the default and the trimmed code. (step segments, start point,
+    the control settles, then the phase step, the frequency step and the static-phase starts at
+    the default and the trimmed code, threads at a time. (step segments, start point,
     {code: static-phase starts})."""
     context.run_many([settle.start_run(vd_lock, ringfit, code)])
     shortfall = vd_lock - settle.settled_control(context)
@@ -334,13 +334,14 @@ def bench(context):
                 pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
                 pull_started = time.monotonic()
 
-            # the transistor cycles and the segments from lock share the other processes
+            # The segments from lock run one at a time, so that the transistor cycles, the longest
+            # runs at typical, find a process free at each of their steps.
             fitted = fitted_loop(values, rows, band, code, vd_lock)
             print(f"code {code} for the pull-in ({pull.cycles} cycles), the transistor loop, the phase and "
                   f"frequency steps and the static phase after trim; kvco {fitted.kvco / 1e9:.3f} GHz/V")
             transistor = pool.submit(transistor_branch, context, band, code, vd_lock, fitted.kvco, cycles, rows,
                                      whole, THREADS)
-            locked = pool.submit(from_lock, context, vd_lock, ringfit, code, THREADS)
+            locked = pool.submit(from_lock, context, vd_lock, ringfit, code, 1)
             segments, start_vd, statics = locked.result()
             statics = static_phase(context, statics, ringfit, THREADS)
             found, data, free_frequency, control, how = transistor.result()
