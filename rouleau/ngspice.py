@@ -52,6 +52,13 @@ class Context:
         return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                    os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_CORNER"])
 
+    def child(self, name):
+        """A context whose runs go to the subfolder name and share this one's processes; it can be
+        cancelled on its own."""
+        other = Context(self.header, self.netlist, self.folder / name, self.vdd, self.corner)
+        other.slots = self.slots
+        return other
+
     def run(self, name, body, includes=()):
         """Write and run one deck; return its log text. body holds the circuit and its .control block."""
         return self.run_many([(name, body, includes)], threads=1)[0]

@@ -149,8 +149,9 @@ def static_segments(code, vd, phases, first=0):
 
 
 def static_point(context, segment):
-    data = raw.read(context.folder / f"{segment.name}.raw")
-    return steps.start_point(*settle.charged(data, context.vdd, segment))
+    """((phase error, charge) of a static-phase start, its first error less the error asked for)."""
+    errors, charges = settle.charged(raw.read(context.folder / f"{segment.name}.raw"), context.vdd, segment)
+    return steps.start_point(errors, charges), float(errors[0] - segment.start)
 
 
 def from_lock(context, vd_lock, ringfit, code, threads):
@@ -174,26 +175,33 @@ def from_lock(context, vd_lock, ringfit, code, threads):
 
 def static_phase(context, statics, ringfit, threads):
     """{code: (static phase in s, charge slope in A, starts)} from the starts either side of the
-    balance. Where the zero of the charge lies beyond both, a third start is run beyond the
-    line's zero by STATIC_START, and the pair that brackets it is read."""
-    found, third = {}, {}
+    balance. A segment's first error lies some ps from the error asked for (about +30 ps at slow),
+    as the ring drifts while the op-amp settles. Where both starts of a code fall on one side of
+    the balance, two more are run STATIC_START either side of the zero of the line through them,
+    each moved back by the mean drift of the first two, and the pair that brackets the zero is
+    read."""
+    found, again = {}, {}
     for code, segments in statics.items():
-        points = [static_point(context, segment) for segment in segments]
+        read = [static_point(context, segment) for segment in segments]
+        points = [point for point, _ in read]
         try:
             found[code] = steps.balance(points) + (points,)
         except steps.OutsideStarts as outside:
-            beyond = outside.estimate + math.copysign(STATIC_START, outside.estimate)
+            drift = float(np.mean([offset for _, offset in read]))
+            asked = (outside.estimate - STATIC_START - drift, outside.estimate + STATIC_START - drift)
             print(f"static phase at code {code}: zero near {outside.estimate * 1e12:+.2f} ps lies beyond the "
-                  f"starts; a third start at {beyond * 1e12:+.2f} ps")
-            third[code] = (points, static_segments(code, segments[0].vd, (beyond,), first=len(segments))[0])
-    context.run_many([settle.deck_run(segment, ringfit) for _, segment in third.values()], threads)
-    for code, (points, segment) in third.items():
-        points = points + [static_point(context, segment)]
+                  f"starts, which drifted {drift * 1e12:+.2f} ps; two more asked at "
+                  f"{asked[0] * 1e12:+.2f} and {asked[1] * 1e12:+.2f} ps")
+            again[code] = (points, static_segments(code, segments[0].vd, asked, first=len(segments)))
+    runs = [segment for _, pair in again.values() for segment in pair]
+    context.run_many([settle.deck_run(segment, ringfit) for segment in runs], threads)
+    for code, (points, pair) in again.items():
+        points = points + [static_point(context, segment)[0] for segment in pair]
         try:
             found[code] = steps.balance(points) + (points,)
         except steps.OutsideStarts as outside:
             raise edges.MeasureError(f"static phase at code {code}: the charge does not change sign across "
-                                     f"the three starts (zero near {outside.estimate * 1e12:+.2f} ps)") from None
+                                     f"the four starts (zero near {outside.estimate * 1e12:+.2f} ps)") from None
     return found
 
 
@@ -214,8 +222,9 @@ def lock_control(found, data, whole, vdd):
 
 
 def rows_around(context, rows, band, vd, threads):
-    """Adds ring rows at vd -+ POINT_OFFSET where no row of the band lies within GAIN_SPAN below or
-    above vd, so that the local gain there spans both sides."""
+    """A copy of rows with rows added at vd -+ POINT_OFFSET where no row of the band lies within
+    GAIN_SPAN below or above vd, so that the local gain there spans both sides."""
+    rows = dict(rows)
     controls = [each for (other, each) in rows if other == band]
     wanted = {}
     if not any(vd - model.GAIN_SPAN <= each < vd for each in controls):
@@ -272,11 +281,18 @@ def write_record(path, corner, figures, pulled, phase_pair, frequency_pair):
 # ==============================================================================
 def transistor_branch(context, band, code, vd_lock, kvco, cycles, rows, whole, threads):
     """The transistor run, then its lock point with ring rows either side of it:
-    (figures, data, free-run frequency, lock control, how it was read)."""
+    (figures, data, free-run frequency, lock control, how it was read, rows)."""
     found, data, free_frequency = loop.transistor_run(context, band, code, vd_lock, kvco, cycles)
     control, how = lock_control(found, data, whole, context.vdd)
-    rows_around(context, rows, band, control, threads)
-    return found, data, free_frequency, control, how
+    return found, data, free_frequency, control, how, rows_around(context, rows, band, control, threads)
+
+
+def settled(future):
+    """Waits for a cancelled run; its SimulationError is expected."""
+    try:
+        future.result()
+    except ngspice.SimulationError:
+        pass
 
 
 def pull_in_plan(params_path, folder, band):
@@ -300,19 +316,27 @@ def bench(context):
     whole = corner in WHOLE_CORNERS
     cycles = WHOLE_CYCLES if whole else TEN_CYCLES
 
+    kvco = model.local_gain(rows, band, vd_lock)
+    pull = transistor = None
+    pull_context = loop_context = context
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         try:
-            # The pull-in is the longest run at slow. It starts while the PFD's rounds run, at the
-            # code and length that the model gives with the PFD's committed values, and it is run
-            # again when the corner's own fit gives another code or more cycles.
+            # The pull-in (longest at slow) and the transistor cycles (longest at typical) start
+            # while the PFD's rounds run, at the code and length that the model gives with the
+            # PFD's committed values. Each runs in a folder of its own and is run again when the
+            # corner's own fit gives another code or a longer pull-in.
             pfd = pool.submit(model.pfd_values, context, THREADS)
-            early, pull, pulling, pull_started = provisional_params(context, values, rows), None, None, None
+            early = provisional_params(context, values, rows)
             if early is not None:
                 early_code, early_cycles, _ = pull_in_plan(early, work / "early", band)
+                print(f"early start of the pull-in ({early_cycles} cycles) and the transistor cycles at code "
+                      f"{early_code}")
+                pull_context, loop_context = context.child("pull_in_early"), context.child("loop_early")
                 pull = settle.Segment("pull_in", True, 0.0, early_cycles, early_code)
-                pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
-                pull_started = time.monotonic()
-                print(f"early pull-in: code {early_code}, {early_cycles} cycles")
+                pulling = pool.submit(pull_context.run_many, [settle.deck_run(pull, ringfit)], 1)
+                transistor = pool.submit(transistor_branch, loop_context, band, early_code, vd_lock, kvco, cycles,
+                                         rows, whole, THREADS)
+                transistor_code, pull_started = early_code, time.monotonic()
 
             values.update(pfd.result())
             params_path = write_params(context.folder / f"{corner}.params", values, rows, corner,
@@ -323,32 +347,37 @@ def bench(context):
                   f"after {predicted}")
             if pull is not None and (pull.code != code or pull.cycles < pull_in):
                 print(f"the early pull-in (code {pull.code}, {pull.cycles} cycles) is stopped and run again")
-                context.cancel(pull.name)
-                try:
-                    pulling.result()
-                except ngspice.SimulationError:
-                    pass
+                pull_context.cancel()
+                settled(pulling)
                 pull = None
             if pull is None:
-                pull = settle.Segment("pull_in_fit", True, 0.0, pull_in, code)
+                pull_context, pull = context, settle.Segment("pull_in", True, 0.0, pull_in, code)
                 pulling = pool.submit(context.run_many, [settle.deck_run(pull, ringfit)], 1)
                 pull_started = time.monotonic()
+            if transistor is not None and transistor_code != code:
+                print(f"the early transistor cycles (code {transistor_code}) are stopped and run again")
+                loop_context.cancel()
+                settled(transistor)
+                transistor = None
+            if transistor is None:
+                loop_context, transistor_code = context, code
+                transistor = pool.submit(transistor_branch, context, band, code, vd_lock, kvco, cycles, rows, whole,
+                                         THREADS)
 
-            # The segments from lock run one at a time, so that the transistor cycles, the longest
-            # runs at typical, find a process free at each of their steps.
+            # The segments from lock run one at a time, so that the transistor cycles find a
+            # process free at each of their steps.
             fitted = fitted_loop(values, rows, band, code, vd_lock)
             print(f"code {code} for the pull-in ({pull.cycles} cycles), the transistor loop, the phase and "
                   f"frequency steps and the static phase after trim; kvco {fitted.kvco / 1e9:.3f} GHz/V")
-            transistor = pool.submit(transistor_branch, context, band, code, vd_lock, fitted.kvco, cycles, rows,
-                                     whole, THREADS)
             locked = pool.submit(from_lock, context, vd_lock, ringfit, code, 1)
             segments, start_vd, statics = locked.result()
             statics = static_phase(context, statics, ringfit, THREADS)
-            found, data, free_frequency, control, how = transistor.result()
+            found, data, free_frequency, control, how, lock_rows = transistor.result()
             pulling.result()
         except BaseException:
             # stop the runs still going, so that a failure is reported at once
-            context.cancel()
+            for each in {context, pull_context, loop_context}:
+                each.cancel()
             raise
 
     figures = {"band": band, "icp_trimmed": code, "vd_lock_mv": vd_lock * 1e3, "step_start_mv": start_vd * 1e3,
@@ -357,7 +386,7 @@ def bench(context):
                "pull_in_needed_cycles": pull_in}
 
     # settling run
-    _, pulled, _ = settle.read(context, pull)
+    _, pulled, _ = settle.read(pull_context, pull)
     settle_lock = abs(phase.worst(pulled[-LOCK_CYCLES:])) * 1e12
     _, phase_errors, phase_vd = settle.read(context, segments[0])
     _, frequency_errors, frequency_vd = settle.read(context, segments[1])
@@ -381,7 +410,7 @@ def bench(context):
                     "matched_static_phase_ps": max(abs(default[0]), abs(trimmed[0])) * 1e12})
 
     # the fitted loop where the transistor loop locked
-    at_lock = fitted_loop(values, rows, band, code, control)
+    at_lock = fitted_loop(values, lock_rows, band, code, control)
     lock_loop = loopmodel.figures(at_lock)
     print(f"transistor lock point {control * 1e3:+.2f} mV ({how}), local gain {at_lock.kvco / 1e9:.3f} GHz/V: "
           f"bandwidth {lock_loop['bw_mhz']:.2f} MHz, peaking {lock_loop['peaking_db']:.2f} dB at code {code}")
@@ -423,11 +452,10 @@ def bench(context):
 
     # run times
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    walls = context.wall_seconds
     figures.update({"processes": ngspice.PROCESSES, "fit_wall_s": fitted_at - started,
-                    "pull_in_start_s": pull_started - started, "pull_in_wall_s": walls[pull.name],
-                    "transistor_wall_s": walls["loop"], "bench_cpu_s": usage.ru_utime + usage.ru_stime,
-                    "bench_wall_s": time.monotonic() - started})
+                    "pull_in_start_s": pull_started - started, "pull_in_wall_s": pull_context.wall_seconds[pull.name],
+                    "transistor_wall_s": loop_context.wall_seconds["loop"],
+                    "bench_cpu_s": usage.ru_utime + usage.ru_stime, "bench_wall_s": time.monotonic() - started})
     write_record(context.folder / f"settle-{corner}.txt", corner, figures, pulled,
                  (phase_errors, phase_model), (frequency_errors, frequency_model))
     return figures

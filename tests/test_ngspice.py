@@ -119,3 +119,29 @@ def test_cancel_of_every_run(bench):
         caller.join()
     assert time.monotonic() - started < 10
     assert len(errors) == 3 and all("cancelled" in error for error in errors)
+
+
+def test_a_child_shares_the_limit_and_cancels_alone(bench):
+    context = bench(1)
+    child = context.child("ahead")
+    errors = []
+
+    def call(where, name, seconds):
+        try:
+            where.run(name, f"*{seconds}")
+        except ngspice.SimulationError as error:
+            errors.append(str(error))
+
+    callers = [threading.Thread(target=call, args=(child, "long", 30)),
+               threading.Thread(target=call, args=(context, "short", 0.1))]
+    callers[0].start()
+    while not (child.folder / "start_long").exists():
+        time.sleep(0.01)
+    callers[1].start()
+    time.sleep(0.3)
+    assert not (context.folder / "start_short").exists()
+    child.cancel()
+    for caller in callers:
+        caller.join()
+    assert len(errors) == 1 and "long" in errors[0]
+    assert (context.folder / "end_short").exists()
