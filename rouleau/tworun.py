@@ -302,41 +302,75 @@ def pull_in_plan(params_path, folder, band):
     return code, cycles, predicted
 
 
+def committed_start(work, corner):
+    """(band, control in V, local gain in Hz/V, code) for the transistor cycles from the committed
+    parameter file of the corner, or None where it cannot give them."""
+    path = CASES / f"{corner}.params"
+    try:
+        _, rows = params.read(path)
+        band = model.kept_band(rows, TARGET)
+        vd = model.control_for(rows, band, TARGET)
+        return band, vd, model.local_gain(rows, band, vd), trimmed_code(path, work / "committed", band)
+    except (OSError, ValueError) as error:
+        print(f"no start from {path.name}: {error}")
+        return None
+
+
 def bench(context):
     started = time.monotonic()
     corner = context.corner
-    values, rows, band, (cfst, cslw) = fit(context, THREADS)
-    curve = model.band_curve(rows, band)
-    vd_lock = curve.control_for(TARGET / 1e9)
-    ringfit = context.folder / "ringfit.sp"
-    ringfit.write_text(settle.ringfit(curve, curve.controls[0], curve.controls[-1], cfst, cslw))
-    print(f"band {band}, lock at {vd_lock * 1e3:+.2f} mV, control ports {cfst * 1e15:.1f} and "
-          f"{cslw * 1e15:.1f} fF")
     work = context.folder / "model"
     whole = corner in WHOLE_CORNERS
     cycles = WHOLE_CYCLES if whole else TEN_CYCLES
-
-    kvco = model.local_gain(rows, band, vd_lock)
     pull = transistor = None
     pull_context = loop_context = context
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         try:
-            # The pull-in (longest at slow) and the transistor cycles (longest at typical) start
-            # while the PFD's rounds run, at the code and length that the model gives with the
-            # PFD's committed values. Each runs in a folder of its own and is run again when the
-            # corner's own fit gives another code or a longer pull-in.
+            # The whole transistor run, the longest run at typical, starts at once from the band,
+            # control and code that the committed parameter file of the corner gives. The fits
+            # below must then give the same band and code, or it is run again.
+            if whole:
+                start = committed_start(work, corner)
+                if start is not None:
+                    early_band, early_vd, early_kvco, transistor_code = start
+                    print(f"early start of the whole transistor run: band {early_band}, code {transistor_code}, "
+                          f"{early_vd * 1e3:+.2f} mV")
+                    loop_context = context.child("loop_early")
+                    transistor = pool.submit(transistor_branch, loop_context, early_band, transistor_code, early_vd,
+                                             early_kvco, cycles, {}, whole, THREADS)
+
+            values, rows, band, (cfst, cslw) = fit(context, THREADS)
+            curve = model.band_curve(rows, band)
+            vd_lock = curve.control_for(TARGET / 1e9)
+            kvco = model.local_gain(rows, band, vd_lock)
+            ringfit = context.folder / "ringfit.sp"
+            ringfit.write_text(settle.ringfit(curve, curve.controls[0], curve.controls[-1], cfst, cslw))
+            print(f"band {band}, lock at {vd_lock * 1e3:+.2f} mV, control ports {cfst * 1e15:.1f} and "
+                  f"{cslw * 1e15:.1f} fF")
+            if transistor is not None and early_band != band:
+                print(f"the early transistor run (band {early_band}) is stopped and run again")
+                loop_context.cancel()
+                settled(transistor)
+                loop_context, transistor = context, None
+
+            # The pull-in (longest at slow) and the transistor cycles start while the PFD's rounds
+            # run, at the code and length that the model gives with the PFD's committed values.
+            # Each runs in a folder of its own and is run again when the corner's own fit gives
+            # another code or a longer pull-in.
             pfd = pool.submit(model.pfd_values, context, THREADS)
             early = provisional_params(context, values, rows)
             if early is not None:
                 early_code, early_cycles, _ = pull_in_plan(early, work / "early", band)
-                print(f"early start of the pull-in ({early_cycles} cycles) and the transistor cycles at code "
-                      f"{early_code}")
-                pull_context, loop_context = context.child("pull_in_early"), context.child("loop_early")
+                print(f"early start of the pull-in ({early_cycles} cycles) at code {early_code}")
+                pull_context = context.child("pull_in_early")
                 pull = settle.Segment("pull_in", True, 0.0, early_cycles, early_code)
                 pulling = pool.submit(pull_context.run_many, [settle.deck_run(pull, ringfit)], 1)
-                transistor = pool.submit(transistor_branch, loop_context, band, early_code, vd_lock, kvco, cycles,
-                                         rows, whole, THREADS)
-                transistor_code, pull_started = early_code, time.monotonic()
+                pull_started = time.monotonic()
+                if transistor is None:
+                    loop_context = context.child("loop_early")
+                    transistor = pool.submit(transistor_branch, loop_context, band, early_code, vd_lock, kvco, cycles,
+                                             rows, whole, THREADS)
+                    transistor_code = early_code
 
             values.update(pfd.result())
             params_path = write_params(context.folder / f"{corner}.params", values, rows, corner,
@@ -372,7 +406,8 @@ def bench(context):
             locked = pool.submit(from_lock, context, vd_lock, ringfit, code, 1)
             segments, start_vd, statics = locked.result()
             statics = static_phase(context, statics, ringfit, THREADS)
-            found, data, free_frequency, control, how, lock_rows = transistor.result()
+            found, data, free_frequency, control, how, added = transistor.result()
+            lock_rows = rows_around(context, {**rows, **added}, band, control, THREADS)
             pulling.result()
         except BaseException:
             # stop the runs still going, so that a failure is reported at once

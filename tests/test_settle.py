@@ -3,11 +3,12 @@
 # ==============================================================================
 import math
 import re
+import types
 
 import numpy as np
 import pytest
 
-from rouleau import edges, loopmodel, settle, steps, tuning, tworun
+from rouleau import edges, loopmodel, params, settle, steps, tuning, tworun
 
 
 def curve():
@@ -226,3 +227,23 @@ def test_charged_refuses_a_short_run():
     data = charged_data([3e-12] * 4)
     with pytest.raises(edges.MeasureError):
         settle.charged(data, 0.7, settle.Segment("static_c10_1", False, 0.1, 6, 10, start=3e-12))
+
+
+# ------------------------------------------------------------------------------
+# early starts from the committed parameter files
+# ------------------------------------------------------------------------------
+def test_early_parameters_take_the_pfd_from_the_committed_file(tmp_path):
+    values, rows = params.read(tworun.CASES / "slow.params")
+    fitted = {key: value for key, value in values.items() if key not in tworun.PFD_KEYS}
+    fitted["pump.iunit_up"] *= 1.01
+    context = types.SimpleNamespace(folder=tmp_path, corner="slow")
+    written, _ = params.read(tworun.provisional_params(context, fitted, rows))
+    assert all(written[key] == pytest.approx(values[key], rel=1e-6) for key in tworun.PFD_KEYS)
+    assert written["pump.iunit_up"] == pytest.approx(values["pump.iunit_up"] * 1.01, rel=1e-6)
+
+
+def test_no_committed_file_gives_no_early_start(tmp_path, monkeypatch):
+    monkeypatch.setattr(tworun, "CASES", tmp_path)
+    context = types.SimpleNamespace(folder=tmp_path, corner="slow")
+    assert tworun.provisional_params(context, {}, {}) is None
+    assert tworun.committed_start(tmp_path, "slow") is None
