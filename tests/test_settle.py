@@ -247,3 +247,59 @@ def test_no_committed_file_gives_no_early_start(tmp_path, monkeypatch):
     context = types.SimpleNamespace(folder=tmp_path, corner="slow")
     assert tworun.provisional_params(context, {}, {}) is None
     assert tworun.committed_start(tmp_path, "slow") is None
+
+
+# ------------------------------------------------------------------------------
+# static phase on the known-answer starts (tests/cases/static_phase.txt)
+# ------------------------------------------------------------------------------
+def known_starts():
+    """({code: zero in s}, iunit in A, {code: [(errors, charges), ...]}) from the case file."""
+    header, starts = {}, {}
+    for line in (tworun.CASES / "static_phase.txt").read_text().splitlines():
+        fields = line.split()
+        if not fields or line.startswith("#") or fields[0] == "code":
+            continue
+        if fields[1] == "=":
+            header[fields[0]] = float(fields[2])
+            continue
+        code, index = int(fields[0]), int(fields[1])
+        error, charge = float(fields[3]), float(fields[4])
+        runs = starts.setdefault(code, [])
+        if index == len(runs):
+            runs.append(([], []))
+        runs[index][0].append(error * 1e-12)
+        runs[index][1].append(charge * 1e-18)
+    zeros = {int(key[len("zero_c"):-len("_ps")]): value * 1e-12 for key, value in header.items()
+             if key.startswith("zero_c")}
+    return zeros, header["iunit_ua"] * 1e-6, {code: [(np.array(e), np.array(q)) for e, q in runs]
+                                             for code, runs in starts.items()}
+
+
+def test_known_starts_read_their_zero():
+    zeros, iunit, starts = known_starts()
+    assert sorted(zeros) == [10, 16]
+    for code, runs in starts.items():
+        found, slope = steps.balance([steps.start_point(errors, charges) for errors, charges in runs])
+        assert found == pytest.approx(zeros[code], abs=0.005e-12)
+        assert slope == pytest.approx(code * iunit, rel=1e-4)
+
+
+def test_known_starts_that_drifted_late_give_the_estimate():
+    zeros, _, starts = known_starts()
+    with pytest.raises(steps.OutsideStarts) as outside:
+        steps.balance([steps.start_point(errors, charges) for errors, charges in starts[10][:2]])
+    assert outside.value.estimate == pytest.approx(zeros[10], abs=0.01e-12)
+
+
+def test_known_starts_read_from_their_waveforms():
+    zeros, iunit, starts = known_starts()
+    for code, runs in starts.items():
+        current = code * iunit
+        points = []
+        for index, (errors, _) in enumerate(runs):
+            data = charged_data(errors, current=current, dn_extra=current * zeros[code])
+            segment = settle.Segment(f"static_c{code}_{index}", False, 0.1, len(errors), code, start=errors[0])
+            points.append(steps.start_point(*settle.charged(data, 0.7, segment)))
+        found, slope = steps.balance(points)
+        assert found == pytest.approx(zeros[code], abs=0.05e-12)
+        assert slope == pytest.approx(current, rel=0.02)
