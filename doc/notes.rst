@@ -1082,15 +1082,15 @@ meets the project rows of 6 to 10 MHz and at most 1.5 dB, and slow keeps
    segments from lock (a start run, both steps and four static-phase starts)
    run one at a time after the fit, which ends with the PFD's rounds.
 
-   ==========  =====  =====  ========  ==========  ===========  ===========
-   corner      bench  bench  pull-in   pull-in     transistor   segments
-               wall   CPU    start     wall (s a   cycles end   from lock
-                                       cycle)                   end
-   ==========  =====  =====  ========  ==========  ===========  ===========
-   typical     1098   3047   165       895 (2.44)  853          1044
-   slow        1407   2781   153       1253 (2.03) 506          872
-   fast        1000   2040   136       369 (2.36)  512          1000
-   ==========  =====  =====  ========  ==========  ===========  ===========
+   ==========  =====  =====  ========  ============  ===========  ===========
+   corner      bench  bench  pull-in   pull-in wall  transistor   segments
+               wall   CPU    start     (s a cycle)   cycles end   from lock
+                                                                  end
+   ==========  =====  =====  ========  ============  ===========  ===========
+   typical     1098   3047   165       895 (2.44)    853          1044
+   slow        1407   2781   153       1253 (2.03)   506          872
+   fast        1000   2040   136       369 (2.36)    512          1000
+   ==========  =====  =====  ========  ============  ===========  ===========
 
    At slow the pull-in sets the wall time. It starts beside the PFD's
    rounds, as soon as the block fits and ring rows give its code and
