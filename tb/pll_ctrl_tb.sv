@@ -33,8 +33,8 @@ module pll_ctrl_tb #(
   localparam int S_COUNT        = 4;
   localparam int S_FIFTH_COUNT  = 7;
   localparam int S_TRIM_START   = 9;
-  localparam int S_UP_COUNT     = 11;
-  localparam int S_DN_COUNT     = 13;
+  localparam int S_ZERO_COUNT   = 11;
+  localparam int S_FORCE_COUNT  = 13;
   localparam int S_ACQUIRE      = 16;
   localparam int S_LOCKED       = 17;
   localparam int S_FAIL         = 18;
@@ -112,7 +112,7 @@ module pll_ctrl_tb #(
     case (int'(dut.u_ctrl.state_code))
       S_START:    starts++;
       S_COUNT:    search_windows++;
-      S_UP_COUNT: trim_windows++;
+      S_ZERO_COUNT: trim_windows++;
       default:    ;
     endcase
 
@@ -356,11 +356,11 @@ module pll_ctrl_tb #(
       code  = S_COUNT;
       visit = 4;
     end else if (step == "search5") code = S_FIFTH_COUNT;
-    else if (step == "trim_up") begin
-      code = S_UP_COUNT;
+    else if (step == "trim_zero") begin
+      code = S_ZERO_COUNT;
       into = 640e-9;
-    end else if (step == "trim_dn") begin
-      code = S_DN_COUNT;
+    end else if (step == "trim_forced") begin
+      code = S_FORCE_COUNT;
       into = 640e-9;
     end else if (step == "acquire") begin
       code = S_ACQUIRE;
@@ -634,7 +634,7 @@ module pll_ctrl_tb #(
     wait_lock(10 * US, waited);
     apb_read(COUNT, value);
     difference = $signed(value);
-    expected   = (32 * 22 + difference) / (2 * difference);
+    expected   = (16 * 22 + difference) / (2 * difference);
     check({name, "_trim"}, waited >= 0.0 && dut.icp == expected,
           $sformatf("icp %0d with TRIM 22 and COUNT %0d (expected %0d)", dut.icp, difference, expected));
 
@@ -765,16 +765,16 @@ module pll_ctrl_tb #(
     restart(reached);
     apb_read(COUNT, value);
     difference = $signed(value);
-    expected   = difference > 0 ? (32 * 22 + difference) / (2 * difference) : -1;
+    expected   = difference > 0 ? (16 * 22 + difference) / (2 * difference) : -1;
     check({name, "_trim"}, reached && dut.icp == expected && dut.band == expect_band &&
                            search_windows == 0 && trim_windows == 1 && cal_fail === 1'b0,
           $sformatf("after a second restart icp %0d with TRIM 22 and COUNT %0d (expected %0d), band %0d, %0d trim windows",
                     dut.icp, difference, expected, dut.band, trim_windows));
   endtask
 
-  // Reference stopped in one of the first three cycles of the trim's up
+  // Reference stopped in one of the first three cycles of the trim's first
   // settling step, in two of which the divider is held in reset.
-  task automatic case_stop_up(input string name, input int cycle, input real length);
+  task automatic case_stop_trim(input string name, input int cycle, input real length);
     real waited;
     bit  reached;
     bit  given;
@@ -797,6 +797,25 @@ module pll_ctrl_tb #(
     check_codes({name, "_codes"});
     check({name, "_flags"}, cal_fail === 1'b0, $sformatf("cal_fail %b", cal_fail));
     figure("ref_lost", dut.u_ctrl.ref_lost_event);
+  endtask
+
+  // BAND_EN set to the band that the search keeps, so that the trim runs
+  // with no search window before it.
+  task automatic case_band_override(input string name);
+    real waited;
+    if (!$value$plusargs("expect_band=%d", expect_band) ||
+        !$value$plusargs("expect_icp=%d", expect_icp)) begin
+      check(name, 0, "no undisturbed band and icp given");
+      return;
+    end
+    start(OVERRIDE_RESET | 16'h0010 | 16'(expect_band));
+    wait_lock(10 * US, waited);
+    check_lock_after(name, 10 * US, waited);
+    check_codes({name, "_codes"});
+    check({name, "_flags"}, cal_fail === 1'b0 && dut.fup === 1'b0 && dut.fdn === 1'b0,
+          $sformatf("cal_fail %b fup %b fdn %b", cal_fail, dut.fup, dut.fdn));
+    figure("icp", dut.icp);
+    figure("difference", $signed(dut.u_ctrl.trim_difference));
   endtask
 
   // divider ratio against RATE
@@ -841,7 +860,9 @@ module pll_ctrl_tb #(
     else if (name == "ref_reset_even") case_ref_reset(name, 2);
     else if (name == "bus_reset_lock") case_bus_reset(name, 1);
     else if (name == "bus_reset_search") case_bus_reset(name, 0);
-    else if (name == "stop_up") case_stop_up($sformatf("stop_up%0d_%0dns", point, length_ns), point, length_ns * 1e-9);
+    else if (name == "stop_trim")
+      case_stop_trim($sformatf("stop_trim%0d_%0dns", point, length_ns), point, length_ns * 1e-9);
+    else if (name == "band_override") case_band_override(name);
     else if (name == "quiet_lock") case_quiet_lock(name);
     else if (name == "too_fast") case_unreachable(name, 15, 1.12);
     else if (name == "too_slow") case_unreachable(name, 0, 0.88);
