@@ -12,6 +12,8 @@ LOCK_ERROR = 20e-12  # s
 HELD_CYCLES = 200  # least cycles within LOCK_ERROR at the end of a run
 SETTLED_CYCLES = 100
 
+_cpu = [0.0]
+
 
 class ModelError(ValueError):
     """A model run whose end state cannot give the loop figures."""
@@ -60,12 +62,17 @@ def settled(cycles, nsel):
                  float(np.mean([cycle.vd_v for cycle in last])), {})
 
 
+def cpu_seconds():
+    return _cpu[0]
+
+
 def run(folder, params_path, nsel, cycles):
     """The model's cold start from reset at one rate, through the real logic."""
     try:
         result = icarus.run("cold_start", params_path, Path(folder) / f"cold_start_nsel{nsel}", cycles, nsel=nsel)
     except icarus.IcarusError as error:
         raise ModelError(str(error)) from None
+    _cpu[0] += result.cpu_seconds
     start = settled(result.log.cycles, nsel)
     start.figures = result.log.figures
     return start
