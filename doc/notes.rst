@@ -1052,7 +1052,10 @@ reads static phase at code 16 and at that code from the net pump charge per
 cycle (the design review, DR-24 and DR-31). The figures in this section come
 from bench ``loop`` on the schematic, run one corner at a time with three
 ngspice processes on a machine that other runs shared (load average 4 to 5
-on 8 cores). Every run wrote its records on commit ca1585d.
+on 8 cores). The typical and slow runs are on commit e99aa5e, whose trim
+reads between a Vd = 0 window and one forced window (section 16). The fast
+run is on commit ca1585d, before that trim, which chose the same code 11
+there.
 
 The following table gives each corner's figures.
 
@@ -1060,39 +1063,41 @@ The following table gives each corner's figures.
    figure                              typical  slow     fast
    ==================================  =======  =======  =======
    band                                4        1        13
-   trimmed code                        10       10       11
-   pull-in (cycles)                    366      616      156
-   model within 20 ps after (cycles)   314      541      123
-   settle_lock (ps)                    13.87    12.25    14.65
-   lock (ps)                           6.30     12.25    14.65
-   static phase, code 16 (ps)          -0.314   -0.263   -0.192
-   static phase, trimmed code (ps)     -0.317   -0.175   -0.168
+   trimmed code                        9        11       11
+   pull-in (cycles)                    372      607      156
+   model within 20 ps after (cycles)   320      533      123
+   settle_lock (ps)                    13.94    12.38    14.65
+   lock (ps)                           10.25    12.38    14.65
+   static phase, code 16 (ps)          -0.314   -0.255   -0.192
+   static phase, trimmed code (ps)     -0.299   -0.209   -0.168
    charge slope / Icp, code 16         1.05     1.05     1.05
-   charge slope / Icp, trimmed code    1.09     1.08     1.09
-   transistor lock point (mV)          -46.02   +151.42  +10.56
+   charge slope / Icp, trimmed code    1.09     1.07     1.09
+   transistor lock point (mV)          -45.90   +151.45  +10.56
    local gain there (GHz/V)            1.835    1.039    2.061
-   lock-point bandwidth (MHz)          8.09     6.16     7.91
-   lock-point peaking (dB)             0.78     0.74     1.09
-   phase step match (%)                12.05    8.09     3.84
-   frequency step match (%)            12.05    7.65     3.84
+   lock-point bandwidth (MHz)          7.21     6.85     7.91
+   lock-point peaking (dB)             0.84     0.69     1.09
+   phase step match (%)                12.85    9.89     3.84
+   frequency step match (%)            12.85    6.70     3.84
+   power (mW)                          5.49
    ==================================  =======  =======  =======
 
 The lock point is the whole run's control over its last 20 cycles at
 typical and the ten cycles' calibrated control at slow and fast. Its local
 gain is the least-squares slope of the ring rows within 50 mV of it, and
 rows are added 40 mV either side where the fit holds none. Every corner
-meets the project rows of 6 to 10 MHz and at most 1.5 dB, and slow keeps
-0.16 MHz above the floor.
+meets the project rows of 6 to 10 MHz and at most 1.5 dB. On commit
+ca1585d, where the trim chose code 10 at slow and typical, slow read
+6.16 MHz and 0.74 dB, and typical 8.09 MHz and 0.78 dB.
 
 18.1 Static-phase starts landed late
    The first two starts of each code are asked at -3 and +3 ps, but their
-   first errors came 29.5 ps later at slow and 16.9 ps later at typical,
-   because the ring drifts while the op-amp settles from the start point.
-   Both starts then lie on the positive side of the balance. The bench runs
-   two more starts either side of the zero of the line through the first
-   two, each moved back by their mean drift, and reads the pair that
-   brackets the zero. At slow and code 10 they came to -3.1 and +2.0 ps.
-   The extra runs take 20 to 60 s each beside the pull-in.
+   first errors came 29.5 ps later at slow, 16.9 ps later at typical and
+   13.4 ps later at fast, because the ring drifts while the op-amp settles
+   from the start point. Both starts then lie on the positive side of the
+   balance. The bench runs two more starts either side of the zero of the
+   line through the first two, each moved back by their mean drift, and
+   reads the pair that brackets the zero. At slow and code 11 they came to
+   -3.4 and +1.8 ps. The extra runs take 20 to 60 s each beside the pull-in.
 
 18.2 Known answer of the static-phase reading
    The case file ``tests/cases/static_phase.txt`` (written by
@@ -1107,35 +1112,37 @@ meets the project rows of 6 to 10 MHz and at most 1.5 dB, and slow keeps
 
 18.3 Run time at the trimmed code
    The loop's slow tail grows as the pump current falls, so the pull-in at
-   the trimmed code is longer than at code 16: 366 cycles at typical against
-   331, 616 at slow against 568 and 156 at fast against 136. The table
-   below gives each corner's times in seconds from the runs above. The
+   the trimmed code is longer than the 331, 568 and 136 cycles at code 16
+   (typical, slow and fast). The table below gives the times in seconds of
+   the runs above and of the earlier runs on commit ca1585d at code 10. The
    segments from lock (a start run, both steps and four static-phase starts)
    run one at a time after the fit, which ends with the PFD's rounds.
 
-   ==========  =====  =====  ========  ============  ===========  ===========
-   corner      bench  bench  pull-in   pull-in wall  transistor   segments
-               wall   CPU    start     (s a cycle)   cycles end   from lock
-                                                                  end
-   ==========  =====  =====  ========  ============  ===========  ===========
-   typical     1098   3047   165       895 (2.44)    853          1044
-   slow        1407   2781   153       1253 (2.03)   506          872
-   fast        1000   2040   136       369 (2.36)    512          1000
-   ==========  =====  =====  ========  ============  ===========  ===========
+   =======  ====  =======  =====  =====  =======  ============  ==========  =========
+   corner   code  pull-in  bench  bench  pull-in  pull-in wall  transistor  segments
+                  cycles   wall   CPU    start    (s a cycle)   cycles end  from lock
+                                                                            end
+   =======  ====  =======  =====  =====  =======  ============  ==========  =========
+   typical  9     372      1101   3073   166      894 (2.40)    885         1039
+   typical  10    366      1098   3047   165      895 (2.44)    853         1044
+   slow     11    607      1387   2705   145      1239 (2.04)   467         837
+   slow     10    616      1407   2781   153      1253 (2.03)   506         872
+   fast     11    156      1000   2040   136      369 (2.36)    512         1000
+   =======  ====  =======  =====  =====  =======  ============  ==========  =========
 
    At slow the pull-in sets the wall time. It starts beside the PFD's
    rounds, as soon as the block fits and ring rows give its code and
    length, and every other run fits on the other two processes beside it.
-   The bench took 23.5 minutes against the 30 allowed a corner, so it was
-   neither shortened nor split. At typical the pull-in and the segments
-   from lock end within 53 s of each other, and at fast the segments from
-   lock set the time, 500 s after the pull-in ends. The whole transistor
-   run at typical (40 cycles, 729 s) starts at once from the committed
-   parameter file's band, control and code, and the corner's own fit agreed
-   with them, so it was not run again.
+   The bench took 23.1 minutes at code 11 and 23.5 minutes at code 10
+   against the 30 allowed a corner, so it was neither shortened nor split.
+   At typical the pull-in and the segments from lock end close together,
+   and at fast the segments from lock set the time, 500 s after the pull-in
+   ends. The whole transistor run at typical (40 cycles) starts at once from
+   the committed parameter file's band, control and code, and the corner's
+   own fit agreed with them, so it was not run again.
 
-   A pull-in cycle took 2.0 to 2.4 s here. At 2.7 s a cycle the 616 cycles,
-   started at 153 s, would end at the 30 minutes. The loop bench at slow
+   A pull-in cycle took 2.0 to 2.4 s here. At 2.7 s a cycle the 607 cycles,
+   started at 145 s, would end at the 30 minutes. The loop bench at slow
    took 2020 s in the loaded sign-off run on commit 6bd209f (code 16, 568
    cycles started after the fits). ``make test`` was not run at the trimmed
    code (pending row ``loop_run_time``).
