@@ -2,10 +2,11 @@
 # test_osc.py: band figures and printed-figure parsing on known tables
 # ==============================================================================
 import math
+import re
 
 import pytest
 
-from rouleau import deck, osc, tuning
+from rouleau import deck, loop, model, osc, tuning
 
 
 def table_of(base=4.6, step=0.06, gain=0.4):
@@ -162,3 +163,37 @@ def test_body_drops_title_and_end(tmp_path):
     assert "title line" not in text and ".end\n" not in text + "\n" and "\nop\n" not in text
     assert str((tmp_path / "../spice/x.sp").resolve()) in text
     assert text.strip().endswith(".endc") and ".param band=3" in text
+
+
+# ==============================================================================
+# the ring as the loop deck has it
+# ==============================================================================
+def bank_starts(path, prefix):
+    """{(stage, half, bit): expression} of the .ic lines on the ring's bank nodes."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(rf"\.ic v\({re.escape(prefix)}xstage(\d)\.(xpos|xneg)\.bank(\d)\)=\{{(.+)\}}$", line.strip())
+        if match:
+            found[int(match[1]), match[2], int(match[3])] = match[4]
+    return found
+
+
+def test_ring_bench_carries_the_loop_wire_load():
+    option = re.search(r"(?m)^\.option cshunt=(\S+)$", tuning.DECK.read_text())
+    assert option and f".option cshunt={option[1]}" == loop.WIRE
+
+
+def test_ring_bench_steps_as_the_loop_deck():
+    line = re.search(r"(?m)^\.tran 1p \S+ 0 (\d+(?:\.\d+)?)p$", tuning.DECK.read_text())
+    assert line and float(line[1]) * 1e-12 == pytest.approx(loop.MAX_STEP)
+    fit = re.search(r"(?m)^tran 1p \S+ 0 (\d+(?:\.\d+)?)p$", model.RING_CONTROL)
+    assert fit and fit[1] == line[1]
+
+
+def test_open_bank_branches_start_at_rest():
+    starts = bank_starts(tuning.DECK, "xring.")
+    assert len(starts) == 32
+    for band in range(16):
+        for (stage, half, bit), expression in starts.items():
+            value = eval(expression, {"floor": math.floor, "vdd": 1.0, "band": band})
+            assert value == pytest.approx(0.0 if band >> bit & 1 else 0.42), (band, stage, half, bit)
