@@ -1299,6 +1299,12 @@ ca1585d, where the trim chose code 10 at slow and typical, slow read
    the committed parameter file's band, control and code, and the corner's
    own fit agreed with them, so it was not run again.
 
+   On commit feef00b, whose ring rows carry the loop's wire stand-in and
+   2 ps steps (section 17), slow locks at +145.72 mV at code 11, and its
+   613-cycle pull-in started at 102 s and took 1023 s, so the bench took
+   1125 s wall and 2275 s of CPU (lock-point bandwidth
+   7.10 MHz, peaking 0.67 dB).
+
    A pull-in cycle took 2.0 to 2.4 s here. At 2.7 s a cycle the 607 cycles,
    started at 145 s, would end at the 30 minutes. The loop bench at slow
    took 2020 s in the loaded sign-off run on commit 6bd209f (code 16, 568
