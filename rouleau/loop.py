@@ -13,6 +13,7 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
 RATIO = 8
 REFERENCE = 400e6  # Hz, as the deck's fref
 TARGET = RATIO * REFERENCE  # Hz
+DEFAULT_CODE = 16  # the pump's code before trim
 SOURCE_MIDPOINT = 5e-12  # s, from a pulse source's delay to the middle of its 10 ps edge
 FREE_DELAY = 1e-9  # s, the reference source's delay in the free runs
 PHASE_START = 100e-12  # s, the reference leads the first settled feedback edge by this
@@ -151,11 +152,12 @@ def fit_oscillator(context):
     return band, vd, gain * 1e9
 
 
-def free_run(runs, band, vd, name):
-    """The whole loop with the PFD held off from control vd: (frequency, control, feedback edges,
-    reference delay) as free_run_figures reads them."""
+def free_run(runs, band, code, vd, name):
+    """The whole loop with the PFD held off from control vd, the pump at code: (frequency, control,
+    feedback edges, reference delay) as free_run_figures reads them."""
     stop = CALIBRATION["stop"]
-    data = runs.run(name, {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}, stop)
+    params = {"band": band, "code": code, "vd0": f"{vd:.6f}", "pfd_on": 0, "tref": f"{FREE_DELAY:g}"}
+    data = runs.run(name, params, stop)
     return free_run_figures(data, runs.context.vdd, stop, name)
 
 
@@ -193,9 +195,10 @@ def first_reference(fb, period=1 / REFERENCE):
     return first
 
 
-def calibrate(runs, band, vd, gain):
-    """Move the start control until the ring in the loop runs at the target: (start control, window
-    control, relative error, feedback edges, reference delay, frequency) of the best free run.
+def calibrate(runs, band, code, vd, gain):
+    """Move the start control until the ring in the loop runs at the target, the pump at code:
+    (start control, window control, relative error, feedback edges, reference delay, frequency) of
+    the best free run.
 
     The first step uses the oscillator bench's gain; later steps use the gain seen between the
     window controls of the last two runs, since the ring inside the loop carries other loads and
@@ -203,7 +206,7 @@ def calibrate(runs, band, vd, gain):
     """
     points, best = [], None
     for attempt in range(CALIBRATION["runs"]):
-        frequency, control, fb, ref_delay = free_run(runs, band, vd, f"free{attempt}")
+        frequency, control, fb, ref_delay = free_run(runs, band, code, vd, f"free{attempt}")
         error = frequency / TARGET - 1
         print(f"free run {attempt}: vd {control * 1e3:.3f} mV, {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm, "
               f"started at {vd * 1e3:.3f} mV")
@@ -219,26 +222,31 @@ def calibrate(runs, band, vd, gain):
     return best
 
 
-def transistor_run(context, band, vd, gain, cycles, name="loop"):
-    """The whole transistor loop from calibrated frequency lock with a PHASE_START error: (figures,
-    data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock error or power."""
+def transistor_run(context, band, code, vd, gain, cycles, name="loop"):
+    """The whole transistor loop from calibrated frequency lock with a PHASE_START error, the pump
+    at code: (figures, data, free-run frequency in Hz). Runs of under LOCK_CYCLES give no lock
+    error or power."""
     runs = LoopRuns(context)
-    vd, control, error, fb, ref_delay, frequency = calibrate(runs, band, vd, gain)
+    vd, control, error, fb, ref_delay, frequency = calibrate(runs, band, code, vd, gain)
     first = first_reference(fb)
     tref = first - ref_delay - SOURCE_MIDPOINT
     stop = first + (cycles + 0.6) / REFERENCE
-    params = {"band": band, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
+    params = {"band": band, "code": code, "vd0": f"{vd:.6f}", "pfd_on": 1, "tref": f"{tref:.6e}"}
     data = runs.run(name, params, stop)
     figures = analyse(data, RATIO, context.vdd, lock_cycles=LOCK_CYCLES if cycles >= LOCK_CYCLES else None)
-    figures.update({"band": band, "vd0_mv": vd * 1e3, "vd_free_mv": control * 1e3, "calibration_ppm": error * 1e6,
+    figures.update({"band": band, "icp": code, "vd0_mv": vd * 1e3, "vd_free_mv": control * 1e3,
+                    "calibration_ppm": error * 1e6,
                     "steps": len(data["time"])})
     return figures, data, frequency
 
 
 def whole(context, cycles=REFERENCE_CYCLES):
+    from .model import commit
+
+    print(f"run: bench loop_whole at corner {context.corner} on commit {commit()} (schematic)")
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
-    figures, data, _ = transistor_run(context, band, vd, gain, cycles)
+    figures, data, _ = transistor_run(context, band, DEFAULT_CODE, vd, gain, cycles)
     figures.update({"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9, "loop_steps": figures.pop("steps"),
                     "bench_cpu_s": context.cpu_seconds})
     return figures

@@ -205,7 +205,7 @@ class FakeLoop:
 
 def test_calibration_keeps_the_start_and_window_controls():
     runs = FakeLoop()
-    start, control, error, _, _, frequency = loop.calibrate(runs, 1, 0.1382, 1.06e9)
+    start, control, error, _, _, frequency = loop.calibrate(runs, 1, 11, 0.1382, 1.06e9)
     assert abs(error) < loop.CALIBRATION["tolerance"]
     assert control == pytest.approx(0.148, abs=0.1e-3)
     assert start - control == pytest.approx(0.0037, abs=1e-6)
