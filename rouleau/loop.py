@@ -10,6 +10,7 @@ from . import deck, edges, ngspice, osc, phase, raw, tuning
 from .raw import vector
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 RATIO = 8
 REFERENCE = 400e6  # Hz, as the deck's fref
 TARGET = RATIO * REFERENCE  # Hz
@@ -246,7 +247,14 @@ def whole(context, cycles=REFERENCE_CYCLES):
     print(f"run: bench loop_whole at corner {context.corner} on commit {commit()} (schematic)")
     band, vd, gain = fit_oscillator(context)
     print(f"oscillator fit: band {band}, vd {vd * 1e3:.2f} mV, kvco {gain / 1e9:.3f} GHz/V")
-    figures, data, _ = transistor_run(context, band, DEFAULT_CODE, vd, gain, cycles)
+
+    # pump code of the model's cold start at N = 8 from the corner's committed case file
+    from .coldstart import trimmed_code
+    params_path = CASES / f"{context.corner}.params"
+    trim = trimmed_code(context.folder, params_path, nsel=1)
+    print(f"trim with {params_path.name}: code {trim.icp} in band {trim.band}, read at cycle {trim.cycle} "
+          "of the model's cold start")
+    figures, data, _ = transistor_run(context, band, trim.icp, vd, gain, cycles)
     figures.update({"fit_vd_mv": vd * 1e3, "kvco_fit_ghz_per_v": gain / 1e9, "loop_steps": figures.pop("steps"),
                     "bench_cpu_s": context.cpu_seconds})
     return figures
