@@ -61,7 +61,7 @@ def _ring_runs(context, periods, threads, common=None):
             stop = (0.35e-9 + (RISES - 0.5) * periods[band, vd]) * 1.5 ** attempt
             control = RING_CONTROL.format(stop=stop, name=name)
             runs.append((name, deck.body(BENCHES / "ring_tran.sp", tuning.ring_params(band, vd, common), control)))
-        context.run_many(runs, threads)
+        tuning.ring_logs(context, runs, threads, printed=None)
         short = []
         for (band, vd), (name, _) in zip(todo, runs):
             rises = _spine_rises(context.folder / f"{name}.txt", context.vdd)

@@ -121,13 +121,14 @@ def ring_params(band, vd, common=None):
     return params
 
 
-def ring_logs(context, runs, threads=1):
+def ring_logs(context, runs, threads=1, printed="freq_ghz"):
     """Logs of ring bench runs (name, body), side by side.
 
     At fast the transient's first point fails now and then at one control and converges a few
     microvolts away ("Timestep too small" at the initial timepoint). Such a run is run once more
     with the kick at RETRY_KICK, which leaves the frequency unchanged to 1 ppm. Every other failure
-    stands.
+    stands: a run that prints no figure named printed, or, where printed is None, whose log holds
+    an error.
     """
     try:
         return context.run_many(runs, threads)
@@ -139,7 +140,7 @@ def ring_logs(context, runs, threads=1):
         text = path.read_text(errors="replace") if path.is_file() else ""
         if re.search(r"(?i)timestep too small; initial timepoint", text):
             again.append(len(logs))
-        elif not re.search(r"(?m)^\s*freq_ghz\s*=\s*\S", text):
+        elif printed and not re.search(rf"(?m)^\s*{printed}\s*=\s*\S", text):
             raise failed
         else:
             ngspice.check(text, 0, path)
