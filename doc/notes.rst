@@ -1574,5 +1574,10 @@ ca1585d, where the trim chose code 10 at slow and typical, slow read
    3.7 ms a step, so the whole deck needs about 57 minutes. In that scratch
    run the ring swung 0.69 V, xp and xn spiked 72.8 and 73.3 mV from vcm at
    the pump edges, and the held levels sat 6.2 mV from vcm, close to the
-   figures of pending row ``dr6_pulse_train``. The bench's own figures with
-   the ring are pending (row ``bench_loads``).
+   figures of pending row ``dr6_pulse_train``.
+
+   With steps of at most 2 ps, as in the loop deck, and an hour's time-out,
+   ``filter_preset`` at slow ran in 1472 s of CPU (schematic, commit
+   f0bc373). The ring swung 0.69 V, xp and xn spiked 71.8 mV from vcm at the
+   pump edges, the held levels sat 6.3 mV from vcm, and the output common
+   mode stayed within 6.2 mV of vcm. Typical and fast were not run.
