@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from rouleau import compare
+from rouleau import compare, model, params
 from rouleau.compare import CompareError
 
 LOG = """run: bench loop_whole at corner typical on commit 240fe75 (schematic)
@@ -103,12 +103,13 @@ def test_missing_free_run_fails():
 # reference frequency step in the model run
 # ------------------------------------------------------------------------------
 TYPICAL = compare.icarus.ROOT / "tests" / "cases" / "typical.params"
-START = dict(nsel=1, band=4, icp=16, vd="-0.047749")
+LOCK_VD = model.control_for(params.read(TYPICAL)[1], 4, 3.2e9)  # 3.2 GHz in band 4 on the case file's rows
+START = dict(nsel=1, band=4, icp=16, vd=f"{LOCK_VD:.6f}")
 
 
 def test_no_step_keeps_the_plain_run(tmp_path):
     plain = compare.icarus.run("from_state", TYPICAL, tmp_path / "plain", 30, phase="99.2e-12", **START)
-    stepped = compare.model_errors(TYPICAL, tmp_path / "zero", 30, 4, 16, -0.047749, 99.2e-12, fstep=0.0)
+    stepped = compare.model_errors(TYPICAL, tmp_path / "zero", 30, 4, 16, float(START["vd"]), 99.2e-12, fstep=0.0)
     assert stepped == [cycle.err_s for cycle in plain.log.cycles]
 
 
