@@ -29,15 +29,15 @@ Rb00   b0    0     {band-2*floor(band/2) > 0.5 ? 1g : 1}
 * loop gain inside the filter
 * ---------------------------------------------------------------------------
 * The pump pins are left open, as the pump's outputs are. The loop is
-* broken at the op-amp's inputs by the filter's own probes: a series
-* voltage in one run and a current into the summing nodes in the other
+* broken at the op-amp's outputs by the filter's own probes: a series
+* voltage in one run and a current into the op-amp's outputs in the other
 * (Middlebrook's double injection, in Tian's two-run form).
 Iinp   0     xp    dc 0
 Iinn   xn    0     dc 0
 Xlg    xp    xn    preset vcm   vbn   lgf   lgs   vdda  0     filter
 Xrlg   lgf   lgs   b3 b2 b1 b0 lg0 lg1 lg2 lg3 lg4 lg5 lg6 lg7 vdr 0 ring
-Ijp    0     xlg.sp  dc 0 ac 0
-Ijn    xlg.sn  0     dc 0 ac 0
+Ijp    0     xlg.fsto  dc 0 ac 0
+Ijn    xlg.slwo  0     dc 0 ac 0
 
 * differential drive of the bare op-amps
 Vin    vin   0     dc 0 ac 1
@@ -110,27 +110,29 @@ echo "power_uw = $&power_uw"
 * ---------------------------------------------------------------------------
 * double injection
 * ---------------------------------------------------------------------------
-* Voltage run: ap - sp = +0.5 and an - sn = -0.5. The op-amp's gain in the
-* filter is its output over the input difference, Tv the return over it.
-alter @v.xlg.vlpp[acmag] = 0.5
-alter @v.xlg.vlpn[acmag] = -0.5
+* Voltage run: fst - fsto = +0.5 and slw - slwo = -0.5, so Tv is the return
+* at the op-amp's outputs over the drive at the filter's. The op-amp's own
+* gain is read on the open-loop copy with the ring as its load, because
+* behind a probe at the outputs it carries the output impedance's share.
+alter @v.xlg.vlpp[acmag] = -0.5
+alter @v.xlg.vlpn[acmag] = 0.5
 ac dec 40 1k 20G
-let gate = v(xlg.ap)-v(xlg.an)
-let aol = (v(lgf)-v(lgs))/gate
-let tv = -(v(xlg.sp)-v(xlg.sn))/gate
+let drive = v(lgf)-v(lgs)
+let aol = (v(olop)-v(olon))/(v(dp)-v(dn))
+let tv = -(v(xlg.fsto)-v(xlg.slwo))/drive
 let asw_db = db(v(swop)-v(swon))
 let swing_gain_db = asw_db[0]
 setplot const
 alter @v.xlg.vlpp[acmag] = 0
 alter @v.xlg.vlpn[acmag] = 0
 
-* Current run: 0.5 into sp and out of sn. The probes carry the share that
-* reaches the gates, from s to a; the rest goes into the network.
+* Current run: 0.5 into fsto and out of slwo. The probes carry the share
+* that reaches the network and the ring; the rest goes into the op-amp.
 alter ijp acmag = 0.5
 alter ijn acmag = 0.5
 ac dec 40 1k 20G
-let igate = -i(v.xlg.vlpp)+i(v.xlg.vlpn)
-let ti = (1-igate)/igate
+let iload = -i(v.xlg.vlpn)+i(v.xlg.vlpp)
+let ti = (1-iload)/iload
 let tv = ac1.tv
 let aol = ac1.aol
 let tlg = (tv*ti-1)/(tv+ti+2)

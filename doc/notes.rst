@@ -1581,3 +1581,32 @@ ca1585d, where the trim chose code 10 at slow and typical, slow read
    f0bc373). The ring swung 0.69 V, xp and xn spiked 71.8 mV from vcm at the
    pump edges, the held levels sat 6.3 mV from vcm, and the output common
    mode stayed within 6.2 mV of vcm. Typical and fast were not run.
+
+19.6 Probes at the op-amp's inputs stopped the settling run
+   The loop probes that bench ``opamp_ac`` injects through were first placed
+   in series with the op-amp's inputs, where their branch carries only gate
+   current. The settling run's pull-in at fast then stopped 3.66 ns in with
+   a time step too small at the probe's branch (bench ``loop``, fast,
+   commit dc851d0, schematic), and the same deck with the op-amp tied
+   straight to the summing nodes ran on. The probes now sit in series with
+   the op-amp's outputs, where the branch carries the output current, and
+   the deck ran past that point. The bench measures the same loop there:
+   its phase margin read 77.958, 70.033 and 58.730 deg at slow, typical and
+   fast against 77.958, 70.032 and 58.731 deg with the probes at the inputs.
+   The op-amp's own gain is read on the open-loop copy with the ring as its
+   load, because behind a probe at the outputs the ratio of output to input
+   carries the output impedance's share.
+
+19.7 The op-amp's margin with the filter netlist at fast
+   With the filter netlist in place of the network drawn in the bench, the
+   phase margin of the op-amp's loop in the filter read 58.73 deg at fast,
+   below the 60 deg row, where the drawn network had given 71.0 deg (bench
+   ``opamp_ac``, commit dc851d0 and the drawn network on commit 2fb9bbe,
+   schematic). The drawn network had no preset switches, whose 64-fin
+   devices sit on each summing node and each C2 node, and fewer fins raised
+   the margin, so their capacitance at the op-amp's inputs is the likely
+   cause. One attempt was run: 16 fins a switch read 60.35 deg, too little
+   margin, with four times the switch's share of R3 while the trim runs;
+   32 fins stopped at the operating point. The row stays unmet (pending row
+   ``pll:spec:opamp_phase_margin``), and the mend belongs with the op-amp's
+   compensation and the switch sizes together.

@@ -26,12 +26,14 @@ C2p    mp    sp    {18.4p*cscale}
 R3n    fst   mn    {12.6k*rscale}
 C2n    mn    sn    {18.4p*cscale}
 
-Xamp   an    ap    slw   fst   vcm   vbn   vdd   vss   opamp
+Xamp   sn    sp    slwo  fsto  vcm   vbn   vdd   vss   opamp
 
-* Loop probes at the op-amp's inputs: shorts in every analysis, and the
-* series injection of bench opamp_ac's loop gain.
-Vlpp   ap    sp    0
-Vlpn   an    sn    0
+* Loop probes at the op-amp's outputs: shorts in every analysis, and the
+* series injection of bench opamp_ac's loop gain. At the inputs their branch
+* carried only gate current, and the transient stopped on it (time step too
+* small in the settling deck at fast).
+Vlpp   slw   slwo  0
+Vlpn   fst   fsto  0
 
 * ---------------------------------------------------------------------------
 * preset
