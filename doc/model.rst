@@ -425,66 +425,74 @@ compliance.
    reference period, so the printed figure is Gardner's.
 
 8.3 Results
-   Bench ``model`` was run at each corner on commit 3db7226 with the
-   schematic blocks (``signoff sim signoff/pll.toml model --corner C``).
-   Every figure below is from the model fitted at that corner, at the code
-   that the trim chose, and every row is met at every corner. The results
-   are given in the following table, where Lock is the lock time, BW the
-   closed-loop bandwidth, PM the phase margin, K tau2 the ratio to Gardner's
-   bound, Sampled the ratio of the sampled loop with both poles, and Vd and
-   Kvco the lock point and the ring's local gain there.
+   Bench ``model`` was run at each corner with the schematic blocks
+   (``signoff sim signoff/pll.toml model --corner C``), on commit 8bcea2c at
+   slow, 903f0d1 at typical and e2ccc19 at fast, which hold the same blocks
+   and fits. Every figure below is from the model fitted at that corner, at
+   the code that the trim chose, and every row is met at every corner. The
+   results are given in the following table, where Lock is the lock time, BW
+   the closed-loop bandwidth, PM the phase margin, K tau2 the ratio to
+   Gardner's bound, Sampled the ratio of the sampled loop with both poles,
+   and Vd and Kvco the lock point and the ring's local gain there.
 
    =======  =  ====  ====  =======  ====  ======  =======  ====  ===  ======  =====
    Corner   N  Lock  BW    Peaking  PM    K tau2  Sampled  Band  icp  Vd      Kvco
                us    MHz   dB       deg   ratio   ratio               mV      GHz/V
    =======  =  ====  ====  =======  ====  ======  =======  ====  ===  ======  =====
-   typical  7  5.63  8.04  0.78     71.0  0.0459  0.0092   6     10   -38.9   1.60
-   typical  8  5.68  8.08  0.78     71.0  0.0461  0.0093   4     10   -47.8   1.83
-   typical  9  5.67  8.14  0.78     71.0  0.0464  0.0093   3     11   +25.9   1.89
-   slow     7  6.20  7.31  0.66     69.2  0.0403  0.0156   2     10   +89.2   1.06
-   slow     8  6.30  6.51  0.71     70.0  0.0363  0.0141   1     10   +138.2  1.09
-   slow     9  6.26  6.72  0.70     69.8  0.0374  0.0145   0     10   +118.1  1.26
-   fast     7  5.08  7.19  1.17     71.4  0.0419  0.0123   15    10   -84.3   1.80
-   fast     8  5.24  7.91  1.09     71.7  0.0462  0.0136   13    11   +10.9   2.06
-   fast     9  5.28  7.86  1.09     71.6  0.0459  0.0135   10    11   +15.7   2.30
+   typical  7  5.65  7.22  0.84     71.4  0.0415  0.0084   6     9    -37.9   1.59
+   typical  8  5.68  7.25  0.84     71.4  0.0417  0.0084   4     9    -45.9   1.83
+   typical  9  5.68  8.15  0.77     71.0  0.0464  0.0093   3     11   +27.9   1.88
+   slow     7  6.22  7.35  0.66     69.1  0.0405  0.0157   2     10   +97.7   1.04
+   slow     8  6.29  7.23  0.66     69.3  0.0399  0.0154   1     11   +148.6  1.07
+   slow     9  6.26  7.46  0.65     69.0  0.0410  0.0159   0     11   +130.7  1.24
+   fast     7  5.08  7.27  1.16     71.4  0.0424  0.0125   15    10   -84.0   1.81
+   fast     8  5.24  7.98  1.08     71.7  0.0466  0.0137   13    11   +10.8   2.07
+   fast     9  5.29  7.91  1.09     71.7  0.0462  0.0136   10    11   +15.9   2.31
    =======  =  ====  ====  =======  ====  ======  =======  ====  ===  ======  =====
 
-   The ring's local gain at the lock points ranges over 1.60 to 1.89 GHz/V
-   at typical, 1.06 to 1.26 GHz/V at slow and 1.80 to 2.30 GHz/V at fast. The
-   fitted parameter files are ``tests/cases/typical.params``, ``slow.params``
-   and ``fast.params``. With one ngspice run at a time the bench took
-   931 s of CPU at typical, 1104 s at slow and 927 s at fast, of which the
-   cold starts took about 2 s each. Its ngspice runs can go three side by
-   side (ROULEAU_THREADS, default 3). The trim leaves fu within 4.5 to 5.9 MHz.
+   The bandwidth at the lock point lies within 7.22 to 8.15 MHz over the
+   nine cases, inside the 6.6 to 9.0 MHz that the trim aims at. The ring's
+   local gain at the lock points ranges over 1.59 to 1.88 GHz/V at typical,
+   1.04 to 1.24 GHz/V at slow and 1.81 to 2.31 GHz/V at fast. The ring rows
+   are run with the controls about the common mode that the bias, the idle
+   pump and the filter set at each Vd, as in the oscillator bench. These
+   runs wrote ``tests/cases/typical.params``, ``slow.params`` and
+   ``fast.params``. With three ngspice runs side by side (ROULEAU_THREADS,
+   default 3) the bench took 612 s of CPU at typical, 578 s at slow and
+   692 s at fast, of which the cold starts took about 2 s each.
 
 8.4 Model against transistors
    ``make loop_whole CORNER=C`` runs the whole transistor loop from
-   calibrated lock and then ``make compare``, which starts the model from the
-   state of that run (band, code 16, control and the first phase error,
-   N = 8) with the corner's fitted parameters, and writes both phase errors
+   calibrated lock, at the code that the model's cold start at N = 8 chose
+   from the corner's case file, and then ``make compare``, which starts the
+   model from the state of that run (band, code, control and the first phase
+   error, N = 8) with the corner's case file, and writes both phase errors
    cycle by cycle to ``doc/records/model_vs_loop-C.txt``. The model is run
-   twice, from the transistor run's control (same_vd) and from the control at
-   which the model's ring runs at the transistor ring's last free-run
-   frequency (same_f). The runs are named in the first line of each
-   record (loop bench on commit 215288c at typical, ``make loop_whole`` on
-   commit 491f237 at slow and fast, the same circuits). The largest differences over the 41 cycles are given in the
-   following table.
+   twice, from the control of the transistor run's free run averaged over
+   its window (same_vd) and from the control at which the model's ring runs
+   at the transistor ring's last free-run frequency (same_f). The runs are
+   named in the first line of each record. The whole runs at slow and
+   fast are ``make loop_whole`` on commit dc851d0, both at code 11, and the
+   largest differences over their 41 cycles are given in the following
+   table.
 
    =======  =======  =========  ==========  =========  =========
    Corner   Control  same_f     Largest     Largest    Last 20
             mV       offset mV  same_vd ps  same_f ps  same_f ps
    =======  =======  =========  ==========  =========  =========
-   typical  -46.8    -1.0       12.9        3.9        2.7
-   slow     +151.6   -13.3      89.9        8.4        8.4
-   fast     +10.6    +0.3       3.0         1.7        1.0
+   slow     +148.1   +0.4       19.7        15.9       15.9
+   fast     +10.5    +0.3       4.2         1.5        0.6
    =======  =======  =========  ==========  =========  =========
 
-   At slow the ring inside the whole loop needs 13.4 mV more control for
-   3.2 GHz than the ring bench gives (151.6 mV against 138.2 mV, the loop
-   bench's free runs against its own oscillator fit), so the model started
-   at the loop's control runs 0.44 % fast and drifts by about 12 ps a cycle.
-   From the same frequency the model stays within 8.4 ps of the transistor
-   loop. The cause of the offset at slow is not known yet.
+   The ring's offset at slow is gone: the model's ring runs at the
+   transistor ring's frequency 0.4 mV from the transistor run's control,
+   where 13.3 mV lay at code 16 before the ring bench took the loop's wire
+   load, bank start and common mode (the design notes, section 17). At
+   slow and code 11 the transistor loop pulls in faster than the model from
+   the first cycles: it crosses zero near cycle 20 and reaches -21.8 ps at
+   cycle 40, where the model started at the same frequency reaches -6.0 ps.
+   The cause is not known yet (pending row ``model_vs_loop_slow``). The
+   judged lock row at slow is read on the settling run (section 8.5).
 
 8.5 Step responses
    Bench ``loop`` sets the model beside the transistors on a 100 ps phase
