@@ -329,3 +329,224 @@ marked as from the model.
        limit never raises wide) to 50 ps (half the 100 ps start error of a
        frequency-locked loop, so that wide flags it): 30, 45 and 25 ps at
        typical, slow and fast, both sides (commit 2218292).
+
+Review of the logic and the model
+---------------------------------
+
+The controller, the real-number model and the two-run loop bench (commit
+89280dc) were read from their sources and run: a fresh sign-off run, the
+model from the start states of three transistor runs it was never fitted to,
+60 seeded cases of the logic around the model, and a recomputation of
+bandwidth, peaking and K tau2 from the netlist values. The model held against
+the transistor runs (the pull-in's tail decays with 309 ns in both, gain
+within 3.5 %, zero within 0.4 %), and every reference-stop, rate-change and
+slip case passed. The findings and what now covers them are given in the
+following table. Figures are from schematic runs unless marked as from the
+model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-22
+     - serious
+     - The configuration crossed to the reference domain on a toggle handshake
+       whose two sides were reset apart. An rst_n pulse in the middle of a
+       search after an even number of copies relocked the loop at N = 8 while
+       RATE read N = 9, a presetn pulse while locked left RATE at N = 8 with
+       the loop at N = 9, and after an odd number of copies a bus reset alone
+       dropped lock and relocked.
+     - Both sides of both handshakes are reset while either reset is low. The
+       first copy after rst_n sets the counts without a relock command, and
+       after presetn the bus side takes back the reference side's settings from
+       the first status copy. The configuration and status words are packed
+       structs of one package, with the default codes defined once.
+     - Bench ``logic`` (model, slow and fast): rst_n pulses mid-search after
+       odd and even numbers of copies, presetn pulses while locked and during a
+       search. At the end the divider's ratio equals RATE, the codes are those
+       of the undisturbed run and a bus reset alone leaves lock up.
+   * - DR-23
+     - serious
+     - TRIM and the code overrides were taken into the sequencer on every
+       configuration copy. TRIM = 22 written in the second search window ended
+       on icp 5 in place of 10 with no flag, and ICP_EN with icp 5 written
+       during the search skipped the trim.
+     - The sequencer latches TRIM and the overrides at a restart, at a rate
+       write and with the first copy after its reset, as the controller
+       datasheet states.
+     - Bench ``logic`` (model, slow and fast): writes of TRIM, ICP_EN and
+       BAND_EN in each step of the sequence end on the codes of the undisturbed
+       run, or on the written value after the next restart. A reference stop in
+       the second or third cycle of the trim's up settling step, while the
+       divider is held in reset, is not flagged and is harmless: stops of 2 to
+       1000 ns there ended on the undisturbed codes. All 122 cases pass (117 s
+       of CPU).
+   * - DR-24
+     - serious
+     - No transistor loop ran at the trimmed code. The whole run, the ten
+       cycles and the settling run used code 16, where the fitted loop's
+       bandwidth is about 13.6, 11.0 and 11.7 MHz at typical, slow and fast,
+       while the trim chooses 10, 10 and 11, so the step-match rows checked the
+       model at 1.45 to 1.6 times the loop gain of the bandwidth row.
+     - Every transistor loop and settling segment runs at the code that the
+       model's cold start in the same bench chose at N = 8 after trim. Code 16
+       remains only in the short segment of static phase before trim.
+     - Bench ``loop`` prints the code of each run. Rows lock, lock_count,
+       lock_sign, phase_step_match and frequency_step_match are measured at the
+       trimmed code: codes 9, 11 and 11 at typical, slow and fast, lock 9.76,
+       12.55 and 14.53 ps, count and sign errors 0, and both step rows 11.72,
+       11.79 and 4.53 % (sign-off run on commit 2c16b0b, schematic).
+   * - DR-25
+     - serious
+     - The trim read the loop gain over Vd = 0 +- 0.17 V (1.25 GHz/V at slow),
+       while N = 8 at slow locks at +138 mV on the ring bench (1.09 GHz/V) and
+       at +152 mV inside the transistor loop (1.04 GHz/V), where the bandwidth
+       is about 6.16 MHz against the 6 MHz floor. The slow ring ran 0.44 %
+       slower inside the loop than on its bench, for no known reason.
+     - The trim reads between a Vd = 0 window and one forced window on the side
+       of Vd = 0 where the band search places the lock point (the design notes,
+       section 16), and its target of 44 counts holds every corner and rate
+       inside the aim. The slow offset was taken apart: the loop deck's 50 aF
+       wire stand-in on every node (+5.3 mV), the control's common mode 5 mV
+       above vdd/2 (+2.7 mV), the bench's short window (+1.1 mV) and its finer
+       steps (+0.6 mV), with the op-amp's output stage and the pump's pulses
+       under 20 ppm. The ring bench now carries the wire stand-in, starts the
+       bank's open branches at their settled level, runs the loop deck's 2 ps
+       steps and takes the controls' common mode from a DC sweep of the bias,
+       the idle pump and the filter, and the loop bench reads a free run's
+       control over its window. The model bench and the loop bench's fit take
+       their ring rows the same way.
+     - Bench ``model``: the bandwidth at the lock point at every corner and
+       rate, 7.22 to 8.15 MHz over the nine cases (sign-off run on commit
+       2c16b0b, model), inside the aim of 6.6 to 9.0 MHz. Bench ``loop``: the
+       fitted loop's bandwidth and peaking at the control where the transistor
+       loop locked, with the ring's local gain there (project rows 6 to 10 MHz
+       and at most 1.5 dB): 7.25, 7.23 and 7.98 MHz and 0.84, 0.66 and 1.08 dB
+       at typical, slow and fast (same run). The ring's frequency against its
+       average control inside the loop at slow, with the op-amp and with ideal
+       sources, is recorded in the design notes, section 17: 16 ppm apart with
+       the PFD off and 19 ppm with it on. At slow the ring bench and the loop's
+       free runs now put 3.2 GHz 0.25 mV apart in band 1 and 0.29 mV in band 0
+       (osc and the loop deck, commits 395467a and 4c05bd6, schematic), above
+       the calibration's 50 ppm (pending row ``ring_in_loop_slow``).
+   * - DR-26
+     - moderate
+     - The model's control swing was the op-amp's hard rail (+-0.667 V, a
+       forced 5 uA with C2 open), while the op-amp's gain is down to 36 dB at
+       +-0.5 V, and the model clamped C2's voltage, which hid wind-up at the
+       rail.
+     - The swing is taken where the op-amp's small-signal gain has fallen 6 dB
+       from its value at Vd = 0, and C2 integrates while the output is clipped.
+       The pump model keeps its fitted offset.
+     - Bench ``rail_recovery`` (slow): pump and filter driven to the rail and
+       released, on transistors, with the model beside it: the model crosses
+       zero 1.98 ns late at typical (71.18 against 69.20 ns) and 0.13 ns early
+       at slow (21.83 against 21.96 ns) (commit 3f1f03d, schematic); fast was
+       not run.
+   * - DR-27
+     - moderate
+     - ``opamp_ac`` drew the filter network by hand, so its phase-margin row
+       would not see a change to the filter netlist, which the C1 slip fault
+       patches, and the filter's values were typed again in five benches and
+       six tests.
+     - Every bench instantiates the filter netlist, and the tests read its
+       values from the netlist. ``pump_cm`` and ``filter_preset`` carry the
+       running ring in band 4 on fst and slw.
+     - ``tests/test_netlist.py`` reads the values from the netlist. With the C1
+       slip patch applied, ``opamp_ac`` at slow read a phase margin of 80.12
+       deg against 77.96 deg without it (commit 936d17e, schematic), so the row
+       sees the patch but still meets its 60 deg; the fault is caught by row
+       peaking of bench ``model``. The development deck ``loop_behavioural``
+       keeps the plan's constants in its behavioural filter, since it holds no
+       transistor block and gives no figure of the IP.
+
+The revised plan read once more
+-------------------------------
+
+The revised plan and its next steps were then read once more, with each case
+worked by hand. The following table gives the five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-28
+     - serious
+     - A trim that straddles the lock point cannot keep its resolution. With
+       preset on, xp and xn sit 0.286 Vd from vcm, so the pump's +-60 mV window
+       caps a forced control at +-0.21 V, and a reading centred on slow's +0.15
+       V spans about +-0.06 V or lengthens lock toward its row. A start with
+       BAND_EN set counts no Vd = 0 window.
+     - The trim aims at the bandwidth at the lock point, 10 % inside both edges
+       of the row, with readings that lean toward the lock point and
+       quantisation under one code step. A start with BAND_EN set counts its Vd
+       = 0 window with the pump held.
+     - Bench ``model``: bandwidth at the lock point at every corner and rate
+       (see DR-25). Bench ``logic``: a start with BAND_EN set trims to the code
+       of the searched start. At code 8 the forced control is +-128, +-170 and
+       +-104 mV at typical, slow and fast, which puts xp and xn 37, 49 and 30
+       mV from vcm, inside the +-60 mV window (worked from the case files, not
+       simulated; pending row ``trim_window``). On the model, UP and DN
+       currents 10 % apart moved the trim's difference by 2 to 4 counts and
+       left the bandwidth at 6.80 to 8.59 MHz (``rouleau.model case``, commit
+       63b2942).
+   * - DR-29
+     - serious
+     - The sign-off run took 232 core-minutes, with the slow loop bench at 30.4
+       minutes, and the next steps add about 130 core-minutes of seeded and
+       noise benches. The trimmed code lengthens the slow pull-in by about 58
+       cycles.
+     - The sign-off run is held within 60 minutes on 8 cores, aiming at 45,
+       with no bench over 30 minutes at a corner. The longest runs start first,
+       and each run is only as long as its figure needs.
+     - Each bench's time is recorded in doc/records/run_times.txt from the
+       sign-off run, and the design notes (section 14.6) hold the core-minute
+       table with the next steps estimated: make test took 2105 s on 8 cores,
+       1796 s for the benches and 286 s for the faults, with the loop bench at
+       slow the longest at 1717 s (sign-off run on commit 2c16b0b).
+   * - DR-30
+     - serious
+     - A cal_fail on a trimmed code outside the fitted corners' range would
+       fail the crossings by construction: ss with R -20 % needs about code 15,
+       ff with R +20 % about 7.
+     - The trimmed code is bounded only by the pump (1 to 31), and the latch of
+       DR-23 alone mends the write during calibration.
+     - The crossings of the logic and the model, in the parasitic step (pending
+       row ``crossings``).
+   * - DR-31
+     - serious
+     - Static phase read from a 20-cycle run reads its own start, since the
+       loop's slow tail is about 300 ns (124 cycles). Moving the segments to
+       the trimmed code would also leave the before-trim row without a segment
+       at code 16.
+     - Static phase is read where the net pump charge per cycle crosses zero,
+       from two short starts either side of the balance, at code 16 and at the
+       trimmed code. The row takes the worse.
+     - ``tests/test_settle.py`` reads the known-answer starts of
+       tests/cases/static_phase.txt (zeros at +0.42 ps at code 16 and -0.15 ps
+       at code 10, one pair 30 ps late) within 0.005 ps from the cycle values
+       and 0.05 ps from pump-current waveforms. Bench ``loop`` prints static
+       phase at code 16 and at the trimmed code: -0.31 and -0.31 ps, -0.25 and
+       -0.20 ps, -0.19 and -0.17 ps at typical, slow and fast without mismatch
+       (same run). Row static_phase, with the stated threshold offsets, is
+       pending (``pll:spec:static_phase``).
+   * - DR-32
+     - serious
+     - The planned layout faults were a clock period ten times short, which is
+       a general fault of the sign-off itself, and a utilisation the router
+       cannot meet, which crashes and so catches nothing.
+     - The layout fault is a slip with which the flow runs to its end and a
+       printed figure turns bad, such as a dropped asynchronous exception on
+       one synchroniser.
+     - With the flow of the last step (pending rows ``fault_layout`` and
+       ``pll:spec:setup_slack``).

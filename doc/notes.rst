@@ -967,6 +967,52 @@ they were merged. The commit named is the one that holds the fix.
    frequency step 120 cycles (its peak at about 14 cycles and the decay), and
    the transistor part 40 cycles at typical and 10 at slow and fast.
 
+   The sign-off run of make test on commit 2c16b0b, with every transistor
+   loop at the trimmed code, the ring rows about the filter's common mode
+   and the filter netlist in every bench, took 2105 s on 8 cores: 1796 s for
+   the benches and 286 s for the two faults. Its CPU seconds are given in
+   the following table (doc/records/run_times.txt, where pfd_tran and
+   pump_cm print no CPU figure, so their wall time stands in).
+
+   ==========  =======  =======  =======  ====================================
+   bench       typical  slow     fast     what sets it
+   ==========  =======  =======  =======  ====================================
+   loop        2685     2336     1994     fits, pull-in (368, 614 and 156
+                                          cycles), segments from lock
+   model       644      677      745      fits, three cold starts
+   osc         456      373      687      16 bands, common mode, lock points
+   pfd_tran    264      266      244      one offset sweep
+   divider     83       94       76       three ratios, nsel changes
+   pump_cm     109      102      126      ring on fst and slw
+   logic       123                        125 cases, reset test
+   ==========  =======  =======  =======  ====================================
+
+   The benches took about 12 100 s of CPU, or 202 core-minutes, and the loop
+   bench at slow set the wall time at 1717 s, within the 30 minutes a corner,
+   its pull-in running at about 2.4 s a cycle on the loaded machine. The
+   next steps are estimated beside it in the following table, in
+   core-minutes, from the runs that each will repeat.
+
+   ===================================  ============  =========================
+   bench                                core-minutes  basis
+   ===================================  ============  =========================
+   seeded static phase                  30            four 40 s starts a code,
+                                                      two codes, seeds, corners
+   reference spur                       5             pump and filter, seeds
+   hold drift                           5             2 us filter runs, both
+                                                      ends of the range
+   quadrature                           10            ring runs over seeds
+   noise budget                         30            .noise of each block and
+                                                      the ring's sensitivity
+   filter characterisation              15            pulse trains at sizes
+   flow and its layout fault            25            OpenROAD on pll_ctrl twice
+   ===================================  ============  =========================
+
+   The 120 core-minutes more would add about 15 minutes on 8 cores if they
+   run beside the slow loop bench, which stays the critical path, and bring
+   make test to about 50 minutes, within the 60 allowed but over the 45
+   aimed at. These are estimates, not runs.
+
 15. Controller crossings and latching
 -------------------------------------
 

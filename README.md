@@ -17,8 +17,8 @@ differential active second-order filter: the pump drives an op-amp's virtual
 ground through R1 and R2, R3 with C2 sets the zero, and C1 sets the third pole.
 The filter drives complementary fast (fst) and slow (slw) control voltages
 about one common mode, vcm = vdd/2. After each band search the controller
-trims the pump current so that the closed-loop bandwidth stays near 8 MHz at
-every rate and corner.
+trims the pump current so that the closed-loop bandwidth at the control where
+the loop locks stays near 7.5 MHz at every rate and corner.
 
 ## 1. Block diagram
 
@@ -83,132 +83,134 @@ run that wrote it.
 ## 4. Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/pll.toml`) on commit 2330c22, run as CI runs it (a fresh clone, an
-empty HOME and the stock ngspice 45), at the three corners of the
-specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and C
-+20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). No layout exists, so
+signoff/pll.toml`) on commit 2c16b0b, run as CI runs it (`.ci/run` on a fresh
+clone with an empty HOME and the stock ngspice 45), at the three corners of
+the specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 125 C, R and
+C +20 %) and fast (ff, 0.735 V, -40 C, R and C -20 %). No layout exists, so
 every transistor figure is from schematic netlists. The run ends SIGNOFF
-OPEN: every row in the tables is met at every corner where it applies, and
-the rows not built yet stand in `signoff/pending` with their reasons.
+OPEN. Every row is met at every corner where it applies except the op-amp's
+phase margin at fast (58.73 deg against 60 deg), and that row and the rows
+not built yet stand in `signoff/pending` with their reasons.
 
 ### 4.1 Closed loop
 
 Bench `loop` runs the loop in the specification's two-run form, with the
-model fitted at the same corner in the same bench. At typical the whole
-transistor loop is run for 40 reference cycles from calibrated frequency lock
-with a 100 ps phase error (the whole run). At slow and fast ten reference
-cycles are run on transistors alone from the same start (the ten cycles). At
-every corner the settling run has the PFD, pump, filter with its op-amp and
-bias on transistors, and the ring and divider fitted to ring runs at the
-corner, with the ring's measured control-port capacitance on fst and slw. It
-pulls in from the preset state (Vd = 0, C2 discharged) in the band kept for
-3.2 GHz, for as many cycles as the model needs from that state plus 10 % and
-the 20 judged cycles, and it takes a 100 ps reference phase step and a
-0.25 % reference frequency step from lock, each as its own segment. The
-figures are given in the following table (schematic, and model where the
-figure compares the two).
+model fitted at the same corner in the same bench. Every transistor run uses
+the pump code that the model's cold start at N = 8 chose after trim (9, 11 and
+11 at typical, slow and fast). At typical the whole transistor loop is run for
+40 reference cycles from calibrated frequency lock with a 100 ps phase error
+(the whole run). At slow and fast ten reference cycles are run on transistors
+alone from the same start (the ten cycles). At every corner the settling run
+has the PFD, pump, filter with its op-amp and bias on transistors, and the
+ring and divider fitted to ring runs at the corner. It pulls in from the
+preset state in the band kept for 3.2 GHz, takes a 100 ps reference phase step
+and a 0.25 % reference frequency step from lock, and reads static phase where
+the net pump charge per cycle crosses zero, from short starts either side of
+the balance, at code 16 and at the trimmed code. The figures are given in the
+following table (schematic, and model where the figure compares the two).
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| phase error, largest of the last 20 cycles (row lock) | 4.94 ps | 13.35 ps | 15.92 ps | at most 20 ps | whole run at typical, settling run at slow and fast |
-| settling run's pull-in, largest error of the last 20 cycles | 14.82 ps | 13.35 ps | 15.92 ps | at most 20 ps | settling run |
-| pull-in from the preset state, cycles run (model within 20 ps after) | 331 (282) | 568 (498) | 136 (105) | | settling run, model |
+| pump code after trim (model's cold start, N = 8) | 9 | 11 | 11 | | bench loop |
+| phase error, largest of the last 20 cycles (row lock) | 9.76 ps | 12.55 ps | 14.53 ps | at most 20 ps | whole run at typical, settling run at slow and fast |
+| settling run's pull-in, largest error of the last 20 cycles | 14.05 ps | 12.55 ps | 14.53 ps | at most 20 ps | settling run |
+| pull-in from the preset state, cycles run (model within 20 ps after) | 368 (316) | 614 (540) | 156 (123) | | settling run, model |
 | ring edges per reference cycle against N = 8, last 10 cycles | 0 | 0 | 0 | 0 | whole run, ten cycles |
-| cycles of the last 10 whose pump charge has the wrong sign (10 judged) | 0 | 0 | 0 | 0 | whole run, ten cycles |
+| cycles of the last 10 whose pump charge has the wrong sign | 0 | 0 | 0 | 0 | whole run, ten cycles |
 | supply power in lock at 3.2 GHz, loop and buffers | 5.49 mW | | | at most 20 mW at typical | whole run |
-| settled mean phase error before trim, no mismatch | +0.03 ps | -0.15 ps | +0.42 ps | magnitude at most 10 ps | settling run |
-| model against transistors, phase step (row phase_step_match) | 8.89 % | 12.72 % | 4.32 % | at most 20 % | worse of the two below |
-| model against transistors, frequency step (row frequency_step_match) | 8.89 % | 6.26 % | 4.32 % | at most 20 % | worse of the two below |
-| settling run against the model, phase step / frequency step | 2.22 / 2.90 % | 12.72 / 6.26 % | 3.09 / 3.00 % | | settling run, model |
-| transistor cycles against the model, 100 ps start | 8.89 % | 3.05 % | 4.32 % | | whole run, ten cycles, model |
-| band, lock point and local Kvco of the ring at 3.2 GHz | 4, -47.8 mV, 1.83 GHz/V | 1, +138.2 mV, 1.09 GHz/V | 13, +10.9 mV, 2.06 GHz/V | | ring runs in bench loop |
+| static phase without mismatch, code 16 / trimmed code | -0.31 / -0.31 ps | -0.25 / -0.20 ps | -0.19 / -0.17 ps | magnitude at most 10 ps | settling run |
+| model against transistors, phase and frequency step (rows phase_step_match, frequency_step_match) | 11.72 % | 11.79 % | 4.53 % | at most 20 % | worst of the two below |
+| settling run against the model, phase step / frequency step | 4.72 / 3.25 % | 11.11 / 5.95 % | 2.74 / 3.17 % | | settling run, model |
+| transistor cycles against the model, 100 ps start | 11.72 % | 11.79 % | 4.53 % | | whole run, ten cycles, model |
+| lock point of the transistor loop and the ring's local gain there | -45.9 mV, 1.83 GHz/V | +151.9 mV, 1.07 GHz/V | +10.6 mV, 2.07 GHz/V | | bench loop |
+| fitted loop's bandwidth / peaking at that lock point | 7.25 MHz / 0.84 dB | 7.23 MHz / 0.66 dB | 7.98 MHz / 1.08 dB | 6 to 10 MHz, at most 1.5 dB | project rows |
 
 A step figure is the error of the loop gain or of the zero's frequency that
 the model's response shows against the transistors', each identified by a
 least-squares fit of a linear sampled loop to both responses, taken as the
-larger over the smaller value less one, plus two standard errors of the fit
-(the settling segments also fit the settled error, which is left out of the
-figure). A 20 % error in either parameter in either direction reads above
-20 % (tests/test_steps.py and tests/test_settle.py). The ten cycles identify
-the gain alone, and they are the part that can show a wrong ring gain, since
-the settling run's ring shares the model's fit. The largest difference
-between the model and the transistors, cycle by cycle, was 1.1 to 2.2 ps in
-the settling segments and 1.7 to 3.9 ps on the transistor cycles. The
-segments and the model beside them are recorded in doc/records/settle-CORNER.txt.
-Static phase with the stated threshold offsets (row static_phase) is not
-run yet; the matched pump cancels its own charge, so the figure above is the
-project's row static_phase_matched.
+larger over the smaller value less one, plus two standard errors of the fit.
+A 20 % error in either parameter in either direction reads above 20 %
+(tests/test_steps.py and tests/test_settle.py). The segments and the model
+beside them are recorded in doc/records/settle-CORNER.txt, from an earlier run
+at code 16 (not rewritten by this run). Static phase with the stated threshold
+offsets (row static_phase) is not run yet; the matched pump cancels its own
+charge, so the figure above is the project's row static_phase_matched.
 
 The whole run at slow and fast is a make target (`make loop_whole`), run once
-at each on commit 491f237 and recorded with the model beside it in
-doc/records/model_vs_loop-CORNER.txt: 16.29 and 9.86 ps over the last 20
-cycles, count and sign errors 0, 742 and 1165 s of CPU (schematic).
+at each on commit dc851d0 at code 11 and recorded with the model beside it in
+doc/records/model_vs_loop-CORNER.txt: 21.77 and 12.33 ps over the last 20 of
+40 cycles, count and sign errors 0 (schematic). At fast the model stays within
+1.5 ps of the transistors from the same frequency. At slow the transistor loop
+pulls in faster than the model and the two end 15.9 ps apart, which is not
+explained yet (pending row `model_vs_loop_slow`).
 
 ### 4.2 Transistor benches
 
 The figures of the other transistor benches are given in the following table
-(schematic).
+(schematic, same run).
 
 | figure | typical | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.598 GHz | 0.956 GHz | 2.614 GHz | at most 2.8 GHz | osc |
-| highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.194 GHz | 3.795 GHz | 6.758 GHz | at least 3.6 GHz | osc |
-| least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 9.9 % | 24.2 % | at least 3 % | osc |
-| largest adjacent band step | 9.8 % | 13.4 % | 6.3 % | | osc |
-| Kvco at 3.2 GHz, local within +-50 mV of the lock point | 1.83 GHz/V | 1.08 GHz/V | 2.09 GHz/V | | osc |
-| Kvco over the lock points of 2.8, 3.2 and 3.6 GHz | 1.60 to 1.91 GHz/V | 1.06 to 1.25 GHz/V | 1.72 to 2.33 GHz/V | | osc |
+| lowest frequency of the slowest band (band 15, Vd = -0.3 V) | 1.597 GHz | 0.955 GHz | 2.613 GHz | at most 2.8 GHz | osc |
+| highest frequency of the fastest band (band 0, Vd = +0.3 V) | 5.180 GHz | 3.781 GHz | 6.741 GHz | at least 3.6 GHz | osc |
+| least overlap of adjacent bands in 2.8 to 3.6 GHz | 17.2 % | 10.0 % | 24.1 % | at least 3 % | osc |
+| largest adjacent band step | 9.7 % | 13.3 % | 6.3 % | | osc |
+| Kvco over the lock points of 2.8, 3.2 and 3.6 GHz | 1.60 to 1.88 GHz/V | 1.04 to 1.44 GHz/V | 1.73 to 2.33 GHz/V | | osc |
 | divider count error at N = 7, 8, 9 and across every nsel change | 0 | 0 | 0 | 0 | divider |
-| divider clock reached, 1.1 times band 0 with the filter at its top rail | 6.09 GHz | 4.41 GHz | 7.91 GHz | | divider |
+| divider clock reached, 1.1 times band 0 with the filter at its top rail | 6.07 GHz | 4.40 GHz | 7.89 GHz | | divider |
 | PFD wide flag, feedback 100 ps early / late / aligned | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | pfd_tran |
 | PFD wide threshold, feedback early / late | 30 / 30 ps | 45 / 45 ps | 25 / 25 ps | 20 to 50 ps | pfd_tran |
-| op-amp phase margin in the filter, ring on fst and slw | 80.4 deg | 84.3 deg | 71.0 deg | at least 60 deg | opamp_ac |
+| op-amp phase margin in the filter netlist, ring on fst and slw | 70.0 deg | 78.0 deg | 58.7 deg (missed) | at least 60 deg | opamp_ac |
 | filter transimpedance against H(s), 0.1 to 20 MHz | 0.70 %, 1.60 deg | 1.54 %, 3.47 deg | 0.51 %, 0.87 deg | 3 %, 5 deg | filter_ac |
-| settled shift of the op-amp input common mode in lock | 10.1 mV | 10.1 mV | 10.7 mV | at most 30 mV | pump_cm |
+| settled shift of the op-amp input common mode in lock, ring on fst and slw | 10.0 mV | 10.1 mV | 10.6 mV | at most 30 mV | pump_cm |
 
-The rows from the divider onward are the project's own, from the two
-readings of the plan and of the first loop (Design review, DR-12 to DR-21).
+The oscillator bench runs the ring with the controls about the common mode
+that the bias, the idle pump and the filter set at each Vd (+1.4, +5.5 and
+-1.9 mV at the 3.2 GHz lock points), with the loop's wire stand-in and the
+bank started at its settled level. At slow it keeps band 0 for 3.2 GHz, the
+band nearer Vd = 0 on its own tuning rows, where the controller's search
+keeps band 1. The op-amp's margin at fast fell from 71.0 deg when bench
+opamp_ac took the filter netlist with its preset switches in place of a
+network drawn in the bench (design notes, section 19.7; pending row
+`pll:spec:opamp_phase_margin`). The rows from the divider onward are the
+project's own, from the readings of the plan and of the first loop (Design
+review, DR-12 to DR-21).
 
 ### 4.3 Loop model and controller
 
 Bench `model` fits the model's blocks at each corner, writes the parameter
 file and runs the model from reset through `pll_ctrl` at N = 7, 8 and 9. The
-bandwidth and peaking are those of the fitted loop at the icp code that the
-trim chose and at the ring's local gain at each rate's lock point. The figures
-are given in the following table (model, fitted to schematic runs at the
-corner).
+trim reads the ring between a window at Vd = 0 and one forced toward the lock
+point, so that the bandwidth is held where the loop locks. The bandwidth and
+peaking are those of the fitted loop at the code that the trim chose and at
+the ring's local gain at each rate's lock point. The figures are given in the
+following table (model, fitted to schematic runs at the corner, same run).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| lock from reset within 20 ps, N = 7 / 8 / 9 | 5.63 / 5.68 / 5.67 us | 6.20 / 6.30 / 6.26 us | 5.08 / 5.24 / 5.28 us | at most 10 us |
-| closed-loop bandwidth after trim, N = 7 / 8 / 9 | 8.04 / 8.08 / 8.14 MHz | 7.31 / 6.51 / 6.72 MHz | 7.19 / 7.91 / 7.86 MHz | 6 to 10 MHz |
-| peaking after trim, N = 7 / 8 / 9 | 0.78 / 0.78 / 0.78 dB | 0.66 / 0.71 / 0.70 dB | 1.17 / 1.09 / 1.09 dB | at most 1.5 dB |
-| K tau2 over its sampled-loop bound, worst rate | 0.046 | 0.040 | 0.046 | at most 1 |
+| lock from reset within 20 ps, N = 7 / 8 / 9 | 5.65 / 5.68 / 5.68 us | 6.22 / 6.29 / 6.26 us | 5.08 / 5.24 / 5.29 us | at most 10 us |
+| closed-loop bandwidth after trim, N = 7 / 8 / 9 | 7.22 / 7.25 / 8.15 MHz | 7.35 / 7.23 / 7.46 MHz | 7.27 / 7.98 / 7.91 MHz | 6 to 10 MHz |
+| peaking after trim, N = 7 / 8 / 9 | 0.84 / 0.84 / 0.77 dB | 0.66 / 0.66 / 0.65 dB | 1.16 / 1.08 / 1.09 dB | at most 1.5 dB |
+| pump code after trim, N = 7 / 8 / 9 | 9 / 9 / 11 | 10 / 11 / 11 | 10 / 11 / 11 | |
+| K tau2 over its sampled-loop bound, worst rate | 0.046 | 0.041 | 0.047 | at most 1 |
 
-The controller's self-checking bench (bench `logic`) runs 64 cases around the
-model from the fitted parameter files, with no failure, and its Icarus reset
-test finds no unknown output. Verilator's lint with -Wall reports nothing.
-Both planted faults are caught: the missing-reference flop moved to the
-rising edge of fb fails 7 checks of the logic bench, and a decimal slip in C1
-raises the peaking to 5.6 to 8.2 dB.
-
-In the whole transistor run at slow the ring needs 13.4 mV more control for
-3.2 GHz than the ring bench gives, which is not explained yet (pending row
-`ring_in_loop_slow`). The ten cycles at slow start the model at the control
-where its ring runs at the transistor ring's measured frequency in the loop,
-so this offset does not enter the step figures.
+Every bandwidth lies inside 6.6 to 9.0 MHz, 10 % inside both edges of the
+row. The controller's self-checking bench (bench `logic`) runs 125 cases
+around the model from the committed parameter files, with no failure, and its
+Icarus reset test finds no unknown output. Verilator's lint with -Wall reports
+nothing. Both planted faults are caught: the missing-reference flop moved to
+the rising edge of fb fails the logic bench, and a decimal slip in C1 raises
+the peaking above its row.
 
 ### 4.4 Run time
 
-In that run `make test` took 2274 s on 8 cores, 1757 s for the benches with
-every corner side by side and 503 s for the two faults. The longest bench was
-the loop bench at slow (1757 s wall, 2291 s of CPU), most of it the 568-cycle
-pull-in. A second sign-off run, on commit 6bd209f with the same circuits and
-benches and the same figures, took 2501 s (2021 s for the benches, 468 s for
-the faults), and there the loop bench at slow took 2020 s, over the 30
-minutes a corner that the design allows (pending row `loop_run_time`). The
-times of every bench at every corner in that second run are in
-doc/records/run_times.txt, and the core-minute budget is in the design notes
-(doc/notes.rst, section 14).
+In that run `make test` took 2105 s on 8 cores: 1796 s for the benches with
+every corner side by side and 286 s for the two faults. The longest bench was
+the loop bench at slow (1717 s wall, 2336 s of CPU), most of it the 614-cycle
+pull-in at code 11, within the 30 minutes a corner. The times of every bench
+at every corner are in doc/records/run_times.txt, and the core-minute budget
+with the next steps estimated is in the design notes (doc/notes.rst,
+section 14.6).
 
 ## 5. Commands
 
@@ -245,13 +247,16 @@ The run times quoted here are from the stock ngspice 45 build, which CI runs.
   sequence and clock crossings.
 - doc/model.rst: the loop model datasheet, with its blocks, parameters,
   assertions, fits and results.
-- doc/design_review.rst: the findings of the plan's review and of the first
-  landed loop's review, and the test or run that covers each.
+- doc/design_review.rst: the findings of the plan's reviews, of the first
+  landed loop's review and of the review of the logic and the model, and the
+  test or run that covers each.
 - doc/notes.rst: design failures met on the way, with cause and fix.
 - signoff/pending: every row, block and fault not met or not built yet.
 - doc/plots: tuning curves (oscillator bench, run on commit 67fe341) and the
   lock transient at typical (loop bench, sign-off run on commit 54d5790),
-  drawn by `make plots` and not redrawn since.
+  drawn by `make plots`. They were not redrawn after the ring bench took the
+  loop's wire load and common mode or the loop moved to the trimmed code, so
+  they show the earlier runs that their titles name.
 - doc/records: block bench figures at one corner (`make records`), the model
   beside the whole transistor loop cycle by cycle at each corner
   (`make loop_whole`), the settling run's segments with the model beside
