@@ -1387,6 +1387,9 @@ and the control over the same cycles.
    3.72894 GHz with each kick. A ring bench run whose first timepoint fails
    is therefore run once more with a 30 mV kick, and any other failure still
    stops the bench. On commit 236a4ba that retry was taken once at fast.
+   The model bench's ring rows at fast then stopped the same way (band 0
+   at +0.436 V, bench model, and band 13 at +0.436 V, bench loop, commit
+   8bcea2c), so they now go through the same retry (commit e2ccc19).
 
 18. Loop bench at the trimmed code
 ----------------------------------
