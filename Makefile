@@ -16,7 +16,7 @@ check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is 
 BENCHES := osc loop model divider filter spur ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset filter_swing rail_recovery ring_cap loop_behavioural logic
 
-.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
+.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times plots_from $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # a bare make lists the targets; the sign-off run is make test
@@ -36,6 +36,8 @@ help:
 	@echo "make crossings             block benches at the corner crossings into doc/records (about 25 min at one core)"
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
 	@echo "make plots                 datasheet plots into doc/plots"
+	@echo "make plots_from SPEC=build/signoff/pll/spec RUN=\"...\""
+	@echo "                           the same plots from a sign-off run's folders"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
 	@echo "corners: $(CORNERS)"
 
@@ -148,6 +150,14 @@ plots:
 	  typical=$(OUT)/osc-typical/spec/osc/typical slow=$(OUT)/osc-slow/spec/osc/slow fast=$(OUT)/osc-fast/spec/osc/fast
 	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "make plots, commit $$(git rev-parse --short HEAD)" \
 	  $(OUT)/loop-typical/spec/loop/typical
+
+# the same plots from the run folders of a sign-off run (SPEC=build/signoff/pll/spec RUN="...")
+plots_from:
+	$(if $(SPEC),,$(error SPEC=build/signoff/pll/spec and RUN="sign-off run on commit ..." are needed))
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png "$(RUN)" \
+	  typical=$(SPEC)/osc/typical slow=$(SPEC)/osc/slow fast=$(SPEC)/osc/fast
+	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "$(RUN)" $(SPEC)/loop/typical/loop_early
 
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt
