@@ -41,9 +41,10 @@ Vb0    band0  0    {vdd*(band-2*floor(band/2))}
 * ---------------------------------------------------------------------------
 * current pulses
 * ---------------------------------------------------------------------------
-* UP drives iamp into xp and out of xn, DN the reverse, as the pump's
-* steering does. Widths are read at half height. The pulse of UP number k
-* (from 0) carries iamp + k istep, which makes a staircase in one run. The
+* Ideal currents keep the pump's own mismatch and 19.4 uA full scale out of
+* the filter's figures. UP drives iamp into xp and out of xn, DN the
+* reverse, as the pump's steering does. Widths are read at half height.
+* UP pulse k (from 0) carries iamp + k istep, a staircase in one run. The
 * step changes while the gate is low, so the current stays continuous.
 Vupg   upg    0    pulse(0 1 {tup} {edge} {edge} {wup-edge} {pup} {nup})
 Vdng   dng    0    pulse(0 1 {tdn} {edge} {edge} {wdn-edge} {pdn} {ndn})

@@ -22,8 +22,15 @@ COLUMNS = 4  # time, fst, slw, vcm
 CURRENT = 5e-6  # A
 EDGE = 20e-12  # s
 START = 5e-9  # s, first pulse
-CM_LIMIT = 0.5  # %, the largest pump current's bound
-BAND = 0.05  # of the full step, for follow and settle
+# The common-mode error is the outputs' common mode moved from its level before the pulses, in %
+# of vcm, the common mode that eq. (1) holds constant. The standing offset from vcm is printed
+# apart (cm_offset_mv).
+CM_LIMIT = 0.5  # %
+
+# The paper reads follow and settle off a plot. Its own 1 ns pulse, which it counts as followed,
+# reaches 92 % of its jump through its 0.4 ns C1 time constant, so a band of 5 % of the full step
+# (Delta Vj + Delta Vc) serves for both.
+BAND = 0.05
 
 # largest current: C2 shorted by preset, a staircase of pulses in each run
 STAIR_START = 30e-9  # preset closes at 1 ns
