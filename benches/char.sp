@@ -7,7 +7,7 @@ char: filter driven by current pulses, the ring on fst and slw
 .param band   = 4
 .param preset = 0
 .param tpre   = 1n
-.param iamp   = 10u
+.param iamp   = 5u
 .param istep  = 0
 .param edge   = 20p
 .param tup    = 5n
