@@ -2091,3 +2091,43 @@ ca1585d, where the trim chose code 10 at slow and typical, slow read
    The sweep took about 95 minutes on three corners side by side, one bench
    after another, on a machine shared with other runs.
 
+
+26. The filter's characterisation
+---------------------------------
+
+Bench char drives the filter, loaded by the ring on fst and slw, with ideal
+current pulses, and reads the figures of merit of the loop filter paper
+("Design of loop-filter for GHz-range charge-pump PLL", section II.3). The
+readings of its definitions are stated in rouleau/char.py.
+
+26.1 Pulses past the largest current at slow
+   At slow, 10 uA pulses (code 16) never came within 5 % of their full step:
+   fst ended 7 % short and the output common mode moved -7.5 mV (2.3 %).
+   10 uA is past the filter's largest current at slow (6.75 uA), where the
+   op-amp's output stage compresses about 0.1 V above vcm. The pulse,
+   symmetry and hold runs now use 5 uA (code 8, the code the trim forces),
+   under the largest current at every corner, and the long pulse is 80 ns.
+
+26.2 Operating point with preset closed at fast
+   At fast the operating point with preset closed failed (gmin and source
+   stepping both failed, xp went to nan). Preset now closes at 1 ns, after
+   the operating point, and the current staircase starts at 30 ns.
+
+26.3 A synthetic staircase read low
+   A synthetic staircase in tests/test_char.py read its plateaus 0.8 % low,
+   because its output stepped on the same sample as the current and the read
+   window ended there. The synthetic outputs now lag the current by 0.5 ns,
+   as a real output does.
+
+26.4 What the figures show
+   The shortest pulse and period are set by the C1 pole (2 C1 R2 = 5.76 ns
+   at typical), so the filter does not follow a single pulse within 5 % in
+   less than 11 to 31 ns, against the paper's 1 ns on its GaAs filter. The
+   loop does not need it to: the pump's pulses in lock are far below the
+   loop's time constants, and the rows that judge the loop's response (the
+   filter's transimpedance against H(s), bandwidth and peaking) are met.
+   The symmetry figure lies at the run's integration error (0.0023 % against
+   0.00079 % with a quarter of the step limit), so it is quoted as under
+   0.01 %. At slow the largest current, 6.75 uA, is below the default code
+   16 (10 uA); it bounds the current only with preset on, where the trim
+   forces code 8. The same trains driven by the project's pump were not run.
