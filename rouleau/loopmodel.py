@@ -98,6 +98,41 @@ class Loop:
     def gardner_ratio(self):
         return self.gain * self.tau2 / self.gardner_bound()
 
+    # --------------------------------------------------------------------------
+    # loop filter paper's bound
+    # --------------------------------------------------------------------------
+    # The bound of "Design of loop-filter for GHz-range charge-pump PLL", section II.2, eqs. (5) to
+    # (11), with b = tau2 / tau_p. The paper prints a = exp(-b / (f_i R2)), whose exponent carries
+    # ohm-seconds. Gardner's sampled analysis, which the paper follows, has a as the decay of the
+    # third pole (s = -b / tau2) over one reference period, so a = exp(-b / (f_i tau2)) =
+    # exp(-T / tau_p) is taken here. With it, eq. (10) is exactly the z = -1 root of the sampled loop
+    # without the op-amp pole, and as b grows it falls back to Gardner's series R C bound.
+    #
+    # K is the K of eqs. (8) and (10), whose K (b - 1) / b is the mid-band gain. Eq. (9) as printed
+    # (Kv times the step of eq. 3) is smaller by ((b - 1) / b)^2 and would understate the ratio.
+    def paper_shape(self):
+        """(b, a) of the paper's bound; b is infinite and a zero with no third pole."""
+        if self.tau_p == 0:
+            return math.inf, 0.0
+        b = self.tau2 / self.tau_p
+        if not b > 1:
+            raise ValueError(f"third pole {self.tau_p:g} s lies below the zero {self.tau2:g} s")
+        return b, math.exp(-self.period / self.tau_p)
+
+    def paper_gain(self):
+        b, _ = self.paper_shape()
+        return self.gain if math.isinf(b) else self.gain * b / (b - 1)
+
+    def paper_bound(self):
+        """Largest K tau2 by the paper's eq. (10)."""
+        b, a = self.paper_shape()
+        share = 1.0 if math.isinf(b) else (b - 1) / b
+        x = self.period / self.tau2
+        return 4 * (1 + a) / (share * x * ((1 + a) * x + 2 * (1 - a) * share))
+
+    def paper_ratio(self):
+        return self.paper_gain() * self.tau2 / self.paper_bound()
+
     def sampled_poles(self, scale=1.0):
         """Closed-loop poles of the pump-sampled loop, the open loop gain multiplied by scale.
 
@@ -128,8 +163,8 @@ class Loop:
         return 1 / low
 
     def stability_ratio(self):
-        """The figure judged against 1: the worse of Gardner's bound and the sampled poles."""
-        return max(self.gardner_ratio(), self.sampled_ratio())
+        """The figure judged against 1: the worst of Gardner's bound, the paper's and the sampled poles."""
+        return max(self.gardner_ratio(), self.paper_ratio(), self.sampled_ratio())
 
     def _sampled_open_loop(self):
         # G(s) = k (1 + s tau2) / (s^2 (1 + s tau_p)(1 + s tau_o)), split into A/s^2 + B/s + sum C/(s + p)
@@ -190,6 +225,7 @@ def figures(loop):
         "fu_mhz": loop.crossover() / 1e6,
         "pm_deg": loop.phase_margin(),
         "gardner_ratio": loop.gardner_ratio(),
+        "paper_ratio": loop.paper_ratio(),
         "sampled_ratio": loop.sampled_ratio(),
         "ktau2_ratio": loop.stability_ratio(),
     }

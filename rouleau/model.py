@@ -486,13 +486,14 @@ def loop_figures(folder, path, values, rows, starts=None):
     for n, (start, found) in per_rate.items():
         figures[f"lock_us_n{n}"] = start.lock_us
         figures[f"trim_difference_n{n}"] = start.figures["difference"]
-        for key in ("bw_mhz", "peaking_db", "ktau2_ratio", "gardner_ratio", "sampled_ratio", "pm_deg", "fu_mhz",
-                    "kvco_ghz_per_v", "icp", "band", "vd_mv"):
+        for key in ("bw_mhz", "peaking_db", "ktau2_ratio", "gardner_ratio", "paper_ratio", "sampled_ratio", "pm_deg",
+                    "fu_mhz", "kvco_ghz_per_v", "icp", "band", "vd_mv"):
             figures[f"{key}_n{n}"] = found[key]
     figures["lock_us"] = max(start.lock_us for start, _ in per_rate.values())
     figures["bw_mhz"] = nearest_limit([found["bw_mhz"] for _, found in per_rate.values()], 6, 10)
     figures["peaking_db"] = max(found["peaking_db"] for _, found in per_rate.values())
     figures["ktau2_ratio"] = max(found["ktau2_ratio"] for _, found in per_rate.values())
+    figures["paper_ratio"] = max(found["paper_ratio"] for _, found in per_rate.values())
     gains = [found["kvco_ghz_per_v"] for _, found in per_rate.values()]
     figures["kvco_min_ghz_per_v"], figures["kvco_max_ghz_per_v"] = min(gains), max(gains)
     return figures, per_rate

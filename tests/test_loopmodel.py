@@ -131,9 +131,39 @@ def test_sampled_poles_against_stepped_loop():
     assert stepped_error(loop, 1.1 * critical) > 1e3
 
 
-def test_stability_ratio_takes_the_worse():
+def test_paper_bound_known_value():
+    # tau2 = 250 ns, tau_p = 5 ns, T = 2.5 ns: b = 50, a = exp(-0.5), T / tau2 = 0.01, (b - 1) / b = 0.98
+    # 4 (1.6065307) / (0.98 x 0.01 x (1.6065307 x 0.01 + 2 x 0.3934693 x 0.98)) = 832.917
+    # K = 25e6 / s x 50 / 49 = 25.5102e6 / s, K tau2 = 6.37755
+    loop = Loop(icp=10e-6, kvco=1e9, n=8, r3=10e3, c2=25e-12, tau_p=5e-9, period=PERIOD)
+    assert loop.paper_shape() == pytest.approx((50.0, math.exp(-0.5)))
+    assert loop.paper_gain() == pytest.approx(25.5102e6, rel=1e-5)
+    assert loop.paper_bound() == pytest.approx(832.917, rel=1e-5)
+    assert loop.paper_ratio() == pytest.approx(6.37755 / 832.917, rel=1e-5)
+
+
+def test_paper_bound_is_the_sampled_loop_without_op_amp_pole():
     loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, tau_p=FILTER.third_pole, period=PERIOD)
-    assert loop.stability_ratio() == max(loop.gardner_ratio(), loop.sampled_ratio())
+    assert loop.paper_ratio() == pytest.approx(loop.sampled_ratio(), rel=1e-6)
+
+
+def test_paper_bound_without_third_pole_is_gardner():
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, period=PERIOD)
+    assert loop.paper_bound() == pytest.approx(loop.gardner_bound(), rel=1e-12)
+    assert loop.paper_ratio() == pytest.approx(loop.gardner_ratio(), rel=1e-12)
+
+
+def test_paper_bound_refuses_a_pole_below_the_zero():
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=10e3, c2=1e-12, tau_p=20e-9, period=PERIOD)
+    with pytest.raises(ValueError):
+        loop.paper_ratio()
+
+
+def test_stability_ratio_takes_the_worst():
+    loop = Loop(icp=10e-6, kvco=1.1e9, n=8, r3=R3, c2=C2, tau_p=FILTER.third_pole, tau_o=0.4e-9, period=PERIOD)
+    ratios = (loop.gardner_ratio(), loop.paper_ratio(), loop.sampled_ratio())
+    assert loop.stability_ratio() == max(ratios)
+    assert figures(loop)["paper_ratio"] == ratios[1]
 
 
 def test_nominal_loop_figures():
