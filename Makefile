@@ -16,7 +16,7 @@ check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is 
 BENCHES := osc loop model divider filter spur ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset filter_swing rail_recovery ring_cap loop_behavioural logic
 
-.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
+.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times pushing $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # a bare make lists the targets; the sign-off run is make test
@@ -35,6 +35,7 @@ help:
 	@echo "make run_times             bench times of the last sign-off run into doc/records"
 	@echo "make crossings             block benches at the corner crossings into doc/records (about 25 min at one core)"
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
+	@echo "make -j2 pushing           ring supply pushing at three corners into doc/records (about 4 min a corner)"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
 	@echo "corners: $(CORNERS)"
@@ -179,3 +180,18 @@ WIRES_BENCHES ?=
 wires:
 	mkdir -p doc/records
 	$(PYTHON) -m rouleau.wire_margins build/signoff/pll $(OUT)/wires doc/records/wires.txt $(WIRES_BENCHES)
+
+# ------------------------------------------------------------------------------
+# ring supply pushing at three corners: doc/records/supply_pushing.txt
+# ------------------------------------------------------------------------------
+# One ngspice process a corner; make -j2 pushing runs two corners at once.
+PUSHING_CORNERS := typical slow fast
+
+pushing: $(addprefix pushing-,$(PUSHING_CORNERS))
+	mkdir -p doc/records
+	$(PYTHON) -m rouleau.pushing record $(OUT) > $(OUT)/supply_pushing.txt
+	cp $(OUT)/supply_pushing.txt doc/records/supply_pushing.txt
+	cat doc/records/supply_pushing.txt
+
+pushing-%:
+	ROULEAU_PROCESSES=1 ROULEAU_THREADS=1 $(SIGNOFF) sim $(CONFIG) pushing --corner $* -j 1 --out $(OUT)/pushing-$*
