@@ -35,7 +35,7 @@ help:
 	@echo "make run_times             bench times of the last sign-off run into doc/records"
 	@echo "make crossings             block benches at the corner crossings into doc/records (about 25 min at one core)"
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
-	@echo "make -j2 pushing           ring supply pushing at three corners into doc/records (about 4 min a corner)"
+	@echo "make -j2 pushing           ring supply pushing at three corners into doc/records (about 3 CPU min a corner)"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
 	@echo "corners: $(CORNERS)"
