@@ -179,3 +179,23 @@ WIRES_BENCHES ?=
 wires:
 	mkdir -p doc/records
 	$(PYTHON) -m rouleau.wire_margins build/signoff/pll $(OUT)/wires doc/records/wires.txt $(WIRES_BENCHES)
+
+# ------------------------------------------------------------------------------
+# supply power by block in lock at 3.2 GHz: doc/records/power.txt
+# ------------------------------------------------------------------------------
+# The bench runs through a configuration written into build/ that adds it to the
+# sign-off one, so the sign-off run never sees it. Corners run one after another
+# on one ngspice process (about 5 CPU minutes each).
+.PHONY: power
+POWER_CORNERS := typical slow fast
+
+power:
+	mkdir -p build doc/records
+	$(PYTHON) -m rouleau.power config build/power.toml
+	status=0; for corner in $(POWER_CORNERS); do \
+	  ROULEAU_PROCESSES=1 $(SIGNOFF) sim build/power.toml power --corner $$corner -j 1 --out $(OUT)/power-$$corner \
+	    || status=1; \
+	done; \
+	$(PYTHON) -m rouleau.power record doc/records/power.txt \
+	  $(foreach corner,$(POWER_CORNERS),$(corner)=$(OUT)/power-$(corner)/spec/power/$(corner)/command.log) \
+	  && exit $$status

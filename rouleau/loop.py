@@ -118,7 +118,8 @@ class LoopRuns:
     def __init__(self, context):
         self.context, self.sets = context, None
 
-    def run(self, name, params, stop):
+    def run(self, name, params, stop, extra=()):
+        """extra maps more vectors to write ({name: expression}); each expression is saved too."""
         start = f"{name}_start"
         body = deck.body(DECK, params, f"tran 1p 1p 0 1p\nwrite {start}.raw all")
         try:
@@ -131,8 +132,12 @@ class LoopRuns:
             # once more from the cold guess.
             self.context.run(start, body)
         self.sets = node_sets(raw.read(self.context.folder / f"{start}.raw"))
-        body = deck.body(DECK, params, transient(stop) + SAVED.format(file=f"{name}.raw"))
-        self.context.run(name, "\n".join([body, WIRE, self.sets, SAVE_LINES]))
+        lets = "".join(f"let {each} = {expression}\n" for each, expression in dict(extra).items())
+        written = "".join(f" {each}" for each in dict(extra))
+        saved = "".join(f" {expression}" for expression in dict(extra).values())
+        control = transient(stop) + lets + SAVED.format(file=f"{name}.raw") + written
+        body = deck.body(DECK, params, control)
+        self.context.run(name, "\n".join([body, WIRE, self.sets, SAVE_LINES + saved]))
         return raw.read(self.context.folder / f"{name}.raw")
 
 
@@ -192,11 +197,11 @@ def free_run_figures(data, vdd, stop, name="free run"):
     return frequency, control, fb, ref[0] - (FREE_DELAY + SOURCE_MIDPOINT)
 
 
-def first_reference(fb, period=1 / REFERENCE):
+def first_reference(fb, period=1 / REFERENCE, lead=PHASE_START):
     """(first reference edge at the PFD, PFD enable time) of a closed run whose free run gave the
     feedback edges fb.
 
-    The reference leads the first settled feedback edge by PHASE_START, less whole periods down to
+    The reference leads the first settled feedback edge by lead, less whole periods down to
     EARLIEST. A settled edge opens a run of feedback cycles, to the free run's end, each within
     SETTLED_CYCLE of the period, so the start follows the divider and ring as measured. Feedback
     edges ahead of the first reference edge reach a PFD still held by its enable, which rises
@@ -213,7 +218,7 @@ def first_reference(fb, period=1 / REFERENCE):
     unsettled = np.flatnonzero(~steady)
     settled = fb[unsettled[-1] + 1 if len(unsettled) else 0]
 
-    aligned = settled - PHASE_START
+    aligned = settled - lead
     first = aligned - np.floor((aligned - EARLIEST) / period) * period
     ahead = fb[fb < first]
     if len(ahead) and first - ahead[-1] < period / 2:
