@@ -31,7 +31,7 @@ BLOCKS = (
 )
 LABELS = {
     "ring":    "ring",
-    "spine":   "spine buffers (I and Q, 400 fF each)",
+    "spine":   "spine buffers (I and Q)",
     "dummies": "phase dummy buffers",
     "divider": "divider",
     "pfd":     "PFD",
@@ -279,6 +279,8 @@ def table(results, commits):
              "loop top on its own supply branch.",
              f"# Each figure is the supply power averaged over {MEASURE_CYCLES} reference cycles after "
              f"{SETTLE_CYCLES} in lock, in uW; 'rest' is the loop supply less the blocks (ties and wire loads).",
+             "# Each spine carries the deck's 400 fF times cscale and the divider's clock input; the buffers' inputs "
+             "load the ring.",
              ""]
     width = max(len(label) for label in LABELS.values())
     lines.append(f"{'block':<{width}}  " + "  ".join(f"{corner:>9}" for corner in CORNERS))
