@@ -280,7 +280,7 @@ def table(results, commits):
              f"# Each figure is the supply power averaged over {MEASURE_CYCLES} reference cycles after "
              f"{SETTLE_CYCLES} in lock, in uW; 'rest' is the loop supply less the blocks (ties and wire loads).",
              "# Each spine carries the deck's 400 fF times cscale and the divider's clock input; the buffers' inputs "
-             "load the ring.",
+             "load the ring. The reference's input inverters have a supply of their own, outside the loop supply.",
              ""]
     width = max(len(label) for label in LABELS.values())
     lines.append(f"{'block':<{width}}  " + "  ".join(f"{corner:>9}" for corner in CORNERS))
