@@ -36,6 +36,7 @@ help:
 	@echo "make crossings             block benches at the corner crossings into doc/records (about 25 min at one core)"
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
 	@echo "make -j2 pushing           ring supply pushing at three corners into doc/records (about 3 CPU min a corner)"
+	@echo "make power                 supply power by block in lock at three corners into doc/records (about 5 CPU min a corner)"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make plots_from SPEC=build/signoff/pll/spec RUN=\"...\""
 	@echo "                           the same plots from a sign-off run's folders"
@@ -205,3 +206,23 @@ pushing: $(addprefix pushing-,$(PUSHING_CORNERS))
 
 pushing-%:
 	ROULEAU_PROCESSES=1 ROULEAU_THREADS=1 $(SIGNOFF) sim $(CONFIG) pushing --corner $* -j 1 --out $(OUT)/pushing-$*
+
+# ------------------------------------------------------------------------------
+# supply power by block in lock at 3.2 GHz: doc/records/power.txt
+# ------------------------------------------------------------------------------
+# The bench runs through a configuration written into build/ that adds it to the
+# sign-off one, so the sign-off run never sees it. Corners run one after another
+# on one ngspice process (about 5 CPU minutes each).
+.PHONY: power
+POWER_CORNERS := typical slow fast
+
+power:
+	mkdir -p build doc/records
+	$(PYTHON) -m rouleau.power config build/power.toml
+	status=0; for corner in $(POWER_CORNERS); do \
+	  ROULEAU_PROCESSES=1 $(SIGNOFF) sim build/power.toml power --corner $$corner -j 1 --out $(OUT)/power-$$corner \
+	    || status=1; \
+	done; \
+	$(PYTHON) -m rouleau.power record doc/records/power.txt \
+	  $(foreach corner,$(POWER_CORNERS),$(corner)=$(OUT)/power-$(corner)/spec/power/$(corner)/command.log) \
+	  && exit $$status
