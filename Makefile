@@ -16,7 +16,7 @@ check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is 
 BENCHES := osc loop model divider filter spur ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset filter_swing rail_recovery ring_cap loop_behavioural logic
 
-.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
+.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth flow flow_plot run_times $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # a bare make lists the targets; the sign-off run is make test
@@ -37,6 +37,8 @@ help:
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
+	@echo "make flow                  pll_ctrl through the OpenROAD flow, bench flow (about 9 min on 2 threads)"
+	@echo "make flow_plot             picture of the routed pll_ctrl from make flow into doc/plots"
 	@echo "corners: $(CORNERS)"
 
 # ------------------------------------------------------------------------------
@@ -134,6 +136,21 @@ LOGIC_SOURCES := rtl/pll_ctrl_pkg.sv $(filter-out rtl/pll_ctrl_pkg.sv,$(sort $(w
 
 logic_synth:
 	yosys -q -p 'read_slang $(LOGIC_SOURCES); synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
+
+# ------------------------------------------------------------------------------
+# controller through the OpenROAD flow, and its picture
+# ------------------------------------------------------------------------------
+FLOW_RUN   := $(OUT)/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out $(FLOW_RUN)
+
+flow_plot:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON_EXE) -m rouleau.layout_plot $$(ls $(FLOW_RUN)/spec/flow/*/results/asap7/pll_ctrl/base/6_final.gds) $(OUT)/pll_ctrl_routed_bare.png
+	$(PYTHON) -m rouleau.plots routed doc/plots/pll_ctrl_routed.png "layout from make flow, commit $$(git rev-parse --short HEAD)" \
+	  $(OUT)/pll_ctrl_routed_bare.png
 
 # ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop

@@ -3,6 +3,7 @@
 # ==============================================================================
 """usage: python3 -m rouleau.plots tuning OUT.png RUN CORNER=FOLDER...
        python3 -m rouleau.plots lock OUT.png RUN FOLDER
+       python3 -m rouleau.plots routed OUT.png RUN PICTURE.png
 
 RUN names the run that made the folders, and goes in the plot's title.
 """
@@ -61,12 +62,34 @@ def lock(out, run, folder):
     figure.savefig(out, dpi=90)
 
 
+def routed(out, run, picture):
+    pyplot = _pyplot()
+    image = pyplot.imread(picture)
+    width_um, height_um = (float(value) for value in Path(f"{picture}.size").read_text().split())
+    figure, axis = pyplot.subplots(figsize=(5.0, 5.4))
+    axis.imshow(image, extent=(0, width_um, 0, height_um), interpolation="antialiased")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"pll_ctrl routed on ASAP7, M1 grey, M2 blue, M3 red, M4 green, M5 orange\n{run}",
+                   fontsize=8)
+    figure.tight_layout()
+
+    # A palette of 64 colours keeps the picture of thousands of wires small.
+    from io import BytesIO
+    from PIL import Image
+    buffer = BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) >= 4 and argv[0] == "tuning":
         tuning(argv[1], argv[2], dict(item.split("=", 1) for item in argv[3:]))
     elif len(argv) == 4 and argv[0] == "lock":
         lock(argv[1], argv[2], argv[3])
+    elif len(argv) == 4 and argv[0] == "routed":
+        routed(*argv[1:])
     else:
         print(__doc__, file=sys.stderr)
         return 2
