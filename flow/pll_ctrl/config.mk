@@ -23,10 +23,10 @@ export HOLD_SLACK_MARGIN = 25
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR_ABS)/corner_slack.tcl
 
 # floorplan
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.50
+export PLACE_DENSITY     = 0.60
 
 # no fill
 export FILL_CELLS =

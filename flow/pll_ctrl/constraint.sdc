@@ -5,18 +5,16 @@
 # ------------------------------------------------------------------------------
 # clocks
 # ------------------------------------------------------------------------------
+# In lock, fb_clk reaches the block through the feedback clock tree, about
+# 50 ps after ref_clk. Every crossing between the two is an exception below,
+# so the offset sets only the phase of fb-launched outputs against ref_clk.
 create_clock -name ref_clk -period 2500 [get_ports ref_clk]
-create_clock -name fb_clk  -period 2500 [get_ports fb_clk]
+create_clock -name fb_clk  -period 2500 -waveform {50 1300} [get_ports fb_clk]
 
 # The bus clock is taken at 100 MHz, a usual APB rate for a peripheral block.
 # The register side and both handshakes count cycles, so a slower bus changes
 # no result.
 create_clock -name pclk    -period 10000 [get_ports pclk]
-
-# In lock, fb_clk reaches the block through the feedback clock tree, about
-# 50 ps after ref_clk. Every crossing between the two is an exception below,
-# so this sets only the phase of fb-launched outputs against ref_clk.
-set_clock_latency -source 50 [get_clocks fb_clk]
 
 set_clock_uncertainty -setup 25 [all_clocks]
 set_clock_uncertainty -hold  10 [all_clocks]
@@ -28,7 +26,7 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 set bus_inputs    [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set bus_outputs   [get_ports {prdata[*] pready pslverr}]
-set analog_ouputs [get_ports {bias_en pfd_en preset hold fup fdn div_rst band[*] icp[*] nsel[*] locked cal_fail}]
+set analog_outputs [get_ports {bias_en pfd_en preset hold fup fdn div_rst band[*] icp[*] nsel[*] locked cal_fail}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 [all_outputs]
@@ -39,8 +37,8 @@ set_input_delay  -clock pclk -min 0    [concat $bus_inputs [get_ports presetn]]
 set_output_delay -clock pclk -max 3000 $bus_outputs
 set_output_delay -clock pclk -min 0    $bus_outputs
 
-set_output_delay -clock ref_clk -max 500 $analog_ouputs
-set_output_delay -clock ref_clk -min 0   $analog_ouputs
+set_output_delay -clock ref_clk -max 500 $analog_outputs
+set_output_delay -clock ref_clk -min 0   $analog_outputs
 
 # ------------------------------------------------------------------------------
 # resets
