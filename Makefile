@@ -37,7 +37,7 @@ help:
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
-	@echo "make flow                  pll_ctrl through the OpenROAD flow, bench flow (about 9 min on 2 threads)"
+	@echo "make flow                  pll_ctrl through the OpenROAD flow, bench flow (about 10 min on 2 threads)"
 	@echo "make flow_plot             picture of the routed pll_ctrl from make flow into doc/plots"
 	@echo "corners: $(CORNERS)"
 
