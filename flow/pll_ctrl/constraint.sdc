@@ -24,8 +24,8 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------------------
-set bus_inputs    [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set bus_outputs   [get_ports {prdata[*] pready pslverr}]
+set bus_inputs     [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
+set bus_outputs    [get_ports {prdata[*] pready pslverr}]
 set analog_outputs [get_ports {bias_en pfd_en preset hold fup fdn div_rst band[*] icp[*] nsel[*] locked cal_fail}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
