@@ -2131,3 +2131,58 @@ readings of its definitions are stated in rouleau/char.py.
    0.01 %. At slow the largest current, 6.75 uA, is below the default code
    16 (10 uA); it bounds the current only with preset on, where the trim
    forces code 8. The same trains driven by the project's pump were not run.
+
+27. The controller's flow
+-------------------------
+
+Bench flow takes pll_ctrl through the kit's stock OpenROAD flow scripts
+(flow/pll_ctrl), with synthesis on the slow Liberty and the slow and fast
+corners timed and repaired together with a 5 % derate.
+
+27.1 A dropped exception that timed nothing
+   The layout fault, a synchroniser's first flop left out of the crossing
+   exceptions, first changed no figure. fb_clk had the same waveform as
+   ref_clk with a 50 ps source latency, so the timer took the next fb edge,
+   2500 ps after the launch, and the crossing passed. The 50 ps lag of fb
+   behind ref in lock is now the clock's waveform (-waveform {50 1300}), and
+   a crossing left out of the exceptions is timed 50 ps from edge to edge,
+   so its setup slack turns negative (-0.215 ns at slow).
+
+27.2 Handshake exceptions too broad
+   The handshake word exceptions were first written from both clocks to the
+   destination flops, which would have taken the hold check off the
+   destination's own enable path into the same flops, a synchronous path.
+   Each exception now starts from the source clock alone. This was found by
+   reading the constraints before a run.
+
+27.3 Run time
+   Detailed routing takes about 60 % of the flow. At 40 % and 50 % core
+   utilisation it took 745 s and 675 s of CPU against 606 s at 45 %, so 45 %
+   with a placement density of 0.60 is kept. The whole flow takes about
+   10 minutes and 16 CPU minutes on two threads, and runs twice in the
+   sign-off run (the rows and the layout fault).
+
+27.4 Worst slack per corner
+   OpenROAD reports the worst slack of each corner only through
+   sta::worst_slack_scene, so a hook after the final report writes
+   6_corner_slack.rpt. The bench checks that its least slack matches the
+   finish metrics within 0.5 ps, and that the routing DRC report's count
+   matches the router's own.
+
+28. The loop filter paper's stability bound
+-------------------------------------------
+
+The loop filter paper ("Design of loop-filter for GHz-range charge-pump
+PLL", section II.2) bounds K tau2 for this filter with b and a (equations 10
+and 11). Its equation 11 prints a = exp(-b / (f_i R2)), whose exponent is not
+dimensionless. It is read as a = exp(-b / (f_i tau2)), the decay of the
+third pole (s = -b / tau2) over one reference period, as in the sampled
+analysis that the paper follows. With that reading equation 10 is exactly
+the z = -1 root of the sampled loop, it matches the project's sampled-pole
+bound to 1e-6 with the op-amp's pole left out, and it tends to Gardner's
+bound as b grows. The K printed in equation 9 is smaller than the K of
+equations 8 and 10 by ((b - 1) / b)^2, so the K of equation 8 is used;
+with equation 9's K every ratio would be 0.952 times as large (b is about 41
+at every corner). Gardner's series R C bound stays the tightest of the three
+at every corner and rate (bench model at typical on commit d7a7ccf, and the
+model's cold starts from the committed parameter files at slow and fast).
