@@ -13,7 +13,7 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 # corner that the limits do not define.
 check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is not a corner; the corners are $(CORNERS)))
 
-BENCHES := osc loop model divider filter spur ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
+BENCHES := osc loop model divider filter spur char ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset filter_swing rail_recovery ring_cap loop_behavioural logic
 
 .PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth flow flow_plot run_times plots_from pushing $(BENCHES)
