@@ -2186,3 +2186,32 @@ with equation 9's K every ratio would be 0.952 times as large (b is about 41
 at every corner). Gardner's series R C bound stays the tightest of the three
 at every corner and rate (bench model at typical on commit d7a7ccf, and the
 model's cold starts from the committed parameter files at slow and fast).
+
+29. Power by block and supply pushing
+-------------------------------------
+
+29.1 Free runs off target from the ring bench's rows
+   make power puts every block of the loop top on its own supply branch of
+   the loop deck. Its first free runs, set from the committed ring rows,
+   missed 3.2 GHz by +712 ppm at typical and +1432 ppm at slow, because those
+   rows come from the ring bench (and at slow from an older commit), not the
+   ring inside the loop. The bench now calibrates the control by free runs,
+   as bench loop does, at most three, to within 300 ppm; a power figure moves
+   by well under 0.1 % over that.
+
+29.2 The fb initial condition of the loop deck
+   Every run of the loop deck logs "IC on non-existent node - xpll.fb,
+   ignored", because fb is a port of the loop top and the node is the deck's
+   own fb. The line has been dropped in every run of bench loop and
+   loop_whole. It is not mended, because the change moves the start of the
+   sign-off loop runs; pending row loop_fb_ic.
+
+29.3 Supply pushing
+   make pushing finds the 3.2 GHz lock point as the oscillator bench does and
+   runs the ring bench there at vdd and at vdd +- 10 mV, with the controls
+   following the supply (vdd/2 plus the filter's common mode read at each
+   supply), because the filter's output sits on vcm = vdd/2. The ring is
+   pushed by 7.0 to 7.8 MHz/mV, four to five times its control gain, since
+   the ring runs on the raw supply (doc/records/supply_pushing.txt, commit
+   ea4dc7d, schematic). With the controls held fixed the pushing reads 3 to
+   5 % higher.
