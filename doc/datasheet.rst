@@ -1,0 +1,328 @@
+.. ============================================================================
+.. datasheet.rst: rouleau-clock clock generator datasheet
+.. ============================================================================
+
+rouleau-clock 3.2 GHz clock generator
+=====================================
+
+1. Description
+--------------
+
+rouleau-clock is an integer-N clock generator for the PHY of a wide
+stacked-memory interface, designed on the ASAP7 0.7 V FinFET predictive
+models. It multiplies a 400 MHz reference by 7, 8 or 9 to 2.8, 3.2 or
+3.6 GHz, and drives an in-phase and a quadrature clock spine. The loop is a
+type-II, third-order charge-pump PLL with a differential active filter and a
+four-stage ring oscillator with a 4-bit band bank. A digital controller
+(``pll_ctrl``) brings the loop up from reset, chooses the band, trims the pump
+current to hold the bandwidth near 7.5 MHz at every rate and corner, and
+detects lock.
+
+The IP is delivered as:
+
+* hand-written SPICE subcircuits of the analog blocks (``spice/``), one block
+  a file, and the loop top ``spice/pll.sp``;
+* the synthesisable SystemVerilog controller (``rtl/``), described in the
+  controller datasheet;
+* a real-number SystemVerilog model of the loop (``model/``) that closes
+  around the real controller, described in the model datasheet, with a
+  fitted parameter file for each corner (``tests/cases/CORNER.params``).
+
+The design is pre-layout. Every transistor figure below is from schematic
+netlists with a 0.15 fF load on every local net. The controller alone has a
+routed layout, from the kit's stock OpenROAD flow (section 12).
+
+2. Block diagram
+----------------
+
+The blocks are connected as follows.
+
+::
+
+             +-----+ up,dn  +------+ xp,xn  +-----------------+ fst,slw +-----------------+ ph0..ph7
+   ref ----->| pfd |------->| pump |------->| filter + opamp  |-------->| ring + band bank|---+
+             +-----+        +------+        +-----------------+         +-----------------+   |
+                ^ fb           ^ iref          ^ vcm, vbn                   ^ band[3:0]        |
+                |              |               |                                              v
+                |           +------+           |                         clkbuf I (ph0), Q (ph2),
+                |           | bias |-----------+                         dummies on ph1, ph3..ph7
+                |           +------+                                              |
+                |                                                                 v  400 fF spines
+                +---------------------- divider /7 /8 /9 <------------------- clki
+
+   pll_ctrl: ref_clk, fb_clk, wide, dn  ->  bias_en, preset, hold, fup, fdn, pfd_en,
+             band[3:0], icp[4:0], nsel[1:0], divider reset; APB3 on pclk
+
+The pump steers its currents into the filter's virtual ground, and the filter
+drives complementary fast (fst) and slow (slw) controls about one common
+mode, vcm = vdd/2. Both controls raise the ring's frequency as the
+differential control Vd rises. The band bank switches binary-weighted
+capacitors on every stage output, band 0 being the fastest.
+
+3. Ports and registers
+----------------------
+
+The analog top ``pll`` (``spice/pll.sp``) has the ports listed in the
+following table. Logic inputs are full-swing CMOS on vdd.
+
+==============  =========  ===================================================
+Port            Direction  Function
+==============  =========  ===================================================
+ref             in         400 MHz reference
+bias_en         in         bias enable
+pfd_en          in         PFD enable (low holds UP and DN low)
+preset          in         filter preset: both controls at vcm
+hold            in         pump tri-stated, codes kept
+fup, fdn        in         forced pump current up or down (trim window)
+rst             in         divider reset
+nsel1, nsel0    in         divide ratio: 00 N = 7, 01 N = 8, 10 N = 9
+band3..band0    in         ring band, 0 fastest
+icp4..icp0      in         pump current code, 1 to 31
+clki, clkq      out        in-phase and quadrature clocks onto the spines
+fb              out        divided clock to the PFD and the controller
+wide            out        PFD flag: phase error beyond the lock window
+vdd, vss        supply     0.7 V +-5 %, one supply for every block
+==============  =========  ===================================================
+
+The controller's ports, its eight 16-bit APB3 registers and its clock
+crossings are given in the controller datasheet (sections 2 and 8). The
+registers are summarised in the following table.
+
+=======  =========  ======  ==================================================
+Address  Name       Access  Content
+=======  =========  ======  ==================================================
+0x0      CONTROL    W       restart, clear flags
+0x2      RATE       RW      divide ratio, a write relocks
+0x4      STATUS     R       state, locked, cal_fail, hold and causes
+0x6      BAND       R       kept band and its count
+0x8      ICP        R       trimmed pump code
+0xA      COUNT      R       last trim difference
+0xC      OVERRIDE   RW      band and pump code overrides
+0xE      TRIM       RW      trim target
+=======  =========  ======  ==================================================
+
+4. Operating conditions
+-----------------------
+
+Every figure is given at the three corners in the following table. The
+ideal resistors and capacitors carry a +-20 % spread, and each local net
+carries a 0.15 fF wire load.
+
+==========  =======  ======  ===========  ========  ============
+Corner      Process  Supply  Temperature  R and C   Wire load
+==========  =======  ======  ===========  ========  ============
+typical     tt       0.70 V  25 C         nominal   0.15 fF
+slow        ss       0.665 V 125 C        +20 %     0.15 fF
+fast        ff       0.735 V -40 C        -20 %     0.15 fF
+==========  =======  ======  ===========  ========  ============
+
+The reference is 400 MHz. Each clock spine is a 400 fF load. The supply
+must be the quiet analog supply of section 13.2, because the ring has no
+regulator.
+
+5. Results
+----------
+
+RESULTS_INTRO
+
+.. results table begin
+.. results table end
+
+RESULTS_NOTES
+
+6. Tuning curves
+----------------
+
+TUNING_TEXT
+
+.. image:: plots/tuning.png
+
+7. Lock transient
+-----------------
+
+LOCK_TEXT
+
+.. image:: plots/lock.png
+
+8. Phase noise and jitter
+-------------------------
+
+NOISE_TEXT
+
+9. Loop stability
+-----------------
+
+The stability row takes the largest of three ratios of the fitted loop's
+K tau2 to a discrete-time bound: Gardner's bound for a series R C filter
+("Charge-Pump Phase-Lock Loops", its stability analysis), the bound of the
+loop filter paper ("Design of loop-filter for GHz-range charge-pump PLL",
+section II.2, equations 10 and 11), and the sampled loop with the third pole
+and the op-amp's pole. The paper's equation 11 prints a = exp(-b / (f_i R2)),
+whose exponent is not dimensionless. It is read as a = exp(-b / (f_i tau2)),
+the decay of the third pole over one reference period, because with that
+reading equation 10 is the z = -1 root of the sampled loop and tends to
+Gardner's bound as b grows. The gain K is that of equation 8, since the K
+printed in equation 9 is smaller by ((b - 1) / b)^2, about 5 % here.
+
+The ratios at N = 8 are given in the following table (model, fitted to
+schematic runs; typical from bench model on commit d7a7ccf, slow and fast
+from the model's cold starts on the committed parameter files).
+
+=======  =========  ========  ============  ===========
+Corner   Gardner    paper     sampled       row
+=======  =========  ========  ============  ===========
+typical  0.0416     0.0090    0.0084        0.0416
+slow     0.0447     0.0067    0.0173        0.0447
+fast     0.0465     0.0154    0.0137        0.0465
+=======  =========  ========  ============  ===========
+
+Gardner's bound is the tightest at every corner and rate, by 2.6 to 4.6
+times. The third pole (3.6 to 8.2 ns, longer than the 2.5 ns reference
+period) spreads each proportional kick over more than a period, which
+relaxes the two bounds that keep it. The row's figure at every corner is in
+section 5.
+
+10. Power
+---------
+
+The supply power in lock at 3.2 GHz is given by block in the following
+table, in uW. Each block instance of the loop top was put on its own supply
+branch of the whole transistor loop deck, with the loop locked at N = 8 and
+the ring at 3.2 GHz within 300 ppm (make power on commit 49439da, schematic,
+doc/records/power.txt). The blocks add up to the loop supply that row power
+reads.
+
+=========================  ========  ========  ========
+Block                      typical   slow      fast
+=========================  ========  ========  ========
+ring                       2936      1659      5288
+spine buffers (I and Q)    1466      1545      1375
+phase dummy buffers        774       738       961
+filter (op-amp)            220       230       232
+bias                       77        68        95
+pump                       15        16        18
+PFD                        9         10        11
+divider                    5         5         6
+total                      5502      4271      7986
+=========================  ========  ========  ========
+
+The buffers' inputs count under the ring and the divider's clock input under
+the spine buffers. The state at slow is band 0 at code 9, from the committed
+parameter file; with band 1 at code 11, where the sign-off loop bench trims,
+the total is 4463 uW (ring 1847 uW). The reference input and the controller
+are not included.
+
+11. Filter characterisation
+---------------------------
+
+Bench char characterises the filter, loaded by the ring on fst and slw, as
+the loop filter paper defines its figures of merit ("Design of
+loop-filter for GHz-range charge-pump PLL", section II.3). It drives ideal
+current pulses, so that the search for the largest current can pass the
+pump's 19.4 uA full scale and the pump's own mismatch stays out of the
+symmetry. Every figure but the largest current uses 5 uA (code 8), within the
+largest current at every corner. A pulse is followed, and a period settles,
+when the output comes within 5 % of its full step (equations 2 to 4). The
+common-mode error is the move of the outputs' common mode from its level
+before the pulses, in % of vcm. The figures at every corner are the char
+rows of section 5. The paper's figures are given beside them in the
+following table, each with its conditions.
+
+==========================  ========================  ==============================================
+Figure                      this filter (typical)     paper (section IV.1, GaAs MESFET, simulated)
+==========================  ========================  ==============================================
+largest current, 0.5 % CM   17.5 uA                   0.495 mA, with C2 removed
+shortest pulse width        18.0 ns                   about 1 ns
+shortest pulse period       34.5 ns                   2 ns
+symmetry, 120 UP, 120 DN    under 0.01 %              "hardly any difference"
+CM error after 120 UP       0.066 %                   about 0.34 %
+hold, 10 ns pulse, 50 us    0.0027 %                  0.59 % (fst), 0.71 % (slw)
+==========================  ========================  ==============================================
+
+The figures of this filter come from bench char on commit 2cd02b3
+(schematic). The symmetry and hold runs follow the paper's conditions: 2 ns
+pulses at 4 ns, and one 10 ns pulse read 100 ns and 50 us after it. The
+shortest pulse and period are set by the C1 pole (2 C1 R2 = 5.76 ns at
+typical), against the paper's 0.4 ns, so this filter does not follow a single
+pulse at the reference period; the loop does not need it to, and its
+transimpedance against H(s) is within the filter rows of section 5. At slow
+the largest current, 6.75 uA, lies below the default code 16; it bounds the
+current only with preset on, where the trim forces code 8. The paper's hold
+figure differs from row hold_drift, which is the ring's frequency drift over
+2 us after UP and DN fall at the ends of the locked control range (bench
+filter).
+
+12. Controller implementation
+-----------------------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow
+scripts on the ASAP7 RVT cells (bench flow, flow/pll_ctrl). Synthesis uses
+the slow Liberty, and the flow times and repairs the slow and fast corners
+together with a 5 % derate. The reference and feedback clocks are
+constrained at 400 MHz, with fb_clk 50 ps behind ref_clk as in lock, and the
+bus clock at 100 MHz. Every crossing ends in a synchroniser or a handshake
+word and is bounded by a maximum delay of 500 ps (2500 ps for the words)
+with its hold check removed, and the resets are false paths into their
+synchronisers. The results are given in the following table (bench flow,
+commit ecaaa1b, routed layout with the flow's extracted parasitics).
+
+=====================  ==========  ==========
+Figure                 slow        fast
+=====================  ==========  ==========
+setup slack            0.207 ns    0.257 ns
+hold slack             0.066 ns    0.023 ns
+routing violations     0
+cells                  4351
+cell area              539.6 um2
+block                  36.3 x 36.3 um, 52 % of the core used
+=====================  ==========  ==========
+
+.. image:: plots/pll_ctrl_routed.png
+
+The planted layout fault drops the reference tick's synchroniser from the
+crossing exceptions; the flow then runs to its end with a setup slack of
+-0.215 ns at slow, and row setup_slack fails.
+
+13. Integration notes
+---------------------
+
+13.1 Clock spines
+~~~~~~~~~~~~~~~~~
+
+Each clock buffer drives a 400 fF spine, and the divider takes the in-phase
+spine. The spine load is part of every bench that reads the ring or the
+divider, so a larger load changes the ring's frequency and the divider's
+margin and needs those benches rerun. Every ring phase carries one buffer
+input, so the quadrature error depends on the spine loads being equal.
+
+13.2 Supply
+~~~~~~~~~~~
+
+PUSHING_TEXT
+
+13.3 Reference
+~~~~~~~~~~~~~~
+
+The reference must be a 400 MHz full-swing clock with real edges. Its own
+phase noise passes the loop's low-pass response to the output multiplied by
+N, and is not part of the jitter budget of section 8. When the reference
+stops, the controller holds the pump within a fb cycle and keeps its codes,
+and the frequency drifts by at most the hold drift of section 5 over 2 us.
+
+13.4 Start-up sequence
+~~~~~~~~~~~~~~~~~~~~~~
+
+After reset the controller runs bias (120 reference cycles), the band search
+(four windows of 148 cycles and a fifth on the other bracketing band), two
+trim windows of 528 cycles, the division of the trim and acquisition, as set
+out in the controller datasheet (section 3). Lock is reported after 256
+reference cycles with no wide pulse and exact counts. The model gives lock
+within 20 ps of phase error in at most the lock time of section 5 at every
+corner and rate. A write to RATE relocks from the band search.
+
+14. Open items
+--------------
+
+Every row, block and fault of the specification not met or not built yet
+stands in ``signoff/pending`` with its reason and best figure, and CI prints
+that list. OPEN_ITEMS

@@ -20,7 +20,52 @@ about one common mode, vcm = vdd/2. After each band search the controller
 trims the pump current so that the closed-loop bandwidth at the control where
 the loop locks stays near 7.5 MHz at every rate and corner.
 
-## 1. Block diagram
+## 1. Results
+
+SUMMARY_PARAGRAPH
+
+SUMMARY_TABLE
+
+The figure of every row at every corner, marked model or schematic with the
+run that made it, and the tuning curves, lock transient, phase noise, power
+by block, filter characterisation and integration notes, are in the
+datasheet (doc/datasheet.rst).
+
+## 2. Commands
+
+The sign-off command `signoff`, installed on the design machines, is a tool
+this project needs: it runs the project's benches at the corners of the
+specification and holds each figure to its limit. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which CI prints.
+
+Two commands do the work. Each installs the Python packages it uses (numpy,
+pytest).
+
+| command | needs | prints |
+|---|---|---|
+| `make main` | Python 3.11, Icarus Verilog 13 | the model's cold start at typical through pll_ctrl at N = 7, 8 and 9, as a table of band, pump code, lock time and final phase error (about 15 s) |
+| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (about 60 minutes on 8 cores) |
+
+
+One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
+model, divider, logic, char, ring_tran, ring_cap, pfd_tran, divider_tran,
+pump_dc, pump_tran, pump_cm, bias_op, opamp_ac, filter_ac, filter_preset,
+filter, spur, loop_behavioural, loop_whole), and `make flow` takes the
+controller through the OpenROAD flow alone. `make crossings` and `make wires`
+run the sweeps of section 6.5, and `make pushing` and `make power` the ring's
+supply pushing and the power by block; each writes its record in doc/records.
+The model runs on its own with `make cold_start CORNER=slow NSEL=2` and
+`make from_state`. The whole transistor loop from calibrated lock, which
+sign-off runs at typical alone, runs at any corner with
+`make loop_whole CORNER=slow`, which also sets the model beside it in
+doc/records (`make compare` redoes that part from a run folder). The
+controller is synthesised alone with `make logic_synth`. `make plots_from`
+draws the datasheet's plots from a sign-off run's folders.
+
+The run times quoted here are from the stock ngspice 45 build, which CI runs.
+
+## 3. Block diagram
 
 ```
              +-----+ up,dn  +------+ xp,xn  +-----------------+ fst,slw +-----------------+ ph0..ph7
@@ -35,7 +80,7 @@ the loop locks stays near 7.5 MHz at every rate and corner.
                 +---------------------- divider /7 /8 /9 <------------------- clki
 ```
 
-## 2. Blocks
+## 4. Blocks
 
 Each block is one subcircuit in `spice/`. The filter (`spice/filter.sp`) is the
 level above the op-amp, and `spice/pll.sp` is the loop top.
@@ -61,7 +106,7 @@ Resistors and capacitors are ideal elements scaled by the corner parameters
 rscale and cscale (+-20 % at the slow and fast corners), since the kit has no
 passive devices.
 
-## 3. Control logic and model
+## 5. Control logic and model
 
 The controller runs the start-up sequence from reset: bias, filter preset, a
 band search of four binary steps and a fifth window on the other bracketing
@@ -80,7 +125,7 @@ runners and hooks are described in the model datasheet (doc/model.rst). A
 fitted parameter file for each corner is kept in tests/cases, each naming the
 run that wrote it.
 
-## 4. Results
+## 6. Result details
 
 The figures below come from the sign-off run of `make test` (`signoff run
 signoff/pll.toml`) on commit 2c16b0b, run as CI runs it (`.ci/run` on a fresh
@@ -92,7 +137,7 @@ OPEN. Every row is met at every corner where it applies except the op-amp's
 phase margin at fast (58.73 deg against 60 deg), and that row and the rows
 not built yet stand in `signoff/pending` with their reasons.
 
-### 4.1 Closed loop
+### 6.1 Closed loop
 
 Bench `loop` runs the loop in the specification's two-run form, with the
 model fitted at the same corner in the same bench. Every transistor run uses
@@ -144,7 +189,7 @@ doc/records/model_vs_loop-CORNER.txt: 21.77 and 12.33 ps over the last 20 of
 pulls in faster than the model and the two end 15.9 ps apart, which is not
 explained yet (pending row `model_vs_loop_slow`).
 
-### 4.2 Transistor benches
+### 6.2 Transistor benches
 
 The figures of the other transistor benches are given in the following table
 (schematic, same run).
@@ -176,7 +221,7 @@ network drawn in the bench (design notes, section 19.7; pending row
 project's own, from the readings of the plan and of the first loop (Design
 review, DR-12 to DR-21).
 
-### 4.3 Loop model and controller
+### 6.3 Loop model and controller
 
 Bench `model` fits the model's blocks at each corner, writes the parameter
 file and runs the model from reset through `pll_ctrl` at N = 7, 8 and 9. The
@@ -204,7 +249,7 @@ nothing. Both planted faults are caught: the missing-reference flop moved to
 the rising edge of fb fails the logic bench, and a decimal slip in C1 raises
 the peaking above its row.
 
-### 4.4 Run time
+### 6.4 Run time
 
 In the sign-off run of `make test` on commit 21a0e94, alone on 8 cores,
 `make test` took 3503 s: 2871 s for the benches with every corner side by
@@ -215,7 +260,7 @@ corner. The times of every bench at every corner are in
 doc/records/run_times.txt, and the core-minute budget is in the design notes
 (doc/notes.rst, section 14.6).
 
-### 4.5 Parasitics and mismatch
+### 6.5 Parasitics and mismatch
 
 Every local net of every block carries 0.15 fF (the corner parameter cwire),
 the ideal R and C keep their +-20 % spread, and mismatch is a threshold
@@ -257,37 +302,7 @@ the ranges (doc/records/crossings.txt); with the wire loads every block bench ru
 op-amp's phase margin misses, 58.64 deg at fast, 125 C, 0.665 V and at slow
 with R and C 20 % low, against 60 deg.
 
-## 5. Commands
-
-The sign-off command `signoff`, installed on the design machines, is a tool
-this project needs: it runs the project's benches at the corners of the
-specification and holds each figure to its limit. Only a run whose last line
-reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`, which CI prints.
-
-On a fresh machine with ngspice 45, Icarus Verilog 13, Verilator, the ASAP7
-kit in `$PDK_ROOT` and `signoff`, two commands do the work. Each installs the
-Python packages it uses (numpy, pytest).
-
-```
-make main    # the model's cold start at typical through pll_ctrl, at N = 7, 8 and 9, as a table
-make test    # measurement tests, then signoff run on each configuration in signoff/
-```
-
-One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
-model, divider, logic, ring_tran, ring_cap, pfd_tran, divider_tran, pump_dc,
-pump_tran, pump_cm, bias_op, opamp_ac, filter_ac, filter_preset, filter,
-spur, loop_behavioural, loop_whole). `make crossings` and `make wires` run the
-sweeps of section 4.5 and write their records in doc/records. The model runs on its own with `make cold_start
-CORNER=slow NSEL=2` and `make from_state`. The whole transistor loop from
-calibrated lock, which sign-off runs at typical alone, runs at any corner with
-`make loop_whole CORNER=slow`, which also sets the model beside it in
-doc/records (`make compare` redoes that part from a run folder). The
-controller is synthesised with `make logic_synth`.
-
-The run times quoted here are from the stock ngspice 45 build, which CI runs.
-
-## 6. Documents
+## 7. Documents
 
 - doc/pll_ctrl.rst: the controller datasheet, with its ports, registers,
   sequence and clock crossings.
