@@ -123,7 +123,15 @@ regulator.
 5. Results
 ----------
 
-RESULTS_INTRO
+The following table gives every row of the specification and of the project
+at each corner, from the sign-off run named in its first line (``make test``,
+that is ``signoff run signoff/pll.toml``, run by ``.ci/run`` on a fresh
+clone). Column "from" says where each figure comes from: the model (fitted
+to schematic runs at the same corner in the same run), schematic netlists
+with wire loads, the RTL, or the routed logic with the flow's extracted
+parasitics (section 12). A cell left empty is a corner where the row is not
+run; "not measured" is a corner where the run gave no figure, and such a row
+stands in the pending list of section 14.
 
 .. results table begin
 .. results table end
@@ -133,14 +141,30 @@ RESULTS_NOTES
 6. Tuning curves
 ----------------
 
-TUNING_TEXT
+The ring's frequency against the differential control Vd is drawn below for
+all 16 bands at each corner, from the oscillator bench's runs (schematic,
+drawn by ``make plots_from`` from the sign-off run named in the plot's
+title). Band 0 is the top curve. Each curve is run with the controls about
+the common mode that the bias, the idle pump and the filter set at that Vd,
+and with the spines and the loop's wire loads in place. The curves are far
+from lines: the local gain at the lock points of 2.8, 3.2 and 3.6 GHz spans
+1.04 to 2.33 GHz/V over the corners, and every loop figure takes the gain
+read within 50 mV of its own lock point. The range, overlap and gain rows at
+every corner are in section 5.
 
 .. image:: plots/tuning.png
 
 7. Lock transient
 -----------------
 
-LOCK_TEXT
+The lock transient below is the whole transistor loop at typical, N = 8, from
+calibrated frequency lock with a 100 ps phase error, for 40 reference cycles
+(bench loop, schematic, drawn by ``make plots_from`` from the sign-off run
+named in the plot's title). It shows the phase error at each reference edge
+and the control Vd. Lock from reset, through the band search and the trim,
+is run on the model at every corner and rate (row lock_time in section 5):
+the transistor loop at 2.5 ns a cycle and 2 ps steps would take days of CPU
+for the 5 to 7 us of a cold start.
 
 .. image:: plots/lock.png
 

@@ -55,3 +55,22 @@ def test_unreadable_value_fails(tmp_path):
     bad.write_text("row,where,value\nband_low,typical,abc\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.values(bad)
+
+
+def test_summary_takes_the_worst_corner():
+    found = datasheet.values(CASES / "datasheet_values.csv")
+    lines = datasheet.summary_lines(spec_rows(), found, "test run")
+    band_low = next(line for line in lines if line.startswith("| band_low |"))
+    assert "| 2.612 GHz | fast |" in band_low and "| yes |" in band_low
+    power = next(line for line in lines if line.startswith("| power |"))
+    assert "| 5.504 mW | typical |" in power
+    jitter = next(line for line in lines if line.startswith("| jitter |"))
+    assert "not measured" in jitter and "| no |" in jitter
+
+
+def test_summary_marks_a_missed_row():
+    row = {"name": "peaking", "max": 1.5, "unit": "dB"}
+    assert datasheet.worst(row, {("peaking", "typical"): 0.8, ("peaking", "fast"): 1.7}) == ("fast", 1.7)
+    assert not datasheet.met(row, 1.7) and datasheet.met(row, 1.5)
+    both = {"name": "bandwidth", "min": 6, "max": 10}
+    assert datasheet.worst(both, {("bandwidth", "typical"): 9.5, ("bandwidth", "slow"): 6.2}) == ("slow", 6.2)

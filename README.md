@@ -24,7 +24,8 @@ the loop locks stays near 7.5 MHz at every rate and corner.
 
 SUMMARY_PARAGRAPH
 
-SUMMARY_TABLE
+<!-- summary table begin -->
+<!-- summary table end -->
 
 The figure of every row at every corner, marked model or schematic with the
 run that made it, and the tuning curves, lock transient, phase noise, power
