@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import coldstart, deck, edges, fits, loopmodel, netlist, ngspice, osc, params, tuning
+from . import coldstart, deck, edges, fits, loopmodel, netlist, ngspice, noise, osc, params, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -560,6 +560,10 @@ def bench(context):
     for n, (start, _) in per_rate.items():
         if kept[n] != start.band:
             figures[f"band_predicted_n{n}"] = kept[n]
+
+    start = per_rate[noise.RATE][0]
+    figures.update(noise.budget(context, values, start, pump_current(values, start.icp),
+                                local_gain(rows, start.band, start.vd), common, THREADS))
 
     figures.update({f"fit_{key.replace('.', '_')}": value for key, value in values.items()})
     figures.update(extra)

@@ -3,6 +3,7 @@
 # ==============================================================================
 """usage: python3 -m rouleau.plots tuning OUT.png RUN CORNER=FOLDER...
        python3 -m rouleau.plots lock OUT.png RUN FOLDER
+       python3 -m rouleau.plots phase_noise OUT.png RUN TABLE
 
 RUN names the run that made the folders, and goes in the plot's title.
 """
@@ -61,12 +62,35 @@ def lock(out, run, folder):
     figure.savefig(out, dpi=90)
 
 
+def phase_noise(out, run, table):
+    pyplot = _pyplot()
+    lines = Path(table).read_text().splitlines()
+    header = next(line.split() for line in lines if line.startswith("f_hz"))
+    data = np.loadtxt(table, comments="#", skiprows=[k for k, line in enumerate(lines) if line.startswith("f_hz")][0] + 1)
+    total = np.sum(data[:, 1:], axis=1)
+    figure, axis = pyplot.subplots(figsize=(6.4, 4.0))
+    for index, name in enumerate(header[1:], 1):
+        if np.max(data[:, index]) > 1e-6 * np.max(total):
+            axis.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), linewidth=0.9, label=name)
+    axis.semilogx(data[:, 0], 10 * np.log10(total / 2), color="k", linewidth=1.4, label="total")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"Phase noise at 3.2 GHz by source, estimate from device noise and sensitivities, schematic, "
+                    f"{run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) >= 4 and argv[0] == "tuning":
         tuning(argv[1], argv[2], dict(item.split("=", 1) for item in argv[3:]))
     elif len(argv) == 4 and argv[0] == "lock":
         lock(argv[1], argv[2], argv[3])
+    elif len(argv) == 4 and argv[0] == "phase_noise":
+        phase_noise(argv[1], argv[2], argv[3])
     else:
         print(__doc__, file=sys.stderr)
         return 2
