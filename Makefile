@@ -13,10 +13,10 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 # corner that the limits do not define.
 check_corner = $(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER=$(CORNER) is not a corner; the corners are $(CORNERS)))
 
-BENCHES := osc loop model divider filter spur ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
+BENCHES := osc loop model divider filter spur char ring_tran pfd_tran divider_tran pump_dc pump_tran pump_cm bias_op \
            opamp_ac filter_ac filter_preset filter_swing rail_recovery ring_cap loop_behavioural logic
 
-.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth run_times $(BENCHES)
+.PHONY: help setup test unit signoff main plots records crossings wires cold_start from_state compare loop_whole logic_synth flow flow_plot run_times plots_from pushing $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # a bare make lists the targets; the sign-off run is make test
@@ -35,8 +35,14 @@ help:
 	@echo "make run_times             bench times of the last sign-off run into doc/records"
 	@echo "make crossings             block benches at the corner crossings into doc/records (about 25 min at one core)"
 	@echo "make wires                 row margins with wire loads doubled, against make test of this commit"
+	@echo "make -j2 pushing           ring supply pushing at three corners into doc/records (about 3 CPU min a corner)"
+	@echo "make power                 supply power by block in lock at three corners into doc/records (about 5 CPU min a corner)"
 	@echo "make plots                 datasheet plots into doc/plots"
+	@echo "make plots_from SPEC=build/signoff/pll/spec RUN=\"...\""
+	@echo "                           the same plots from a sign-off run's folders"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
+	@echo "make flow                  pll_ctrl through the OpenROAD flow, bench flow (about 10 min on 2 threads)"
+	@echo "make flow_plot             picture of the routed pll_ctrl from make flow into doc/plots"
 	@echo "corners: $(CORNERS)"
 
 # ------------------------------------------------------------------------------
@@ -136,6 +142,21 @@ logic_synth:
 	yosys -q -p 'read_slang $(LOGIC_SOURCES); synth -top pll_ctrl; check -assert; tee -o $(OUT)/logic_synth.txt stat'
 
 # ------------------------------------------------------------------------------
+# controller through the OpenROAD flow, and its picture
+# ------------------------------------------------------------------------------
+FLOW_RUN   := $(OUT)/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out $(FLOW_RUN)
+
+flow_plot:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON_EXE) -m rouleau.layout_plot $$(ls $(FLOW_RUN)/spec/flow/*/results/asap7/pll_ctrl/base/6_final.gds) $(OUT)/pll_ctrl_routed_bare.png
+	$(PYTHON) -m rouleau.plots routed doc/plots/pll_ctrl_routed.png "layout from make flow, commit $$(git rev-parse --short HEAD)" \
+	  $(OUT)/pll_ctrl_routed_bare.png
+
+# ------------------------------------------------------------------------------
 # datasheet plots, from the oscillator bench at three corners and the loop
 # ------------------------------------------------------------------------------
 plots:
@@ -148,6 +169,14 @@ plots:
 	  typical=$(OUT)/osc-typical/spec/osc/typical slow=$(OUT)/osc-slow/spec/osc/slow fast=$(OUT)/osc-fast/spec/osc/fast
 	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "make plots, commit $$(git rev-parse --short HEAD)" \
 	  $(OUT)/loop-typical/spec/loop/typical
+
+# the same plots from the run folders of a sign-off run (SPEC=build/signoff/pll/spec RUN="...")
+plots_from:
+	$(if $(SPEC),,$(error SPEC=build/signoff/pll/spec and RUN="sign-off run on commit ..." are needed))
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png "$(RUN)" \
+	  typical=$(SPEC)/osc/typical slow=$(SPEC)/osc/slow fast=$(SPEC)/osc/fast
+	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "$(RUN)" $(SPEC)/loop/typical/loop_early
 
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt
@@ -179,3 +208,38 @@ WIRES_BENCHES ?=
 wires:
 	mkdir -p doc/records
 	$(PYTHON) -m rouleau.wire_margins build/signoff/pll $(OUT)/wires doc/records/wires.txt $(WIRES_BENCHES)
+
+# ------------------------------------------------------------------------------
+# ring supply pushing at three corners: doc/records/supply_pushing.txt
+# ------------------------------------------------------------------------------
+# One ngspice process a corner; make -j2 pushing runs two corners at once.
+PUSHING_CORNERS := typical slow fast
+
+pushing: $(addprefix pushing-,$(PUSHING_CORNERS))
+	mkdir -p doc/records
+	$(PYTHON) -m rouleau.pushing record $(OUT) > $(OUT)/supply_pushing.txt
+	cp $(OUT)/supply_pushing.txt doc/records/supply_pushing.txt
+	cat doc/records/supply_pushing.txt
+
+pushing-%:
+	ROULEAU_PROCESSES=1 ROULEAU_THREADS=1 $(SIGNOFF) sim $(CONFIG) pushing --corner $* -j 1 --out $(OUT)/pushing-$*
+
+# ------------------------------------------------------------------------------
+# supply power by block in lock at 3.2 GHz: doc/records/power.txt
+# ------------------------------------------------------------------------------
+# The bench runs through a configuration written into build/ that adds it to the
+# sign-off one, so the sign-off run never sees it. Corners run one after another
+# on one ngspice process (about 5 CPU minutes each).
+.PHONY: power
+POWER_CORNERS := typical slow fast
+
+power:
+	mkdir -p build doc/records
+	$(PYTHON) -m rouleau.power config build/power.toml
+	status=0; for corner in $(POWER_CORNERS); do \
+	  ROULEAU_PROCESSES=1 $(SIGNOFF) sim build/power.toml power --corner $$corner -j 1 --out $(OUT)/power-$$corner \
+	    || status=1; \
+	done; \
+	$(PYTHON) -m rouleau.power record doc/records/power.txt \
+	  $(foreach corner,$(POWER_CORNERS),$(corner)=$(OUT)/power-$(corner)/spec/power/$(corner)/command.log) \
+	  && exit $$status

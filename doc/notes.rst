@@ -2091,3 +2091,127 @@ ca1585d, where the trim chose code 10 at slow and typical, slow read
    The sweep took about 95 minutes on three corners side by side, one bench
    after another, on a machine shared with other runs.
 
+
+26. The filter's characterisation
+---------------------------------
+
+Bench char drives the filter, loaded by the ring on fst and slw, with ideal
+current pulses, and reads the figures of merit of the loop filter paper
+("Design of loop-filter for GHz-range charge-pump PLL", section II.3). The
+readings of its definitions are stated in rouleau/char.py.
+
+26.1 Pulses past the largest current at slow
+   At slow, 10 uA pulses (code 16) never came within 5 % of their full step:
+   fst ended 7 % short and the output common mode moved -7.5 mV (2.3 %).
+   10 uA is past the filter's largest current at slow (6.75 uA), where the
+   op-amp's output stage compresses about 0.1 V above vcm. The pulse,
+   symmetry and hold runs now use 5 uA (code 8, the code the trim forces),
+   under the largest current at every corner, and the long pulse is 80 ns.
+
+26.2 Operating point with preset closed at fast
+   At fast the operating point with preset closed failed (gmin and source
+   stepping both failed, xp went to nan). Preset now closes at 1 ns, after
+   the operating point, and the current staircase starts at 30 ns.
+
+26.3 A synthetic staircase read low
+   A synthetic staircase in tests/test_char.py read its plateaus 0.8 % low,
+   because its output stepped on the same sample as the current and the read
+   window ended there. The synthetic outputs now lag the current by 0.5 ns,
+   as a real output does.
+
+26.4 What the figures show
+   The shortest pulse and period are set by the C1 pole (2 C1 R2 = 5.76 ns
+   at typical), so the filter does not follow a single pulse within 5 % in
+   less than 11 to 31 ns, against the paper's 1 ns on its GaAs filter. The
+   loop does not need it to: the pump's pulses in lock are far below the
+   loop's time constants, and the rows that judge the loop's response (the
+   filter's transimpedance against H(s), bandwidth and peaking) are met.
+   The symmetry figure lies at the run's integration error (0.0023 % against
+   0.00079 % with a quarter of the step limit), so it is quoted as under
+   0.01 %. At slow the largest current, 6.75 uA, is below the default code
+   16 (10 uA); it bounds the current only with preset on, where the trim
+   forces code 8. The same trains driven by the project's pump were not run.
+
+27. The controller's flow
+-------------------------
+
+Bench flow takes pll_ctrl through the kit's stock OpenROAD flow scripts
+(flow/pll_ctrl), with synthesis on the slow Liberty and the slow and fast
+corners timed and repaired together with a 5 % derate.
+
+27.1 A dropped exception that timed nothing
+   The layout fault, a synchroniser's first flop left out of the crossing
+   exceptions, first changed no figure. fb_clk had the same waveform as
+   ref_clk with a 50 ps source latency, so the timer took the next fb edge,
+   2500 ps after the launch, and the crossing passed. The 50 ps lag of fb
+   behind ref in lock is now the clock's waveform (-waveform {50 1300}), and
+   a crossing left out of the exceptions is timed 50 ps from edge to edge,
+   so its setup slack turns negative (-0.215 ns at slow).
+
+27.2 Handshake exceptions too broad
+   The handshake word exceptions were first written from both clocks to the
+   destination flops, which would have taken the hold check off the
+   destination's own enable path into the same flops, a synchronous path.
+   Each exception now starts from the source clock alone. This was found by
+   reading the constraints before a run.
+
+27.3 Run time
+   Detailed routing takes about 60 % of the flow. At 40 % and 50 % core
+   utilisation it took 745 s and 675 s of CPU against 606 s at 45 %, so 45 %
+   with a placement density of 0.60 is kept. The whole flow takes about
+   10 minutes and 16 CPU minutes on two threads, and runs twice in the
+   sign-off run (the rows and the layout fault).
+
+27.4 Worst slack per corner
+   OpenROAD reports the worst slack of each corner only through
+   sta::worst_slack_scene, so a hook after the final report writes
+   6_corner_slack.rpt. The bench checks that its least slack matches the
+   finish metrics within 0.5 ps, and that the routing DRC report's count
+   matches the router's own.
+
+28. The loop filter paper's stability bound
+-------------------------------------------
+
+The loop filter paper ("Design of loop-filter for GHz-range charge-pump
+PLL", section II.2) bounds K tau2 for this filter with b and a (equations 10
+and 11). Its equation 11 prints a = exp(-b / (f_i R2)), whose exponent is not
+dimensionless. It is read as a = exp(-b / (f_i tau2)), the decay of the
+third pole (s = -b / tau2) over one reference period, as in the sampled
+analysis that the paper follows. With that reading equation 10 is exactly
+the z = -1 root of the sampled loop, it matches the project's sampled-pole
+bound to 1e-6 with the op-amp's pole left out, and it tends to Gardner's
+bound as b grows. The K printed in equation 9 is smaller than the K of
+equations 8 and 10 by ((b - 1) / b)^2, so the K of equation 8 is used;
+with equation 9's K every ratio would be 0.952 times as large (b is about 41
+at every corner). Gardner's series R C bound stays the tightest of the three
+at every corner and rate (bench model at typical on commit d7a7ccf, and the
+model's cold starts from the committed parameter files at slow and fast).
+
+29. Power by block and supply pushing
+-------------------------------------
+
+29.1 Free runs off target from the ring bench's rows
+   make power puts every block of the loop top on its own supply branch of
+   the loop deck. Its first free runs, set from the committed ring rows,
+   missed 3.2 GHz by +712 ppm at typical and +1432 ppm at slow, because those
+   rows come from the ring bench (and at slow from an older commit), not the
+   ring inside the loop. The bench now calibrates the control by free runs,
+   as bench loop does, at most three, to within 300 ppm; a power figure moves
+   by well under 0.1 % over that.
+
+29.2 The fb initial condition of the loop deck
+   Every run of the loop deck logs "IC on non-existent node - xpll.fb,
+   ignored", because fb is a port of the loop top and the node is the deck's
+   own fb. The line has been dropped in every run of bench loop and
+   loop_whole. It is not mended, because the change moves the start of the
+   sign-off loop runs; pending row loop_fb_ic.
+
+29.3 Supply pushing
+   make pushing finds the 3.2 GHz lock point as the oscillator bench does and
+   runs the ring bench there at vdd and at vdd +- 10 mV, with the controls
+   following the supply (vdd/2 plus the filter's common mode read at each
+   supply), because the filter's output sits on vcm = vdd/2. The ring is
+   pushed by 7.0 to 7.8 MHz/mV, four to five times its control gain, since
+   the ring runs on the raw supply (doc/records/supply_pushing.txt, commit
+   ea4dc7d, schematic). With the controls held fixed the pushing reads 3 to
+   5 % higher.
