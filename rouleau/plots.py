@@ -82,6 +82,8 @@ def phase_noise(out, run, table):
                     f"{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
+
+
 def routed(out, run, picture):
     pyplot = _pyplot()
     image = pyplot.imread(picture)
