@@ -3,6 +3,7 @@
 # ==============================================================================
 CONFIG  ?= signoff/pll.toml
 CORNER  ?= typical
+NOISE_CORNER ?= typical
 OUT     ?= build/sim
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -39,7 +40,8 @@ help:
 	@echo "make power                 supply power by block in lock at three corners into doc/records (about 5 CPU min a corner)"
 	@echo "make plots                 datasheet plots into doc/plots"
 	@echo "make plots_from SPEC=build/signoff/pll/spec RUN=\"...\""
-	@echo "                           the same plots from a sign-off run's folders"
+	@echo "                           the same plots from a sign-off run's folders, and the phase-noise"
+	@echo "                           and supply-noise records of its noise budget"
 	@echo "make logic_synth           synthesis check of pll_ctrl in Yosys"
 	@echo "make flow                  pll_ctrl through the OpenROAD flow, bench flow (about 10 min on 2 threads)"
 	@echo "make flow_plot             picture of the routed pll_ctrl from make flow into doc/plots"
@@ -168,7 +170,10 @@ plots:
 	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png "make plots, commit $$(git rev-parse --short HEAD)" \
 	  typical=$(OUT)/osc-typical/spec/osc/typical slow=$(OUT)/osc-slow/spec/osc/slow fast=$(OUT)/osc-fast/spec/osc/fast
 	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "make plots, commit $$(git rev-parse --short HEAD)" \
-	  $(OUT)/loop-typical/spec/loop/typical
+	  $(OUT)/loop-typical/spec/loop/typical/loop_early
+	$(SIGNOFF) sim $(CONFIG) model --corner $(NOISE_CORNER) --out $(OUT)/model-$(NOISE_CORNER)
+	$(PYTHON) -m rouleau.plots phase_noise doc/plots/phase_noise.png "make plots, commit $$(git rev-parse --short HEAD)" \
+	  $(OUT)/model-$(NOISE_CORNER)/spec/model/$(NOISE_CORNER)/phase_noise.txt
 
 # the same plots from the run folders of a sign-off run (SPEC=build/signoff/pll/spec RUN="...")
 plots_from:
@@ -177,6 +182,10 @@ plots_from:
 	$(PYTHON) -m rouleau.plots tuning doc/plots/tuning.png "$(RUN)" \
 	  typical=$(SPEC)/osc/typical slow=$(SPEC)/osc/slow fast=$(SPEC)/osc/fast
 	$(PYTHON) -m rouleau.plots lock doc/plots/lock.png "$(RUN)" $(SPEC)/loop/typical/loop_early
+	$(PYTHON) -m rouleau.plots phase_noise doc/plots/phase_noise.png "$(RUN)" $(SPEC)/model/$(NOISE_CORNER)/phase_noise.txt
+	for corner in $(CORNERS); do cp $(SPEC)/model/$$corner/phase_noise.txt doc/records/phase_noise-$$corner.txt || exit 1; done
+	$(PYTHON) -m rouleau.pushing supply doc/records/supply_pushing.txt $(SPEC) "$(RUN)" > doc/records/supply_noise.txt.new
+	mv doc/records/supply_noise.txt.new doc/records/supply_noise.txt
 
 # ------------------------------------------------------------------------------
 # recorded block figures at one corner: doc/records/blocks-CORNER.txt

@@ -78,8 +78,11 @@ def phase_noise(out, run, table):
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Phase noise at 3.2 GHz by source, estimate from device noise and sensitivities, schematic, "
-                    f"{run}", fontsize=8)
+    corner = next((line.split(" at corner ")[1].split()[0] for line in lines if " at corner " in line), None)
+    if corner is None:
+        raise ValueError(f"{table}: no corner in its header")
+    figure.suptitle(f"Phase noise at 3.2 GHz by source, {corner}, estimate from device noise and sensitivities,\n"
+                    f"schematic, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -2,6 +2,7 @@
 # test_pushing.py: supply noise allowance and the pushing bench's lock point
 # ==============================================================================
 import math
+from pathlib import Path
 
 import pytest
 
@@ -116,3 +117,16 @@ def test_record_across_commits_fails(tmp_path):
     write_result(tmp_path, "fast", commit="def5678")
     with pytest.raises(ValueError):
         pushing.record(tmp_path)
+
+
+def test_read_record_of_the_committed_table():
+    found, source = pushing.read_record(Path(__file__).parent.parent / "doc" / "records" / "supply_pushing.txt")
+    assert set(found) == set(pushing.CORNERS) and len(source) >= 7
+    assert all(5e9 < value < 10e9 for value in found.values())
+
+
+def test_read_record_with_a_corner_missing_fails(tmp_path):
+    path = tmp_path / "supply_pushing.txt"
+    path.write_text("# on commit abc1234\ncorner vdd_v\ntypical 0.700 4 -39.97 3.1 3.2 3.3 7.768 7768 8.012\n")
+    with pytest.raises(ValueError):
+        pushing.read_record(path)
