@@ -322,7 +322,34 @@ input, so the quadrature error depends on the spine loads being equal.
 13.2 Supply
 ~~~~~~~~~~~
 
-PUSHING_TEXT
+The whole IP runs on one 0.7 V supply, and the ring runs on it with no
+regulator, so supply noise moves the ring's frequency directly. The ring's
+supply pushing at the 3.2 GHz lock point is given in the following table
+(make pushing on commit ea4dc7d, schematic, doc/records/supply_pushing.txt):
+two short runs of the oscillator bench's deck at the corner's supply +- 10 mV,
+with the controls following the supply as the filter's output does. It is
+four to five times the ring's control gain.
+
+=======  ========  ====  ========  ===========  =======================
+Corner   Supply    Band  Vd        Pushing      Controls held, pushing
+=======  ========  ====  ========  ===========  =======================
+typical  0.700 V   4     -40.0 mV  7.77 MHz/mV  8.01 MHz/mV
+slow     0.665 V   0     -129.0 mV 6.96 MHz/mV  7.28 MHz/mV
+fast     0.735 V   13    +12.5 mV  7.41 MHz/mV  7.72 MHz/mV
+=======  ========  ====  ========  ===========  =======================
+
+Supply noise reaches the output as the ring's own noise does: the loop
+high-passes it. The flat supply-noise density, from 100 kHz to 200 MHz,
+that adds as much jitter as the device noise of section 8, and the density
+that with the device noise fills the 5 ps limit, are given in the following
+table (doc/records/supply_noise.txt, ``python3 -m rouleau.pushing supply``
+from the pushing above and the noise budget of the run named there).
+
+SUPPLY_TABLE
+
+The supply of the ring, and of the whole IP, should therefore be a quiet
+analog supply, filtered or regulated off chip or by the chip team's own
+regulator, with its noise from 100 kHz to 200 MHz below the first column.
 
 13.3 Reference
 ~~~~~~~~~~~~~~
