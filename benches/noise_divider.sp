@@ -15,13 +15,19 @@ vsel0  nsel0  0     {vdd}
 * ---------------------------------------------------------------------------
 * divider with the divider bench's load
 * ---------------------------------------------------------------------------
-* The divider has no operating point from the default start, so the run is
-* given node sets from a short transient of this deck from uic.
+* The divider has no operating point from the default start; the shunt
+* below gives it one.
 xdiv   clk nsel1 nsel0 rst fb vdd 0  divider
 cfb    fb     0     {2f*cscale}
 
-* the output driver's input, held
+* the output driver's input, held; the run sweeps it to the level at which
+* fb crosses vdd/2
 vhfb   xdiv.q6   0  dc {vdd/2} ac 1
+
+* A 1 Gohm shunt from every node to ground (it moved the PFD's UP stage
+* output noise at typical by 0.01 %), so that the DC sweep converges
+* from the default start. It draws under 0.4 nA a node.
+.option rshunt=1e9
 
 * wire load on each net of the deck
 Cwclk    clk    0  {cwire}

@@ -27,6 +27,12 @@ cwide  wide   0     {1f*cscale}
 vhup   xpfd.upn  0  dc {vdd/2} ac 1
 vhdn   xpfd.dnn  0  dc {vdd/2} ac 1
 
+* A 1 Gohm shunt from every node to ground (it moved the UP stage's
+* output noise at typical by 0.01 %): at fast the detector's operating
+* point fails without it (true gmin and source stepping fail on a thermal
+* node of the split's output inverter). It draws under 0.4 nA a node.
+.option rshunt=1e9
+
 * wire load on each net of the deck
 Cwdn     dn     0  {cwire}
 Cwdnb    dnb    0  {cwire}

@@ -375,33 +375,20 @@ def edges_runs(context):
                     "run\n" + _slope_lines(("up", "dn"), vdd, "2.2n"))
     divider = deck.body(BENCHES / "divider_tran.sp", {"fclk": "3.2g", "n": RATE, "cycles": 1, "tskip": "{trst}"},
                         "run\n" + _slope_lines(("fb",), vdd, "2n"))
-    start = deck.body(BENCHES / "noise_divider.sp", None, "tran 1p 2n uic\nwrite noise_divider_start.raw")
     held = (("up", "vhup"), ("dn", "vhdn"))
     frozen = [(f"noise_edges_{name}", deck.body(BENCHES / "noise_edges.sp", None,
                                                  _trip_and_noise(held, vdd, vdd / 2, 0.25 * vdd, name))) for name, _ in held]
-    logs = context.run_many([("noise_slope_pfd", pfd), ("noise_slope_divider", divider),
-                             ("noise_divider_start", start)] + frozen, 5)
+    # The divider's driver inverts, so its input is swept across the middle for the output's crossing.
+    frozen.append(("noise_divider", deck.body(BENCHES / "noise_divider.sp", None,
+                                              _trip_and_noise((("fb", "vhfb"),), vdd, 0.25 * vdd, 0.75 * vdd, "fb"))))
+    logs = context.run_many([("noise_slope_pfd", pfd), ("noise_slope_divider", divider)] + frozen, 5)
     slopes = {name: 0.2 * vdd / (deck.figure(log, f"{name}_t60") - deck.figure(log, f"{name}_t40"))
               for log, names in ((logs[0], ("up", "dn")), (logs[1], ("fb",))) for name in names}
-
-    # The divider has no operating point of its own, so the frozen run starts from the node
-    # voltages that a short transient from uic leaves. A DC sweep ignores those node sets and
-    # fails, so the driver's input is held at vdd/2 and the output level is reported.
-    data = raw.read(context.folder / "noise_divider_start.raw")
-    sets = []
-    for name, values in data.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if name != "time" and "#" not in node and not name.startswith("i(") and not node.startswith("n."):
-            sets.append(f"v({node})={float(np.real(values[-1])):.6f}")
-    frozen = deck.body(BENCHES / "noise_divider.sp", None,
-                       'op\necho "fb_level_v = $&v(fb)"\nnoise v(fb) vhfb dec 20 1e5 1e12\nsetplot noise1\n'
-                       'write noise_edge_fb.raw')
-    logs.append(context.run("noise_divider", frozen + "\n.nodeset " + "\n+ ".join(sets)))
-    for log, name in zip(logs[3:], ("up", "dn")):
-        trip = deck.figure(log, f"{name}_trip_v")
-        if not 0.25 * vdd < trip < vdd / 2:
-            raise NoiseError(f"the {name} stage's switching point {trip:g} V lies outside its sweep")
-    slopes["fb_level"] = deck.figure(logs[-1], "fb_level_v")
+    trips = {}
+    for log, name, low, high in ((logs[2], "up", 0.25, 0.5), (logs[3], "dn", 0.25, 0.5), (logs[4], "fb", 0.25, 0.75)):
+        trips[name] = deck.figure(log, f"{name}_trip_v")
+        if not low * vdd < trips[name] < high * vdd:
+            raise NoiseError(f"the {name} stage's switching point {trips[name]:g} V lies outside its sweep")
 
     sigmas = {}
     for name in ("up", "dn", "fb"):
@@ -412,7 +399,7 @@ def edges_runs(context):
         if not slopes[name] > 0:
             raise NoiseError(f"the {name} edge's slope {slopes[name]:g} V/s is not rising")
         sigmas[name] = math.sqrt(area) / slopes[name]
-    return sigmas, slopes
+    return sigmas, trips
 
 
 # ==============================================================================
@@ -432,7 +419,7 @@ def budget(context, values, start, icp, kvco, common, threads=3):
         edged = pool.submit(edges_runs, folder)
         shape, period, residual, phases, levels = ring.result()
         cells = pool.submit(ring_cell_run, folder, start.band, start.vd, common, levels)
-        filter_groups, pump_groups, (sigmas, slopes), spectra = (filtered.result(), pumped.result(),
+        filter_groups, pump_groups, (sigmas, trips), spectra = (filtered.result(), pumped.result(),
                                                                  edged.result(), cells.result())
 
     shares = {}
@@ -459,7 +446,8 @@ def budget(context, values, start, icp, kvco, common, threads=3):
         "noise_edge_up_fs": sigmas["up"] * 1e15,
         "noise_edge_dn_fs": sigmas["dn"] * 1e15,
         "noise_edge_fb_fs": sigmas["fb"] * 1e15,
-        "noise_edge_fb_level_v": slopes["fb_level"],
+        "noise_edge_up_trip_v": trips["up"],
+        "noise_edge_fb_trip_v": trips["fb"],
         "noise_band": start.band,
         "noise_vd_mv": start.vd * 1e3,
         "noise_kvco_ghz_per_v": kvco / 1e9,
