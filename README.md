@@ -305,6 +305,9 @@ with R and C 20 % low, against 60 deg.
 
 ## 7. Documents
 
+- doc/datasheet.rst: the datasheet, with the results table at every corner,
+  the tuning curves, lock transient, phase noise by source, power by block,
+  the filter's characterisation against its paper and the integration notes.
 - doc/pll_ctrl.rst: the controller datasheet, with its ports, registers,
   sequence and clock crossings.
 - doc/model.rst: the loop model datasheet, with its blocks, parameters,
@@ -314,11 +317,18 @@ with R and C 20 % low, against 60 deg.
   test or run that covers each.
 - doc/notes.rst: design failures met on the way, with cause and fix.
 - signoff/pending: every row, block and fault not met or not built yet.
-- doc/plots: tuning curves (oscillator bench, run on commit 67fe341) and the
-  lock transient at typical (loop bench, sign-off run on commit 54d5790),
-  drawn by `make plots`. They were not redrawn after the ring bench took the
-  loop's wire load and common mode or the loop moved to the trimmed code, so
-  they show the earlier runs that their titles name.
+- doc/plots: tuning curves (oscillator bench), the lock transient at typical
+  (loop bench) and the phase noise by source (the noise budget of bench
+  model), each drawn by `make plots_from` from the sign-off run that its
+  title names, and the routed controller (`make flow_plot`, bench flow on
+  commit ecaaa1b).
+- doc/records/phase_noise-CORNER.txt and doc/records/supply_noise.txt: the
+  noise budget's phase noise by source at each corner and the supply noise
+  that matches the device jitter, written by `make plots_from` from the same
+  run.
+- doc/records/supply_pushing.txt and doc/records/power.txt: the ring's
+  supply pushing (`make pushing`) and the supply power by block in lock
+  (`make power`).
 - doc/records/crossings.txt: each block's shortest bench at the crossings of
   the corner ranges (`make crossings`, commit 6f3a3ff, with the wire loads).
 - doc/records/wires.txt: every row's margin with the wire loads doubled
