@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIG  ?= signoff/pll.toml
 CORNER  ?= typical
-NOISE_CORNER ?= typical
+NOISE_CORNER ?= slow
 OUT     ?= build/sim
 PYTHON  ?= python3
 SIGNOFF ?= signoff

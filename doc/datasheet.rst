@@ -108,13 +108,13 @@ Every figure is given at the three corners in the following table. The
 ideal resistors and capacitors carry a +-20 % spread, and each local net
 carries a 0.15 fF wire load.
 
-==========  =======  ======  ===========  ========  ============
-Corner      Process  Supply  Temperature  R and C   Wire load
-==========  =======  ======  ===========  ========  ============
-typical     tt       0.70 V  25 C         nominal   0.15 fF
-slow        ss       0.665 V 125 C        +20 %     0.15 fF
-fast        ff       0.735 V -40 C        -20 %     0.15 fF
-==========  =======  ======  ===========  ========  ============
+==========  =======  =======  ===========  ========  ============
+Corner      Process  Supply   Temperature  R and C   Wire load
+==========  =======  =======  ===========  ========  ============
+typical     tt       0.70 V   25 C         nominal   0.15 fF
+slow        ss       0.665 V  125 C        +20 %     0.15 fF
+fast        ff       0.735 V  -40 C        -20 %     0.15 fF
+==========  =======  =======  ===========  ========  ============
 
 The reference is 400 MHz. Each clock spine is a 400 fF load. The supply
 must be the quiet analog supply of section 13.2, because the ring has no
@@ -171,7 +171,56 @@ for the 5 to 7 us of a cold start.
 8. Phase noise and jitter
 -------------------------
 
-NOISE_TEXT
+The jitter is an estimate from simulated sensitivities and device noise,
+never the jitter of a transient: ngspice has no periodic noise analysis and
+its devices are silent in transient. Bench model runs the budget at N = 8
+(3.2 GHz) at the lock point of the model's cold start, at every corner:
+
+* the ring's impulse sensitivity from 30 charge kicks of 3 fC on one phase,
+  each a thirtieth of a period later in the cycle, in one transient of the
+  ring bench's deck, fitted as a Fourier series of seven harmonics;
+* .noise of one ring cell frozen at 16 points of its cycle, its white noise
+  weighted by the sensitivity's square and its flicker noise by the
+  sensitivity's mean over the cycle;
+* .noise of the filter with its op-amp, bias and preset switches, loaded by
+  the ring, at the lock point's control;
+* .noise of the pump with UP and DN both on, as in the reset overlap,
+  weighted by the overlap's share of the reference period;
+* the PFD's UP and DN output stages and the divider's output driver, each
+  held at its switching point, their noise integrated and divided by the
+  slope of the edge in a transient.
+
+Each source's phase noise is shaped by the fitted loop at the trimmed code
+and the ring's local gain at the lock point, and integrated from 100 kHz to
+200 MHz at 3.2 GHz. The shares are given in the following table, in ps rms
+(model fitted to schematic runs; model bench runs on commit e8fb1de,
+doc/records/phase_noise-CORNER.txt).
+
+==========================  ========  ========  ========
+Source                      typical   slow      fast
+==========================  ========  ========  ========
+ring (device noise)         0.519     0.783     0.318
+R3 (zero resistor)          1.113     1.133     0.919
+R1, R2 and the 2 Mohm bias  0.627     0.757     0.441
+op-amp                      0.286     0.341     0.216
+pump                        0.236     0.266     0.201
+divider                     0.066     0.123     0.038
+PFD                         0.046     0.099     0.035
+preset switches and bias    0.002     0.002     0.001
+total (rms sum)             1.430     1.637     1.109
+limit                       5         5         5
+==========================  ========  ========  ========
+
+The filter's resistors set most of the jitter: their noise reaches the ring's
+control through the filter, inside the loop's bandwidth, where the ring's own
+noise is suppressed. The worst corner is slow, at 1.64 ps against the 5 ps
+limit and the 4 ps stretch row. The ring's sensitivity at slow was fitted
+with a residual of 46 fs against under 1 fs at typical and fast, so its
+share there carries more error than the others. The reference's own noise
+is not included (section 13.3). The phase noise by source at slow, the
+worst corner, is drawn below.
+
+.. image:: plots/phase_noise.png
 
 9. Loop stability
 -----------------
@@ -290,16 +339,16 @@ with its hold check removed, and the resets are false paths into their
 synchronisers. The results are given in the following table (bench flow,
 commit ecaaa1b, routed layout with the flow's extracted parasitics).
 
-=====================  ==========  ==========
-Figure                 slow        fast
-=====================  ==========  ==========
-setup slack            0.207 ns    0.257 ns
-hold slack             0.066 ns    0.023 ns
+=====================  =====================================  ==========
+Figure                 slow                                   fast
+=====================  =====================================  ==========
+setup slack            0.207 ns                               0.257 ns
+hold slack             0.066 ns                               0.023 ns
 routing violations     0
 cells                  4351
 cell area              539.6 um2
 block                  36.3 x 36.3 um, 52 % of the core used
-=====================  ==========  ==========
+=====================  =====================================  ==========
 
 .. image:: plots/pll_ctrl_routed.png
 
@@ -330,13 +379,13 @@ two short runs of the oscillator bench's deck at the corner's supply +- 10 mV,
 with the controls following the supply as the filter's output does. It is
 four to five times the ring's control gain.
 
-=======  ========  ====  ========  ===========  =======================
-Corner   Supply    Band  Vd        Pushing      Controls held, pushing
-=======  ========  ====  ========  ===========  =======================
-typical  0.700 V   4     -40.0 mV  7.77 MHz/mV  8.01 MHz/mV
-slow     0.665 V   0     -129.0 mV 6.96 MHz/mV  7.28 MHz/mV
-fast     0.735 V   13    +12.5 mV  7.41 MHz/mV  7.72 MHz/mV
-=======  ========  ====  ========  ===========  =======================
+=======  ========  ====  =========  ===========  =======================
+Corner   Supply    Band  Vd         Pushing      Controls held, pushing
+=======  ========  ====  =========  ===========  =======================
+typical  0.700 V   4     -40.0 mV   7.77 MHz/mV  8.01 MHz/mV
+slow     0.665 V   0     -129.0 mV  6.96 MHz/mV  7.28 MHz/mV
+fast     0.735 V   13    +12.5 mV   7.41 MHz/mV  7.72 MHz/mV
+=======  ========  ====  =========  ===========  =======================
 
 Supply noise reaches the output as the ring's own noise does: the loop
 high-passes it. The flat supply-noise density, from 100 kHz to 200 MHz,
@@ -345,7 +394,14 @@ that with the device noise fills the 5 ps limit, are given in the following
 table (doc/records/supply_noise.txt, ``python3 -m rouleau.pushing supply``
 from the pushing above and the noise budget of the run named there).
 
-SUPPLY_TABLE
+=======  ===========  ============  ====================  ====================
+Corner   Pushing      Device noise  Supply noise adding   Supply noise filling
+                      jitter        the same jitter       the 5 ps limit
+=======  ===========  ============  ====================  ====================
+typical  7.77 MHz/mV  1.43 ps       6.2 nV/rtHz           20.6 nV/rtHz
+slow     6.96 MHz/mV  1.64 ps       7.8 nV/rtHz           22.5 nV/rtHz
+fast     7.41 MHz/mV  1.11 ps       5.4 nV/rtHz           23.8 nV/rtHz
+=======  ===========  ============  ====================  ====================
 
 The supply of the ring, and of the whole IP, should therefore be a quiet
 analog supply, filtered or regulated off chip or by the chip team's own

@@ -2215,3 +2215,41 @@ model's cold starts from the committed parameter files at slow and fast).
    the ring runs on the raw supply (doc/records/supply_pushing.txt, commit
    ea4dc7d, schematic). With the controls held fixed the pushing reads 3 to
    5 % higher.
+
+30. Noise budget
+----------------
+
+30.1 The detector's operating point at fast
+   The budget holds the PFD's UP and DN output stages at their switching
+   points and sweeps their inputs in a DC run. At fast the detector had no
+   operating point: dynamic gmin, true gmin and source stepping all failed,
+   with a singular matrix on a thermal node of the split's output inverter,
+   and the model bench stopped (model, fast, commit 8730e9d). It fails even
+   with both stages left free, and node sets from a transient of the same
+   deck did not help. A 1 Gohm shunt from every node to ground
+   (.option rshunt) gives the operating point at every corner and moved
+   the UP stage's output noise at typical by 0.01 %.
+
+30.2 The divider's driver off its switching point
+   The divider had no operating point either, so its driver's input was
+   held at vdd/2 from node sets of a short transient, where its output
+   stood at 0.253 V at typical and 0.484 V at slow, off the 0.35 and
+   0.33 V middle, so its noise was read off the edge. With the same shunt
+   its input is now swept as the PFD's are, to 0.347, 0.339 and 0.358 V at
+   typical, slow and fast; its share rose from 0.092 to 0.123 ps at slow
+   (model, commit 8730e9d against e8fb1de).
+
+30.3 ngspice's plot names
+   ngspice numbers the plots of every analysis in one sequence, and the
+   budget's decks write plot noise1, so they destroy the DC sweeps' plots
+   before the noise analysis.
+
+30.4 Results
+   The jitter from 100 kHz to 200 MHz at 3.2 GHz reads 1.430, 1.637 and
+   1.109 ps at typical, slow and fast against 5 ps (model, fitted to
+   schematic runs; model bench runs on commit e8fb1de). R3, the zero's
+   resistor, gives the largest share at every corner, 0.92 to 1.13 ps, then
+   R1 with R2 and the ring. The ring's sensitivity at slow was fitted with
+   a residual of 46 fs against under 1 fs at typical and fast; the cause
+   is not found, and the ring's share at slow, 0.78 ps, carries that error. The
+   budget's runs take 131 to 180 s of CPU a corner.
