@@ -432,4 +432,21 @@ corner and rate. A write to RATE relocks from the band search.
 
 Every row, block and fault of the specification not met or not built yet
 stands in ``signoff/pending`` with its reason and best figure, and CI prints
-that list. OPEN_ITEMS
+that list. The figures not met are:
+
+* the op-amp's phase margin in the filter at fast, 58.5 deg against 60 deg
+  (row opamp_phase_margin), and 58.6 deg at two crossings of the corner
+  ranges;
+* static phase under threshold offsets, up to 30 ps against 10 ps at
+  every corner over ten seeds (row static_phase), from the pump's net
+  charge under offsets and the op-amp's common-mode range at fast; the
+  matched design reads under 1 ps;
+* the model against the transistors at slow, 23.5 % against 20 % on the
+  phase step (rows phase_step_match and frequency_step_match);
+* with the wire loads doubled, the PFD fit of benches model and loop at
+  slow and the PFD's thresholds at fast.
+
+Not built yet: the spread-spectrum mode and the duty-cycle corrector, left
+to later work by the specification; several of the design review's runs
+(DR-1, DR-4, DR-6, DR-7, DR-8 and DR-25 in full); and extracted layout of
+the analog blocks, so every transistor figure is from schematic netlists.
