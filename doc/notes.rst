@@ -2253,3 +2253,29 @@ model's cold starts from the committed parameter files at slow and fast).
    a residual of 46 fs against under 1 fs at typical and fast; the cause
    is not found, and the ring's share at slow, 0.78 ps, carries that error. The
    budget's runs take 131 to 180 s of CPU a corner.
+
+31. Sign-off run time on a slower machine
+-----------------------------------------
+
+31.1 Time-outs
+   The run of .ci/run on a fresh clone of commit d97628d, alone on an
+   8-core machine, ended SIGNOFF FAIL: benches osc and spur, which run at
+   nice 5 so that the loop's pull-in keeps whole cores, reached their
+   60-minute time-outs at typical and fast, osc at its 19th of 20 quadrature
+   seeds. Every other row read as before. The load stood at 16 to 18 on
+   the 8 cores through the bench phase. patience = 2 now doubles every
+   time-out; no figure, row or limit changes with it.
+
+31.2 Where the time goes
+   make test took 6373 s: 5105 s for the benches side by side and 1209 s
+   for the four faults, of which the flow's fault took 18 minutes on its two
+   threads. The CPU of each bench is in doc/records/run_times.txt. The same
+   benches need about twice the CPU of the run on commit 21a0e94 (loop 4045
+   to 5769 s a corner against 2432 to 3273 s), and bench model alone takes
+   1383 s of CPU here against 811 s there, of which the noise budget takes
+   150 to 200 s; so this machine is about 1.5 times slower a core, and the
+   rest is the sharing of 8 cores by about 17 processes. The benches need
+   about 580 core-minutes, 73 minutes of 8 cores at full use, so the
+   60-minute budget cannot be met here by scheduling alone (pending row
+   run_time). The largest shares are the loop (about 250 core-minutes),
+   spur (about 110) and model (about 90).

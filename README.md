@@ -46,7 +46,7 @@ pytest).
 | command | needs | prints |
 |---|---|---|
 | `make main` | Python 3.11, Icarus Verilog 13 | the model's cold start at typical through pll_ctrl at N = 7, 8 and 9, as a table of band, pump code, lock time and final phase error (about 15 s) |
-| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (about 60 minutes on 8 cores) |
+| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (106 minutes on 8 cores in the run on commit d97628d, over the 60 allowed: pending row `run_time`) |
 
 
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
@@ -252,14 +252,16 @@ the peaking above its row.
 
 ### 6.4 Run time
 
-In the sign-off run of `make test` on commit 21a0e94, alone on 8 cores,
-`make test` took 3503 s: 2871 s for the benches with every corner side by
-side and 606 s for the three faults. That is within the 60 minutes allowed
-and over the 45 aimed at. The longest bench was the loop bench at slow
-(1903 s wall, 2901 s of CPU), and bench spur took 1196 to 1634 s of CPU a
-corner. The times of every bench at every corner are in
-doc/records/run_times.txt, and the core-minute budget is in the design notes
-(doc/notes.rst, section 14.6).
+In the run of `.ci/run` on a fresh clone of commit d97628d, alone on an
+8-core machine, `make test` took 6373 s: 5105 s for the benches with every
+corner side by side and 1209 s for the four faults. That is over the 60
+minutes allowed and the 45 aimed at (pending row `run_time`). Benches osc and
+spur reached their 60-minute time-outs at typical and fast in that run, and
+every bench's time-out is now doubled. This machine takes about 1.5 times
+the CPU of the one that ran commit 21a0e94 in 3503 s, and the benches need
+about 580 core-minutes here (design notes, section 31). The times of every
+bench at every corner are in doc/records/run_times.txt, and the core-minute
+budget is in the design notes (doc/notes.rst, section 14.6).
 
 ### 6.5 Parasitics and mismatch
 
