@@ -22,7 +22,8 @@ END = ".. results table end"
 SUMMARY_BEGIN = "<!-- summary table begin -->"
 SUMMARY_END = "<!-- summary table end -->"
 SUMMARY = ("band_low", "band_high", "lock_time", "bandwidth", "peaking", "jitter", "reference_spur", "hold_drift",
-           "stability", "lock", "static_phase", "power", "setup_slack", "hold_slack")
+           "stability", "lock", "static_phase", "phase_step_match", "power", "opamp_phase_margin", "setup_slack",
+           "hold_slack")
 
 # where a bench's figures come from, and the rows that mix the two
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
@@ -135,7 +136,10 @@ def summary_lines(spec_rows, found, run):
             out.append(f"| {name} | not measured | | {limit(row)} | no | {origin} |")
             continue
         corner, figure = found_worst
-        out.append(f"| {name} | {number(figure)} {row.get('unit', '')} | {corner} | {limit(row)} | "
+        if origin == "routed logic":
+            corner = "worse of the flow's slow and fast"
+        shown = f"{number(figure)} {row.get('unit', '')}".strip()
+        out.append(f"| {name} | {shown} | {corner} | {limit(row)} | "
                    f"{'yes' if met(row, figure) else 'no'} | {origin} |")
     return out
 
