@@ -255,8 +255,8 @@ its devices are silent in transient. Bench model runs the budget at N = 8
 Each source's phase noise is shaped by the fitted loop at the trimmed code
 and the ring's local gain at the lock point, and integrated from 100 kHz to
 200 MHz at 3.2 GHz. The shares are given in the following table, in ps rms
-(model fitted to schematic runs; bench model in the sign-off run on commit d97628d,
-doc/records/phase_noise-CORNER.txt).
+(model fitted to schematic runs; bench model in the sign-off run on commit
+d97628d, doc/records/phase_noise-CORNER.txt).
 
 ==========================  ========  ========  ========
 Source                      typical   slow      fast

@@ -2247,7 +2247,8 @@ model's cold starts from the committed parameter files at slow and fast).
 30.4 Results
    The jitter from 100 kHz to 200 MHz at 3.2 GHz reads 1.430, 1.637 and
    1.109 ps at typical, slow and fast against 5 ps (model, fitted to
-   schematic runs; model bench runs on commit e8fb1de, and the same figures in the sign-off run on commit d97628d). R3, the zero's
+   schematic runs; model bench runs on commit e8fb1de, and the same
+   figures in the sign-off run on commit d97628d). R3, the zero's
    resistor, gives the largest share at every corner, 0.92 to 1.13 ps, then
    R1 with R2 and the ring. The ring's sensitivity at slow was fitted with
    a residual of 46 fs against under 1 fs at typical and fast; the cause
