@@ -24,7 +24,7 @@ BENCHES := osc loop model divider filter spur char ring_tran pfd_tran divider_tr
 # ------------------------------------------------------------------------------
 help:
 	@echo "make main                  model cold start at typical through pll_ctrl, N = 7, 8, 9 (about 15 s)"
-	@echo "make test                  measurement tests, then signoff run on every configuration (about 106 min on 8 cores)"
+	@echo "make test                  measurement tests, then signoff run on every configuration (about 112 min on 8 cores)"
 	@echo "make BENCH CORNER=slow     one bench at one corner; benches: $(BENCHES)"
 	@echo "make cold_start CORNER=slow NSEL=2"
 	@echo "                           model cold start from a committed parameter file (NSEL 0, 1, 2 is N = 7, 8, 9)"

@@ -31,7 +31,7 @@ time-outs on this machine; run alone on the same commit with `signoff sim`,
 their rows meet their limits, and every bench's time-out is now doubled. Not
 met: the op-amp's phase margin at fast, static phase under threshold
 offsets, the model's agreement with the transistors on the phase step at
-slow, and the 60-minute run time of `make test` (106 minutes here). These,
+slow, and the 60-minute run time of `make test` (112 minutes here). These,
 and the parts not built, stand in `signoff/pending`. The table gives the
 worst corner of the main rows; figures come from schematic netlists (there
 is no analog layout), the model fitted to them, or the routed controller.
@@ -82,7 +82,7 @@ pytest).
 | command | needs | prints |
 |---|---|---|
 | `make main` | Python 3.11, Icarus Verilog 13 | the model's cold start at typical through pll_ctrl at N = 7, 8 and 9, as a table of band, pump code, lock time and final phase error (about 15 s) |
-| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (106 minutes on 8 cores in the run on commit d97628d, over the 60 allowed: pending row `run_time`) |
+| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (112 minutes on 8 cores in the run on commit 340619c, over the 60 allowed: pending row `run_time`) |
 
 
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
@@ -297,7 +297,10 @@ every bench's time-out is now doubled. This machine takes about 1.5 times
 the CPU of the one that ran commit 21a0e94 in 3503 s, and the benches need
 about 580 core-minutes here (design notes, section 31). The times of every
 bench at every corner are in doc/records/run_times.txt, and the core-minute
-budget is in the design notes (doc/notes.rst, section 14.6).
+budget is in the design notes (doc/notes.rst, section 14.6). The next run,
+of `.ci/run` on a fresh clone of commit 340619c with the time-outs doubled,
+ended SIGNOFF OPEN after 6740 s of `make test`, with 1292 s for the faults;
+doc/records/run_times.txt holds its bench times.
 
 ### 6.5 Parasitics and mismatch
 
