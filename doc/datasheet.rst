@@ -489,6 +489,17 @@ reference cycles with no wide pulse and exact counts. The model gives lock
 within 20 ps of phase error in at most the lock time of section 5 at every
 corner and rate. A write to RATE relocks from the band search.
 
+The band and pump code are chosen at the junction temperature of the
+calibration. A large temperature change after lock, such as -40 C to 125 C at
+fast, takes the ring beyond the kept band's reach: at 125 C, with Vd at
++0.6 V, beyond the filter's swing, band 13 (kept for N = 8, 3.2 GHz) runs at
+2.90 GHz and band 10 (kept for N = 9, 3.6 GHz) at 3.24 GHz (signoff sim of
+bench ``ring_tran`` at fast and 125 C, schematic, commit 16fa089). ``locked``
+then falls, and 4 us later the band search and trim run again (controller
+datasheet, section 4), so the clock is not locked for those 4 us and about one
+lock time more. A restart through CONTROL recalibrates at a time the chip
+chooses.
+
 14. Open items
 --------------
 
