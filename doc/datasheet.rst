@@ -519,7 +519,11 @@ that list. The figures not met are:
 * with the wire loads doubled, the PFD fit of benches model and loop at
   slow and the PFD's thresholds at fast.
 
-Not built yet: the spread-spectrum mode and the duty-cycle corrector, left
-to later work by the specification; several of the design review's runs
-(DR-1, DR-4, DR-6, DR-7, DR-8 and DR-25 in full); and extracted layout of
-the analog blocks, so every transistor figure is from schematic netlists.
+Not built yet: the spur read in the loop bench's locked runs over the mismatch
+seeds, which row reference_spur now names (the spur of section 5 is bench
+spur's); the spread-spectrum mode and the duty-cycle corrector, left to later
+work by the specification; several of the design review's runs (DR-1, DR-4,
+DR-6, DR-7, DR-8 and DR-25 in full); the runs and repairs that the review of
+the landed design asks (DR-33 to DR-52), each in signoff/pending; and
+extracted layout of the analog blocks, so every transistor figure is from
+schematic netlists.

@@ -29,12 +29,15 @@ estimate with margin. The last sign-off run (`.ci/run` on a fresh clone of
 commit d97628d) ended SIGNOFF FAIL because benches osc and spur reached their
 time-outs on this machine; run alone on the same commit with `signoff sim`,
 their rows meet their limits, and every bench's time-out is now doubled. Not
-met: the op-amp's phase margin at fast, static phase under threshold
-offsets, the model's agreement with the transistors on the phase step at
-slow, and the 60-minute run time of `make test` (112 minutes here). These,
-and the parts not built, stand in `signoff/pending`. The table gives the
-worst corner of the main rows; figures come from schematic netlists (there
-is no analog layout), the model fitted to them, or the routed controller.
+met: the op-amp's phase margin at fast, static phase under threshold offsets,
+the model's agreement with the transistors on the phase step at slow, and the
+60-minute run time of `make test` (112 minutes here). Row reference_spur now
+reads the spur in the loop bench's locked runs over the mismatch seeds, which
+that bench does not print yet, so it stands open; the spur in the table is
+bench spur's. These, and the parts not built, stand in `signoff/pending`. The
+table gives the worst corner of the main rows; figures come from schematic
+netlists (there is no analog layout), the model fitted to them, or the routed
+controller.
 
 <!-- summary table begin -->
 
