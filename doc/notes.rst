@@ -2280,3 +2280,19 @@ model's cold starts from the committed parameter files at slow and fast).
    60-minute budget cannot be met here by scheduling alone (pending row
    run_time). The largest shares are the loop (about 250 core-minutes),
    spur (about 110) and model (about 90).
+
+31.3 The run on commit 84ecc73
+   The run of .ci/run on a fresh clone of commit 84ecc73, with the locked
+   limits beside it, ended SIGNOFF OPEN after 3271 s of make test: 2522 s for
+   the benches side by side and 718 s for the four faults
+   (doc/records/run_times.txt). Two things changed since 31.2. Row
+   reference_spur now reads bench loop, so no row reads bench spur and the
+   sign-off run no longer runs it (about 110 core-minutes in 31.2). And the
+   machine was faster: loop, model and osc took 0.56 to 0.61 times the CPU of
+   the run on commit 340619c. The benches that print their CPU took
+   279 core-minutes; pfd_tran, pump_cm, opamp_ac and filter_ac print none and
+   ran about 14 minutes of wall time between them; the faults' CPU is not
+   recorded. So make test held the 60 minutes on this machine and missed the
+   45 aimed at; on the machine of 31.2 the same benches would take 1.6 to
+   1.8 times the CPU. No fixed reference run gives the machine's speed yet
+   (pending row run_time).

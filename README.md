@@ -24,20 +24,21 @@ the loop locks stays near 7.5 MHz at every rate and corner.
 
 The loop locks on transistors at every corner, calibrates its band and pump
 current from reset through `pll_ctrl` on the fitted model, and meets its
-range, lock time, bandwidth, peaking, spur, hold drift, power and jitter
-estimate with margin. The last sign-off run (`.ci/run` on a fresh clone of
-commit d97628d) ended SIGNOFF FAIL because benches osc and spur reached their
-time-outs on this machine; run alone on the same commit with `signoff sim`,
-their rows meet their limits, and every bench's time-out is now doubled. Not
-met: the op-amp's phase margin at fast, static phase under threshold offsets,
-the model's agreement with the transistors on the phase step at slow, and the
-60-minute run time of `make test` (112 minutes here). Row reference_spur now
-reads the spur in the loop bench's locked runs over the mismatch seeds, which
-that bench does not print yet, so it stands open; the spur in the table is
-bench spur's. These, and the parts not built, stand in `signoff/pending`. The
-table gives the worst corner of the main rows; figures come from schematic
-netlists (there is no analog layout), the model fitted to them, or the routed
-controller.
+range, lock time, bandwidth, peaking, hold drift, power and jitter estimate
+with margin. The sign-off run of the table below (`.ci/run` on a fresh clone
+of commit d97628d) ended SIGNOFF FAIL because benches osc and spur reached
+their time-outs on that machine; run alone on the same commit with
+`signoff sim`, their rows meet their limits, and every bench's time-out is now
+doubled. Not met: the op-amp's phase margin at fast, static phase under
+threshold offsets and the model's agreement with the transistors on the phase
+step at slow; nor is `make test` yet shown within its budget on a slower
+machine (112 minutes on commit 340619c, 55 minutes on a faster machine on
+commit 84ecc73). Row reference_spur now reads the spur in the loop bench's
+locked runs over the mismatch seeds, which that bench does not print yet, so
+it stands open; the spur in the table is bench spur's. These, and the parts
+not built, stand in `signoff/pending`. The table gives the worst corner of the
+main rows; figures come from schematic netlists (there is no analog layout),
+the model fitted to them, or the routed controller.
 
 <!-- summary table begin -->
 
@@ -85,7 +86,7 @@ pytest).
 | command | needs | prints |
 |---|---|---|
 | `make main` | Python 3.11, Icarus Verilog 13 | the model's cold start at typical through pll_ctrl at N = 7, 8 and 9, as a table of band, pump code, lock time and final phase error (about 15 s) |
-| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (112 minutes on 8 cores in the run on commit 340619c, over the 60 allowed: pending row `run_time`) |
+| `make test` | the above, ngspice 45, Verilator, the ASAP7 kit in `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), Yosys, KLayout and `signoff` | the measurement tests, then `signoff run` on each configuration in signoff/: every row's figure at every corner, the faults caught, and a last line SIGNOFF PASS, OPEN or FAIL (55 minutes on 8 cores in the run on commit 84ecc73, 112 minutes on a slower machine in the run on commit 340619c: pending row `run_time`) |
 
 
 One bench at one corner runs with `make BENCH CORNER=slow` (benches: osc, loop,
@@ -291,19 +292,24 @@ the peaking above its row.
 
 ### 6.4 Run time
 
-In the run of `.ci/run` on a fresh clone of commit d97628d, alone on an
-8-core machine, `make test` took 6373 s: 5105 s for the benches with every
-corner side by side and 1209 s for the four faults. That is over the 60
-minutes allowed and the 45 aimed at (pending row `run_time`). Benches osc and
-spur reached their 60-minute time-outs at typical and fast in that run, and
-every bench's time-out is now doubled. This machine takes about 1.5 times
-the CPU of the one that ran commit 21a0e94 in 3503 s, and the benches need
-about 580 core-minutes here (design notes, section 31). The times of every
-bench at every corner are in doc/records/run_times.txt, and the core-minute
-budget is in the design notes (doc/notes.rst, section 14.6). The next run,
-of `.ci/run` on a fresh clone of commit 340619c with the time-outs doubled,
-ended SIGNOFF OPEN after 6740 s of `make test`, with 1292 s for the faults;
-doc/records/run_times.txt holds its bench times.
+In the run of `.ci/run` on a fresh clone of commit d97628d, alone on an 8-core
+machine, `make test` took 6373 s: 5105 s for the benches with every corner
+side by side and 1209 s for the four faults. That is over the 60 minutes
+allowed and the 45 aimed at. Benches osc and spur reached their 60-minute
+time-outs at typical and fast in that run, and every bench's time-out is now
+doubled. That machine took about 1.5 times the CPU of the one that ran commit
+21a0e94 in 3503 s, and the benches needed about 580 core-minutes there (design
+notes, section 31). The next run, of `.ci/run` on a fresh clone of commit
+340619c with the time-outs doubled, ended SIGNOFF OPEN after 6740 s of
+`make test`, with 1292 s for the faults. The run on a fresh clone of commit
+84ecc73 ended SIGNOFF OPEN after 3271 s, with 718 s for the faults, on a
+machine whose cores took 0.56 to 0.61 times the CPU, and with bench spur no
+longer run, since no row reads its figure once row reference_spur reads bench
+loop (design notes, section 31.3). doc/records/run_times.txt holds that run's
+bench times, and the core-minute budget is in the design notes (doc/notes.rst,
+section 14.6). With no fixed reference run the machine's speed is not
+measured, so the budget is not yet shown for a slower machine (pending row
+`run_time`).
 
 ### 6.5 Parasitics and mismatch
 
